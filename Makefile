@@ -1,0 +1,39 @@
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CORNER ?= tt_025C_1v80
+SAMPLE = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1
+RUN ?= sample
+
+.PHONY: netlists sample playback gate signoff check test clean
+
+netlists:
+	rm -rf build/extracted build/netlists
+	signoff extract signoff/ci.toml $(SAMPLE) -j $(JOBS) --to build/extracted
+	mkdir -p build/netlists
+	cp build/extracted/*.spice build/netlists/
+
+sample: netlists
+	$(PYTHON) -m jeqcrit characterise --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
+	$(PYTHON) -m jeqcrit liberty --corner $(CORNER) --cells $(SAMPLE)
+
+playback:
+	$(PYTHON) -m jeqcrit playback --corner $(CORNER) --jobs $(JOBS) --run $(RUN)
+
+gate:
+	$(PYTHON) -m jeqcrit gate --corner $(CORNER) --cells $(SAMPLE)
+
+signoff:
+	signoff run signoff/ci.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check:
+	@for step in test sample playback gate signoff; do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$step || exit 1; \
+	  echo "== step $$step took $$(( $$(date +%s) - start )) s"; \
+	done
+
+clean:
+	rm -rf build

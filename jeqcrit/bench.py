@@ -1,0 +1,172 @@
+import math
+import os
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import cells, measure
+from .ngspice import RunFailed, Session, Watch
+
+DECKS = Path(__file__).resolve().parent / "decks"
+TAU_RISE = 5e-12
+TAU_FALL = 50e-12
+START = 20e-12
+SLEW_SHARE = 0.6
+OPTIONS = "reltol=1e-4"
+MAX_STEP = 2e-12
+SETTLE_SHARE = 0.02
+
+
+def ramp(slew):
+    """Full 0 to 100% time of a straight ramp whose 20 to 80% time is slew."""
+    return slew / SLEW_SHARE
+
+
+def pulse_peak():
+    """Time from the pulse's start to its peak current."""
+    return TAU_RISE * TAU_FALL / (TAU_FALL - TAU_RISE) * math.log(TAU_FALL / TAU_RISE)
+
+
+def pulse_amplitude(charge):
+    return charge / (TAU_FALL - TAU_RISE)
+
+
+def node(pin):
+    return pin.lower()
+
+
+def includes(netlists, names):
+    seen = []
+    for name in names:
+        path = Path(netlists) / f"{name}.spice"
+        if not path.exists():
+            raise FileNotFoundError(f"netlist {path} is missing; run make netlists")
+        if path not in seen:
+            seen.append(path)
+    return "\n".join(f'.include "{path.resolve()}"' for path in seen)
+
+
+def port_list(cell, netlists):
+    text = (Path(netlists) / f"{cell.name}.spice").read_text()
+    ports = cells.subckt_ports(text, cell.name)
+    return " ".join(cells.SUPPLIES.get(port, node(port)) for port in ports), text
+
+
+def write_deck(template, path, **fields):
+    text = Template((DECKS / template).read_text()).substitute(**fields)
+    Path(path).write_text(text)
+    return path
+
+
+class Bench:
+    """One output edge of one arc, in its own session."""
+
+    def __init__(self, cell, arc, edge, corner, netlists, run_dir, step_limit=40000, log=None):
+        self.cell, self.arc, self.edge, self.corner = cell, arc, edge, corner
+        self.stimulus = arc.stimulus(edge)
+        self.vdd = corner.vdd
+        self.rising = edge == "rise"
+        self.pin = node(arc.pin)
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        os.chdir(self.run_dir)
+        self.runs = 0
+        self.seconds = 0.0
+
+        ports, text = port_list(cell, netlists)
+        drivers = []
+        for pin in cell.inputs:
+            if pin == self.stimulus.switch:
+                drivers.append(f"vin_{node(pin)} {node(pin)} vgnd pulse(0 0 0 1p 1p 1u 2u)")
+            else:
+                level = self.stimulus.levels[pin] * self.vdd
+                drivers.append(f"vin_{node(pin)} {node(pin)} vgnd dc {level:.6g}")
+        nodesets = ""
+        if cell.ff:
+            gate = cells.output_stage_gate(text, cell.name, arc.pin)
+            level = 0.0 if self.stimulus.output_before else self.vdd
+            nodesets = f".nodeset v(xdut.{gate})={level:.6g}"
+        self.deck = write_deck(
+            "bench.sp", self.run_dir / "bench.sp",
+            cell=cell.name, related=arc.related, pin=self.pin, edge=edge, corner=corner.name,
+            models=corner.models, process=corner.process,
+            includes=includes(netlists, [cell.name, cells.FILTER]),
+            temp=f"{corner.temp:g}", options=OPTIONS, vdd=f"{self.vdd:g}",
+            drivers="\n".join(drivers), ports=ports, nodesets=nodesets,
+            saves=f"v({self.pin}) v(filter2) @istrike_gnd[current] @istrike_vdd[current]")
+        self.log = open(self.run_dir / "ngspice.out", "a")
+        self.session = Session(step_limit=step_limit, log=self.log)
+        self.session.source(self.deck)
+        self._load = None
+        self._slew = None
+        self._strike = None
+
+    def _set(self, slew, load, charge=0.0, at=0.0):
+        if slew != self._slew:
+            v0, v1 = (0.0, self.vdd) if self.stimulus.switch_rises else (self.vdd, 0.0)
+            width = ramp(slew)
+            self.session.command(
+                f"alter @vin_{node(self.stimulus.switch)}[pulse] = "
+                f"[ {v0:.6g} {v1:.6g} {START:.6g} {width:.6g} {width:.6g} 1e-6 2e-6 ]")
+            self._slew = slew
+        if load != self._load:
+            self.session.command(f"alter @cload[capacitance] = {load:.6g}")
+            self._load = load
+        strike = (charge, at)
+        if strike != self._strike:
+            amplitude = pulse_amplitude(charge)
+            on, off = ("gnd", "vdd") if self.rising else ("vdd", "gnd")
+            self.session.command(
+                f"alter @istrike_{on}[exp] = [ 0 {amplitude:.9g} {at:.9g} {TAU_RISE:g} {at:.9g} {TAU_FALL:g} ]")
+            self.session.command(
+                f"alter @istrike_{off}[exp] = [ 0 0 {at:.9g} {TAU_RISE:g} {at:.9g} {TAU_FALL:g} ]")
+            self._strike = strike
+
+    def _run(self, after):
+        final = self.vdd if self.rising else 0.0
+        limit = SETTLE_SHARE * self.vdd
+
+        def settled(time, values):
+            return time > after and abs(values[0] - final) < limit and abs(values[1] - final) < limit
+
+        watch = Watch([self.pin, "filter2"], settled)
+        stop = after + 40e-9
+        import time as clock
+        began = clock.perf_counter()
+        reason = self.session.tran(1e-12, stop, max_step=MAX_STEP, watch=watch)
+        self.seconds += clock.perf_counter() - began
+        self.runs += 1
+        if reason != "settled":
+            raise RunFailed(f"output or filter not settled within {stop * 1e9:.3g} ns")
+        time = self.session.vector("time")
+        out = self.session.vector(self.pin)
+        start = self.vdd * self.stimulus.output_before
+        if abs(out[0] - start) > 0.1 * self.vdd:
+            raise RunFailed(f"output starts at {out[0]:.3g} V, not at {start:.3g} V")
+        return time, out, self.session.vector("filter2")
+
+    def clean(self, slew, load):
+        self._set(slew, load)
+        time, out, filtered = self._run(START + ramp(slew))
+        edge = measure.edge(time, out, self.vdd, self.rising)
+        t_in = START + 0.5 * ramp(slew)
+        arrival = measure.cross(time, filtered, 0.5 * self.vdd, self.rising, "last")
+        return {"delay": edge["mid"] - t_in, "transition": edge["slew"], "td": edge["mid"],
+                "window": edge["window"], "arrival": arrival}
+
+    def strike(self, slew, load, charge, clean, with_charge=False):
+        self._set(slew, load, charge, clean["td"])
+        # past the peak the pulse only weakens, so a node and filter back at
+        # their rail stay there
+        time, out, filtered = self._run(max(START + ramp(slew), clean["td"] + 2 * pulse_peak()))
+        arrival = measure.cross(time, filtered, 0.5 * self.vdd, self.rising, "last")
+        result = {"soft_delay": arrival - clean["arrival"]}
+        if with_charge:
+            on = "gnd" if self.rising else "vdd"
+            current = self.session.vector(f"@istrike_{on}[current]")
+            result["charge"] = measure.integral(time, current)
+        return result
+
+    def close(self):
+        self.log.close()

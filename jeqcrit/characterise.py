@@ -1,0 +1,275 @@
+import bisect
+import json
+import os
+import time
+from pathlib import Path
+
+from . import cells, corners, grids, table
+from .bench import Bench
+from .grids import FC, NS, PF, midpoint, within
+from .measure import MeasureError
+from .ngspice import NgspiceError, RunFailed
+
+FAILURES = (RunFailed, MeasureError)
+
+
+def _insert(axis, value):
+    if value not in axis:
+        bisect.insort(axis, value)
+
+
+class Points:
+    """Cached runs of one bench, in ns, pF and fC."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.clean_runs = {}
+        self.strike_runs = {}
+
+    def clean(self, slew, load):
+        key = (slew, load)
+        if key not in self.clean_runs:
+            try:
+                result = self.bench.clean(slew * NS, load * PF)
+                self.clean_runs[key] = {name: value / NS for name, value in result.items()}
+            except FAILURES as error:
+                self.clean_runs[key] = {"failed": str(error)}
+        return self.clean_runs[key]
+
+    def strike(self, slew, load, charge):
+        key = (slew, load, charge)
+        if key not in self.strike_runs:
+            clean = self.clean(slew, load)
+            if "failed" in clean:
+                self.strike_runs[key] = {"failed": "clean run failed: " + clean["failed"]}
+            elif charge == 0.0:
+                # no pulse: the run is the clean run itself
+                self.strike_runs[key] = {"soft_delay": 0.0}
+            else:
+                seconds = {name: value * NS for name, value in clean.items()}
+                try:
+                    result = self.bench.strike(slew * NS, load * PF, charge * FC, seconds)
+                    self.strike_runs[key] = {"soft_delay": result["soft_delay"] / NS}
+                except FAILURES as error:
+                    self.strike_runs[key] = {"failed": str(error)}
+        return self.strike_runs[key]
+
+
+def timing(points, transitions=grids.TRANSITIONS, loads=grids.LOADS, rounds=grids.TIMING_ROUNDS):
+    xs, ys = list(transitions), list(loads)
+    checked = {}
+    for round_ in range(rounds + 1):
+        failed = [(x, y, points.clean(x, y)["failed"]) for x in xs for y in ys
+                  if "failed" in points.clean(x, y)]
+        if failed:
+            return {"status": "failed", "reason": f"{len(failed)} grid runs failed",
+                    "failed": failed, "index_1": xs, "index_2": ys}
+        split_x, split_y, misses = set(), set(), []
+        for axis, others, split in ((xs, ys, split_x), (ys, xs, split_y)):
+            for a, b in zip(axis, axis[1:]):
+                middle = midpoint(a, b)
+                for other in others:
+                    key = (axis is xs, a, b, other)
+                    if key in checked:
+                        continue
+                    at = (middle, other) if axis is xs else (other, middle)
+                    low = (a, other) if axis is xs else (other, a)
+                    high = (b, other) if axis is xs else (other, b)
+                    run = points.clean(*at)
+                    if "failed" in run:
+                        misses.append({"at": at, "failed": run["failed"]})
+                        split.add(middle)
+                        continue
+                    good = True
+                    for name in ("delay", "transition"):
+                        guess = 0.5 * (points.clean(*low)[name] + points.clean(*high)[name])
+                        if not within(guess, run[name]):
+                            good = False
+                            misses.append({"at": at, "table": name, "run": run[name], "interpolated": guess})
+                    checked[key] = good
+                    if not good:
+                        split.add(middle)
+        if not split_x and not split_y:
+            break
+        if round_ == rounds:
+            break
+        for value in split_x:
+            _insert(xs, value)
+        for value in split_y:
+            _insert(ys, value)
+    delay = [[points.clean(x, y)["delay"] for y in ys] for x in xs]
+    transition = [[points.clean(x, y)["transition"] for y in ys] for x in xs]
+    unresolved = [miss for miss in misses] if (split_x or split_y) else []
+    return {"status": "ok", "index_1": xs, "index_2": ys, "delay": delay, "transition": transition,
+            "unresolved": unresolved}
+
+
+def _curve(points, slew, load, charges):
+    runs = [points.strike(slew, load, q) for q in charges]
+    bad = [(q, run["failed"]) for q, run in zip(charges, runs) if "failed" in run]
+    return [run.get("soft_delay") for run in runs], bad
+
+
+def _charge_error(charges, curve, soft_delay, charge):
+    try:
+        found = table.pchip_inverse(charges, curve, soft_delay)
+    except (table.OutOfRange, ValueError) as error:
+        return None, str(error)
+    return found, None
+
+
+def _threshold(points, slew, load, low, high):
+    """Bisects the charge at which soft delay jumps between low and high."""
+    below = points.strike(slew, load, low)["soft_delay"]
+    above = points.strike(slew, load, high)["soft_delay"]
+    for _ in range(grids.THRESHOLD_STEPS):
+        if high - low <= grids.THRESHOLD_SHARE * high:
+            break
+        middle = round(0.5 * (low + high), 9)
+        run = points.strike(slew, load, middle)
+        if "failed" in run:
+            return {"failed": run["failed"], "low": low, "high": high}
+        if run["soft_delay"] - below > grids.JUMP_PS * 1e-3:
+            high, above = middle, run["soft_delay"]
+        else:
+            low, below = middle, run["soft_delay"]
+    resolved = high - low <= grids.THRESHOLD_SHARE * high
+    return {"charge": high, "below": below, "above": above, "low": low, "resolved": resolved}
+
+
+def soft_delay(points, transitions=grids.SOFT_TRANSITIONS, loads=grids.SOFT_LOADS,
+               charges=grids.CHARGES, rounds=grids.SOFT_ROUNDS):
+    ts, cs, qs = list(transitions), list(loads), list(charges)
+    checked = {}
+    misses = []
+    for round_ in range(rounds + 1):
+        # grid
+        curves, failed = {}, []
+        for t in ts:
+            for c in cs:
+                curve, bad = _curve(points, t, c, qs)
+                curves[t, c] = curve
+                failed += [{"transition": t, "load": c, "charge": q, "failed": why} for q, why in bad]
+        if failed:
+            return {"status": "failed", "reason": f"{len(failed)} grid runs failed", "failed": failed,
+                    "index_1": ts, "index_2": qs, "index_3": cs}
+
+        # jumps and monotony
+        jumps, falls = [], []
+        for (t, c), curve in curves.items():
+            for q0, q1, d0, d1 in zip(qs, qs[1:], curve, curve[1:]):
+                if d1 - d0 > grids.JUMP_PS * 1e-3:
+                    found = _threshold(points, t, c, q0, q1)
+                    if "charge" in found and found["resolved"]:
+                        jumps.append({"transition": t, "load": c, **found})
+                if d1 < d0:
+                    falls.append({"transition": t, "load": c, "charges": [q0, q1], "soft_delay": [d0, d1]})
+        if jumps:
+            return {"status": "failed", "reason": "soft delay jumps with charge; threshold tables "
+                    "are not written yet", "jumps": jumps, "index_1": ts, "index_2": qs, "index_3": cs}
+        if falls:
+            return {"status": "failed", "reason": "soft delay falls with rising charge",
+                    "falls": falls, "index_1": ts, "index_2": qs, "index_3": cs}
+
+        # midpoints along charge
+        split = {"t": set(), "c": set(), "q": set()}
+        misses = []
+        for t in ts:
+            for c in cs:
+                curve = curves[t, c]
+                for q0, q1 in zip(qs, qs[1:]):
+                    key = ("q", t, c, q0, q1)
+                    if key in checked:
+                        continue
+                    middle = midpoint(q0, q1)
+                    run = points.strike(t, c, middle)
+                    ok, miss = _judge(run, table.pchip(qs, curve)(middle), qs, curve, middle)
+                    checked[key] = ok
+                    if not ok:
+                        split["q"].add(middle)
+                        misses.append({"axis": "charge", "transition": t, "load": c, "charge": middle, **miss})
+
+        # midpoints along load and transition
+        for axis_name, axis, other_axis in (("c", cs, ts), ("t", ts, cs)):
+            for a, b in zip(axis, axis[1:]):
+                middle = midpoint(a, b)
+                for other in other_axis:
+                    key = (axis_name, a, b, other)
+                    if key in checked:
+                        continue
+                    t_mid, c_mid = (other, middle) if axis_name == "c" else (middle, other)
+                    low = curves[(other, a) if axis_name == "c" else (a, other)]
+                    high = curves[(other, b) if axis_name == "c" else (b, other)]
+                    guess_curve = [0.5 * (x + y) for x, y in zip(low, high)]
+                    ok = True
+                    for q, guess in zip(qs[1:], guess_curve[1:]):
+                        run = points.strike(t_mid, c_mid, q)
+                        good, miss = _judge(run, guess, qs, guess_curve, q)
+                        if not good:
+                            ok = False
+                            misses.append({"axis": "load" if axis_name == "c" else "transition",
+                                           "transition": t_mid, "load": c_mid, "charge": q, **miss})
+                    checked[key] = ok
+                    if not ok:
+                        split[axis_name].add(middle)
+        if not any(split.values()) or round_ == rounds:
+            break
+        for name, axis in (("t", ts), ("c", cs), ("q", qs)):
+            for value in split[name]:
+                _insert(axis, value)
+
+    values = [[[points.strike(t, c, q)["soft_delay"] for c in cs] for q in qs] for t in ts]
+    window = [[points.clean(t, c)["window"] for c in cs] for t in ts]
+    result = {"index_1": ts, "index_2": qs, "index_3": cs, "values": values,
+              "window": {"index_1": ts, "index_2": cs, "values": window}, "misses": misses}
+    if any(split.values()):
+        result.update(status="failed", reason=f"{len(misses)} midpoints still miss after {rounds} rounds")
+    else:
+        result["status"] = "ok"
+    return result
+
+
+def _judge(run, guess, charges, curve, charge):
+    if "failed" in run:
+        return False, {"failed": run["failed"]}
+    soft = run["soft_delay"]
+    miss = {"run": soft, "interpolated": guess}
+    good = within(guess, soft)
+    found, why = _charge_error(charges, curve, soft, charge)
+    if found is None:
+        miss["charge_lookup"] = why
+        return False, miss
+    miss["charge_found"] = found
+    if abs(found - charge) > grids.CHARGE_PCT / 100 * charge:
+        good = False
+    return good, miss
+
+
+def raw(points):
+    clean = [{"transition": t, "load": c, **run} for (t, c), run in sorted(points.clean_runs.items())]
+    strike = [{"transition": t, "load": c, "charge": q, **run}
+              for (t, c, q), run in sorted(points.strike_runs.items())]
+    return {"clean": clean, "strike": strike}
+
+
+def bench_job(job):
+    """One arc edge of one cell at one corner, in one session."""
+    corner = corners.get(job["corner"])
+    cell = cells.cell(job["cell"])
+    arc = next(a for a in cell.arcs if a.name == job["arc"])
+    began = time.perf_counter()
+    bench = Bench(cell, arc, job["edge"], corner, job["netlists"], job["run_dir"])
+    loaded = time.perf_counter() - began
+    points = Points(bench)
+    result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name}
+    transitions = job.get("transitions", grids.TRANSITIONS)
+    loads = job["loads"]
+    result["timing"] = timing(points, transitions, loads)
+    if job.get("soft_delay", True):
+        result["soft_delay"] = soft_delay(points, grids.SOFT_TRANSITIONS, loads)
+    result["raw"] = raw(points)
+    result["runs"] = {"count": bench.runs, "seconds": bench.seconds, "load_seconds": loaded,
+                      "wall_seconds": time.perf_counter() - began, "worker": job["run_dir"]}
+    bench.close()
+    (Path(job["run_dir"]) / "result.json").write_text(json.dumps(result))
+    return result

@@ -1,0 +1,236 @@
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import cells, corners, kit, liberty, pending, playback, pool, sta
+from .capacitance import capacitance_job
+from .characterise import bench_job
+
+SAMPLE = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1")
+DEFAULT_CORNER = "tt_025C_1v80"
+
+
+def run_name(given):
+    return given or time.strftime("run-%Y%m%d-%H%M%S")
+
+
+def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", out="build/cells",
+                 soft_delay=True):
+    corner = corners.get(corner_name)
+    root = Path.cwd()
+    run_dir = root / "build" / "runs" / run
+    tasks = []
+    for name in cell_names:
+        cell = cells.cell(name)
+        tasks.append((capacitance_job, {"corner": corner.name, "cell": cell.name,
+                                        "netlists": str(root / netlists),
+                                        "run_dir": str(run_dir / f"{cell.short}_capacitance")}))
+        for arc in cell.arcs:
+            transitions, loads = kit.index_points(corner.kit_liberty, cell.name, arc.related, arc.pin)
+            for edge in ("rise", "fall"):
+                tasks.append((bench_job, {
+                    "corner": corner.name, "cell": cell.name, "arc": arc.name, "edge": edge,
+                    "netlists": str(root / netlists), "transitions": transitions, "loads": loads,
+                    "soft_delay": soft_delay,
+                    "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}")}))
+    # sequential cells first, they take longest
+    tasks.sort(key=lambda task: (task[0] is capacitance_job, not cells.cell(task[1]["cell"]).ff))
+
+    began = time.perf_counter()
+    results = pool.run(tasks, jobs)
+    wall = time.perf_counter() - began
+
+    errors = [result for result in results if "error" in result]
+    written = []
+    for name in cell_names:
+        cell = cells.cell(name)
+        data = {"cell": cell.name, "corner": corner.name, "run": run, "netlists": netlists, "arcs": []}
+        for result in results:
+            if result.get("cell") != cell.name:
+                continue
+            if "capacitance" in result:
+                data["capacitance"] = result["capacitance"]
+        for arc in cell.arcs:
+            entry = {"name": arc.name, "related": arc.related, "pin": arc.pin,
+                     "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
+            for result in results:
+                if result.get("cell") == cell.name and result.get("arc") == arc.name:
+                    entry[result["edge"]] = {key: result[key] for key in
+                                             ("timing", "soft_delay", "raw", "runs") if key in result}
+            data["arcs"].append(entry)
+        path = Path(out) / corner.name / f"{cell.name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(data, indent=1))
+        written.append(str(path))
+    summary = {"run": run, "corner": corner.name, "jobs": jobs, "wall_seconds": wall,
+               "tasks": [result.get("runs", result) for result in results]}
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "summary.json").write_text(json.dumps(summary, indent=1))
+    for error in errors:
+        print(f"job failed: {error['error']} ({error['job'].get('cell')} {error['job'].get('arc', '')})",
+              file=sys.stderr)
+    return written, errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jeqcrit")
+    commands = parser.add_subparsers(dest="command", required=True)
+    step = commands.add_parser("characterise", help="simulate cells into build/cells/CORNER")
+    step.add_argument("--corner", default=DEFAULT_CORNER)
+    step.add_argument("--cells", nargs="+", default=list(SAMPLE))
+    step.add_argument("--jobs", type=int, default=os.cpu_count())
+    step.add_argument("--run")
+    step.add_argument("--no-soft-delay", action="store_true")
+    lib = commands.add_parser("liberty", help="write build/lib/CORNER from build/cells/CORNER")
+    lib.add_argument("--corner", default=DEFAULT_CORNER)
+    lib.add_argument("--cells", nargs="+", default=list(SAMPLE))
+    lib.add_argument("--pending", default="signoff/pending")
+    lib.add_argument("--config", default="ci")
+    draw = commands.add_parser("cases", help="draw the fixed playback points once")
+    draw.add_argument("--corner", default=DEFAULT_CORNER)
+    draw.add_argument("--cells", nargs="+", default=list(SAMPLE))
+    draw.add_argument("--seed", type=int, required=True)
+    draw.add_argument("--out", required=True)
+    play = commands.add_parser("playback", help="fresh bench runs at the fixed points against the Liberty")
+    play.add_argument("--corner", default=DEFAULT_CORNER)
+    play.add_argument("--cases")
+    play.add_argument("--jobs", type=int, default=os.cpu_count())
+    play.add_argument("--run")
+    report = commands.add_parser("budget", help="print the run counts and times of a run")
+    report.add_argument("--run", required=True)
+    gate = commands.add_parser("gate", help="fail unless every written soft-delay table passed playback")
+    gate.add_argument("--corner", default=DEFAULT_CORNER)
+    gate.add_argument("--cells", nargs="+", default=list(SAMPLE))
+    gate.add_argument("--pending", default="signoff/pending")
+    gate.add_argument("--config", default="ci")
+    args = parser.parse_args(argv)
+
+    if args.command == "characterise":
+        run = run_name(args.run)
+        written, errors = characterise(args.corner, [cells.cell(c).name for c in args.cells],
+                                       args.jobs, run, soft_delay=not args.no_soft_delay)
+        print(f"run {run}: " + ", ".join(written))
+        return 1 if errors else 0
+    if args.command == "liberty":
+        corner = corners.get(args.corner)
+        files = [Path("build/cells") / corner.name / f"{cells.cell(c).name}.json" for c in args.cells]
+        rows = pending.read(args.pending)
+        written = liberty.write(corner, files, lib_path(corner),
+                                leave_out=pending.left_out_cells(rows, args.config, corner.name),
+                                leave_out_soft=pending.left_out_soft_delay(rows, corner.name))
+        print(f"{lib_path(corner)}: {', '.join(written)}")
+        return 0
+    if args.command == "cases":
+        corner = corners.get(args.corner)
+        points = playback.draw(corner, [cells.cell(c).name for c in args.cells], args.seed)
+        Path(args.out).write_text(json.dumps({
+            "generated_by": f"python3 -m jeqcrit cases --seed {args.seed} --corner {corner.name}",
+            "seed": args.seed, "corner": corner.name, "points": points}, indent=1) + "\n")
+        print(f"{args.out}: {len(points)} points")
+        return 0
+    if args.command == "playback":
+        corner = corners.get(args.corner)
+        cases = args.cases or f"tests/cases/playback_{corner.name}.json"
+        report = playback.run(corner.name, lib_path(corner), cases, args.jobs, run_name(args.run))
+        print_playback(report)
+        return 0
+    if args.command == "budget":
+        print(budget(args.run))
+        return 0
+    if args.command == "gate":
+        corner = corners.get(args.corner)
+        problems = gate(corner, [cells.cell(c).name for c in args.cells], args.pending, args.config)
+        for problem in problems:
+            print(f"GATE FAIL {problem}")
+        print("GATE PASS" if not problems else f"GATE FAIL ({len(problems)})")
+        return 1 if problems else 0
+    return 2
+
+
+def lib_path(corner):
+    return Path("build/lib") / corner.name / f"jeqcrit_sky130_fd_sc_hd__{corner.name}.lib"
+
+
+def print_playback(report):
+    print(f"playback {report['corner']} run {report['run']}: bound {report['bound']['pct']:g}% or "
+          f"{report['bound']['ps']:g} ps")
+    for verdict in report["verdicts"]:
+        worst = verdict.get("worst")
+        figure = "no point compared"
+        if worst:
+            figure = (f"worst {worst['error'] * 1e3:+.2f} ps on {worst['run'] * 1e3:.2f} ps "
+                      f"({100 * worst['error'] / worst['run']:+.2f}%) at {worst['transition']:g} ns, "
+                      f"{worst['charge']:g} fC, {worst['load'] * 1e3:.3g} fF ({worst['where']})")
+            if verdict["table"] == "window":
+                figure = figure.replace(f", {worst['charge']:g} fC", "")
+            if verdict["table"] == "injected_charge":
+                figure = (f"worst {worst['error']:+.4f} fC on {worst['table']:g} fC "
+                          f"({100 * worst['error'] / worst['table']:+.3f}%)")
+        print(f"  {verdict['status']:6} {verdict['cell']} {verdict['related']} to {verdict['pin']} "
+              f"{verdict['table']}_{verdict['edge']}: {figure}")
+    for crash in report["crashed"]:
+        print(f"  crashed {crash['error']}")
+
+
+def gate(corner, cell_names, pending_path, config):
+    """Problems that fail CI: a written table that missed playback, a miss not on the list,
+    a missing report, or a pending row that names an accuracy check."""
+    problems = []
+    try:
+        rows = pending.read(pending_path)
+    except pending.PendingError as error:
+        return [str(error)]
+    for key, reason in pending.accuracy_rows(rows):
+        problems.append(f"pending row names an accuracy check: {key}")
+    report_path = Path("build/checks") / corner.name / "playback.json"
+    if not report_path.exists():
+        return problems + [f"{report_path} is missing"]
+    report = json.loads(report_path.read_text())
+    for crash in report["crashed"]:
+        problems.append(f"playback job crashed: {crash['error']}")
+    listed = pending.left_out_soft_delay(rows, corner.name)
+    cells_out = pending.left_out_cells(rows, config, corner.name)
+    seen = set()
+    for verdict in report["verdicts"]:
+        if verdict["table"] == "window" and verdict["status"] == "absent":
+            continue
+        arc = f"{verdict['related']}_{verdict['pin']}"
+        key = (verdict["cell"], arc, verdict["edge"])
+        seen.add(key)
+        name = f"{verdict['cell']} {arc} {verdict['table']}_{verdict['edge']}"
+        if verdict["status"] == "absent":
+            if key not in listed and verdict["cell"] not in cells_out:
+                problems.append(f"{name} is not in the library and not on the pending list")
+        elif verdict["status"] != "pass":
+            problems.append(f"{name} is in the library but {verdict['status']} playback")
+    for name in cell_names:
+        if name in cells_out:
+            continue
+        for arc in cells.cell(name).arcs:
+            for edge in ("rise", "fall"):
+                if (name, arc.name, edge) not in seen:
+                    problems.append(f"{name} {arc.name} {edge} has no playback points")
+    return problems
+
+
+def budget(run):
+    """Run counts and times of one run's jobs, as a reStructuredText table."""
+    root = Path("build/runs") / run
+    summary = json.loads((root / "summary.json").read_text())
+    lines = [f"Characterisation of run ``{run}`` at {summary['corner']} with ``--jobs {summary['jobs']}``: "
+             f"{summary['wall_seconds']:.0f} s wall.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - job", "     - runs", "     - mean s a run", "     - session load s", "     - job wall s"]
+    total = 0
+    for task in summary["tasks"]:
+        name = Path(task["worker"]).name
+        count = task["count"]
+        total += count
+        mean = task.get("seconds", 0.0) / count if count and "seconds" in task else None
+        lines += [f"   * - {name}", f"     - {count}", f"     - {mean:.3f}" if mean is not None else "     - ",
+                  f"     - {task['load_seconds']:.1f}", f"     - {task['wall_seconds']:.0f}"]
+    lines += ["", f"Runs in all: {total}."]
+    return "\n".join(lines)

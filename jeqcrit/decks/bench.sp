@@ -1,0 +1,20 @@
+* jeqcrit bench ${cell} ${related} to ${pin} ${edge} at ${corner}
+.lib "${models}" ${process}
+${includes}
+.temp ${temp}
+.option ${options}
+vpwr vpwr 0 ${vdd}
+vgnd vgnd 0 0
+${drivers}
+xdut ${ports} ${cell}
+cload ${pin} vgnd 1f
+${nodesets}
+* filter, driven by a copy of the struck node so that cload is the whole load
+ecopy fin vgnd ${pin} vgnd 1
+xfilter1 fin vgnd vgnd vpwr vpwr filter1 sky130_fd_sc_hd__inv_1
+xfilter2 filter1 vgnd vgnd vpwr vpwr filter2 sky130_fd_sc_hd__inv_1
+* strike, one source for each edge
+istrike_gnd ${pin} vgnd exp(0 0 1n 5p 1n 50p)
+istrike_vdd vpwr ${pin} exp(0 0 1n 5p 1n 50p)
+.save ${saves}
+.end

@@ -1,0 +1,87 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import table
+
+
+class LibertyError(ValueError):
+    pass
+
+
+_GROUP = re.compile(r"(\w+)\s*\(([^)]*)\)\s*\{")
+
+
+def _block(text, start):
+    """Text between the brace at start and its partner."""
+    depth = 0
+    for position in range(start, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[start + 1:position]
+    raise LibertyError("unbalanced braces")
+
+
+def _groups(text, name):
+    for match in _GROUP.finditer(text):
+        if match.group(1) == name:
+            yield match.group(2).strip().strip('"'), _block(text, match.end() - 1)
+
+
+def _numbers(text, what):
+    try:
+        return [float(v) for v in text.replace("\\", " ").replace('"', " ").replace(",", " ").split()]
+    except ValueError as error:
+        raise LibertyError(f"{what}: {error}") from error
+
+
+def _table_group(body, what):
+    indexes = {}
+    for number in (1, 2, 3):
+        match = re.search(rf"index_{number}\s*\(\s*\"([^\"]*)\"\s*\)", body)
+        if match:
+            indexes[number] = _numbers(match.group(1), f"{what} index_{number}")
+    match = re.search(r"values\s*\((.*?)\)\s*;", body, re.S)
+    if not match or 1 not in indexes:
+        raise LibertyError(f"{what} has no index_1 or values")
+    return indexes, _numbers(match.group(1), f"{what} values")
+
+
+def soft_delay_tables(path):
+    """Soft-delay and window tables of every cell, keyed (cell, related, pin, edge)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"{path} can't be read: {error}") from error
+    tables = {}
+    for cell, body in _groups(text, "cell"):
+        for pin, pin_body in _groups(body, "pin"):
+            for _, timing in _groups(pin_body, "timing"):
+                related = re.search(r'related_pin\s*:\s*"?(\w+)"?\s*;', timing)
+                if not related:
+                    raise LibertyError(f"{cell}/{pin}: timing group without related_pin")
+                for edge in ("rise", "fall"):
+                    for _, group in _groups(timing, f"soft_delay_{edge}"):
+                        what = f"{cell} {related.group(1)} to {pin} soft_delay_{edge}"
+                        indexes, values = _table_group(group, what)
+                        shape = tuple(len(indexes.get(n, [])) for n in (1, 2, 3))
+                        if 0 in shape or len(values) != shape[0] * shape[1] * shape[2]:
+                            raise LibertyError(f"{what}: {len(values)} values for a {shape} table")
+                        cube = np.array(values).reshape(shape)
+                        key = (cell, related.group(1), pin, edge)
+                        tables.setdefault(key, {})["soft_delay"] = table.Table3(
+                            indexes[1], indexes[2], indexes[3], cube)
+                    for _, group in _groups(timing, f"vulnerability_window_{edge}"):
+                        what = f"{cell} {related.group(1)} to {pin} vulnerability_window_{edge}"
+                        indexes, values = _table_group(group, what)
+                        shape = (len(indexes[1]), len(indexes.get(2, [])))
+                        if 0 in shape or len(values) != shape[0] * shape[1]:
+                            raise LibertyError(f"{what}: {len(values)} values for a {shape} table")
+                        key = (cell, related.group(1), pin, edge)
+                        tables.setdefault(key, {})["window"] = table.Table2(
+                            indexes[1], indexes[2], np.array(values).reshape(shape))
+    return tables

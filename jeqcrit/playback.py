@@ -1,0 +1,171 @@
+import json
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import cells, corners, grids, kit, lookup, pool, table
+from .bench import Bench
+from .characterise import FAILURES
+from .grids import FC, NS, PF
+
+PCT = 5.0
+PS = 2.0
+CHARGE_PCT = 1.0
+
+
+def allowed(run):
+    """Playback bound in ns: 5% of the run or 2 ps, whichever is larger."""
+    return max(PCT / 100 * abs(run), PS * 1e-3)
+
+
+def worst(points):
+    """The point whose error uses most of its bound, or None for no point."""
+    best = None
+    for point in points:
+        if "error" not in point:
+            continue
+        share = abs(point["error"]) / point["allowed"]
+        if best is None or share > best["share"]:
+            best = {**point, "share": share}
+    return best
+
+
+def draw(corner, cell_names, seed, per_edge=6):
+    """Fixed playback points: interior, and the last interval of each axis and of all three."""
+    rng = np.random.default_rng(seed)
+    points = []
+    charges = grids.CHARGES
+    transitions = grids.SOFT_TRANSITIONS
+    for name in cell_names:
+        cell = cells.cell(name)
+        for arc in cell.arcs:
+            _, loads = kit.index_points(corner.kit_liberty, cell.name, arc.related, arc.pin)
+            for edge in ("rise", "fall"):
+                def pick(axis, last, logarithmic):
+                    low, high = (axis[-2], axis[-1]) if last else (axis[0], axis[-2])
+                    if logarithmic:
+                        low = max(low, axis[1] if axis[0] == 0 else axis[0])
+                        return float(np.exp(rng.uniform(np.log(low), np.log(high))))
+                    return float(rng.uniform(low, high))
+                wheres = ["interior"] * per_edge + ["last transition", "last charge", "last load", "last all"]
+                for where in wheres:
+                    last_all = where == "last all"
+                    points.append({
+                        "cell": cell.name, "related": arc.related, "pin": arc.pin, "edge": edge,
+                        "where": where,
+                        "transition": round(pick(transitions, last_all or where == "last transition", False), 6),
+                        "charge": round(pick(charges, last_all or where == "last charge", True), 4),
+                        "load": round(pick(loads, last_all or where == "last load", True), 7)})
+    return points
+
+
+def job(work):
+    corner = corners.get(work["corner"])
+    cell = cells.cell(work["cell"])
+    arc = next(a for a in cell.arcs if a.related == work["related"] and a.pin == work["pin"])
+    bench = Bench(cell, arc, work["edge"], corner, work["netlists"], work["run_dir"])
+    results = []
+    for point in work["points"]:
+        t, q, c = point["transition"], point["charge"], point["load"]
+        entry = dict(point)
+        try:
+            clean = bench.clean(t * NS, c * PF)
+            entry["window_run"] = clean["window"] / NS
+            struck = bench.strike(t * NS, c * PF, q * FC, clean, with_charge=True)
+            entry["soft_delay_run"] = struck["soft_delay"] / NS
+            entry["charge_run"] = struck["charge"] / FC
+        except FAILURES as error:
+            entry["failed"] = str(error)
+        results.append(entry)
+    bench.close()
+    return {"edge": work["edge"], "cell": cell.name, "related": arc.related, "pin": arc.pin,
+            "points": results, "runs": bench.runs}
+
+
+def judge(results, tables):
+    """Compares fresh runs with the Liberty's tables, one verdict per arc edge and table."""
+    verdicts = []
+    for result in results:
+        key = (result["cell"], result["related"], result["pin"], result["edge"])
+        for kind in ("soft_delay", "window"):
+            verdict = {"cell": key[0], "related": key[1], "pin": key[2], "edge": key[3], "table": kind,
+                       "points": []}
+            model = tables.get(key, {}).get(kind)
+            if model is None:
+                verdict["status"] = "absent"
+                verdicts.append(verdict)
+                continue
+            for point in result["points"]:
+                entry = {name: point[name] for name in ("where", "transition", "charge", "load")}
+                if "failed" in point:
+                    entry["failed"] = point["failed"]
+                    verdict["points"].append(entry)
+                    continue
+                run = point[f"{kind}_run"]
+                try:
+                    if kind == "soft_delay":
+                        value = model.value(point["transition"], point["charge"], point["load"])
+                    else:
+                        value = model.value(point["transition"], point["load"])
+                except table.OutOfRange as error:
+                    entry["failed"] = f"out of range: {error}"
+                    verdict["points"].append(entry)
+                    continue
+                entry.update(run=run, table=value, error=value - run, allowed=allowed(run))
+                verdict["points"].append(entry)
+            failed = [p for p in verdict["points"] if "failed" in p]
+            misses = [p for p in verdict["points"] if "error" in p and abs(p["error"]) > p["allowed"]]
+            verdict["worst"] = worst(verdict["points"])
+            verdict["status"] = "failed" if failed else ("miss" if misses else "pass")
+            verdicts.append(verdict)
+        verdicts.append(injected(result))
+    return verdicts
+
+
+def injected(result):
+    """The source's integrated current against the stated charge, within 1%."""
+    verdict = {"cell": result["cell"], "related": result["related"], "pin": result["pin"],
+               "edge": result["edge"], "table": "injected_charge", "points": []}
+    for point in result["points"]:
+        entry = {name: point[name] for name in ("where", "transition", "charge", "load")}
+        if "failed" in point or "charge_run" not in point:
+            entry["failed"] = point.get("failed", "no charge integral")
+        else:
+            entry.update(run=point["charge_run"], table=point["charge"],
+                         error=point["charge_run"] - point["charge"],
+                         allowed=CHARGE_PCT / 100 * point["charge"])
+        verdict["points"].append(entry)
+    failed = [p for p in verdict["points"] if "failed" in p]
+    misses = [p for p in verdict["points"] if "error" in p and abs(p["error"]) > p["allowed"]]
+    verdict["worst"] = worst(verdict["points"])
+    verdict["status"] = "failed" if failed else ("miss" if misses else "pass")
+    return verdict
+
+
+def run(corner_name, lib, cases, jobs, run_name, netlists="build/extracted", out=None):
+    corner = corners.get(corner_name)
+    data = json.loads(Path(cases).read_text())
+    if data.get("corner") != corner.name:
+        raise ValueError(f"{cases} holds points for {data.get('corner')}, not {corner.name}")
+    tables = lookup.soft_delay_tables(lib)
+    groups = {}
+    for point in data["points"]:
+        groups.setdefault((point["cell"], point["related"], point["pin"], point["edge"]), []).append(point)
+    root = Path.cwd()
+    work = [(job, {"corner": corner.name, "cell": cell, "related": related, "pin": pin, "edge": edge,
+                   "netlists": str(root / netlists), "points": points,
+                   "run_dir": str(root / "build" / "runs" / run_name /
+                                  f"playback_{cells.cell(cell).short}_{related}_{pin}_{edge}")})
+            for (cell, related, pin, edge), points in groups.items()]
+    began = time.perf_counter()
+    results = pool.run(work, jobs)
+    crashed = [r for r in results if "error" in r]
+    verdicts = judge([r for r in results if "error" not in r], tables)
+    report = {"run": run_name, "corner": corner.name, "lib": str(lib), "cases": str(cases),
+              "bound": {"pct": PCT, "ps": PS}, "wall_seconds": time.perf_counter() - began,
+              "crashed": crashed, "verdicts": verdicts}
+    out = Path(out or root / "build" / "checks" / corner.name / "playback.json")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(report, indent=1))
+    return report

@@ -1,0 +1,103 @@
+import json
+
+import numpy as np
+import pytest
+
+from jeqcrit import corners, liberty, lookup, sta
+
+def edge_data(offset):
+    index_1 = [0.01, 0.1, 1.0]
+    index_2 = [0.0005, 0.005, 0.05]
+    delay = [[0.02 + offset + 0.1 * i + 2.0 * j for j in index_2] for i in index_1]
+    transition = [[0.01 + offset + 0.2 * i + 3.0 * j for j in index_2] for i in index_1]
+    charges = [0.0, 1.0, 8.0, 64.0]
+    values = [[[0.001 * q * (1 + t) * (1 + 100 * c) + offset * q / 64 for c in index_2]
+               for q in charges] for t in index_1]
+    window = [[0.03 + offset + 0.3 * t + 4 * c for c in index_2] for t in index_1]
+    return {"timing": {"status": "ok", "index_1": index_1, "index_2": index_2, "delay": delay,
+                       "transition": transition},
+            "soft_delay": {"status": "ok", "index_1": index_1, "index_2": charges, "index_3": index_2,
+                           "values": values,
+                           "window": {"index_1": index_1, "index_2": index_2, "values": window}}}
+
+
+def cell_file(tmp_path, name="sky130_fd_sc_hd__inv_1"):
+    data = {"cell": name, "corner": "tt_025C_1v80",
+            "capacitance": {"A": {"rise": 0.0024, "fall": 0.0022}},
+            "arcs": [{"name": "A_Y", "related": "A", "pin": "Y", "timing_type": "combinational",
+                      "timing_sense": "negative_unate", "rise": edge_data(0.0), "fall": edge_data(0.001)}]}
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps(data))
+    return path, data
+
+
+def write(tmp_path, **options):
+    corner = corners.get("tt_025C_1v80")
+    path, data = cell_file(tmp_path)
+    lib = tmp_path / "out.lib"
+    liberty.write(corner, [path], lib, **options)
+    return lib, data
+
+
+def test_soft_delay_round_trip(tmp_path):
+    lib, data = write(tmp_path)
+    tables = lookup.soft_delay_tables(lib)
+
+    for edge in ("rise", "fall"):
+        soft = data["arcs"][0][edge]["soft_delay"]
+        model = tables["sky130_fd_sc_hd__inv_1", "A", "Y", edge]["soft_delay"]
+        assert np.allclose(model.values, soft["values"], rtol=1e-6)
+        assert model.value(0.1, 8.0, 0.005) == pytest.approx(soft["values"][1][2][1], rel=1e-6)
+        window = tables["sky130_fd_sc_hd__inv_1", "A", "Y", edge]["window"]
+        assert window.value(1.0, 0.05) == pytest.approx(soft["window"]["values"][2][2], rel=1e-6)
+
+
+def test_rise_and_fall_kept_apart(tmp_path):
+    lib, _ = write(tmp_path)
+    tables = lookup.soft_delay_tables(lib)
+    rise = tables["sky130_fd_sc_hd__inv_1", "A", "Y", "rise"]["soft_delay"].value(1.0, 64.0, 0.05)
+    fall = tables["sky130_fd_sc_hd__inv_1", "A", "Y", "fall"]["soft_delay"].value(1.0, 64.0, 0.05)
+
+    assert fall - rise == pytest.approx(0.001, rel=1e-4)
+
+
+def test_left_out_edge_is_not_written(tmp_path):
+    lib, _ = write(tmp_path, leave_out_soft={("A_Y", "fall")})
+    tables = lookup.soft_delay_tables(lib)
+
+    assert "soft_delay" in tables["sky130_fd_sc_hd__inv_1", "A", "Y", "rise"]
+    assert ("sky130_fd_sc_hd__inv_1", "A", "Y", "fall") not in tables
+
+
+def test_left_out_cell_is_not_written(tmp_path):
+    lib, _ = write(tmp_path, leave_out={"sky130_fd_sc_hd__inv_1"})
+
+    assert "sky130_fd_sc_hd__inv_1" not in lib.read_text()
+
+
+def test_garbled_soft_delay_fails(tmp_path):
+    lib, _ = write(tmp_path)
+    text = lib.read_text()
+    start = text.index("soft_delay_rise")
+    garbled = text[:start] + text[start:].replace("0.001", "0.00x1", 1)
+    lib.write_text(garbled)
+
+    with pytest.raises(lookup.LibertyError):
+        lookup.soft_delay_tables(lib)
+
+
+def test_opensta_reads_without_warning(tmp_path):
+    lib, _ = write(tmp_path)
+    libraries = sta.read_liberty([lib])
+
+    assert libraries == [["jeqcrit_sky130_fd_sc_hd__tt_025C_1v80", "1"]]
+
+
+def test_opensta_refuses_garbled_table(tmp_path):
+    lib, _ = write(tmp_path)
+    text = lib.read_text()
+    start = text.index("cell_rise")
+    lib.write_text(text[:start] + text[start:].replace('index_2 ("', 'index_2 ("0.1, ', 1))
+
+    with pytest.raises(sta.StaError):
+        sta.read_liberty([lib])

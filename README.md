@@ -1,0 +1,51 @@
+# jeqcrit
+
+jeqcrit characterises soft delay in the sky130_fd_sc_hd standard cells. A charge pulse that
+lands on a node while it switches stretches the edge. jeqcrit measures that stretch with its own
+ngspice runs on the cells' extracted netlists, writes it into Liberty beside the ordinary timing
+arcs, and, in a later release, finds each node's critical charge against a path's setup slack.
+The method is that of "Soft Delay Error Analysis in Logic Circuits" (Gill, Papachristou and
+Wolff), Section IV, Step 1 and Step 2. The reference manual is in doc/.
+
+## Fresh machine
+
+Set up and characterise the CI sample (sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__inv_1
+at tt_025C_1v80); the last line printed names the Liberty file:
+
+    python3 -m venv build/venv && build/venv/bin/pip install numpy pytest && make sample PYTHON=build/venv/bin/python
+
+Run the tests: pytest, the sample built afresh, playback of the soft-delay tables, and the
+whole sign-off of the sample:
+
+    make check PYTHON=build/venv/bin/python JOBS=2
+
+`.ci/run` installs what these need and then runs the second command.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| libngspice (ngspice 45) | every simulation, through ctypes |
+| the sky130A PDK in $PDK_ROOT | device models (libs.tech/combined) and the cells' layout |
+| `signoff` | extraction of the cell netlists (`signoff extract`) and the project's sign-off (`signoff run`) |
+| OpenSTA (`sta`) | reading the written Liberty |
+| Python 3.11 with numpy, pytest | the package and its tests |
+
+`signoff` is a tool the project needs and does not contain. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
+signoff/pending, which is printed by every CI run.
+
+## Layout
+
+| path | content |
+| --- | --- |
+| jeqcrit/ | the package: ngspice binding, pool, measurement, benches, characterisation, Liberty, lookup, playback, command line |
+| jeqcrit/decks/ | SPICE deck templates |
+| sta/ | Tcl for OpenSTA |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest tests; cases/ holds the fixed points written by the project |
+| doc/ | reference manual, with the design review |
+| reports/ | short reports, each naming the run that made its figures |
+
+The locked limits are copied from the shared lock, never edited:
+`rsync -rl --exclude pending ../shared/lock/ .`
