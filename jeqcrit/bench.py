@@ -1,5 +1,6 @@
 import math
 import os
+import time as clock
 from pathlib import Path
 from string import Template
 
@@ -15,7 +16,9 @@ START = 20e-12
 SLEW_SHARE = 0.6
 OPTIONS = "reltol=1e-4"
 MAX_STEP = 2e-12
+SOFT_MAX_STEP = 5e-12
 SETTLE_SHARE = 0.02
+CHARGE_TAILS = 14
 
 
 def ramp(slew):
@@ -30,6 +33,30 @@ def pulse_peak():
 
 def pulse_amplitude(charge):
     return charge / (TAU_FALL - TAU_RISE)
+
+
+def _offsets():
+    spans = ((0.0, 10.0, 0.5), (10.0, 30.0, 1.0), (30.0, 60.0, 2.5), (60.0, 120.0, 5.0),
+             (120.0, 250.0, 10.0), (250.0, 500.0, 25.0), (500.0, 800.0, 50.0))
+    offsets = []
+    for start, stop, step in spans:
+        offsets += [start + k * step for k in range(round((stop - start) / step))]
+    return tuple(o * 1e-12 for o in offsets + [800.0])
+
+
+PULSE_OFFSETS = _offsets()
+
+
+def exp_parameters(charge, at):
+    """EXP source values for I0 (exp(-(t - at)/tf) - exp(-(t - at)/tr)) from t = at.
+
+    With both delays at td, the source's rise and fall terms start together,
+    which is the double exponential."""
+    return f"0 {pulse_amplitude(charge):.9g} {at:.9g} {TAU_RISE:g} {at:.9g} {TAU_FALL:g}"
+
+
+def pulse_breakpoints(at):
+    return [at + offset for offset in PULSE_OFFSETS]
 
 
 def node(pin):
@@ -115,15 +142,12 @@ class Bench:
             self._load = load
         strike = (charge, at)
         if strike != self._strike:
-            amplitude = pulse_amplitude(charge)
             on, off = ("gnd", "vdd") if self.rising else ("vdd", "gnd")
-            self.session.command(
-                f"alter @istrike_{on}[exp] = [ 0 {amplitude:.9g} {at:.9g} {TAU_RISE:g} {at:.9g} {TAU_FALL:g} ]")
-            self.session.command(
-                f"alter @istrike_{off}[exp] = [ 0 0 {at:.9g} {TAU_RISE:g} {at:.9g} {TAU_FALL:g} ]")
+            self.session.command(f"alter @istrike_{on}[exp] = [ {exp_parameters(charge, at)} ]")
+            self.session.command(f"alter @istrike_{off}[exp] = [ {exp_parameters(0.0, at)} ]")
             self._strike = strike
 
-    def _run(self, after):
+    def _run(self, after, max_step, breakpoints=()):
         final = self.vdd if self.rising else 0.0
         limit = SETTLE_SHARE * self.vdd
 
@@ -132,9 +156,8 @@ class Bench:
 
         watch = Watch([self.pin, "filter2"], settled)
         stop = after + 40e-9
-        import time as clock
         began = clock.perf_counter()
-        reason = self.session.tran(1e-12, stop, max_step=MAX_STEP, watch=watch)
+        reason = self.session.tran(1e-12, stop, max_step=max_step, watch=watch, breakpoints=breakpoints)
         self.seconds += clock.perf_counter() - began
         self.runs += 1
         if reason != "settled":
@@ -147,21 +170,26 @@ class Bench:
         return time, out, self.session.vector("filter2")
 
     def clean(self, slew, load):
+        """Delay, transition and window of the output edge, and the time of its Vdd/2 crossing."""
         self._set(slew, load)
-        time, out, filtered = self._run(START + ramp(slew))
+        time, out, _ = self._run(START + ramp(slew), MAX_STEP)
         edge = measure.edge(time, out, self.vdd, self.rising)
         t_in = START + 0.5 * ramp(slew)
-        arrival = measure.cross(time, filtered, 0.5 * self.vdd, self.rising, "last")
         return {"delay": edge["mid"] - t_in, "transition": edge["slew"], "td": edge["mid"],
-                "window": edge["window"], "arrival": arrival}
+                "window": edge["window"]}
 
-    def strike(self, slew, load, charge, clean, with_charge=False):
-        self._set(slew, load, charge, clean["td"])
+    def arrival(self, slew, load, charge, td, with_charge=False):
+        """Last Vdd/2 crossing of the filter output with a pulse of charge at td.
+
+        The clean arrival is the same run with no charge, so both land on the
+        same breakpoints and their difference carries little numerical noise."""
+        self._set(slew, load, charge, td)
         # past the peak the pulse only weakens, so a node and filter back at
-        # their rail stay there
-        time, out, filtered = self._run(max(START + ramp(slew), clean["td"] + 2 * pulse_peak()))
-        arrival = measure.cross(time, filtered, 0.5 * self.vdd, self.rising, "last")
-        result = {"soft_delay": arrival - clean["arrival"]}
+        # their rail stay there; the charge integral needs the whole tail
+        tail = CHARGE_TAILS * TAU_FALL if with_charge else 2 * pulse_peak()
+        time, out, filtered = self._run(max(START + ramp(slew), td + tail), SOFT_MAX_STEP,
+                                        pulse_breakpoints(td))
+        result = {"arrival": measure.cross(time, filtered, 0.5 * self.vdd, self.rising, "last")}
         if with_charge:
             on = "gnd" if self.rising else "vdd"
             current = self.session.vector(f"@istrike_{on}[current]")

@@ -38,20 +38,23 @@ class Points:
 
     def strike(self, slew, load, charge):
         key = (slew, load, charge)
-        if key not in self.strike_runs:
-            clean = self.clean(slew, load)
-            if "failed" in clean:
-                self.strike_runs[key] = {"failed": "clean run failed: " + clean["failed"]}
-            elif charge == 0.0:
-                # no pulse: the run is the clean run itself
-                self.strike_runs[key] = {"soft_delay": 0.0}
-            else:
-                seconds = {name: value * NS for name, value in clean.items()}
-                try:
-                    result = self.bench.strike(slew * NS, load * PF, charge * FC, seconds)
-                    self.strike_runs[key] = {"soft_delay": result["soft_delay"] / NS}
-                except FAILURES as error:
-                    self.strike_runs[key] = {"failed": str(error)}
+        if key in self.strike_runs:
+            return self.strike_runs[key]
+        clean = self.clean(slew, load)
+        if "failed" in clean:
+            self.strike_runs[key] = {"failed": "clean run failed: " + clean["failed"]}
+            return self.strike_runs[key]
+        try:
+            result = self.bench.arrival(slew * NS, load * PF, charge * FC, clean["td"] * NS)
+            self.strike_runs[key] = {"arrival": result["arrival"] / NS}
+        except FAILURES as error:
+            self.strike_runs[key] = {"failed": str(error)}
+            return self.strike_runs[key]
+        reference = self.strike(slew, load, 0.0) if charge else self.strike_runs[key]
+        if "failed" in reference:
+            self.strike_runs[key] = {"failed": "run without charge failed: " + reference["failed"]}
+        else:
+            self.strike_runs[key]["soft_delay"] = self.strike_runs[key]["arrival"] - reference["arrival"]
         return self.strike_runs[key]
 
 
@@ -113,34 +116,54 @@ def _curve(points, slew, load, charges):
 def _charge_error(charges, curve, soft_delay, charge):
     try:
         found = table.pchip_inverse(charges, curve, soft_delay)
-    except (table.OutOfRange, ValueError) as error:
+    except table.OutOfRange as error:
+        if charge != charges[-1] or soft_delay < curve[-1]:
+            return None, str(error)
+        # A run above the table's top at the last charge has no inverse on the
+        # table, so its charge error is taken along the curve's end slope.
+        slope = _end_slope(charges, curve)
+        if slope <= 0:
+            return None, str(error)
+        return charges[-1] + (soft_delay - curve[-1]) / slope, None
+    except ValueError as error:
         return None, str(error)
     return found, None
 
 
+def _end_slope(charges, curve):
+    step = 1e-6 * (charges[-1] - charges[-2])
+    at = charges[-1] - step
+    return (curve[-1] - float(table.pchip(charges, curve)(at))) / step
+
+
 def _threshold(points, slew, load, low, high):
-    """Bisects the charge at which soft delay jumps between low and high."""
+    """Follows the larger half of a step between two charges.
+
+    A step that shrinks below the jump size is a steep part of a continuous
+    curve. One that stays larger down to 0.1% in charge is a threshold."""
     below = points.strike(slew, load, low)["soft_delay"]
     above = points.strike(slew, load, high)["soft_delay"]
     for _ in range(grids.THRESHOLD_STEPS):
+        if above - below <= grids.JUMP_PS * 1e-3:
+            return {"continuous": True}
         if high - low <= grids.THRESHOLD_SHARE * high:
-            break
+            return {"charge": high, "below": below, "above": above, "low": low, "resolved": True}
         middle = round(0.5 * (low + high), 9)
         run = points.strike(slew, load, middle)
         if "failed" in run:
             return {"failed": run["failed"], "low": low, "high": high}
-        if run["soft_delay"] - below > grids.JUMP_PS * 1e-3:
+        if run["soft_delay"] - below >= above - run["soft_delay"]:
             high, above = middle, run["soft_delay"]
         else:
             low, below = middle, run["soft_delay"]
-    resolved = high - low <= grids.THRESHOLD_SHARE * high
-    return {"charge": high, "below": below, "above": above, "low": low, "resolved": resolved}
+    return {"low": low, "high": high, "below": below, "above": above, "resolved": False}
 
 
 def soft_delay(points, transitions=grids.SOFT_TRANSITIONS, loads=grids.SOFT_LOADS,
-               charges=grids.CHARGES, rounds=grids.SOFT_ROUNDS):
+               charges=grids.CHARGES, rounds=grids.SOFT_ROUNDS, progress=None):
     ts, cs, qs = list(transitions), list(loads), list(charges)
     checked = {}
+    history = []
     misses = []
     for round_ in range(rounds + 1):
         # grid
@@ -160,7 +183,7 @@ def soft_delay(points, transitions=grids.SOFT_TRANSITIONS, loads=grids.SOFT_LOAD
             for q0, q1, d0, d1 in zip(qs, qs[1:], curve, curve[1:]):
                 if d1 - d0 > grids.JUMP_PS * 1e-3:
                     found = _threshold(points, t, c, q0, q1)
-                    if "charge" in found and found["resolved"]:
+                    if not found.get("continuous"):
                         jumps.append({"transition": t, "load": c, **found})
                 if d1 < d0:
                     falls.append({"transition": t, "load": c, "charges": [q0, q1], "soft_delay": [d0, d1]})
@@ -212,6 +235,12 @@ def soft_delay(points, transitions=grids.SOFT_TRANSITIONS, loads=grids.SOFT_LOAD
                     checked[key] = ok
                     if not ok:
                         split[axis_name].add(middle)
+        history.append({"round": round_, "transitions": len(ts), "charges": len(qs), "loads": len(cs),
+                        "misses": {axis: sum(1 for m in misses if m["axis"] == axis)
+                                   for axis in ("charge", "load", "transition")},
+                        "runs": points.bench.runs})
+        if progress:
+            progress(history[-1])
         if not any(split.values()) or round_ == rounds:
             break
         for name, axis in (("t", ts), ("c", cs), ("q", qs)):
@@ -221,7 +250,8 @@ def soft_delay(points, transitions=grids.SOFT_TRANSITIONS, loads=grids.SOFT_LOAD
     values = [[[points.strike(t, c, q)["soft_delay"] for c in cs] for q in qs] for t in ts]
     window = [[points.clean(t, c)["window"] for c in cs] for t in ts]
     result = {"index_1": ts, "index_2": qs, "index_3": cs, "values": values,
-              "window": {"index_1": ts, "index_2": cs, "values": window}, "misses": misses}
+              "window": {"index_1": ts, "index_2": cs, "values": window}, "misses": misses,
+              "rounds": history}
     if any(split.values()):
         result.update(status="failed", reason=f"{len(misses)} midpoints still miss after {rounds} rounds")
     else:
@@ -266,7 +296,14 @@ def bench_job(job):
     loads = job["loads"]
     result["timing"] = timing(points, transitions, loads)
     if job.get("soft_delay", True):
-        result["soft_delay"] = soft_delay(points, grids.SOFT_TRANSITIONS, loads)
+        log = open(Path(job["run_dir"]) / "progress.txt", "a")
+
+        def progress(entry):
+            log.write(json.dumps(entry) + "\n")
+            log.flush()
+
+        result["soft_delay"] = soft_delay(points, grids.SOFT_TRANSITIONS, loads, progress=progress)
+        log.close()
     result["raw"] = raw(points)
     result["runs"] = {"count": bench.runs, "seconds": bench.seconds, "load_seconds": loaded,
                       "wall_seconds": time.perf_counter() - began, "worker": job["run_dir"]}

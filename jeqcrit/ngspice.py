@@ -108,6 +108,8 @@ class Session:
         self._watch = None
         self._watch_index = None
         self._time_index = None
+        self._breakpoints = []
+        self._refused = []
         self._lib = ctypes.CDLL(library_path(), mode=ctypes.RTLD_GLOBAL)
         self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self._lib.ngSpice_Command.restype = ctypes.c_int
@@ -115,6 +117,8 @@ class Session:
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         self._lib.ngSpice_running.restype = ctypes.c_bool
+        self._lib.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
+        self._lib.ngSpice_SetBkpt.restype = ctypes.c_bool
         self._callbacks = (_SendChar(self._on_char), _SendStat(self._on_stat),
                            _ControlledExit(self._on_exit), _SendData(self._on_data),
                            _SendInitData(self._on_init), _BGThreadRunning(self._on_bg))
@@ -155,6 +159,10 @@ class Session:
         return 0
 
     def _on_init(self, info, ident, user):
+        # breakpoints are taken only while the analysis runs, so they are set here
+        for time in self._breakpoints:
+            if not self._lib.ngSpice_SetBkpt(time):
+                self._refused.append(time)
         names = [info.contents.vecs[i].contents.vecname.decode().lower()
                  for i in range(info.contents.veccount)]
         self._time_index = names.index("time") if "time" in names else None
@@ -202,8 +210,8 @@ class Session:
             if mark in text:
                 raise NgspiceError(f"deck {deck_path} did not load:\n" + "\n".join(self.output[start:][-20:]))
 
-    def tran(self, step, stop, start=0.0, max_step=None, watch=None):
-        """Runs a transient and returns the run's name; raises RunFailed."""
+    def tran(self, step, stop, start=0.0, max_step=None, watch=None, breakpoints=()):
+        """Runs a transient and returns how it ended; raises RunFailed."""
         if self.sourced is None:
             raise NgspiceError("no deck sourced")
         self._points = 0
@@ -212,6 +220,8 @@ class Session:
         self._watch_index = None
         self._done.clear()
         out_start = len(self.output)
+        self._breakpoints = list(breakpoints)
+        self._refused = []
         line = f"bg_tran {step:.6g} {stop:.6g} {start:.6g}"
         if max_step:
             line += f" {max_step:.6g}"
@@ -229,6 +239,8 @@ class Session:
         lower = text.lower()
         if reason is not None and reason != "settled":
             raise RunFailed(reason)
+        if self._refused:
+            raise RunFailed(f"ngspice refused {len(self._refused)} breakpoints, the first at {self._refused[0]:.6g} s")
         for mark in _ERROR_MARKS:
             if mark in lower:
                 raise RunFailed("ngspice: " + " | ".join(

@@ -72,8 +72,9 @@ def job(work):
         try:
             clean = bench.clean(t * NS, c * PF)
             entry["window_run"] = clean["window"] / NS
-            struck = bench.strike(t * NS, c * PF, q * FC, clean, with_charge=True)
-            entry["soft_delay_run"] = struck["soft_delay"] / NS
+            reference = bench.arrival(t * NS, c * PF, 0.0, clean["td"])
+            struck = bench.arrival(t * NS, c * PF, q * FC, clean["td"], with_charge=True)
+            entry["soft_delay_run"] = (struck["arrival"] - reference["arrival"]) / NS
             entry["charge_run"] = struck["charge"] / FC
         except FAILURES as error:
             entry["failed"] = str(error)

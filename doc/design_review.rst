@@ -1,0 +1,221 @@
+=============
+Design review
+=============
+
+The table holds the findings of the design review of the first release (DR1
+to DR12) and of a second review of the jeqcrit architecture (R1 to R6). Each
+row gives the failing case, its severity, the fix as built or the reason
+there is none, and the test or run that covers it. Keys in parentheses are
+rows of signoff/pending, where the parts not built yet are listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 33 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR1
+     - The load axis began at the first load point, but the first inverter of
+       the filter added its input capacitance to the node. A node with a
+       light fanout was looked up in a row simulated with far more load, so
+       its critical charge came out too high. Every self-check used the same
+       bench and could not see it.
+     - high
+     - Built differently from the plan. The filter is driven by ecopy, a
+       unity-gain copy of the node, so the load capacitor is the whole load.
+       The load axis is the kit's seven load points of each cell, and a
+       smaller load is out of range.
+     - ``make playback`` at loads between the points of the axis. The
+       critical-charge case on a path deck with the node's real fanout is
+       later work (critical charge, path decks) and is not built yet.
+   * - DR2
+     - Where the soft-delay curve is steep, a small delay error is a large
+       charge error, and where it is flat the same holds for a small relative
+       error. Refinement on delay alone passed tables whose charge lookup
+       missed bisection.
+     - high
+     - Midpoint refinement adds the charge-lookup rule (jeqcrit reference
+       manual, Tables), so a midpoint passes only when the charge looked up
+       from its run lies within that rule of its own charge.
+     - ``make sample``, which applies the rule, ``make playback`` at unseen
+       charges on the steep and the flat part, and tests/test_table.py for
+       the inverse on the interpolated curve. The critical-charge check at
+       unseen points is later work and is not built yet.
+   * - DR3
+     - At a heavy load soft delay jumped between two nearly equal charges,
+       because the pulse pulled the slow node back across the threshold of a
+       filter that had already switched. Refinement did not converge across
+       the jump, a cubic smeared it, and a lookup in the jump returned a
+       wrong charge.
+     - high
+     - The threshold charge is found by bisection, but its tables and the
+       tables on each side of it are not written yet
+       (jeqcrit:feature:threshold_charge_tables). An arc edge with a jump
+       fails with the jump recorded, and no table across a jump is written.
+     - ``make sample`` for the bisection, ``make playback`` in the last load
+       interval, and ``make gate``, which fails on a missing table that is
+       not listed. Bisection cases on both sides of a threshold are later
+       work (critical charge) and are not built yet.
+   * - DR4
+     - A single constraint rule based on push-out of the output has no edge
+       to push out for dfrtp_4 removal, dlxtp_1 hold and the dlclkp_2 gating
+       checks, where the output must not move. Those tables came out
+       incomplete and the constraints would have been left out.
+     - high
+     - In the plan each kind of check has its own criterion, and the
+       hold-type checks pass when the output moves less than 10 % of Vdd and
+       keeps its level. Constraints are not characterised yet (the
+       jeqcrit:arc and jeqcrit:cell rows), so no criterion is built.
+     - Not built yet. Unit tests of each criterion just past its limit and
+       ``signoff run signoff/ci.toml`` on those constraints come with the
+       constraints.
+   * - DR5
+     - In CI only the sequential cells had soft-delay tables, so most nodes
+       of a path through gates could not be looked up.
+     - medium
+     - Gates get soft-delay tables, and inv_1 has them in the CI sample.
+       nand2_1 and nor2_1 are not characterised yet (jeqcrit:cell rows). The
+       rule that a node of a cell without a table fails the analysis comes
+       with critical charge, which is not built yet.
+     - ``make playback`` on inv_1. The path check that strikes a gate output
+       is later work (critical charge, path decks) and is not built yet.
+   * - DR6
+     - Worked through, the budget's figures overran its lines for timing and
+       for soft delay on two cores, partly because runs cut into chunks reloaded the
+       models many times.
+     - medium
+     - The CI sample is fixed at dfxtp_1 and inv_1 at tt, and the other
+       cells and corners stand in signoff/pending. A session runs all points
+       of one arc edge and is not cut into chunks. Constraint bisection is
+       not built yet.
+     - The budget report in reports/ and CI time on two jobs, with the time
+       of each step printed by ``make check``.
+   * - DR7
+     - A node feeding a transparent latch showed zero slack while the latch
+       borrowed time, so the rule that zero slack gives zero charge gave no
+       charge at all, although a large soft delay caused no miss at the next
+       flop.
+     - high
+     - In the plan the critical soft delay is the largest added delay with
+       all setup checks met, found by bisecting an annotated increment in
+       OpenSTA, and path decks run through the latch to the first flop. Not
+       built yet (jeqcrit:feature:critical_charge,
+       jeqcrit:feature:path_decks).
+     - A latch path case in ngspice, later work (critical charge, path
+       decks), not built yet.
+   * - DR8
+     - For the clock gate, no path went through GCLK with ideal clocks, and
+       with propagated clocks a stretched gate delayed capture as well as
+       launch.
+     - high
+     - In the plan clocks are propagated, and a strike on the clock network
+       is added to the clock-to-output arcs of the registers it clocks, so
+       only the launch edge moves. Not built yet, and dlclkp_2 is not
+       characterised yet (jeqcrit:feature:critical_charge,
+       jeqcrit:cell:sky130_fd_sc_hd__dlclkp_2).
+     - A clock-gate path case in ngspice, later work (critical charge, path
+       decks), not built yet.
+   * - DR9
+     - With the pulse polarity swapped, soft delay turned negative, the rule
+       that soft delay rises with charge dropped the arc, and the reference
+       check then had nothing to compare. The fault went uncaught.
+     - medium
+     - A failed arc edge keeps its raw points and reason in
+       build/cells/CORNER/CELL.json, so a reference deck has values to
+       compare. The reference decks and the planted fault are not built yet
+       (jeqcrit:check:reference_decks, jeqcrit:fault:swap_pulse_polarity).
+     - The polarity fault in ``signoff run signoff/ci.toml``, later work
+       (faults), not built yet.
+   * - DR10
+     - The shift from a doubled clock device fell under the sign-off bound
+       wherever CLK to Q was slow, so whether the fault was caught depended
+       on the points sampled.
+     - medium
+     - In the plan the device is chosen by its measured shift over the whole
+       CLK to Q grid on the extracted netlist. Not built yet
+       (jeqcrit:fault:clock_length_doubled).
+     - The clock-length fault in ``signoff run signoff/ci.toml``, later work
+       (faults), not built yet.
+   * - DR11
+     - Soft delay at a fixed load and charge more than doubled from a fast to
+       a slow input, so a table at one input transition put the critical
+       charge of a slow-input node far off, and the path bound did not
+       notice.
+     - medium
+     - Built. Input transition is index_1 of the soft-delay table, and a
+       transition outside the axis is an error in lookup.
+     - tests/test_table.py for out-of-range lookups, and ``make playback``
+       at unseen transitions and in the last transition interval. The
+       path-deck case with a slow input is later work and is not built yet.
+   * - DR12
+     - The check that OpenSTA's slack falls by the soft delay cannot fail,
+       because the baseline SDF annotates every arc, and write_sdf rounded
+       arcs to 1 ps by default.
+     - low
+     - In the plan that property is a unit test of the SDF writer, and the
+       baseline is written with four digits. Not built yet
+       (jeqcrit:feature:stretched_sdf).
+     - A unit test of the SDF writer, later work, not built yet.
+   * - R1
+     - Soft delay interpolated linearly in load between two loads whose
+       threshold charges differ crosses the jump and shows a stretch that
+       neither load has.
+     - high
+     - Open and listed (jeqcrit:feature:threshold_charge_tables). The
+       sample runs the bench with the copying filter, and an arc edge whose
+       soft delay jumps fails with its jump recorded, so no table that
+       crosses a jump is written. For the part not built, tables on each
+       side of the threshold are indexed by charge over threshold charge,
+       and the threshold is interpolated first.
+     - ``make sample``, which records the jump, and ``make gate``, which
+       fails on a missing table that is not listed. The tables on each side
+       of a threshold are not built yet.
+   * - R2
+     - The critical charge of a gate was taken from the input with the least
+       slack instead of the weakest input.
+     - high
+     - Not built yet (jeqcrit:feature:critical_charge). For each input arc
+       and output edge, the critical soft delay of the paths through that
+       arc is looked up in that arc's table at the arc's input transition,
+       and the smallest charge is reported.
+     - Not built yet.
+   * - R3
+     - One failing path elsewhere in the design gave every node a critical
+       charge of zero.
+     - high
+     - Not built yet (jeqcrit:feature:critical_charge). The bisection uses
+       the worst setup slack of the paths through the struck edge, followed
+       through transparent latches to the next flop, and ignores unrelated
+       failing paths.
+     - Not built yet.
+   * - R4
+     - A node that drives only the D pin of a flop (about 1.7 fF) lay below
+       the load axis, which started at the input of the filter (about
+       2.3 fF).
+     - high
+     - Fixed. The filter is driven by a unity-gain copy of the node, so the
+       load capacitor is the whole load and the axis starts at the kit's
+       first load point.
+     - ``make playback``, whose interior points start at the first load
+       point.
+   * - R5
+     - Constraints, internal power, leakage and pin capacitance had no
+       independent check.
+     - medium
+     - Pin capacitance is simulated again by the arcs check of signoff,
+       within a factor of 1.35, which catches a factor of 2. Constraints,
+       power and leakage are not built yet, and their one-point hand-deck
+       check is listed (jeqcrit:check:hand_decks_other_figures).
+     - ``signoff run signoff/ci.toml`` for pin capacitance. The hand decks
+       are not built yet.
+   * - R6
+     - The pending rows that the CI sample keeps for good would block every
+       release.
+     - medium
+     - Not built yet. The fix comes with the whole first-release library, as
+       small committed Liberty samples of the ss and ff corners and of
+       dfrtp_4 and edfxtp_1, named in signoff/ci.toml.
+     - ``signoff run signoff/ci.toml`` with those samples, not built yet.

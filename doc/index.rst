@@ -1,0 +1,640 @@
+========================
+jeqcrit reference manual
+========================
+
+Design
+======
+
+A charge pulse that lands on a node while the node switches opposes the
+edge and stretches it. The extra delay is called soft delay. No logic value is
+upset, but a stretched edge can arrive after the setup time of the capture
+flop and store a wrong value there. jeqcrit measures soft delay for the
+sky130_fd_sc_hd standard cells in ngspice, on netlists extracted from the
+cells' layout, and writes it into Liberty beside the ordinary delay and
+transition tables. The method is that of Soft Delay Error Analysis in Logic
+Circuits (Gill, Papachristou and Wolff), Section IV, Step 1 and Step 2.
+
+Soft delay is measured on each output edge of each timing arc. The related
+input is driven with a straight ramp, a current pulse is injected at the
+output while it switches, and the soft delay is the shift of the edge after
+a filter of two inverters. It depends on the input
+transition, on the injected charge and on the output load, so each arc edge
+gets a table on these three axes. The critical charge of a node is the
+smallest charge whose soft delay causes a setup miss. It is found by reading
+these tables in reverse, and its analysis is not built yet.
+
+The cells and arcs characterised so far are listed below, at the corner
+tt_025C_1v80 (process tt, 1.80 V, 25 C). The cells, corners, arcs, checks and
+features that are not built yet stand in signoff/pending, the one list of
+unmet figures, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - timing type
+     - timing sense
+     - role
+   * - sky130_fd_sc_hd__dfxtp_1
+     - CLK to Q
+     - rising_edge
+     - non_unate
+     - flop, positive edge
+   * - sky130_fd_sc_hd__inv_1
+     - A to Y
+     - combinational
+     - negative_unate
+     - gate of a path, and the filter of the bench
+
+These two cells at tt_025C_1v80 are the CI sample.
+
+Data flow
+=========
+
+Data moves through the stages below, and each stage reads only what an
+earlier stage wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - command
+     - reads
+     - writes
+   * - netlists
+     - ``make netlists``, which runs ``signoff extract``
+     - the cells' layout in the PDK
+     - build/extracted/CELL.spice, copied to build/netlists/
+   * - characterisation
+     - ``jeqcrit characterise``
+     - build/netlists, the PDK's device models, jeqcrit/decks
+     - build/cells/CORNER/CELL.json and the run folders in build/runs/RUN/
+   * - Liberty
+     - ``jeqcrit liberty``
+     - build/cells/CORNER, signoff/pending
+     - build/lib/CORNER/jeqcrit_sky130_fd_sc_hd__CORNER.lib
+   * - playback
+     - ``jeqcrit playback``
+     - the Liberty, tests/cases/playback_CORNER.json, build/extracted
+     - build/checks/CORNER/playback.json
+   * - gate
+     - ``jeqcrit gate``
+     - build/checks/CORNER/playback.json, signoff/pending
+     - GATE PASS or GATE FAIL and the exit status
+   * - sign-off
+     - ``signoff run signoff/ci.toml``
+     - the Liberty named in signoff/ci.toml
+     - the sign-off verdict
+
+Extraction gives the netlists junction areas and wiring capacitance.
+Characterisation reads only build/netlists, while playback reads the copy in
+build/extracted. A damaged characterisation netlist therefore shows up as a
+disagreement in playback.
+
+Each simulation uses the combined device models of the PDK, in the section of
+the corner's process (tt, ss or ff). The corners are read from
+signoff/jeqcrit.limits.toml, and the name of a corner must spell its process,
+temperature and voltage.
+
+Only a sign-off run whose last line is SIGNOFF PASS signs the library off.
+SIGNOFF OPEN means that every failing item stands in signoff/pending.
+
+ngspice sessions
+================
+
+A session is one worker process holding one libngspice instance, which is
+loaded through ctypes. A session sources one deck, holding the corner's
+models, the cell netlists that the bench needs and the bench itself. A
+second ``source`` is refused with an error, because each further deck
+sourced into the same instance loads more slowly than the one before. A new
+circuit therefore needs a new session.
+
+Between runs, ``alter`` changes the ramp of the switching input, the value
+of the load capacitor and the two strike sources, each only when its value
+differs from the last run. The transient then runs in the background with
+``bg_tran``, and ngspice reports each accepted time point through the data
+callback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+     - reason
+   * - ngbehavior
+     - hsa
+     - needed by the netlists of the kit
+   * - ng_nomodcheck
+     - set
+     - shortens loading
+   * - num_threads, OMP_NUM_THREADS
+     - 1
+     - one thread a run
+   * - noaskquit, nomoremode
+     - set
+     - no prompt can stop a run
+   * - HOME and working folder
+     - the run folder
+     - no .spiceinit is read
+   * - step limit
+     - 40,000 accepted time points on the bench
+     - a run is limited by a count, not by seconds
+
+The step limit is counted in the data callback. A run that passes it is
+halted with ``bg_halt`` and fails with the step limit as its reason.
+
+The same callback ends a run early. After the input ramp has ended, and on a
+struck run after twice the time from the start of the pulse to its peak
+current, the run stops once the output and the filter output are both
+within 2 % of Vdd of their final rail. Past its peak the pulse only weakens,
+so a node and a filter that are back at their rail stay there. A run that
+has not settled 40 ns after that time fails.
+
+The function ngSpice_nospiceinit crashes in this libngspice when it is called
+before ngSpice_Init, so it cannot be used to switch off the .spiceinit file.
+HOME is pointed at the run folder instead, which is also the working folder,
+and a session refuses to start if a .spiceinit lies there.
+
+A run that fails to converge, reaches the step limit, has no accepted time
+point, does not settle or lacks a crossing is recorded with its reason. It
+is never given a default value, and the table that needed it fails.
+
+The runs go to a pool of worker processes (``--jobs``, one per core by
+default), with one task to a process. A task is one output edge of one arc
+of one cell at one corner, with all its points in one session, or the
+pin-capacitance runs of one cell. Sequential cells are started first,
+because they take longest. Each task has its own run folder,
+build/runs/RUN/CELL_ARC_EDGE, which holds the filled-in deck and the ngspice
+log. The run's summary.json holds the run counts and times that
+``jeqcrit budget`` prints.
+
+Bench
+=====
+
+The deck template jeqcrit/decks/bench.sp is filled in for each arc edge and
+written into the run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - nodes
+     - purpose
+   * - vpwr, vgnd
+     - vpwr, vgnd
+     - supply at the corner's voltage, and ground
+   * - vin_PIN
+     - the input pin
+     - a straight ramp on the switching input, a DC level on the others
+   * - xdut
+     - the cell's ports
+     - the extracted cell, with VPB on vpwr and VNB on vgnd
+   * - cload
+     - output to vgnd
+     - the load capacitor, set to the load point
+   * - ecopy
+     - fin, controlled by the output
+     - unity-gain voltage-controlled source that copies the output
+   * - xfilter1, xfilter2
+     - fin to filter1, filter1 to filter2
+     - the filter, two sky130_fd_sc_hd__inv_1 in series
+   * - istrike_gnd
+     - output to vgnd
+     - the pulse on a rising output edge
+   * - istrike_vdd
+     - vpwr to output
+     - the pulse on a falling output edge
+
+The bench runs with reltol set to 1e-4 and a maximum time step of 2 ps. The
+switching input is a straight ramp that starts at 20 ps. Its 20-80 % time
+is the index transition, so the full ramp lasts the transition divided by
+0.6. Delay is measured from the midpoint of the ramp to the Vdd/2 crossing of
+the output, and the output transition from 20 % to 80 % of Vdd, as in the
+kit's Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - output edge
+     - switching input
+     - other inputs
+     - output before the edge
+   * - sky130_fd_sc_hd__dfxtp_1
+     - CLK to Q
+     - rise
+     - CLK rises
+     - D high
+     - low
+   * - sky130_fd_sc_hd__dfxtp_1
+     - CLK to Q
+     - fall
+     - CLK rises
+     - D low
+     - high
+   * - sky130_fd_sc_hd__inv_1
+     - A to Y
+     - rise
+     - A falls
+     - none
+     - low
+   * - sky130_fd_sc_hd__inv_1
+     - A to Y
+     - fall
+     - A rises
+     - none
+     - high
+
+The stored state of a flop is set by ``.nodeset`` on the node that drives
+the gates of the output stage. That node is found in the extracted netlist as
+the one gate node of the devices whose drain or source is the output pin,
+and it is set to the opposite of the output's starting level. A nodeset on
+the output pin itself does not reach the latch, because the pin sits behind
+an inverter. A run whose output starts more than 10 % of Vdd away from its
+expected level fails.
+
+Soft-delay bench
+================
+
+The soft-delay bench follows the testbench of Soft Delay Error Analysis in
+Logic Circuits, Section IV, Step 1, applied to the output of each arc. The
+filter is driven through ecopy, which copies the struck output with unity
+gain. The filter therefore adds no capacitance to the node, and the load
+capacitor is the whole load. The load axis is the kit's seven load points of
+the cell's arc, starting at 0.5 fF, and it has the meaning of the total net
+capacitance that OpenSTA reports for a node.
+
+The pulse is a double exponential that starts at the time t\ :sub:`d`.
+
+.. math::
+
+   I(t) = I_0 \left( e^{-(t - t_d)/\tau_f} - e^{-(t - t_d)/\tau_r} \right),
+   \quad t \ge t_d
+
+.. math::
+
+   Q = I_0 (\tau_f - \tau_r)
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - definition
+   * - time constants
+     - τ\ :sub:`r` is 5 ps and τ\ :sub:`f` is 50 ps
+   * - charge
+     - Q, the integral of the pulse
+   * - direction
+     - from the output to ground through istrike_gnd on a rising output edge,
+       from the supply to the output through istrike_vdd on a falling one
+   * - t\ :sub:`d`
+     - the time at which the output of the clean run, at the same transition
+       and load, crosses Vdd/2
+   * - arrival
+     - the last Vdd/2 crossing of the filter output (filter2) toward its
+       final level
+   * - soft delay
+     - the arrival with the pulse less the arrival of the clean run
+   * - window of vulnerability
+     - the clean output edge from 20 % to 90 % of Vdd when rising, and from
+       80 % to 10 % when falling
+
+Both strike sources are ngspice ``exp`` sources. The one for the other edge
+is set to zero amplitude. The last crossing is taken because a large pulse
+can pull the edge back, and the filter output can then cross Vdd/2 more than
+once. A charge of zero needs no run, and its soft delay is zero.
+
+Tables
+======
+
+Timing tables hold delay (cell_rise, cell_fall) and output transition
+(rise_transition, fall_transition). They start on the index points of the
+kit's table for the same arc, seven transitions and seven loads. Only the
+index points come from the kit, and all values are simulated. Each interval
+of each axis is checked at its midpoint against the mean of the two ends. A
+midpoint passes when the interpolated value is within 2 % of the run or 1
+ps, whichever is larger. A failing midpoint is added to its axis, for three
+rounds at most, and misses left after the last round are recorded with the
+table.
+
+Soft-delay tables start on the grid below, 3 transitions by 11 charges by 7
+loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - variable
+     - first grid
+   * - index_1
+     - input_net_transition (ns)
+     - 0.0230506, 0.1224745, 0.6507428
+   * - index_2
+     - injected_charge (fC)
+     - 0, 0.25, 0.5, 1, 2, 4, 8, 16, 32, 64, 128
+   * - index_3
+     - total_output_net_capacitance (pF)
+     - the load points of the timing tables before refinement
+
+Each interval of each axis is checked at its midpoint. Along charge, the
+run is compared with the monotone piecewise cubic through the curve. Along
+transition and load, it is compared at each non-zero charge with the mean
+of the two neighbouring curves. A midpoint passes when it meets the rule of
+the timing tables and when the charge looked up from the run's soft delay on
+the interpolated curve is within 2 % of the midpoint's charge. The second
+rule matters where the curve is steep or flat, because a small delay
+error there is a large charge error. A failing midpoint is added to its
+axis, for four rounds at most. A midpoint that still fails after the last
+round fails the arc edge.
+
+Soft delay must rise with charge. A table in which it falls is a failed arc
+edge and is not smoothed. A failed grid run also fails the table.
+
+The window of vulnerability is tabulated against input transition and load,
+on the transitions and loads of the soft-delay table, from the clean runs.
+
+Pin capacitance is the charge that an input draws during its swing divided
+by the swing, rising and falling, with a ramp at the middle transition of the
+soft-delay axis.
+
+The runs of an arc edge, each with its result or the reason it failed, stay
+in build/cells/CORNER/CELL.json beside the tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry of an arc edge
+     - content
+   * - timing
+     - index points, delay and transition, and the misses left after refinement
+   * - soft_delay
+     - status, the three axes, the values, the window table, and on failure the
+       reason with its jumps, falls, failed runs or misses
+   * - raw
+     - every clean and struck run
+   * - runs
+     - run count, simulation time, session loading time and worker folder
+
+Steps in charge
+---------------
+
+A step of more than 20 ps between neighbouring charges on a curve of the
+grid is followed by bisection in charge. Each step keeps the half that holds
+the larger part of the rise. If the rise across the bracket shrinks to that
+size or less, the curve is continuous and only steep there. If the bracket
+narrows to 0.1 % of its charge while the rise stays larger, the step is a
+threshold charge, at which the pulse pulls a slow node back across the
+threshold of a filter that has already switched. The bisection takes 20
+steps at most.
+
+A threshold, or a step that bisection does not resolve, fails the arc edge,
+and the jump is recorded in the arc edge's entry. The threshold charge
+tables, and the soft-delay tables on each side of a threshold, are not
+written yet (jeqcrit:feature:threshold_charge_tables).
+
+What is left out
+================
+
+An arc edge whose soft-delay table failed gets no soft-delay table and no
+window table in the Liberty. Its raw points stay in build/cells. Rows of
+signoff/pending also leave parts out of the Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row of signoff/pending
+     - effect on the Liberty
+   * - NAME:liberty:CELL/CORNER/present
+     - the cell is left out of the Liberty of that corner, NAME being the
+       sign-off configuration (``--config``, ci by default)
+   * - jeqcrit:soft_delay:CELL/ARC/EDGE/CORNER
+     - the soft-delay and window tables of that arc edge are left out, ARC
+       being the related pin and the output pin (CLK_Q) and EDGE rise or fall
+
+Each row is a key followed by its reason, and a line of another form is an
+error.
+
+Liberty
+=======
+
+Each corner has one Liberty file, with the timing and soft-delay tables of
+the cells that are written. Its thresholds follow the kit's Liberty, time is
+in ns and capacitance in pF. Soft delay sits in groups declared
+with ``define_group``, inside the timing group of the arc whose output it
+stretches. OpenSTA skips such groups without a warning. OpenSTA does warn on
+an ``lu_table_template`` whose variable it does not know, and the soft-delay
+tables therefore use a separate template group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - kind
+     - content
+   * - charge_unit
+     - library attribute
+     - "1fC"
+   * - pulse_rise_tau, pulse_fall_tau
+     - library attributes
+     - τ\ :sub:`r` and τ\ :sub:`f` of the pulse in ns
+   * - soft_delay_template
+     - library group
+     - variable_1 is input_net_transition, variable_2 is injected_charge and
+       variable_3 is total_output_net_capacitance
+   * - soft_delay_rise, soft_delay_fall
+     - timing groups
+     - soft delay (ns) of the rising or falling output edge, one row of
+       values for each pair of transition and charge, along load
+   * - vulnerability_window_rise, vulnerability_window_fall
+     - timing groups
+     - window of vulnerability (ns) on the standard delay template
+   * - threshold_charge_rise, threshold_charge_fall
+     - timing groups
+     - declared, not written yet
+
+Beside these groups each cell holds its area, power and ground pins, the ff
+group of a flop, input pin capacitance, output functions and max_capacitance,
+and the timing tables. Constraints, internal power and leakage are not
+characterised yet.
+
+Lookup
+======
+
+The module jeqcrit.lookup reads the soft-delay and window tables of all cells
+back from a Liberty file. A soft-delay value at a transition, charge and
+load is found in two steps. The curve over charge is interpolated linearly
+in transition and load from the four neighbouring curves, and this curve is
+then interpolated in charge with a monotone piecewise cubic. The inverse,
+the charge that gives a soft delay at a transition and load, is solved on
+the same interpolated curve and returns the smallest such charge. The window
+table is interpolated linearly in transition and load.
+
+A transition, charge, load or soft delay beyond its table is an error and is
+never extrapolated. A table whose values are garbled, or whose count of
+values does not match its axes, is an error too.
+
+Playback
+========
+
+Playback compares the Liberty with fresh bench runs on build/extracted, at
+points that the tables did not see. The points are drawn once with a seed
+(``jeqcrit cases``) and committed in tests/cases/, with the seed and the
+command that drew them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - points of each arc edge
+     - transition
+     - charge
+     - load
+   * - six interior points
+     - first to second-last point
+     - first non-zero to second-last point
+     - first to second-last point
+   * - one in the last transition interval
+     - last interval
+     - interior
+     - interior
+   * - one in the last charge interval
+     - interior
+     - last interval
+     - interior
+   * - one in the last load interval
+     - interior
+     - interior
+     - last interval
+   * - one in the last interval of all three
+     - last interval
+     - last interval
+     - last interval
+
+The intervals are those of the first grid of the soft-delay table.
+Transitions are drawn uniformly, and charges and loads uniformly on a
+logarithmic scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - passes when
+   * - soft-delay playback
+     - at each point, the table is within 5 % of the run or 2 ps, whichever
+       is larger
+   * - window playback
+     - the same bound, at the transitions and loads of the soft-delay points
+   * - injected charge
+     - at each point, the integral of the source current is within 1 % of
+       the stated charge
+
+Each check gives one verdict for each arc edge, with its worst point. A run
+that fails, or a point out of the table's range, is a failed point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - verdict
+     - meaning
+   * - pass
+     - all points within their bound
+   * - miss
+     - a point beyond its bound
+   * - failed
+     - a run failed or a point was out of range
+   * - absent
+     - the Liberty holds no such table
+
+The report goes to build/checks/CORNER/playback.json and a summary is
+printed. Playback itself always exits with success, and the gate judges the
+report.
+
+Gate
+====
+
+``jeqcrit gate`` fails, and with it CI, when any of the following holds.
+
+* signoff/pending cannot be read.
+* A row of signoff/pending names an accuracy check. These are the rows
+  NAME:reference of signoff's kit median and the rows jeqcrit:check for
+  kit_median, playback, window_playback, bisection and timed_paths.
+* The playback report is missing, or a playback job crashed.
+* A soft-delay or window table that the Liberty holds has the verdict miss
+  or failed.
+* The injected-charge check of an arc edge has the verdict miss or failed.
+* A soft-delay table is absent from the Liberty, and neither its arc edge nor
+  its cell is left out by a row of signoff/pending.
+* An arc edge of a sample cell that is not left out has no playback points.
+
+The gate prints one GATE FAIL line for each problem and ends with GATE PASS
+or GATE FAIL. An accuracy miss cannot be excused by a pending row.
+
+CI runs ``make check`` with two jobs. It runs the unit tests, the sample,
+playback, the gate and ``signoff run signoff/ci.toml`` in this order and
+stops at the first step that fails, which fails CI. CI prints signoff/pending
+in either case.
+
+Command line
+============
+
+The package runs as ``python3 -m jeqcrit COMMAND``. CORNER defaults to
+tt_025C_1v80 and CELLS to the CI sample. A cell may be named in full or by
+its short name (dfxtp_1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - options
+     - action
+   * - characterise
+     - ``--corner``, ``--cells``, ``--jobs`` (cores by default), ``--run``
+       (a name from the date and time by default), ``--no-soft-delay``
+     - simulates the cells into build/cells/CORNER, and exits with 1 if a
+       task failed
+   * - liberty
+     - ``--corner``, ``--cells``, ``--pending`` (signoff/pending),
+       ``--config`` (ci)
+     - writes build/lib/CORNER from build/cells/CORNER and prints the cells
+       written
+   * - cases
+     - ``--corner``, ``--cells``, ``--seed`` (required), ``--out`` (required)
+     - draws the fixed playback points once
+   * - playback
+     - ``--corner``, ``--cases`` (tests/cases/playback_CORNER.json),
+       ``--jobs``, ``--run``
+     - runs the bench at the fixed points against the Liberty
+   * - budget
+     - ``--run`` (required)
+     - prints the run counts and times of a run as a table
+   * - gate
+     - ``--corner``, ``--cells``, ``--pending``, ``--config``
+     - fails unless every written soft-delay table passed playback
+
+.. list-table::
+   :header-rows: 1
+
+   * - make target
+     - action
+   * - netlists
+     - extracts the sample cells into build/extracted and copies them to
+       build/netlists
+   * - sample
+     - netlists, then characterise and liberty for the sample
+   * - playback
+     - playback of the sample's Liberty
+   * - gate
+     - the gate
+   * - signoff
+     - ``signoff run signoff/ci.toml``
+   * - test
+     - the unit tests with pytest
+   * - check
+     - test, sample, playback, gate and signoff in this order, printing the
+       time of each step
+   * - clean
+     - removes build
+
+The variables PYTHON, JOBS (the number of cores by default), CORNER and RUN
+(sample by default) are passed to these commands.

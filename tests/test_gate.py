@@ -1,0 +1,97 @@
+import json
+
+import pytest
+
+from jeqcrit import cli, corners, pending
+
+CELL = "sky130_fd_sc_hd__inv_1"
+
+
+def verdict(edge, table, status):
+    return {"cell": CELL, "related": "A", "pin": "Y", "edge": edge, "table": table, "status": status,
+            "points": []}
+
+
+def setup(tmp_path, monkeypatch, statuses, rows=""):
+    monkeypatch.chdir(tmp_path)
+    corner = corners.get("tt_025C_1v80")
+    report = tmp_path / "build" / "checks" / corner.name / "playback.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    verdicts = [verdict(edge, table, statuses.get((edge, table), "pass"))
+                for edge in ("rise", "fall") for table in ("soft_delay", "window", "injected_charge")]
+    report.write_text(json.dumps({"crashed": [], "verdicts": verdicts}))
+    (tmp_path / "pending").write_text(rows)
+    return cli.gate(corner, [CELL], tmp_path / "pending", "ci")
+
+
+def test_all_passing_is_no_problem(tmp_path, monkeypatch):
+    assert setup(tmp_path, monkeypatch, {}) == []
+
+
+def test_a_written_table_that_missed_fails(tmp_path, monkeypatch):
+    problems = setup(tmp_path, monkeypatch, {("fall", "soft_delay"): "miss"})
+
+    assert len(problems) == 1 and "soft_delay_fall" in problems[0]
+
+
+def test_an_absent_table_must_be_listed(tmp_path, monkeypatch):
+    statuses = {("fall", "soft_delay"): "absent", ("fall", "window"): "absent"}
+    unlisted = setup(tmp_path, monkeypatch, statuses)
+    listed = setup(tmp_path, monkeypatch, statuses,
+                   f"jeqcrit:soft_delay:{CELL}/A_Y/fall/tt_025C_1v80 left out: worst error 7.1%\n")
+
+    assert len(unlisted) == 1 and "not on the pending list" in unlisted[0]
+    assert listed == []
+
+
+def test_missing_report_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "pending").write_text("")
+    problems = cli.gate(corners.get("tt_025C_1v80"), [CELL], tmp_path / "pending", "ci")
+
+    assert problems and "missing" in problems[0]
+
+
+def test_an_edge_without_points_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    report = tmp_path / "build" / "checks" / "tt_025C_1v80" / "playback.json"
+    report.parent.mkdir(parents=True)
+    report.write_text(json.dumps({"crashed": [], "verdicts": [verdict("rise", "soft_delay", "pass")]}))
+    (tmp_path / "pending").write_text("")
+    problems = cli.gate(corners.get("tt_025C_1v80"), [CELL], tmp_path / "pending", "ci")
+
+    assert any("A_Y fall has no playback points" in p for p in problems)
+
+
+@pytest.mark.parametrize("key", ["ci:reference", "ci:reference:tt_025C_1v80/extracted",
+                                 "jeqcrit:check:playback", "jeqcrit:check:timed_paths",
+                                 "jeqcrit:check:bisection/inv_1"])
+def test_accuracy_rows_fail(tmp_path, monkeypatch, key):
+    problems = setup(tmp_path, monkeypatch, {}, f"{key} missed by 3%\n")
+
+    assert problems and "accuracy check" in problems[0]
+
+
+def test_rows_that_are_not_accuracy_checks_pass(tmp_path, monkeypatch):
+    rows = ("jeqcrit:feature:critical_charge not built yet\n"
+            "ci:liberty:ss_100C_1v60/present not characterised yet\n"
+            "jeqcrit:check:reference_decks not written yet\n")
+
+    assert setup(tmp_path, monkeypatch, {}, rows) == []
+
+
+def test_garbled_pending_row_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("this row has no key\n")
+
+    with pytest.raises(pending.PendingError):
+        pending.read(path)
+
+
+def test_left_out_cells_and_edges_are_read():
+    rows = [("ci:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present", "kit median 31%"),
+            ("ci:liberty:sky130_fd_sc_hd__inv_1/ss_100C_1v60/present", "other corner"),
+            (f"jeqcrit:soft_delay:{CELL}/A_Y/rise/tt_025C_1v80", "worst 7%")]
+
+    assert pending.left_out_cells(rows, "ci", "tt_025C_1v80") == {"sky130_fd_sc_hd__inv_1"}
+    assert pending.left_out_soft_delay(rows, "tt_025C_1v80") == {(CELL, "A_Y", "rise")}
