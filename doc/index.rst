@@ -206,8 +206,15 @@ written into the run folder.
      - vpwr to output
      - the pulse on a falling output edge
 
-The bench runs with reltol set to 1e-4 and a maximum time step of 2 ps. The
-switching input is a straight ramp that starts at 20 ps. Its 20-80 % time
+The bench runs with reltol set to 1e-4. Clean runs, which give the timing
+tables and the window, use a maximum time step of 2 ps. Runs for soft delay
+use a maximum time step of 5 ps and breakpoints from the start of the pulse,
+0.5 ps apart at first and 50 ps apart at the end, 800 ps after it. The
+breakpoints are set through ngSpice_SetBkpt while the analysis starts. A PWL
+source that carried the pulse on the same vertices stopped with "timestep
+too small" on dfxtp_1, so the pulse stays an ``exp`` source.
+
+The switching input is a straight ramp that starts at 20 ps. Its 20-80 % time
 is the index transition, so the full ramp lasts the transition divided by
 0.6. Delay is measured from the midpoint of the ramp to the Vdd/2 crossing of
 the output, and the output transition from 20 % to 80 % of Vdd, as in the
@@ -296,15 +303,20 @@ The pulse is a double exponential that starts at the time t\ :sub:`d`.
      - the last Vdd/2 crossing of the filter output (filter2) toward its
        final level
    * - soft delay
-     - the arrival with the pulse less the arrival of the clean run
+     - the arrival with the pulse less the arrival of the reference run, a
+       run with zero charge and the same breakpoints
    * - window of vulnerability
      - the clean output edge from 20 % to 90 % of Vdd when rising, and from
        80 % to 10 % when falling
 
-Both strike sources are ngspice ``exp`` sources. The one for the other edge
+Both strike sources are ngspice ``exp`` sources with both delays at
+t\ :sub:`d`, which gives the double exponential. The one for the other edge
 is set to zero amplitude. The last crossing is taken because a large pulse
 can pull the edge back, and the filter output can then cross Vdd/2 more than
-once. A charge of zero needs no run, and its soft delay is zero.
+once. The reference run is the run at zero charge. Because it lands on the
+same breakpoints as the struck runs, the difference of the two arrivals
+carries little numerical noise, which matters at the smallest charges, where
+soft delay is a fraction of a picosecond.
 
 Tables
 ======

@@ -120,20 +120,15 @@ def _charge_error(charges, curve, soft_delay, charge):
         if charge != charges[-1] or soft_delay < curve[-1]:
             return None, str(error)
         # A run above the table's top at the last charge has no inverse on the
-        # table, so its charge error is taken along the curve's end slope.
-        slope = _end_slope(charges, curve)
+        # table, so its charge error is taken along the last interval's secant;
+        # the cubic's own end slope is often zero there.
+        slope = (curve[-1] - curve[-2]) / (charges[-1] - charges[-2])
         if slope <= 0:
             return None, str(error)
         return charges[-1] + (soft_delay - curve[-1]) / slope, None
     except ValueError as error:
         return None, str(error)
     return found, None
-
-
-def _end_slope(charges, curve):
-    step = 1e-6 * (charges[-1] - charges[-2])
-    at = charges[-1] - step
-    return (curve[-1] - float(table.pchip(charges, curve)(at))) / step
 
 
 def _threshold(points, slew, load, low, high):

@@ -101,11 +101,11 @@ def main(argv=None):
     play.add_argument("--run")
     report = commands.add_parser("budget", help="print the run counts and times of a run")
     report.add_argument("--run", required=True)
-    gate = commands.add_parser("gate", help="fail unless every written soft-delay table passed playback")
-    gate.add_argument("--corner", default=DEFAULT_CORNER)
-    gate.add_argument("--cells", nargs="+", default=list(SAMPLE))
-    gate.add_argument("--pending", default="signoff/pending")
-    gate.add_argument("--config", default="ci")
+    judge = commands.add_parser("gate", help="fail unless every written soft-delay table passed playback")
+    judge.add_argument("--corner", default=DEFAULT_CORNER)
+    judge.add_argument("--cells", nargs="+", default=list(SAMPLE))
+    judge.add_argument("--pending", default="signoff/pending")
+    judge.add_argument("--config", default="ci")
     args = parser.parse_args(argv)
 
     if args.command == "characterise":

@@ -138,3 +138,16 @@ def test_spiceinit_refused(tmp_path):
 
     assert result["text"] is not None
     assert ".spiceinit" in result["text"]
+
+
+def test_breakpoints_are_landed_on(tmp_path):
+    result = run(tmp_path, """
+        session = Session()
+        session.source("rc.cir")
+        marks = [0.5003e-9, 0.7771e-9]
+        session.tran(1e-12, 1e-9, max_step=20e-12, breakpoints=marks)
+        time = session.vector("time")
+        print(json.dumps({"gaps": [float(np.min(np.abs(time - mark))) for mark in marks]}))
+    """)
+
+    assert max(result["gaps"]) < 1e-16
