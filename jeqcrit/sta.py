@@ -10,17 +10,14 @@ class StaError(RuntimeError):
     pass
 
 
-def read_liberty(paths, timeout=300):
+def read_liberty(paths):
     """Reads Liberty files in OpenSTA; any warning or error fails."""
     binary = shutil.which("sta")
     if binary is None:
         raise StaError("OpenSTA (sta) is not on PATH")
     env = dict(os.environ, JEQCRIT_LIBS=" ".join(str(Path(p).resolve()) for p in paths))
-    try:
-        done = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise StaError(f"sta did not finish reading {paths}") from error
+    done = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=env,
+                          capture_output=True, text=True)
     text = done.stdout + done.stderr
     problems = [line for line in text.splitlines()
                 if line.startswith(("Warning", "Error", "JEQCRIT ERROR")) or " warning " in line.lower()]

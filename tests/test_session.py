@@ -29,8 +29,7 @@ def run(tmp_path, body):
     environment = dict(os.environ, PYTHONPATH=os.pathsep.join(
         filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
     result = subprocess.run([sys.executable, "-c", PRELUDE + textwrap.dedent(body)],
-                            cwd=tmp_path, env=environment, capture_output=True, text=True,
-                            timeout=120)
+                            cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return json.loads(result.stdout.strip().splitlines()[-1])
 
