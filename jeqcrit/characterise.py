@@ -13,6 +13,10 @@ from .ngspice import NgspiceError, RunFailed
 FAILURES = (RunFailed, MeasureError)
 
 
+class RunLimit(RuntimeError):
+    pass
+
+
 def _insert(axis, value):
     if value not in axis:
         bisect.insort(axis, value)
@@ -21,14 +25,20 @@ def _insert(axis, value):
 class Points:
     """Cached runs of one bench, in ns, pF and fC."""
 
-    def __init__(self, bench):
+    def __init__(self, bench, limit=None):
         self.bench = bench
+        self.limit = limit
         self.clean_runs = {}
         self.strike_runs = {}
+
+    def _count(self):
+        if self.limit is not None and self.bench.runs >= self.limit:
+            raise RunLimit(f"the bench reached its limit of {self.limit} runs")
 
     def clean(self, slew, load):
         key = (slew, load)
         if key not in self.clean_runs:
+            self._count()
             try:
                 result = self.bench.clean(slew * NS, load * PF)
                 self.clean_runs[key] = {name: value / NS for name, value in result.items()}
@@ -44,6 +54,7 @@ class Points:
         if "failed" in clean:
             self.strike_runs[key] = {"failed": "clean run failed: " + clean["failed"]}
             return self.strike_runs[key]
+        self._count()
         try:
             result = self.bench.arrival(slew * NS, load * PF, charge * FC, clean["td"] * NS)
             self.strike_runs[key] = {"arrival": result["arrival"] / NS}
@@ -156,9 +167,18 @@ def _threshold(points, slew, load, low, high):
 
 def soft_delay(points, transitions=grids.SOFT_TRANSITIONS, loads=grids.SOFT_LOADS,
                charges=grids.CHARGES, rounds=grids.SOFT_ROUNDS, progress=None):
+    state = {}
+    try:
+        return _soft_delay(points, transitions, loads, charges, rounds, progress, state)
+    except RunLimit as error:
+        return {"status": "failed", "reason": f"{error} in round {len(state.get('history', []))}",
+                "rounds": state.get("history", []), "misses": state.get("misses", [])}
+
+
+def _soft_delay(points, transitions, loads, charges, rounds, progress, state):
     ts, cs, qs = list(transitions), list(loads), list(charges)
     checked = {}
-    history = []
+    history = state["history"] = []
     misses = []
     for round_ in range(rounds + 1):
         # grid
@@ -191,7 +211,7 @@ def soft_delay(points, transitions=grids.SOFT_TRANSITIONS, loads=grids.SOFT_LOAD
 
         # midpoints along charge
         split = {"t": set(), "c": set(), "q": set()}
-        misses = []
+        misses = state["misses"] = []
         for t in ts:
             for c in cs:
                 curve = curves[t, c]
@@ -285,7 +305,7 @@ def bench_job(job):
     began = time.perf_counter()
     bench = Bench(cell, arc, job["edge"], corner, job["netlists"], job["run_dir"])
     loaded = time.perf_counter() - began
-    points = Points(bench)
+    points = Points(bench, job.get("run_limit", grids.RUN_LIMIT))
     result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name}
     transitions = job.get("transitions", grids.TRANSITIONS)
     loads = job["loads"]

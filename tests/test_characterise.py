@@ -149,3 +149,15 @@ def test_midpoint_rule_just_inside_and_past():
     assert not grids.within(1.0201, 1.0)
     assert grids.within(0.0109, 0.010)
     assert not grids.within(0.0111, 0.010)
+
+
+def test_run_limit_fails_the_table_with_its_reason():
+    def kinked(t, q, c):
+        return 0.001 * q + (0.2 * (q - 2.7) if q > 2.7 else 0.0)
+
+    synthetic = Synthetic(kinked)
+    result = characterise.soft_delay(Points(synthetic, limit=400), **AXES)
+
+    assert result["status"] == "failed"
+    assert "limit of 400 runs" in result["reason"]
+    assert synthetic.runs == 400
