@@ -4,7 +4,7 @@ CORNER ?= tt_025C_1v80
 SAMPLE = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1
 RUN ?= sample
 
-.PHONY: netlists sample playback gate signoff check test clean
+.PHONY: netlists sample playback reference gate signoff check test clean
 
 netlists:
 	rm -rf build/extracted build/netlists
@@ -19,6 +19,9 @@ sample: netlists
 playback:
 	$(PYTHON) -m jeqcrit playback --corner $(CORNER) --jobs $(JOBS) --run $(RUN)
 
+reference:
+	$(PYTHON) -m jeqcrit reference --corner $(CORNER) --run $(RUN)
+
 gate:
 	$(PYTHON) -m jeqcrit gate --corner $(CORNER) --cells $(SAMPLE)
 
@@ -29,7 +32,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check:
-	@for step in test sample playback gate signoff; do \
+	@for step in test sample playback reference gate signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "== step $$step took $$(( $$(date +%s) - start )) s"; \

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, corners, kit, liberty, pending, playback, pool, sta
+from . import cells, corners, kit, liberty, pending, playback, pool, reference, sta
 from .capacitance import capacitance_job
 from .characterise import bench_job
 
@@ -99,6 +99,9 @@ def main(argv=None):
     play.add_argument("--cases")
     play.add_argument("--jobs", type=int, default=os.cpu_count())
     play.add_argument("--run")
+    hand = commands.add_parser("reference", help="run the hand-written reference decks against the raw points")
+    hand.add_argument("--corner", default=DEFAULT_CORNER)
+    hand.add_argument("--run")
     report = commands.add_parser("budget", help="print the run counts and times of a run")
     report.add_argument("--run", required=True)
     judge = commands.add_parser("gate", help="fail unless every written soft-delay table passed playback")
@@ -136,6 +139,20 @@ def main(argv=None):
         cases = args.cases or f"tests/cases/playback_{corner.name}.json"
         report = playback.run(corner.name, lib_path(corner), cases, args.jobs, run_name(args.run))
         print_playback(report)
+        return 0
+    if args.command == "reference":
+        corner = corners.get(args.corner)
+        results = reference.run(run_name(args.run))
+        out = Path("build/checks") / corner.name / "reference.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(results, indent=1))
+        for entry in results:
+            if entry["status"] == "failed":
+                print(f"  failed {entry['deck']}: {entry['reason']}")
+                continue
+            for row in entry["rows"]:
+                print(f"  {row['status']:6} {entry['deck']} {row['figure']}: deck {row['deck']:.3f}, "
+                      f"characterised {row['characterised']:.3f} ({row['error']:+.3f}, bound {row['allowed']:.3f})")
         return 0
     if args.command == "budget":
         print(budget(args.run))
@@ -191,6 +208,14 @@ def gate(corner, cell_names, pending_path, config):
     report = json.loads(report_path.read_text())
     for crash in report["crashed"]:
         problems.append(f"playback job crashed: {crash['error']}")
+    hand_path = Path("build/checks") / corner.name / "reference.json"
+    if not hand_path.exists():
+        problems.append(f"{hand_path} is missing")
+    else:
+        for entry in json.loads(hand_path.read_text()):
+            if entry["status"] != "pass":
+                problems.append(f"reference deck {entry['deck']} {entry['status']}: "
+                                f"{entry.get('reason') or entry.get('rows')}")
     listed = pending.left_out_soft_delay(rows, corner.name)
     cells_out = pending.left_out_cells(rows, config, corner.name)
     seen = set()

@@ -12,7 +12,7 @@ def verdict(edge, table, status):
             "points": []}
 
 
-def setup(tmp_path, monkeypatch, statuses, rows=""):
+def setup(tmp_path, monkeypatch, statuses, rows="", hand_status="pass"):
     monkeypatch.chdir(tmp_path)
     corner = corners.get("tt_025C_1v80")
     report = tmp_path / "build" / "checks" / corner.name / "playback.json"
@@ -20,6 +20,8 @@ def setup(tmp_path, monkeypatch, statuses, rows=""):
     verdicts = [verdict(edge, table, statuses.get((edge, table), "pass"))
                 for edge in ("rise", "fall") for table in ("soft_delay", "window", "injected_charge")]
     report.write_text(json.dumps({"crashed": [], "verdicts": verdicts}))
+    hand = report.parent / "reference.json"
+    hand.write_text(json.dumps([{"deck": "deck.sp", "status": hand_status}]))
     (tmp_path / "pending").write_text(rows)
     return cli.gate(corner, [CELL], tmp_path / "pending", "ci")
 
@@ -95,3 +97,9 @@ def test_left_out_cells_and_edges_are_read():
 
     assert pending.left_out_cells(rows, "ci", "tt_025C_1v80") == {"sky130_fd_sc_hd__inv_1"}
     assert pending.left_out_soft_delay(rows, "tt_025C_1v80") == {(CELL, "A_Y", "rise")}
+
+
+def test_a_reference_deck_that_missed_fails(tmp_path, monkeypatch):
+    problems = setup(tmp_path, monkeypatch, {}, hand_status="miss")
+
+    assert len(problems) == 1 and "reference deck" in problems[0]
