@@ -12,7 +12,8 @@ def test_every_deck_names_its_point():
     decks = sorted(DECKS.glob("*.sp"))
     points = [reference.point(deck.read_text()) for deck in decks]
 
-    assert {(p["arc"], p["edge"]) for p in points} == {("CLK_Q", "rise"), ("CLK_Q", "fall")}
+    assert {(p["arc"], p["edge"]) for p in points} == {("CLK_Q", "rise"), ("CLK_Q", "fall"),
+                                                        ("A_Y", "rise"), ("A_Y", "fall")}
     assert all(p["charge"] == 8 and p["corner"] == "tt_025C_1v80" for p in points)
 
 

@@ -1,0 +1,34 @@
+* reference deck: sky130_fd_sc_hd__inv_1 A to Y, rising Y, soft delay and window at one point
+* jeqcrit: cell=sky130_fd_sc_hd__inv_1 arc=A_Y edge=rise transition=0.1224745 load=0.00356533 charge=8 corner=tt_025C_1v80
+* point: A transition 0.1224745 ns (20-80 %), load 3.56533 fF, charge 8 fC, tt_025C_1v80
+* ramp: 0.1224745 ns / 0.6 = 204.1242 ps from 1.8 to 0 V, starting at 20 ps
+* pulse: I0 = Q / (tf - tr) = 8 fC / (50 ps - 5 ps) = 177.78 uA, from Y to ground on the rising edge
+.lib "{models}" tt
+.include "{netlists}/sky130_fd_sc_hd__inv_1.spice"
+.temp 25
+.option reltol=1e-4
+vpwr vpwr 0 1.8
+va a 0 pwl(0 1.8 20p 1.8 224.1242p 0)
+xdut a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1
+cload y 0 3.56533f
+* filter through a unity-gain copy of Y
+ecopy fin 0 y 0 1
+xf1 fin 0 0 vpwr vpwr f1 sky130_fd_sc_hd__inv_1
+xf2 f1 0 0 vpwr vpwr f2 sky130_fd_sc_hd__inv_1
+istrike y 0 exp(0 0 1n 5p 1n 50p)
+.control
+tran 1p 1n 0 2p
+meas tran td when v(y)=0.9 rise=1
+meas tran clean when v(f2)=0.9 rise=last
+meas tran edge_start when v(y)=0.36 rise=1
+meas tran edge_end when v(y)=1.62 rise=1
+let window = (edge_end - edge_start) * 1e12
+echo "window_ps = $&window"
+* the pulse starts where the clean Y crosses Vdd/2
+alter @istrike[exp] = [ 0 177.7778e-6 $&td 5e-12 $&td 50e-12 ]
+tran 1p 1.5n 0 2p
+meas tran struck when v(f2)=0.9 rise=last
+let soft = (struck - tran1.clean) * 1e12
+echo "soft_delay_ps = $&soft"
+.endc
+.end
