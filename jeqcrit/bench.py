@@ -189,7 +189,7 @@ class Bench:
         tail = CHARGE_TAILS * TAU_FALL if with_charge else 2 * pulse_peak()
         time, out, filtered = self._run(max(START + ramp(slew), td + tail), SOFT_MAX_STEP,
                                         pulse_breakpoints(td))
-        result = {"arrival": measure.cross(time, filtered, 0.5 * self.vdd, self.rising, "last")}
+        result = {"arrival": measure.cross_cubic(time, filtered, 0.5 * self.vdd, self.rising, "last")}
         if with_charge:
             on = "gnd" if self.rising else "vdd"
             current = self.session.vector(f"@istrike_{on}[current]")

@@ -79,3 +79,32 @@ def integral(time, wave, start=None, stop=None):
     if np.count_nonzero(keep) < 2:
         raise MeasureError("too few points to integrate")
     return float(np.trapezoid(wave[keep], time[keep]))
+
+
+def cross_cubic(time, wave, level, rising, which="first", after=None):
+    """As cross, but the crossing is solved on the cubic through the four
+    samples around it, which keeps the error of coarse steps far below that of
+    a straight line between two samples."""
+    at = cross(time, wave, level, rising, which, after)
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    right = int(np.searchsorted(time, at, side="left"))
+    right = min(max(right, 2), time.size - 2)
+    window = slice(right - 2, right + 2)
+    t, v = time[window], wave[window]
+    if np.any(np.diff(t) <= 0):
+        return at
+    centre, scale = t[1], t[2] - t[1]
+    coefficients = np.polyfit((t - centre) / scale, v - level, 3)
+    low, high = (t[1] - centre) / scale, (t[2] - centre) / scale
+    f_low, f_high = np.polyval(coefficients, low), np.polyval(coefficients, high)
+    if f_low * f_high > 0:
+        return at
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        f_middle = np.polyval(coefficients, middle)
+        if f_low * f_middle <= 0:
+            high = middle
+        else:
+            low, f_low = middle, f_middle
+    return float(centre + 0.5 * (low + high) * scale)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jeqcrit.measure import MeasureError, cross, edge, integral
+from jeqcrit.measure import MeasureError, cross, cross_cubic, edge, integral
 
 VDD = 1.8
 PS = 1e-12
@@ -143,3 +143,31 @@ def test_integral_double_exponential():
 
     # charge is I0 * (50 ps - 5 ps)
     assert integral(time, wave) == pytest.approx(current * 45 * PS, rel=0.01)
+
+
+def test_cubic_crossing_beats_a_straight_line_on_coarse_steps():
+    # an RC edge from 40 ps with a 30 ps time constant, sampled every 7 ps
+    time = np.arange(0.0, 300e-12, 7e-12)
+    true = 40e-12 + 30e-12 * np.log(2)
+    wave = np.where(time > 40e-12, 1.8 * (1 - np.exp(-(time - 40e-12) / 30e-12)), 0.0)
+
+    linear = cross(time, wave, 0.9, rising=True)
+    cubic = cross_cubic(time, wave, 0.9, rising=True)
+
+    assert abs(cubic - true) < 0.1 * abs(linear - true)
+    assert abs(cubic - true) < 0.02e-12
+
+
+def test_cubic_crossing_takes_the_last_of_a_glitch():
+    time = np.linspace(0.0, 300e-12, 301)
+    wave = np.interp(time, [0, 50e-12, 100e-12, 150e-12, 200e-12, 300e-12], [0, 1.8, 1.8, 0.2, 1.8, 1.8])
+
+    assert cross_cubic(time, wave, 0.9, rising=True, which="last") == pytest.approx(
+        150e-12 + 0.7 / 1.6 * 50e-12, abs=1e-15)
+
+
+def test_cubic_crossing_without_a_crossing_fails():
+    time = np.linspace(0.0, 1e-9, 50)
+
+    with pytest.raises(MeasureError):
+        cross_cubic(time, np.zeros(50), 0.9, rising=True)
