@@ -3,7 +3,8 @@ Design review
 =============
 
 The table holds the findings of the design review of the first release (DR1
-to DR12) and of a second review of the jeqcrit architecture (R1 to R6). Each
+to DR12), of a second review of the jeqcrit architecture (R1 to R6), and of
+the first characterisation runs (M1 to M3). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
 rows of signoff/pending, where the parts not built yet are listed.
@@ -219,3 +220,37 @@ rows of signoff/pending, where the parts not built yet are listed.
        small committed Liberty samples of the ss and ff corners and of
        dfrtp_4 and edfxtp_1, named in signoff/ci.toml.
      - ``signoff run signoff/ci.toml`` with those samples, not built yet.
+   * - M1
+     - On inv_1 soft delay is flat in input transition up to a knee and rises
+       beyond it, and the knee moves from about 0.03 ns at 0.5 fF to beyond
+       0.65 ns at 181 fF. Linear interpolation in transition across the knee
+       misses the charge rule at most transition midpoints, and each round
+       of splitting doubles the transition axis for every charge and load.
+     - high
+     - None yet. The refinement keeps its rules and stops at the bench's run
+       limit, and both soft-delay tables of inv_1 are left out of the
+       library and listed (the jeqcrit:soft_delay rows of inv_1). The
+       dfxtp_1 tables do not depend on the CLK transition and need no split
+       in transition.
+     - ``make sample``, whose build/cells/tt_025C_1v80 results record the
+       rounds and the midpoints still missing.
+   * - M2
+     - With the arrival taken on the straight line between two samples, soft
+       delay at the smallest charges scattered by a few percent between
+       neighbouring loads, and the charge rule split load intervals on that
+       noise without end.
+     - high
+     - Built. Struck runs are measured against a reference run at zero
+       charge on the same breakpoints, and the arrival is solved on the
+       cubic through the four samples around the crossing.
+     - tests/test_measure.py for the cubic crossing, and ``make sample`` for
+       the refinement of dfxtp_1.
+   * - M3
+     - The refinement rules cost several thousand runs for each arc edge,
+       far more than the budget of the jeqcrit architecture allows for soft
+       delay.
+     - medium
+     - Measured and reported in the budget report. Each bench stops at a
+       limit of 7,000 runs, counted, not timed, so that CI stays within its
+       time. Growing the sample needs a cheaper refinement first.
+     - The budget report and the CI time printed by ``make check``.

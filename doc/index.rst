@@ -208,7 +208,7 @@ written into the run folder.
 
 The bench runs with reltol set to 1e-4. Clean runs, which give the timing
 tables and the window, use a maximum time step of 2 ps. Runs for soft delay
-use a maximum time step of 5 ps and breakpoints from the start of the pulse,
+use a maximum time step of 10 ps and breakpoints from the start of the pulse,
 0.5 ps apart at first and 50 ps apart at the end, 800 ps after it. The
 breakpoints are set through ngSpice_SetBkpt while the analysis starts. A PWL
 source that carried the pulse on the same vertices stopped with "timestep
@@ -301,7 +301,7 @@ The pulse is a double exponential that starts at the time t\ :sub:`d`.
        and load, crosses Vdd/2
    * - arrival
      - the last Vdd/2 crossing of the filter output (filter2) toward its
-       final level
+       final level, solved on the cubic through the four samples around it
    * - soft delay
      - the arrival with the pulse less the arrival of the reference run, a
        run with zero charge and the same breakpoints
@@ -316,7 +316,11 @@ can pull the edge back, and the filter output can then cross Vdd/2 more than
 once. The reference run is the run at zero charge. Because it lands on the
 same breakpoints as the struck runs, the difference of the two arrivals
 carries little numerical noise, which matters at the smallest charges, where
-soft delay is a fraction of a picosecond.
+soft delay is a fraction of a picosecond. For the same reason the crossing is
+solved on a cubic rather than on the straight line between two samples. With
+a straight line, soft delay at 0.25 fC on dfxtp_1 scattered by a few percent
+from one load point to the next, and the charge rule of the refinement then
+split load intervals without end.
 
 Tables
 ======
@@ -359,7 +363,10 @@ the interpolated curve is within 2 % of the midpoint's charge. The second
 rule matters where the curve is steep or flat, because a small delay
 error there is a large charge error. A failing midpoint is added to its
 axis, for four rounds at most. A midpoint that still fails after the last
-round fails the arc edge.
+round fails the arc edge. A bench stops at 7,000 runs, timing included, and
+an arc edge whose refinement reaches that count fails with the rounds done
+and the misses of the last one. The count bounds the time of CI, and the
+rounds of each arc edge, with their worst misses, stay in its entry.
 
 Soft delay must rise with charge. A table in which it falls is a failed arc
 edge and is not smoothed. A failed grid run also fails the table.

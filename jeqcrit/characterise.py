@@ -253,7 +253,7 @@ def _soft_delay(points, transitions, loads, charges, rounds, progress, state):
         history.append({"round": round_, "transitions": len(ts), "charges": len(qs), "loads": len(cs),
                         "misses": {axis: sum(1 for m in misses if m["axis"] == axis)
                                    for axis in ("charge", "load", "transition")},
-                        "runs": points.bench.runs})
+                        "worst": _worst_misses(misses), "runs": points.bench.runs})
         if progress:
             progress(history[-1])
         if not any(split.values()) or round_ == rounds:
@@ -272,6 +272,15 @@ def _soft_delay(points, transitions, loads, charges, rounds, progress, state):
     else:
         result["status"] = "ok"
     return result
+
+
+def _worst_misses(misses, count=3):
+    """The misses with the largest charge error, for the round's record."""
+    def error(miss):
+        if "charge_found" not in miss:
+            return float("inf")
+        return abs(miss["charge_found"] - miss["charge"]) / miss["charge"]
+    return sorted(misses, key=error, reverse=True)[:count]
 
 
 def _judge(run, guess, charges, curve, charge):
