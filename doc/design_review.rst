@@ -251,6 +251,6 @@ rows of signoff/pending, where the parts not built yet are listed.
        delay.
      - medium
      - Measured and reported in the budget report. Each bench stops at a
-       limit of 4,000 runs, counted, not timed, so that CI stays within its
+       limit of 7,000 runs, counted, not timed, so that CI stays within its
        time. Growing the sample needs a cheaper refinement first.
      - The budget report and the CI time printed by ``make check``.
