@@ -300,7 +300,10 @@ def _judge(run, guess, charges, curve, charge):
 
 
 def raw(points):
-    clean = [{"transition": t, "load": c, **run} for (t, c), run in sorted(points.clean_runs.items())]
+    # a clean run's own "transition" is the output's, so it is renamed beside the input's
+    clean = [{"transition": t, "load": c,
+              **{("output_transition" if name == "transition" else name): value for name, value in run.items()}}
+             for (t, c), run in sorted(points.clean_runs.items())]
     strike = [{"transition": t, "load": c, "charge": q, **run}
               for (t, c, q), run in sorted(points.strike_runs.items())]
     return {"clean": clean, "strike": strike}

@@ -161,3 +161,14 @@ def test_run_limit_fails_the_table_with_its_reason():
     assert result["status"] == "failed"
     assert "limit of 400 runs" in result["reason"]
     assert synthetic.runs == 400
+
+
+def test_raw_points_keep_the_input_transition_apart_from_the_output_one():
+    points = Points(Synthetic(smooth))
+    points.strike(0.1, 0.005, 4.0)
+    entries = characterise.raw(points)
+
+    assert entries["clean"] == [{"transition": 0.1, "load": 0.005, "delay": pytest.approx(0.09),
+                                 "output_transition": pytest.approx(0.07), "td": pytest.approx(0.19),
+                                 "window": pytest.approx(0.095)}]
+    assert entries["strike"][1]["transition"] == 0.1 and entries["strike"][1]["charge"] == 4.0
