@@ -22,7 +22,9 @@ class Corner:
 
     @property
     def pdk(self):
-        root = os.environ.get("PDK_ROOT", "/opt/pdk")
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise CornerError("PDK_ROOT is not set, so the kit's models can't be found")
         return Path(root) / KITS[self.kit][0]
 
     @property

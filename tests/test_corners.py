@@ -56,3 +56,11 @@ def test_incomplete_corner(tmp_path):
     path.write_text('kit = "sky130hd"\n[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\nvdd = "high"\ntemp = 25\n')
     with pytest.raises(CornerError):
         corners.load(path)
+
+
+def test_models_need_pdk_root(monkeypatch):
+    corner = corners.get("tt_025C_1v80")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+
+    with pytest.raises(CornerError):
+        corner.models
