@@ -126,10 +126,12 @@ rows of signoff/pending, where the parts not built yet are listed.
      - medium
      - A failed arc edge keeps its raw points and reason in
        build/cells/CORNER/CELL.json, so a reference deck has values to
-       compare. The reference decks and the planted fault are not built yet
-       (jeqcrit:check:reference_decks, jeqcrit:fault:swap_pulse_polarity).
-     - The polarity fault in ``signoff run signoff/ci.toml``, later work
-       (faults), not built yet.
+       compare. The reference decks are built and compare against those raw
+       points. The planted fault is not built yet
+       (jeqcrit:fault:swap_pulse_polarity).
+     - ``make reference`` and tests/test_reference.py, whose swapped-sign
+       case must miss. The polarity fault in ``signoff run
+       signoff/ci.toml`` is later work (faults), not built yet.
    * - DR10
      - The shift from a doubled clock device fell under the sign-off bound
        wherever CLK to Q was slow, so whether the fault was caught depended

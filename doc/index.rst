@@ -569,6 +569,27 @@ The report goes to build/checks/CORNER/playback.json and a summary is
 printed. Playback itself always exits with success, and the gate judges the
 report.
 
+Reference decks
+===============
+
+A second simulation, written by hand, checks one point of each arc edge. The
+decks are in tests/cases/reference, one for each of dfxtp_1 CLK to Q and
+inv_1 A to Y, rising and falling, at an input transition of 0.1224745 ns, a
+load of the kit's fourth load point and 8 fC. Each deck computes the pulse
+amplitude in its comments, finds the clean output's Vdd/2 crossing with
+``meas``, moves the pulse there with ``alter`` and runs again, and prints the
+soft delay and the window. Only the paths of the models and netlists are
+filled in when it runs, and it runs in the ngspice program, not through the
+binding, with a 2 ps step and no breakpoints.
+
+``jeqcrit reference`` compares the deck's figures with the raw points of the
+same arc edge in build/cells/CORNER/CELL.json, which are kept whether or not
+the arc edge's tables were written. A figure passes within 5 % of the deck or
+2 ps, whichever is larger. A swapped pulse direction turns soft delay
+negative and a wrong charge scale changes it many times over, and either
+shows up here as a value mismatch. The report goes to
+build/checks/CORNER/reference.json.
+
 Gate
 ====
 
@@ -585,12 +606,14 @@ Gate
 * A soft-delay table is absent from the Liberty, and neither its arc edge nor
   its cell is left out by a row of signoff/pending.
 * An arc edge of a sample cell that is not left out has no playback points.
+* The reference report is missing, or a reference deck missed or failed.
 
 The gate prints one GATE FAIL line for each problem and ends with GATE PASS
 or GATE FAIL. An accuracy miss cannot be excused by a pending row.
 
 CI runs ``make check`` with two jobs. It runs the unit tests, the sample,
-playback, the gate and ``signoff run signoff/ci.toml`` in this order and
+playback, the reference decks, the gate and ``signoff run signoff/ci.toml``
+in this order and
 stops at the first step that fails, which fails CI. CI prints signoff/pending
 in either case.
 
@@ -624,6 +647,9 @@ its short name (dfxtp_1).
      - ``--corner``, ``--cases`` (tests/cases/playback_CORNER.json),
        ``--jobs``, ``--run``
      - runs the bench at the fixed points against the Liberty
+   * - reference
+     - ``--corner``, ``--run``
+     - runs the reference decks and compares them with the raw points
    * - budget
      - ``--run`` (required)
      - prints the run counts and times of a run as a table
@@ -643,6 +669,8 @@ its short name (dfxtp_1).
      - netlists, then characterise and liberty for the sample
    * - playback
      - playback of the sample's Liberty
+   * - reference
+     - the reference decks
    * - gate
      - the gate
    * - signoff
@@ -650,8 +678,8 @@ its short name (dfxtp_1).
    * - test
      - the unit tests with pytest
    * - check
-     - test, sample, playback, gate and signoff in this order, printing the
-       time of each step
+     - test, sample, playback, reference, gate and signoff in this order,
+       printing the time of each step
    * - clean
      - removes build
 
