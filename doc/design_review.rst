@@ -4,7 +4,7 @@ Design review
 
 The table holds the findings of the design review of the first release (DR1
 to DR12), of a second review of the jeqcrit architecture (R1 to R6), and of
-the first characterisation runs (M1 to M3). Each
+the first characterisation runs (M1 to M4). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
 rows of signoff/pending, where the parts not built yet are listed.
@@ -256,3 +256,11 @@ rows of signoff/pending, where the parts not built yet are listed.
        limit of 7,000 runs, counted, not timed, so that CI stays within its
        time. Growing the sample needs a cheaper refinement first.
      - The budget report and the CI time printed by ``make check``.
+   * - M4
+     - A load or transition interval that passed its midpoint check is not
+       checked again at charges added in later rounds, so a charge line added
+       late is checked along charge but not along load and transition.
+     - low
+     - None yet. Checking every interval again at each added charge costs a
+       run for each interval and charge.
+     - ``make playback``, whose points lie off every grid line.
