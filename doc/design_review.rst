@@ -229,9 +229,10 @@ rows of signoff/pending, where the parts not built yet are listed.
        misses the charge rule at most transition midpoints, and each round
        of splitting doubles the transition axis for every charge and load.
      - high
-     - None yet. The refinement keeps its rules and stops at the bench's run
-       limit, and both soft-delay tables of inv_1 are left out of the
-       library and listed (the jeqcrit:soft_delay rows of inv_1). The
+     - None yet. The refinement keeps its rules and stops when a round leaves
+       more midpoints missing than the round before, and both soft-delay
+       tables of inv_1 are left out of the library and listed (the
+       jeqcrit:soft_delay rows of inv_1). The
        dfxtp_1 tables do not depend on the CLK transition and need no split
        in transition.
      - ``make sample``, whose build/cells/tt_025C_1v80 results record the

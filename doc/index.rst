@@ -363,7 +363,9 @@ the interpolated curve is within 2 % of the midpoint's charge. The second
 rule matters where the curve is steep or flat, because a small delay
 error there is a large charge error. A failing midpoint is added to its
 axis, for four rounds at most. A midpoint that still fails after the last
-round fails the arc edge. A bench stops at 7,000 runs, timing included, and
+round fails the arc edge. A round that leaves more midpoints missing than
+the round before also fails the arc edge, because splitting is then not
+converging. A bench stops at 7,000 runs, timing included, and
 an arc edge whose refinement reaches that count fails with the rounds done
 and the misses of the last one. The count bounds the time of CI, and the
 rounds of each arc edge, with their worst misses, stay in its entry.

@@ -253,11 +253,18 @@ def _soft_delay(points, transitions, loads, charges, rounds, progress, state):
         history.append({"round": round_, "transitions": len(ts), "charges": len(qs), "loads": len(cs),
                         "misses": {axis: sum(1 for m in misses if m["axis"] == axis)
                                    for axis in ("charge", "load", "transition")},
-                        "worst": _worst_misses(misses), "runs": points.bench.runs})
+                        "missed": len(misses), "worst": _worst_misses(misses), "runs": points.bench.runs})
         if progress:
             progress(history[-1])
         if not any(split.values()) or round_ == rounds:
             break
+        # a round that leaves more misses than the one before is not converging,
+        # and further rounds would only spend the bench's runs
+        if round_ > 0 and len(misses) > history[-2]["missed"]:
+            return {"status": "failed", "index_1": ts, "index_2": qs, "index_3": cs, "misses": misses,
+                    "rounds": history,
+                    "reason": f"refinement does not converge: round {round_} left {len(misses)} midpoints "
+                              f"missing against {history[-2]['missed']} in round {round_ - 1}"}
         for name, axis in (("t", ts), ("c", cs), ("q", qs)):
             for value in split[name]:
                 _insert(axis, value)

@@ -92,16 +92,16 @@ def test_falling_soft_delay_fails_the_arc():
 
 def test_refinement_stops_after_four_rounds_with_the_misses_listed():
     def kinked(t, q, c):
-        # a kink at 2.7 fC that no split of a power-of-two grid lands on
-        return 0.001 * q + (0.2 * (q - 2.7) if q > 2.7 else 0.0)
+        # a kink at 3.3 fC that no split of this grid lands on
+        return 0.001 * q + (0.2 * (q - 3.3) if q > 3.3 else 0.0)
 
     synthetic = Synthetic(kinked)
     result = characterise.soft_delay(Points(synthetic), rounds=4, **AXES)
 
     assert result["status"] == "failed"
     assert "4 rounds" in result["reason"]
-    assert result["misses"]
-    assert any(miss["axis"] == "charge" and 2.5 < miss["charge"] < 2.9 for miss in result["misses"])
+    assert [entry["missed"] for entry in result["rounds"]] == [27, 27, 18, 9, 9]
+    assert all(miss["axis"] == "charge" and 3.0 < miss["charge"] < 3.6 for miss in result["misses"])
     assert len(result["index_2"]) > len(AXES["charges"]) + 4
 
 
@@ -153,7 +153,7 @@ def test_midpoint_rule_just_inside_and_past():
 
 def test_run_limit_fails_the_table_with_its_reason():
     def kinked(t, q, c):
-        return 0.001 * q + (0.2 * (q - 2.7) if q > 2.7 else 0.0)
+        return 0.001 * q + (0.2 * (q - 3.3) if q > 3.3 else 0.0)
 
     synthetic = Synthetic(kinked)
     result = characterise.soft_delay(Points(synthetic, limit=400), **AXES)
@@ -172,3 +172,16 @@ def test_raw_points_keep_the_input_transition_apart_from_the_output_one():
                                  "output_transition": pytest.approx(0.07), "td": pytest.approx(0.19),
                                  "window": pytest.approx(0.095)}]
     assert entries["strike"][1]["transition"] == 0.1 and entries["strike"][1]["charge"] == 4.0
+
+
+def test_refinement_that_leaves_more_misses_stops():
+    def rippled(t, q, c):
+        # a ripple in load finer than any split, so each round misses more
+        return 0.002 * q * (1 + 0.3 * math.sin(2 * math.pi * c / 0.0007) ** 2)
+
+    result = characterise.soft_delay(Points(Synthetic(rippled)), **AXES)
+
+    assert result["status"] == "failed"
+    assert "does not converge" in result["reason"]
+    assert len(result["rounds"]) == 2
+    assert result["rounds"][1]["missed"] > result["rounds"][0]["missed"]
