@@ -142,7 +142,7 @@ def main(argv=None):
         return 0
     if args.command == "reference":
         corner = corners.get(args.corner)
-        results = reference.run(run_name(args.run))
+        results = reference.run(corner.name, run_name(args.run))
         out = Path("build/checks") / corner.name / "reference.json"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(results, indent=1))

@@ -94,11 +94,17 @@ def compare(deck_figures, table_figures):
     return rows
 
 
-def run(run_name, netlists="build/extracted", cells_dir="build/cells", decks=DECKS):
-    results = []
-    paths = sorted(Path(decks).glob("*.sp"))
+def decks_of(corner, decks=DECKS):
+    """The reference decks whose point lies at corner."""
+    paths = [deck for deck in sorted(Path(decks).glob("*.sp")) if point(deck.read_text())["corner"] == corner]
     if not paths:
-        raise ReferenceError(f"no reference deck in {decks}")
+        raise ReferenceError(f"no reference deck in {decks} for {corner}")
+    return paths
+
+
+def run(corner, run_name, netlists="build/extracted", cells_dir="build/cells", decks=DECKS):
+    results = []
+    paths = decks_of(corner, decks)
     for deck in paths:
         entry = {"deck": deck.name}
         try:

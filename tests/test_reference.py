@@ -85,3 +85,13 @@ def test_missing_or_failed_raw_point_fails(tmp_path):
         reference.characterised(tmp_path, {**WHERE, "charge": 16.0})
     with pytest.raises(reference.ReferenceError):
         reference.characterised(tmp_path / "nowhere", WHERE)
+
+
+def test_decks_are_taken_for_their_own_corner_only(tmp_path):
+    for name, corner in (("tt.sp", "tt_025C_1v80"), ("ss.sp", "ss_100C_1v60")):
+        (tmp_path / name).write_text(f"* jeqcrit: cell=c arc=A_Y edge=rise transition=0.1 load=0.001 "
+                                     f"charge=8 corner={corner}\n")
+
+    assert [deck.name for deck in reference.decks_of("ss_100C_1v60", tmp_path)] == ["ss.sp"]
+    with pytest.raises(reference.ReferenceError):
+        reference.decks_of("ff_n40C_1v95", tmp_path)
