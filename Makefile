@@ -4,13 +4,19 @@ CORNER ?= tt_025C_1v80
 SAMPLE = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1
 RUN ?= sample
 
-.PHONY: netlists sample playback reference gate signoff check test clean
+.PHONY: netlists grids sample playback reference gate signoff check test clean
 
 netlists:
 	rm -rf build/extracted build/netlists
 	signoff extract signoff/ci.toml $(SAMPLE) -j $(JOBS) --to build/extracted
 	mkdir -p build/netlists
 	cp build/extracted/*.spice build/netlists/
+
+grids: netlists
+	$(PYTHON) -m jeqcrit characterise --refine --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
+	$(PYTHON) -m jeqcrit liberty --corner $(CORNER) --cells $(SAMPLE)
+	$(PYTHON) -m jeqcrit playback --corner $(CORNER) --jobs $(JOBS) --run $(RUN)
+	$(PYTHON) -m jeqcrit grids --corner $(CORNER) --cells $(SAMPLE) --run $(RUN)
 
 sample: netlists
 	$(PYTHON) -m jeqcrit characterise --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)

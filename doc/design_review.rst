@@ -3,7 +3,8 @@ Design review
 =============
 
 The table holds the findings of the design review of the first release (DR1
-to DR12), of a second review of the jeqcrit architecture (R1 to R6), and of
+to DR12), of the review of the committed grids and the table layout (DR13 to
+DR18), of a second review of the jeqcrit architecture (R1 to R6), and of
 the first characterisation runs (M1 to M4). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
@@ -162,6 +163,75 @@ rows of signoff/pending, where the parts not built yet are listed.
        baseline is written with four digits. Not built yet
        (jeqcrit:feature:stretched_sdf).
      - A unit test of the SDF writer, later work, not built yet.
+   * - DR13
+     - The budget assumed soft-delay grids of 3 x 11 x 7 points, but the
+       refined grid of dfxtp_1 CLK to Q rise has 1,800 points and cost 6,917
+       runs. Refining in every CI run, and rebuilding whole tables for the
+       soft-delay faults, put a sample of six cells far over 60 minutes on
+       two cores.
+     - high
+     - Built. ``make grids`` refines once for each library build and commits
+       the grid of each arc edge. CI runs only the committed grids, cut into
+       tasks of whole transitions and started longest first. A soft-delay
+       grid has a cap of 2,000 points and a timing grid one of 400. That the
+       soft-delay faults rebuild only the points the reference decks compare
+       comes with the faults (the jeqcrit:fault rows).
+     - tests/test_grids.py (reader, cap, slices) and the budget report of
+       the run named there, which gives each arc edge's committed grid, runs
+       and run time and projects the six-cell sample.
+   * - DR14
+     - The refinement checks the midpoints of one-axis intervals only. At the
+       centre of a cell the errors of the axes add up, and a knee that
+       crosses a cell diagonally leaves every interval midpoint exact while
+       the centre misses. With the refinement out of CI nothing recovers
+       from that.
+     - high
+     - Not built yet (jeqcrit:feature:cell_centre_checks). Until then the
+       playback gate at the committed unseen points, which lie off every
+       grid line, is the guard of the committed grids.
+     - ``make playback`` in every CI run. A refinement test on a surface
+       with a diagonal knee comes with the cell-centre checks.
+   * - DR15
+     - The transition axis of the soft-delay tables ran from 0.023 to
+       0.651 ns, so the fast edge of a lightly loaded inverter and the slow
+       edge of a heavy net were out of range and had no critical charge.
+     - medium
+     - Not built yet (jeqcrit:feature:soft_delay_transition_range). The axis
+       must span the kit's 0.01 to 1.5 ns.
+     - Playback points in the first and last transition interval, which
+       come with the wider axis.
+   * - DR16
+     - A clock device whose shift clears 5 % at every grid point may not
+       exist, because the slowest CLK to Q delays need shifts larger than
+       any single device gave.
+     - medium
+     - Not built yet (jeqcrit:fault:clock_length_doubled). The device is to
+       be chosen by its least shift over the points that the arcs check of
+       signoff runs, as named in its report, with its shift over the whole
+       grid recorded.
+     - The clock-length fault in ``signoff run signoff/ci.toml``, not built
+       yet.
+   * - DR17
+     - Read literally, a step of more than 20 ps between neighbouring charges
+       that is not a threshold fails the arc, although past the ridge a
+       doubling of charge is a step of that size on a smooth curve.
+     - low
+     - None needed. The threshold search already treats a step that shrinks
+       to 20 ps or less as the bracket halves as a steep part of a continuous
+       curve, and only a step that stays larger down to 0.1 % in charge as a
+       threshold.
+     - tests/test_characterise.py: the steep continuous step and the
+       bisected threshold.
+   * - DR18
+     - A charge integral over a run that ends once the filter settles would
+       miss the pulse's tail, since at light load and small charge the
+       filter settles about 100 ps after the strike, and a correct build
+       would fail the injected-charge check.
+     - low
+     - None needed. The run that measures the charge lasts fourteen fall
+       times of the pulse past the strike before it may stop.
+     - The injected-charge verdicts of ``make playback`` and
+       tests/test_pulse.py.
    * - R1
      - Soft delay interpolated linearly in load between two loads whose
        threshold charges differ crosses the jump and shows a stretch that

@@ -66,9 +66,14 @@ earlier stage wrote.
      - ``make netlists``, which runs ``signoff extract``
      - the cells' layout in the PDK
      - build/extracted/CELL.spice, copied to build/netlists/
+   * - grids
+     - ``make grids``, once for each library build
+     - build/netlists, the PDK's device models, jeqcrit/decks,
+       tests/cases/playback_CORNER.json
+     - grids/CORNER/CELL.json, committed
    * - characterisation
      - ``jeqcrit characterise``
-     - build/netlists, the PDK's device models, jeqcrit/decks
+     - build/netlists, the PDK's device models, jeqcrit/decks, grids/CORNER
      - build/cells/CORNER/CELL.json and the run folders in build/runs/RUN/
    * - Liberty
      - ``jeqcrit liberty``
@@ -161,13 +166,21 @@ point, does not settle or lacks a crossing is recorded with its reason. It
 is never given a default value, and the table that needed it fails.
 
 The runs go to a pool of worker processes (``--jobs``, one per core by
-default), with one task to a process. A task is one output edge of one arc
-of one cell at one corner, with all its points in one session, or the
-pin-capacitance runs of one cell. Sequential cells are started first,
-because they take longest. Each task has its own run folder,
-build/runs/RUN/CELL_ARC_EDGE, which holds the filled-in deck and the ngspice
-log. The run's summary.json holds the run counts and times that
-``jeqcrit budget`` prints.
+default), with one task to a process. On the committed grids a task is one
+part of one arc edge: its timing grid, or the soft-delay points of some of
+its transitions, all in one session. An arc edge is cut into soft-delay
+tasks of whole transitions, as many as give about 150 s each at the run time
+that ``make grids`` measured for it and recorded in its grid. The tasks are
+started longest first, so that no single task holds the critical path while
+another core stands idle. The pin-capacitance runs of one cell are a task of
+their own. A refinement run (``--refine``) keeps one task for each arc edge,
+because its rounds need every point of the edge.
+
+Each task has its own run folder, build/runs/RUN/CELL_ARC_EDGE_N, which holds
+the filled-in deck and the ngspice log. A line is printed for each task that
+ends, with the runs so far, and during a refinement for each round. The
+run's summary.json holds the run counts and times that ``jeqcrit budget``
+prints, with the share of the wall time that the workers stood idle.
 
 Bench
 =====
@@ -325,15 +338,53 @@ split load intervals without end.
 Tables
 ======
 
-Timing tables hold delay (cell_rise, cell_fall) and output transition
-(rise_transition, fall_transition). They start on the index points of the
-kit's table for the same arc, seven transitions and seven loads. Only the
-index points come from the kit, and all values are simulated. Each interval
-of each axis is checked at its midpoint against the mean of the two ends. A
-midpoint passes when the interpolated value is within 2 % of the run or 1
-ps, whichever is larger. A failing midpoint is added to its axis, for three
-rounds at most, and misses left after the last round are recorded with the
-table.
+Every table is built on a committed grid, which ``make grids`` chooses once
+for each library build by midpoint refinement. Characterisation, CI
+included, runs exactly the points of the committed grids with no
+refinement, and the playback gate at the committed unseen points guards
+every table built on them.
+
+Committed grids
+---------------
+
+``make grids`` runs the refinement below on every arc edge of the sample
+(``jeqcrit characterise --refine``), writes the Liberty, plays the fixed
+playback points back against it and then writes grids/CORNER/CELL.json with
+``jeqcrit grids``. The file names the command and the run that made it.
+For each arc edge it holds the timing axes, the soft-delay axes, the mean
+run time of the refinement's bench and the refinement's run count. A
+soft-delay grid is written only when the refinement converged and the
+soft-delay, window and injected-charge playback of that arc edge passed.
+Otherwise the entry holds the reason with its figures in place of the axes,
+and characterisation writes no soft-delay table for that arc edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - grid
+     - cap on its size
+   * - timing (transitions x loads)
+     - 400 points
+   * - soft delay (transitions x charges x loads)
+     - 2,000 points
+
+A refinement that would grow a grid past its cap fails with the grid's
+shape, and a committed grid over its cap is refused. A committed grid that
+is missing, cannot be parsed, has an axis that is not strictly increasing
+or not numeric, has a charge axis that does not start at 0, or names
+another cell or corner stops characterisation with an error that names the
+file.
+
+Refinement
+----------
+
+The timing tables start on the index points of the kit's table for the same
+arc, seven transitions and seven loads. Only the index points come from the
+kit, and all values are simulated. Each interval of each axis is checked at
+its midpoint against the mean of the two ends. A midpoint passes when the
+interpolated value is within 2 % of the run or 1 ps, whichever is larger. A
+failing midpoint is added to its axis, for three rounds at most, and misses
+left after the last round are recorded with the table.
 
 Soft-delay tables start on the grid below, 3 transitions by 11 charges by 7
 loads.
@@ -367,8 +418,12 @@ round fails the arc edge. A round that leaves more midpoints missing than
 the round before also fails the arc edge, because splitting is then not
 converging. A bench stops at 7,000 runs, timing included, and
 an arc edge whose refinement reaches that count fails with the rounds done
-and the misses of the last one. The count bounds the time of CI, and the
-rounds of each arc edge, with their worst misses, stay in its entry.
+and the misses of the last one. The rounds of each arc edge, with their
+worst misses, stay in its entry.
+
+On a committed grid the same tables are assembled from the runs of the
+tasks of each arc edge. A grid run that failed, or a grid point that no
+task ran, fails the table with the points named.
 
 Soft delay must rise with charge. A table in which it falls is a failed arc
 edge and is not smoothed. A failed grid run also fails the table.
@@ -396,7 +451,8 @@ in build/cells/CORNER/CELL.json beside the tables.
    * - raw
      - every clean and struck run
    * - runs
-     - run count, simulation time, session loading time and worker folder
+     - for each task of the arc edge, its run count, simulation time,
+       session loading time and worker folder
 
 Steps in charge
 ---------------
@@ -634,9 +690,15 @@ its short name (dfxtp_1).
      - action
    * - characterise
      - ``--corner``, ``--cells``, ``--jobs`` (cores by default), ``--run``
-       (a name from the date and time by default), ``--no-soft-delay``
-     - simulates the cells into build/cells/CORNER, and exits with 1 if a
-       task failed
+       (a name from the date and time by default), ``--no-soft-delay``,
+       ``--refine``
+     - simulates the cells on their committed grids into build/cells/CORNER,
+       or with ``--refine`` chooses the grids by refinement, and exits with 1
+       if a task failed or a committed grid is refused
+   * - grids
+     - ``--corner``, ``--cells``, ``--run`` (required)
+     - writes grids/CORNER/CELL.json from a refinement run and its playback
+       report, and exits with 1 if either is from another run
    * - liberty
      - ``--corner``, ``--cells``, ``--pending`` (signoff/pending),
        ``--config`` (ci)
@@ -654,7 +716,8 @@ its short name (dfxtp_1).
      - runs the reference decks and compares them with the raw points
    * - budget
      - ``--run`` (required)
-     - prints the run counts and times of a run as a table
+     - prints the run counts and times of a run's tasks and soft-delay arc
+       edges as tables, and the workers' idle share
    * - gate
      - ``--corner``, ``--cells``, ``--pending``, ``--config``
      - fails unless every written soft-delay table passed playback
@@ -667,8 +730,12 @@ its short name (dfxtp_1).
    * - netlists
      - extracts the sample cells into build/extracted and copies them to
        build/netlists
+   * - grids
+     - netlists, then characterise with ``--refine``, liberty, playback and
+       grids for the sample; its output is committed
    * - sample
-     - netlists, then characterise and liberty for the sample
+     - netlists, then characterise on the committed grids and liberty for the
+       sample
    * - playback
      - playback of the sample's Liberty
    * - reference

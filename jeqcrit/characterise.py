@@ -69,7 +69,8 @@ class Points:
         return self.strike_runs[key]
 
 
-def timing(points, transitions=grids.TRANSITIONS, loads=grids.LOADS, rounds=grids.TIMING_ROUNDS):
+def timing(points, transitions=grids.TRANSITIONS, loads=grids.LOADS, rounds=grids.TIMING_ROUNDS,
+           cap=grids.TIMING_CAP):
     xs, ys = list(transitions), list(loads)
     checked = {}
     for round_ in range(rounds + 1):
@@ -111,6 +112,10 @@ def timing(points, transitions=grids.TRANSITIONS, loads=grids.LOADS, rounds=grid
             _insert(xs, value)
         for value in split_y:
             _insert(ys, value)
+        over = grids.over_cap((xs, ys), cap)
+        if over:
+            return {"status": "failed", "reason": f"round {round_ + 1}: {over}", "misses": misses,
+                    "index_1": xs, "index_2": ys}
     delay = [[points.clean(x, y)["delay"] for y in ys] for x in xs]
     transition = [[points.clean(x, y)["transition"] for y in ys] for x in xs]
     unresolved = [miss for miss in misses] if (split_x or split_y) else []
@@ -166,16 +171,16 @@ def _threshold(points, slew, load, low, high):
 
 
 def soft_delay(points, transitions=grids.SOFT_TRANSITIONS, loads=grids.SOFT_LOADS,
-               charges=grids.CHARGES, rounds=grids.SOFT_ROUNDS, progress=None):
+               charges=grids.CHARGES, rounds=grids.SOFT_ROUNDS, progress=None, cap=grids.SOFT_CAP):
     state = {}
     try:
-        return _soft_delay(points, transitions, loads, charges, rounds, progress, state)
+        return _soft_delay(points, transitions, loads, charges, rounds, progress, state, cap)
     except RunLimit as error:
         return {"status": "failed", "reason": f"{error} in round {len(state.get('history', []))}",
                 "rounds": state.get("history", []), "misses": state.get("misses", [])}
 
 
-def _soft_delay(points, transitions, loads, charges, rounds, progress, state):
+def _soft_delay(points, transitions, loads, charges, rounds, progress, state, cap):
     ts, cs, qs = list(transitions), list(loads), list(charges)
     checked = {}
     history = state["history"] = []
@@ -268,6 +273,10 @@ def _soft_delay(points, transitions, loads, charges, rounds, progress, state):
         for name, axis in (("t", ts), ("c", cs), ("q", qs)):
             for value in split[name]:
                 _insert(axis, value)
+        over = grids.over_cap((ts, qs, cs), cap)
+        if over:
+            return {"status": "failed", "index_1": ts, "index_2": qs, "index_3": cs, "misses": misses,
+                    "rounds": history, "reason": f"round {round_ + 1}: {over}"}
 
     values = [[[points.strike(t, c, q)["soft_delay"] for c in cs] for q in qs] for t in ts]
     window = [[points.clean(t, c)["window"] for c in cs] for t in ts]
@@ -316,31 +325,164 @@ def raw(points):
     return {"clean": clean, "strike": strike}
 
 
-def bench_job(job):
-    """One arc edge of one cell at one corner, in one session."""
+def _label(job):
+    return f"{cells.cell(job['cell']).short} {job['arc']} {job['edge']}"
+
+
+def _stats(bench, began, loaded, job):
+    return {"count": bench.runs, "seconds": bench.seconds, "load_seconds": loaded,
+            "wall_seconds": time.perf_counter() - began, "worker": job["run_dir"],
+            "started": job.get("started", 0.0)}
+
+
+def refine_job(job):
+    """The refinement of one arc edge of one cell at one corner, in one session."""
     corner = corners.get(job["corner"])
     cell = cells.cell(job["cell"])
     arc = next(a for a in cell.arcs if a.name == job["arc"])
     began = time.perf_counter()
+    job["started"] = time.time()
     bench = Bench(cell, arc, job["edge"], corner, job["netlists"], job["run_dir"])
     loaded = time.perf_counter() - began
     points = Points(bench, job.get("run_limit", grids.RUN_LIMIT))
-    result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name}
-    transitions = job.get("transitions", grids.TRANSITIONS)
-    loads = job["loads"]
-    result["timing"] = timing(points, transitions, loads)
+    result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name, "part": "refine"}
+    result["timing"] = timing(points, job["transitions"], job["loads"])
     if job.get("soft_delay", True):
         log = open(Path(job["run_dir"]) / "progress.txt", "a")
 
         def progress(entry):
             log.write(json.dumps(entry) + "\n")
             log.flush()
+            print(f"{_label(job)} round {entry['round']}: {entry['transitions']} x {entry['charges']} x "
+                  f"{entry['loads']}, {entry['missed']} midpoints missing, {entry['runs']} runs so far",
+                  flush=True)
 
-        result["soft_delay"] = soft_delay(points, grids.SOFT_TRANSITIONS, loads, progress=progress)
+        result["soft_delay"] = soft_delay(points, grids.SOFT_TRANSITIONS, job["loads"], progress=progress)
         log.close()
     result["raw"] = raw(points)
-    result["runs"] = {"count": bench.runs, "seconds": bench.seconds, "load_seconds": loaded,
-                      "wall_seconds": time.perf_counter() - began, "worker": job["run_dir"]}
+    result["runs"] = _stats(bench, began, loaded, job)
     bench.close()
     (Path(job["run_dir"]) / "result.json").write_text(json.dumps(result))
     return result
+
+
+def part_job(job):
+    """One part of an arc edge on its committed grid, in its own session: the
+    timing grid, or the soft-delay points of some transitions."""
+    corner = corners.get(job["corner"])
+    cell = cells.cell(job["cell"])
+    arc = next(a for a in cell.arcs if a.name == job["arc"])
+    began = time.perf_counter()
+    job["started"] = time.time()
+    bench = Bench(cell, arc, job["edge"], corner, job["netlists"], job["run_dir"])
+    loaded = time.perf_counter() - began
+    points = Points(bench)
+    run_part(points, job)
+    result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name,
+              "part": job["part"], "transitions": job.get("transitions"), "raw": raw(points),
+              "runs": _stats(bench, began, loaded, job)}
+    bench.close()
+    (Path(job["run_dir"]) / "result.json").write_text(json.dumps(result))
+    return result
+
+
+def run_part(points, job):
+    if job["part"] == "timing":
+        xs, ys = job["axes"]
+        for x in xs:
+            for y in ys:
+                points.clean(x, y)
+        return
+    _, qs, cs = job["axes"]
+    for t in job["transitions"]:
+        for c in cs:
+            for q in qs:
+                points.strike(t, c, q)
+
+
+def parts(grid, slices):
+    """The jobs of one arc edge: its timing grid, and its soft-delay grid cut
+    into at most slices groups of whole transitions."""
+    out = [{"part": "timing", "axes": grid["timing"]}]
+    if grid["soft_delay"] is None:
+        return out
+    ts = grid["soft_delay"][0]
+    count = max(1, min(slices, len(ts)))
+    for k in range(count):
+        chosen = ts[k::count]
+        out.append({"part": "soft_delay", "axes": grid["soft_delay"], "transitions": chosen})
+    return out
+
+
+def merge(results):
+    """Raw runs of the parts of one arc edge, soft-delay parts first."""
+    ordered = sorted(results, key=lambda r: (r["part"] == "timing", r.get("transitions") or []))
+    return {"clean": [e for r in ordered for e in r["raw"]["clean"]],
+            "strike": [e for r in ordered for e in r["raw"]["strike"]]}
+
+
+def _first(entries, keys):
+    found = {}
+    for entry in entries:
+        found.setdefault(tuple(entry[k] for k in keys), entry)
+    return found
+
+
+def timing_table(raw_runs, axes):
+    xs, ys = axes
+    clean = _first(raw_runs["clean"], ("transition", "load"))
+    missing = [(x, y) for x in xs for y in ys if (x, y) not in clean]
+    failed = [(x, y, clean[x, y]["failed"]) for x in xs for y in ys
+              if (x, y) in clean and "failed" in clean[x, y]]
+    if missing or failed:
+        return {"status": "failed", "reason": f"{len(failed)} grid runs failed, {len(missing)} not run",
+                "failed": failed, "missing": missing, "index_1": xs, "index_2": ys}
+    return {"status": "ok", "index_1": xs, "index_2": ys,
+            "delay": [[clean[x, y]["delay"] for y in ys] for x in xs],
+            "transition": [[clean[x, y]["output_transition"] for y in ys] for x in xs], "unresolved": []}
+
+
+def soft_table(raw_runs, axes):
+    """Soft-delay and window tables of an arc edge from the runs on its committed grid."""
+    ts, qs, cs = axes
+    clean = _first(raw_runs["clean"], ("transition", "load"))
+    strike = _first(raw_runs["strike"], ("transition", "load", "charge"))
+    grid = {"index_1": ts, "index_2": qs, "index_3": cs}
+    missing = [(t, c, q) for t in ts for c in cs for q in qs if (t, c, q) not in strike]
+    failed = [{"transition": t, "load": c, "charge": q, "failed": strike[t, c, q]["failed"]}
+              for t in ts for c in cs for q in qs
+              if (t, c, q) in strike and "failed" in strike[t, c, q]]
+    if missing or failed:
+        return {"status": "failed", "reason": f"{len(failed)} grid runs failed, {len(missing)} not run",
+                "failed": failed, "missing": missing, **grid}
+    falls = []
+    for t in ts:
+        for c in cs:
+            curve = [strike[t, c, q]["soft_delay"] for q in qs]
+            for q0, q1, d0, d1 in zip(qs, qs[1:], curve, curve[1:]):
+                if d1 < d0:
+                    falls.append({"transition": t, "load": c, "charges": [q0, q1], "soft_delay": [d0, d1]})
+    if falls:
+        return {"status": "failed", "reason": "soft delay falls with rising charge", "falls": falls, **grid}
+    values = [[[strike[t, c, q]["soft_delay"] for c in cs] for q in qs] for t in ts]
+    window = [[clean[t, c]["window"] for c in cs] for t in ts]
+    return {"status": "ok", **grid, "values": values,
+            "window": {"index_1": ts, "index_2": cs, "values": window}}
+
+
+def edge_entry(grid, results):
+    """Tables of one arc edge from its parts; a part that crashed fails what it held."""
+    crashed = {r["job"]["part"]: r["error"] for r in results if "error" in r}
+    runs = merge([r for r in results if "error" not in r])
+    entry = {"raw": runs, "runs": [r["runs"] for r in results if "error" not in r]}
+    if "timing" in crashed:
+        entry["timing"] = {"status": "failed", "reason": f"its job crashed: {crashed['timing']}"}
+    else:
+        entry["timing"] = timing_table(runs, grid["timing"])
+    if grid["soft_delay"] is None:
+        entry["soft_delay"] = {"status": "failed", "reason": f"no committed soft-delay grid: {grid['left_out']}"}
+    elif "soft_delay" in crashed:
+        entry["soft_delay"] = {"status": "failed", "reason": f"a job crashed: {crashed['soft_delay']}"}
+    else:
+        entry["soft_delay"] = soft_table(runs, grid["soft_delay"])
+    return entry

@@ -5,9 +5,10 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, corners, kit, liberty, pending, playback, pool, reference, sta
+from . import cells, corners, grids, kit, liberty, pending, playback, pool, reference, sta
+from . import characterise as characterise_module
 from .capacitance import capacitance_job
-from .characterise import bench_job
+from .characterise import part_job, refine_job
 
 SAMPLE = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1")
 DEFAULT_CORNER = "tt_025C_1v80"
@@ -17,29 +18,88 @@ def run_name(given):
     return given or time.strftime("run-%Y%m%d-%H%M%S")
 
 
-def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", out="build/cells",
-                 soft_delay=True):
-    corner = corners.get(corner_name)
-    root = Path.cwd()
-    run_dir = root / "build" / "runs" / run
+SLICE_SECONDS = 150.0
+DEFAULT_SECONDS_PER_RUN = 0.3
+LOAD_SECONDS = 8.0
+
+
+def _cost(job):
+    """Estimated seconds of a job, from the committed grid's measured run time."""
+    per_run = job.get("seconds_per_run") or DEFAULT_SECONDS_PER_RUN
+    if job.get("part") == "timing":
+        return LOAD_SECONDS + per_run * len(job["axes"][0]) * len(job["axes"][1])
+    if job.get("part") == "soft_delay":
+        _, qs, cs = job["axes"]
+        return LOAD_SECONDS + per_run * len(job["transitions"]) * len(qs) * len(cs)
+    return LOAD_SECONDS
+
+
+def plan(corner, cell_names, netlists, run_dir, soft_delay=True, grid_root=grids.ROOT):
+    """Jobs of a characterisation on the committed grids, longest first.
+
+    Each arc edge is cut into its timing job and soft-delay jobs of whole
+    transitions, about SLICE_SECONDS each, so that no single job holds the
+    critical path of the pool."""
     tasks = []
     for name in cell_names:
         cell = cells.cell(name)
-        tasks.append((capacitance_job, {"corner": corner.name, "cell": cell.name,
-                                        "netlists": str(root / netlists),
+        tasks.append((capacitance_job, {"corner": corner.name, "cell": cell.name, "netlists": str(netlists),
+                                        "label": f"{cell.short} capacitance",
+                                        "run_dir": str(run_dir / f"{cell.short}_capacitance")}))
+        for arc in cell.arcs:
+            for edge in ("rise", "fall"):
+                grid = grids.committed(corner.name, cell.name, arc.name, edge, grid_root)
+                if not soft_delay:
+                    grid = {**grid, "soft_delay": None, "left_out": "--no-soft-delay"}
+                per_run = grid.get("seconds_per_run") or DEFAULT_SECONDS_PER_RUN
+                slices = 1
+                if grid["soft_delay"] is not None:
+                    points = grids.size(grid["soft_delay"])
+                    slices = max(1, round(points * per_run / SLICE_SECONDS))
+                for number, part in enumerate(characterise_module.parts(grid, slices)):
+                    label = f"{cell.short} {arc.name} {edge} {part['part']}"
+                    if part["part"] == "soft_delay":
+                        label += " t=" + ",".join(f"{t:g}" for t in part["transitions"])
+                    tasks.append((part_job, {
+                        "corner": corner.name, "cell": cell.name, "arc": arc.name, "edge": edge,
+                        "netlists": str(netlists), "seconds_per_run": per_run, "label": label,
+                        "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}_{number}"), **part}))
+    tasks.sort(key=lambda task: -_cost(task[1]))
+    return tasks
+
+
+def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
+    tasks = []
+    for name in cell_names:
+        cell = cells.cell(name)
+        tasks.append((capacitance_job, {"corner": corner.name, "cell": cell.name, "netlists": str(netlists),
+                                        "label": f"{cell.short} capacitance",
                                         "run_dir": str(run_dir / f"{cell.short}_capacitance")}))
         for arc in cell.arcs:
             transitions, loads = kit.index_points(corner.kit_liberty, cell.name, arc.related, arc.pin)
             for edge in ("rise", "fall"):
-                tasks.append((bench_job, {
+                tasks.append((refine_job, {
                     "corner": corner.name, "cell": cell.name, "arc": arc.name, "edge": edge,
-                    "netlists": str(root / netlists), "transitions": transitions, "loads": loads,
-                    "soft_delay": soft_delay,
+                    "netlists": str(netlists), "transitions": transitions, "loads": loads,
+                    "soft_delay": soft_delay, "label": f"{cell.short} {arc.name} {edge} refinement",
                     "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}")}))
     # sequential cells first, they take longest
     tasks.sort(key=lambda task: (task[0] is capacitance_job, not cells.cell(task[1]["cell"]).ff))
+    return tasks
+
+
+def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", out="build/cells",
+                 soft_delay=True, refine=False, grid_root=grids.ROOT):
+    corner = corners.get(corner_name)
+    root = Path.cwd()
+    run_dir = root / "build" / "runs" / run
+    if refine:
+        tasks = refine_plan(corner, cell_names, root / netlists, run_dir, soft_delay)
+    else:
+        tasks = plan(corner, cell_names, root / netlists, run_dir, soft_delay, grid_root)
 
     began = time.perf_counter()
+    started = time.time()
     results = pool.run(tasks, jobs)
     wall = time.perf_counter() - began
 
@@ -47,32 +107,58 @@ def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", 
     written = []
     for name in cell_names:
         cell = cells.cell(name)
-        data = {"cell": cell.name, "corner": corner.name, "run": run, "netlists": netlists, "arcs": []}
+        data = {"cell": cell.name, "corner": corner.name, "run": run, "netlists": netlists,
+                "refined": refine, "arcs": []}
         for result in results:
-            if result.get("cell") != cell.name:
-                continue
-            if "capacitance" in result:
+            if result.get("cell") == cell.name and "capacitance" in result:
                 data["capacitance"] = result["capacitance"]
         for arc in cell.arcs:
             entry = {"name": arc.name, "related": arc.related, "pin": arc.pin,
                      "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
-            for result in results:
-                if result.get("cell") == cell.name and result.get("arc") == arc.name:
-                    entry[result["edge"]] = {key: result[key] for key in
-                                             ("timing", "soft_delay", "raw", "runs") if key in result}
+            for edge in ("rise", "fall"):
+                mine = [r for r in results if _owner(r) == (cell.name, arc.name, edge)]
+                if refine:
+                    entry[edge] = _refined_entry(mine)
+                else:
+                    grid = grids.committed(corner.name, cell.name, arc.name, edge, grid_root)
+                    if not soft_delay:
+                        grid = {**grid, "soft_delay": None, "left_out": "--no-soft-delay"}
+                    entry[edge] = characterise_module.edge_entry(grid, mine)
             data["arcs"].append(entry)
         path = Path(out) / corner.name / f"{cell.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(data, indent=1))
         written.append(str(path))
-    summary = {"run": run, "corner": corner.name, "jobs": jobs, "wall_seconds": wall,
-               "tasks": [result.get("runs", result) for result in results]}
+    summary = {"run": run, "corner": corner.name, "jobs": jobs, "wall_seconds": wall, "started": started,
+               "refined": refine,
+               "tasks": [{"label": task[1].get("label"), "part": task[1].get("part", "refine"),
+                          **(result.get("runs") if isinstance(result.get("runs"), dict) else
+                             {"error": result.get("error")})}
+                         for task, result in zip(tasks, results)]}
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "summary.json").write_text(json.dumps(summary, indent=1))
     for error in errors:
-        print(f"job failed: {error['error']} ({error['job'].get('cell')} {error['job'].get('arc', '')})",
-              file=sys.stderr)
+        print(f"job failed: {error['error']} ({error['job'].get('label')})", file=sys.stderr)
     return written, errors
+
+
+def _owner(result):
+    source = result.get("job", result)
+    return source.get("cell"), source.get("arc"), source.get("edge")
+
+
+def _refined_entry(results):
+    if not results:
+        return {"timing": {"status": "failed", "reason": "no job ran"},
+                "soft_delay": {"status": "failed", "reason": "no job ran"}}
+    result = results[0]
+    if "error" in result:
+        reason = f"its job crashed: {result['error']}"
+        return {"timing": {"status": "failed", "reason": reason},
+                "soft_delay": {"status": "failed", "reason": reason}}
+    entry = {key: result[key] for key in ("timing", "soft_delay", "raw") if key in result}
+    entry["runs"] = [result["runs"]]
+    return entry
 
 
 def main(argv=None):
@@ -84,6 +170,12 @@ def main(argv=None):
     step.add_argument("--jobs", type=int, default=os.cpu_count())
     step.add_argument("--run")
     step.add_argument("--no-soft-delay", action="store_true")
+    step.add_argument("--refine", action="store_true",
+                      help="choose the grids by midpoint refinement instead of reading the committed ones")
+    grid = commands.add_parser("grids", help="commit the grids of a refinement run whose playback passed")
+    grid.add_argument("--corner", default=DEFAULT_CORNER)
+    grid.add_argument("--cells", nargs="+", default=list(SAMPLE))
+    grid.add_argument("--run", required=True)
     lib = commands.add_parser("liberty", help="write build/lib/CORNER from build/cells/CORNER")
     lib.add_argument("--corner", default=DEFAULT_CORNER)
     lib.add_argument("--cells", nargs="+", default=list(SAMPLE))
@@ -113,10 +205,24 @@ def main(argv=None):
 
     if args.command == "characterise":
         run = run_name(args.run)
-        written, errors = characterise(args.corner, [cells.cell(c).name for c in args.cells],
-                                       args.jobs, run, soft_delay=not args.no_soft_delay)
+        try:
+            written, errors = characterise(args.corner, [cells.cell(c).name for c in args.cells],
+                                           args.jobs, run, soft_delay=not args.no_soft_delay, refine=args.refine)
+        except grids.GridError as error:
+            print(f"characterise: {error}", file=sys.stderr)
+            return 1
         print(f"run {run}: " + ", ".join(written))
         return 1 if errors else 0
+    if args.command == "grids":
+        corner = corners.get(args.corner)
+        try:
+            files = commit_grids(corner, [cells.cell(c).name for c in args.cells], args.run)
+        except (grids.GridError, OSError, KeyError) as error:
+            print(f"grids: {error}", file=sys.stderr)
+            return 1
+        for file in files:
+            print(file)
+        return 0
     if args.command == "liberty":
         corner = corners.get(args.corner)
         files = [Path("build/cells") / corner.name / f"{cells.cell(c).name}.json" for c in args.cells]
@@ -165,6 +271,28 @@ def main(argv=None):
         print("GATE PASS" if not problems else f"GATE FAIL ({len(problems)})")
         return 1 if problems else 0
     return 2
+
+
+def commit_grids(corner, cell_names, run, cells_dir="build/cells", checks="build/checks", root=grids.ROOT):
+    """Writes the committed grids of a refinement run, after its playback."""
+    report_path = Path(checks) / corner.name / "playback.json"
+    report = json.loads(report_path.read_text())
+    if report.get("run") != run:
+        raise grids.GridError(f"{report_path} is from run {report.get('run')}, not {run}")
+    if report["crashed"]:
+        raise grids.GridError(f"playback of run {run} crashed: {report['crashed'][0]['error']}")
+    files = []
+    for name in cell_names:
+        data = json.loads((Path(cells_dir) / corner.name / f"{name}.json").read_text())
+        if data.get("run") != run:
+            raise grids.GridError(f"{name} results are from run {data.get('run')}, not {run}")
+        verdicts = {(v["related"], v["pin"], v["edge"], v["table"]): v
+                    for v in report["verdicts"] if v["cell"] == name}
+        arcs = grids.from_refinement(data, verdicts)
+        generated_by = (f"make grids RUN={run}, whose last step is python3 -m jeqcrit grids "
+                        f"--corner {corner.name} --run {run}")
+        files.append(grids.write(corner.name, name, arcs, generated_by, run, root))
+    return files
 
 
 def lib_path(corner):
@@ -242,20 +370,46 @@ def gate(corner, cell_names, pending_path, config):
 
 
 def budget(run):
-    """Run counts and times of one run's jobs, as a reStructuredText table."""
+    """Run counts and times of one run's jobs and arc edges, as reStructuredText tables."""
     root = Path("build/runs") / run
     summary = json.loads((root / "summary.json").read_text())
+    tasks = summary["tasks"]
+    crashed = [task for task in tasks if "error" in task]
+    if crashed:
+        raise ValueError(f"run {run} has {len(crashed)} crashed jobs, so its budget is incomplete")
+    busy = sum(task["wall_seconds"] for task in tasks)
+    wall = summary["wall_seconds"]
+    idle = 1 - busy / (summary["jobs"] * wall) if wall else 0.0
     lines = [f"Characterisation of run ``{run}`` at {summary['corner']} with ``--jobs {summary['jobs']}``: "
-             f"{summary['wall_seconds']:.0f} s wall.", "",
+             f"{wall:.0f} s wall, {busy:.0f} s of jobs, so the workers stood idle for "
+             f"{100 * idle:.1f}% of the wall time.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - job", "     - runs", "     - mean s a run", "     - session load s", "     - job wall s"]
     total = 0
-    for task in summary["tasks"]:
-        name = Path(task["worker"]).name
+    for task in tasks:
         count = task["count"]
         total += count
-        mean = task.get("seconds", 0.0) / count if count and "seconds" in task else None
-        lines += [f"   * - {name}", f"     - {count}", f"     - {mean:.3f}" if mean is not None else "     - ",
+        mean = task["seconds"] / count if count and "seconds" in task else None
+        lines += [f"   * - {task.get('label') or Path(task['worker']).name}", f"     - {count}",
+                  f"     - {mean:.3f}" if mean is not None else "     - ",
                   f"     - {task['load_seconds']:.1f}", f"     - {task['wall_seconds']:.0f}"]
-    lines += ["", f"Runs in all: {total}."]
+    lines += ["", f"Runs in all: {total}, in {len(tasks)} sessions."]
+
+    edges = {}
+    for task in tasks:
+        label = task.get("label") or ""
+        if task.get("part") != "soft_delay":
+            continue
+        key = " ".join(label.split()[:3])
+        entry = edges.setdefault(key, {"runs": 0, "seconds": 0.0, "jobs": 0})
+        entry["runs"] += task["count"]
+        entry["seconds"] += task["seconds"]
+        entry["jobs"] += 1
+    if edges:
+        lines += ["", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - arc edge (soft delay)", "     - jobs", "     - runs", "     - mean s a run",
+                  "     - core-seconds"]
+        for key, entry in edges.items():
+            lines += [f"   * - {key}", f"     - {entry['jobs']}", f"     - {entry['runs']}",
+                      f"     - {entry['seconds'] / entry['runs']:.3f}", f"     - {entry['seconds']:.0f}"]
     return "\n".join(lines)

@@ -14,8 +14,13 @@ at tt_025C_1v80); the last line printed names the Liberty file:
 
     python3 -m venv build/venv && build/venv/bin/pip install numpy pytest && make sample PYTHON=build/venv/bin/python
 
-Run the tests: pytest, the sample built afresh, playback of the soft-delay tables, and the
-whole sign-off of the sample:
+The sample is characterised on the grids committed in grids/. They are chosen once for each
+library build by midpoint refinement, which takes about an hour on the CI sample:
+
+    make grids PYTHON=build/venv/bin/python RUN=grids
+
+Run the tests: pytest, the sample built afresh on the committed grids, playback of the
+soft-delay tables, and the whole sign-off of the sample:
 
     make check PYTHON=build/venv/bin/python JOBS=2
 
@@ -42,6 +47,8 @@ signoff/pending, which is printed by every CI run.
 | jeqcrit/ | the package: ngspice binding, pool, measurement, benches, characterisation, Liberty, lookup, playback, command line |
 | jeqcrit/decks/ | SPICE deck templates |
 | sta/ | Tcl for OpenSTA |
+| grids/ | the committed grid of each arc edge, written by `make grids` |
+| lib/ | the committed Liberty sample of the CI sample, which signoff compares with the one built |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests; cases/ holds the fixed points written by the project |
 | doc/ | reference manual, with the design review |
