@@ -5,7 +5,7 @@ Design review
 The table holds the findings of the design review of the first release (DR1
 to DR12), of the review of the committed grids and the table layout (DR13 to
 DR18), of a second review of the jeqcrit architecture (R1 to R6), and of
-the first characterisation runs (M1 to M4). Each
+the characterisation runs (M1 to M6). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
 rows of signoff/pending, where the parts not built yet are listed.
@@ -186,20 +186,23 @@ rows of signoff/pending, where the parts not built yet are listed.
        the centre misses. With the refinement out of CI nothing recovers
        from that.
      - high
-     - Not built yet (jeqcrit:feature:cell_centre_checks). Until then the
-       playback gate at the committed unseen points, which lie off every
-       grid line, is the guard of the committed grids.
-     - ``make playback`` in every CI run. A refinement test on a surface
-       with a diagonal knee comes with the cell-centre checks.
+     - Built. Every round runs every cell of the grid at its centre, off the
+       grid in all three axes, under the midpoint rules, and a missed centre
+       splits the cell along ramp ratio or load (jeqcrit reference manual,
+       Soft-delay refinement).
+     - tests/test_refine.py: a knee across cells converges with every centre
+       within the rules, and a knee that leaves every edge midpoint exact is
+       caught at the centres. ``make playback`` in every CI run.
    * - DR15
      - The transition axis of the soft-delay tables ran from 0.023 to
        0.651 ns, so the fast edge of a lightly loaded inverter and the slow
        edge of a heavy net were out of range and had no critical charge.
      - medium
-     - Not built yet (jeqcrit:feature:soft_delay_transition_range). The axis
-       must span the kit's 0.01 to 1.5 ns.
-     - Playback points in the first and last transition interval, which
-       come with the wider axis.
+     - Built. The first axis is the ramp ratio, which covers every
+       transition of the arc edge's delay table, 0.01 to 1.5 ns, and a
+       transition beyond that table is out of range.
+     - Playback points in the first and the last transition interval of each
+       arc edge, and tests/test_liberty.py for the ratio and the range.
    * - DR16
      - A clock device whose shift clears 5 % at every grid point may not
        exist, because the slowest CLK to Q delays need shifts larger than
@@ -299,14 +302,14 @@ rows of signoff/pending, where the parts not built yet are listed.
        misses the charge rule at most transition midpoints, and each round
        of splitting doubles the transition axis for every charge and load.
      - high
-     - None yet. The refinement keeps its rules and stops when a round leaves
-       more midpoints missing than the round before, and both soft-delay
-       tables of inv_1 are left out of the library and listed (the
-       jeqcrit:soft_delay rows of inv_1). The
-       dfxtp_1 tables do not depend on the CLK transition and need no split
-       in transition.
-     - ``make sample``, whose build/cells/tt_025C_1v80 results record the
-       rounds and the midpoints still missing.
+     - Built. The first axis is the ramp ratio, the input ramp left at the
+       strike over that left at the slowest transition of the same load. The
+       knee lies at ratio 0 at every load. On a dense inv_1 scan at 25
+       transitions and 10 loads, a common first axis met the midpoint rule
+       along that axis with 10 (rise) and 12 (fall) points, against 17 and
+       15 for the transition and 18 for the share of the input swing left.
+     - tests/test_refine.py (a knee that moves with load, met off the grid in
+       transition through the lookup), and ``make grids`` on inv_1.
    * - M2
      - With the arrival taken on the straight line between two samples, soft
        delay at the smallest charges scattered by a few percent between
@@ -332,6 +335,32 @@ rows of signoff/pending, where the parts not built yet are listed.
        checked again at charges added in later rounds, so a charge line added
        late is checked along charge but not along load and transition.
      - low
-     - None yet. Checking every interval again at each added charge costs a
-       run for each interval and charge.
-     - ``make playback``, whose points lie off every grid line.
+     - Built. Every round judges every check of the current grid again, at
+       each charge line, with the runs kept from earlier rounds, and an
+       estimate stands in for a run where it is within a third of the bounds.
+     - tests/test_refine.py, and ``make playback``, whose points lie off
+       every grid line.
+   * - M5
+     - With the input ramp left at the strike in ns as the first axis, a
+       tensor grid needs every row at every load, and at heavy loads the top
+       rows lay beyond the kit's transitions. On inv_1 rise at 181 fF the top
+       row (0.956 ns left) needed a ramp of about 3.7 ns, and there soft
+       delay jumped from 33 to 175 ps at 36.3 fC, which failed the arc edge.
+       Inside the kit's range the same load showed no jump, because even a
+       1.5 ns ramp ends before that output crosses Vdd/2.
+     - medium
+     - Built. The first axis is the ramp left over that left at the slowest
+       transition of the same load, so every grid point lies inside the
+       kit's transition range.
+     - The refinement of inv_1 in ``make grids``, and
+       tests/test_characterise.py for the solved transitions.
+   * - M6
+     - A refinement that stops when a round leaves more checks missing than
+       the round before stopped on smooth surfaces once checks ran at every
+       charge line and every cell centre, because the count of checks grows
+       faster than the misses shrink.
+     - medium
+     - Built. A round fails the arc edge when the share of its checks that
+       miss is larger than in the round before.
+     - tests/test_refine.py: a ripple finer than any split still stops the
+       refinement.

@@ -167,9 +167,10 @@ is never given a default value, and the table that needed it fails.
 
 The runs go to a pool of worker processes (``--jobs``, one per core by
 default), with one task to a process. On the committed grids a task is one
-part of one arc edge: its timing grid, or the soft-delay points of some of
-its transitions, all in one session. An arc edge is cut into soft-delay
-tasks of whole transitions, as many as give about 150 s each at the run time
+part of one arc edge: its timing grid with the points of its reference decks,
+or the soft-delay points of some of its ramp rows, all in one session. An arc
+edge is cut into soft-delay tasks of whole ramp rows, as many as give about
+150 s each at the run time
 that ``make grids`` measured for it and recorded in its grid. The tasks are
 started longest first, so that no single task holds the critical path while
 another core stands idle. The pin-capacitance runs of one cell are a task of
@@ -351,8 +352,9 @@ Committed grids
 (``jeqcrit characterise --refine``), writes the Liberty, plays the fixed
 playback points back against it and then writes grids/CORNER/CELL.json with
 ``jeqcrit grids``. The file names the command and the run that made it.
-For each arc edge it holds the timing axes, the soft-delay axes, the mean
-run time of the refinement's bench and the refinement's run count. A
+For each arc edge it holds the timing axes, the soft-delay slices with the
+solved transition of each ratio row, the mean run time of the refinement's
+bench and the refinement's run count. A
 soft-delay grid is written only when the refinement converged and the
 soft-delay, window and injected-charge playback of that arc edge passed.
 Otherwise the entry holds the reason with its figures in place of the axes,
@@ -365,15 +367,16 @@ and characterisation writes no soft-delay table for that arc edge.
      - cap on its size
    * - timing (transitions x loads)
      - 400 points
-   * - soft delay (transitions x charges x loads)
+   * - soft delay (the sum over slices of ratios x charges)
      - 2,000 points
 
 A refinement that would grow a grid past its cap fails with the grid's
 shape, and a committed grid over its cap is refused. A committed grid that
-is missing, cannot be parsed, has an axis that is not strictly increasing
-or not numeric, has a charge axis that does not start at 0, or names
-another cell or corner stops characterisation with an error that names the
-file.
+is missing, cannot be parsed, has an axis or slice loads that are not
+strictly increasing or not numeric, has a charge axis that does not start
+at 0 or a ramp ratio axis that does not run from 0 to 1, has solved
+transitions of the wrong length, or names another cell or corner stops
+characterisation with an error that names the file.
 
 Refinement
 ----------
@@ -386,40 +389,148 @@ interpolated value is within 2 % of the run or 1 ps, whichever is larger. A
 failing midpoint is added to its axis, for three rounds at most, and misses
 left after the last round are recorded with the table.
 
-Soft-delay tables start on the grid below, 3 transitions by 11 charges by 7
-loads.
+The timing refinement checks the window of vulnerability beside delay and
+transition, because the window table shares the timing grid.
+
+Ramp ratio
+----------
+
+Soft delay hardly depends on the input transition while the input ramp has
+ended before the output crosses Vdd/2, and it rises with the part of the ramp
+still to come at the strike. On inv_1 at 8 fF and 8 fC (rise) it was 44.6 to
+44.9 ps for every transition up to 0.19 ns, and 47.8, 89.7 and 165.9 ps at
+0.28, 0.65 and 1.5 ns. The transition at which it starts to rise moves with
+load, from about 0.03 ns at 0.5 fF to beyond 1.5 ns at 181 fF, so a plain
+transition axis needs points near every such knee at every load. On
+dfxtp_1 the struck node is driven by a stage that the CLK ramp does not
+reach, and soft delay stayed within 0.5 ps from 0.01 to 3 ns of CLK
+transition at every load tried.
+
+The first axis of a soft-delay table is therefore the ramp ratio w, the input
+ramp left at the strike over the ramp left at the slowest transition of the
+delay table at the same load.
+
+.. math::
+
+   r(t, C) = \max\left(0, \frac{t}{0.6} \cdot 0.5 - d(t, C)\right),
+   \qquad w(t, C) = \frac{r(t, C)}{r(t_{max}, C)}
+
+Here t is the 20-80 % input transition, t/0.6 the full ramp, 0.5 the share
+of the ramp left at the input's midpoint, d the clean delay of the same arc
+edge and t\ :sub:`max` the last transition of its delay table (1.5 ns).
+Every transition whose ramp ends before the strike gives w = 0, and the
+slowest gives w = 1, so the knee lies on the first grid line at every load
+and every grid point lies inside the kit's transition range. Where even the
+slowest ramp ends before the strike (r(t\ :sub:`max`, C) = 0), every w gives
+the slowest transition and the row is flat.
+
+The bench reaches a grid point (w, C) by solving for the transition whose
+clean run leaves r = w r(t\ :sub:`max`, C), to 0.2 ps, by secant steps within
+the bracket [0.001 ns, t\ :sub:`max`], 12 clean runs at most. A new point
+starts from the mean of the transitions solved on each side of it, and a
+committed grid carries the solved transition of each (w, C) point, so that a
+characterisation on it usually needs a single clean run to confirm each.
+A solve that does not converge fails the point with its reason.
+
+Slices
+------
+
+A soft-delay table is a set of slices, one at each of its loads, and each
+slice has its own ramp ratio and charge axes. Soft delay climbs steeply
+with charge near the charge that clamps the node at the opposite rail,
+about 2.5 V times the load, and that charge sweeps the whole charge axis
+from the lightest to the heaviest load. A tensor grid pays for the steep part
+of every load in every row, while a slice needs points only near its own.
+The ramp ratio matters only at loads whose output crosses Vdd/2 before the
+input ramp ends, so at heavy loads a slice keeps two ratio rows. On inv_1
+rise at tt a tensor grid grew to 9 ramp ratios by 31 charges by 24 loads
+(6,696 points) after two rounds of the refinement below, with checks still
+missing.
+
+Within a slice, soft delay is linear in ramp ratio between rows and follows
+the monotone piecewise cubic through the row along charge. Between two
+slices, the curve over charge lies on the union of their charges, each node
+the linear blend in load of the two slices' values there, and the value and
+its inverse are the cubic through that curve and its inverse.
+
+Soft-delay refinement
+---------------------
+
+The refinement starts with a slice at each of the cell's 7 load points, each
+with the ramp ratios 0, 0.125 and 1 and the charges 0, 0.25, 0.5, 1, 2, 4,
+8, 16, 32, 64 and 128 fC.
+
+Each round checks every slice and every pair of neighbouring slices.
 
 .. list-table::
    :header-rows: 1
 
-   * - axis
-     - variable
-     - first grid
-   * - index_1
-     - input_net_transition (ns)
-     - 0.0230506, 0.1224745, 0.6507428
-   * - index_2
-     - injected_charge (fC)
-     - 0, 0.25, 0.5, 1, 2, 4, 8, 16, 32, 64, 128
-   * - index_3
-     - total_output_net_capacitance (pF)
-     - the load points of the timing tables before refinement
+   * - check
+     - where
+     - table value
+   * - charge midpoint
+     - halfway between two charges of a slice, on each of its ratio rows
+     - the cubic through the row
+   * - ramp midpoint
+     - halfway between two ratio rows of a slice, at each of its charges
+     - the mean of the two rows
+   * - centre in a slice
+     - the centre of each cell of a slice, off its grid in ratio and charge
+     - the cubic through the mean of the two rows
+   * - load midpoint
+     - halfway between two slices, at every ratio and charge of either
+     - the blend of the two slices
+   * - centre between slices
+     - halfway between two slices, at the centre of every cell of either,
+       off the grid in all three axes
+     - the blend of the two slices
 
-Each interval of each axis is checked at its midpoint. Along charge, the
-run is compared with the monotone piecewise cubic through the curve. Along
-transition and load, it is compared at each non-zero charge with the mean
-of the two neighbouring curves. A midpoint passes when it meets the rule of
-the timing tables and when the charge looked up from the run's soft delay on
-the interpolated curve is within 2 % of the midpoint's charge. The second
-rule matters where the curve is steep or flat, because a small delay
-error there is a large charge error. A failing midpoint is added to its
-axis, for four rounds at most. A midpoint that still fails after the last
-round fails the arc edge. A round that leaves more midpoints missing than
-the round before also fails the arc edge, because splitting is then not
-converging. A bench stops at 7,000 runs, timing included, and
-an arc edge whose refinement reaches that count fails with the rounds done
-and the misses of the last one. The rounds of each arc edge, with their
-worst misses, stay in its entry.
+A check passes when the run is within 2 % of the table or 1 ps, whichever
+is larger, and when the charge looked up from the run's soft delay on the
+table's curve at the check's ratio and load is within 2 % of the check's own
+charge. The second rule matters where the curve is steep or flat, because a
+small delay error there is a large charge error.
+
+A midpoint check need not be run when a second estimate stands in for the
+run. The estimate is the cubic through the two nodes on each side of the
+interval along the same line (the quadratic through three at an end of the
+axis), and between slices the cubic through the values of the four nearest
+slices. When the table's value meets both rules against the estimate
+within a third of their bounds, the check is estimated, not run. Every
+eighth estimated check, in a fixed order, is run all the same, and if any of
+these confirmations misses, every estimated check of that round is run. An
+axis of two nodes has no estimate, and every centre is run. Checks are
+judged again in every round, with the runs kept from earlier rounds, so an
+interval is checked again at charges added later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - missed check
+     - split
+   * - charge or ramp midpoint
+     - the midpoint is added to that axis of the slice
+   * - load midpoint
+     - the node is added to whichever of the two slices lacks it, and where
+       both hold it, a new slice goes in halfway, with the union of their
+       ratios and charges
+   * - centre
+     - along the axis whose edge checks in the cell use the largest share of
+       their bound; where every edge is exact, the miss lies across the cell
+       and every axis along which the cell changes by more than the midpoint
+       bound is split, charge where none does
+
+The refinement runs five rounds at most. A check that still misses after the
+last round fails the arc edge, and so does a grid that grows past its cap or
+a bench that reaches 8,000 runs, timing included. The rounds of each arc
+edge, with their checks, estimates, confirmations and worst misses, stay in
+its entry.
+
+When the refinement has converged, each slice whose runs do not depend on
+the ramp is cut to its first and last ratio row, if every run between its
+neighbouring slices, interior rows and checks included, still meets the
+rules on the cut table. That is the case of a flop, whose soft delay does
+not depend on the CLK ramp, and of heavy loads.
 
 On a committed grid the same tables are assembled from the runs of the
 tasks of each arc edge. A grid run that failed, or a grid point that no
@@ -428,8 +539,8 @@ task ran, fails the table with the points named.
 Soft delay must rise with charge. A table in which it falls is a failed arc
 edge and is not smoothed. A failed grid run also fails the table.
 
-The window of vulnerability is tabulated against input transition and load,
-on the transitions and loads of the soft-delay table, from the clean runs.
+The window of vulnerability is tabulated against input transition and load
+on the grid of the timing tables, from the same clean runs.
 
 Pin capacitance is the charge that an input draws during its swing divided
 by the swing, rising and falling, with a ramp at the middle transition of the
@@ -444,12 +555,14 @@ in build/cells/CORNER/CELL.json beside the tables.
    * - entry of an arc edge
      - content
    * - timing
-     - index points, delay and transition, and the misses left after refinement
+     - index points, delay, transition and window, and the misses left after
+       refinement
    * - soft_delay
-     - status, the three axes, the values, the window table, and on failure the
-       reason with its jumps, falls, failed runs or misses
+     - status, the slices with their axes, values and the solved transition
+       of each ratio row, and on failure the reason with its jumps, falls,
+       failed runs or misses
    * - raw
-     - every clean and struck run
+     - every clean and struck run, and every solved transition
    * - runs
      - for each task of the arc edge, its run count, simulation time,
        session loading time and worker folder
@@ -518,15 +631,17 @@ tables therefore use a separate template group.
      - τ\ :sub:`r` and τ\ :sub:`f` of the pulse in ns
    * - soft_delay_template
      - library group
-     - variable_1 is input_net_transition, variable_2 is injected_charge and
+     - variable_1 is input_ramp_left_ratio, variable_2 is injected_charge and
        variable_3 is total_output_net_capacitance
    * - soft_delay_rise, soft_delay_fall
      - timing groups
-     - soft delay (ns) of the rising or falling output edge, one row of
-       values for each pair of transition and charge, along load
+     - soft delay (ns) of the rising or falling output edge, one group for
+       each slice, whose index_3 is the slice's single load, with one value
+       for each pair of ramp ratio and charge
    * - vulnerability_window_rise, vulnerability_window_fall
      - timing groups
-     - window of vulnerability (ns) on the standard delay template
+     - window of vulnerability (ns) on the standard delay template, on the
+       axes of the arc edge's delay table
    * - threshold_charge_rise, threshold_charge_fall
      - timing groups
      - declared, not written yet
@@ -540,17 +655,21 @@ Lookup
 ======
 
 The module jeqcrit.lookup reads the soft-delay and window tables of all cells
-back from a Liberty file. A soft-delay value at a transition, charge and
-load is found in two steps. The curve over charge is interpolated linearly
-in transition and load from the four neighbouring curves, and this curve is
-then interpolated in charge with a monotone piecewise cubic. The inverse,
+back from a Liberty file, with the cell_rise or cell_fall table of the same
+timing group and the library's slew and input thresholds, which must be the
+same for rising and falling edges. A soft-delay value at a transition,
+charge and load is found in two steps. The ramp ratio w is computed from
+the transition and the delay table, as defined under Ramp ratio, and the
+value is then read from the slices as described under Slices. The inverse,
 the charge that gives a soft delay at a transition and load, is solved on
-the same interpolated curve and returns the smallest such charge. The window
-table is interpolated linearly in transition and load.
+the same curve over charge and returns the smallest such charge. The window table is interpolated linearly in
+transition and load.
 
-A transition, charge, load or soft delay beyond its table is an error and is
-never extrapolated. A table whose values are garbled, or whose count of
-values does not match its axes, is an error too.
+A transition or load beyond the delay table, or a charge, load or soft delay
+beyond the soft-delay table, is an error and is never extrapolated. A ratio
+at most 1e-6 above 1, which the printed digits of the delay table can give
+at the slowest transition, is taken as 1. A table whose values are garbled,
+or whose count of values does not match its axes, is an error too.
 
 Playback
 ========
@@ -568,29 +687,22 @@ command that drew them.
      - charge
      - load
    * - six interior points
-     - first to second-last point
-     - first non-zero to second-last point
-     - first to second-last point
-   * - one in the last transition interval
-     - last interval
-     - interior
-     - interior
-   * - one in the last charge interval
-     - interior
-     - last interval
-     - interior
-   * - one in the last load interval
-     - interior
-     - interior
-     - last interval
-   * - one in the last interval of all three
-     - last interval
-     - last interval
-     - last interval
+     - second to second-last point
+     - first to second-last non-zero point
+     - second to second-last point
+   * - one in the first and one in the last interval of each axis
+     - first or last interval
+     - below the first non-zero point (down to a fifth of it), or last
+       interval
+     - first or last interval
+   * - one in the first interval of all three, one in the last of all three
+     - first or last interval
+     - first or last
+     - first or last interval
 
-The intervals are those of the first grid of the soft-delay table.
-Transitions are drawn uniformly, and charges and loads uniformly on a
-logarithmic scale.
+Transitions and loads are those of the kit's index of the arc (0.01 to
+1.5 ns), and charges those of the first charge axis. All three are drawn
+uniformly on a logarithmic scale, so no point falls on a grid line.
 
 .. list-table::
    :header-rows: 1
@@ -640,13 +752,28 @@ soft delay and the window. Only the paths of the models and netlists are
 filled in when it runs, and it runs in the ngspice program, not through the
 binding, with a 2 ps step and no breakpoints.
 
-``jeqcrit reference`` compares the deck's figures with the raw points of the
-same arc edge in build/cells/CORNER/CELL.json, which are kept whether or not
-the arc edge's tables were written. A figure passes within 5 % of the deck or
+Characterisation runs the point of each deck on the bench of its arc edge,
+in the task of the edge's timing grid, because the point need not lie on the
+soft-delay grid. ``jeqcrit reference`` compares the deck's figures with
+these raw points of the same arc edge in build/cells/CORNER/CELL.json, which
+are kept whether or not the arc edge's tables were written. A figure passes within 5 % of the deck or
 2 ps, whichever is larger. A swapped pulse direction turns soft delay
 negative and a wrong charge scale changes it many times over, and either
 shows up here as a value mismatch. The report goes to
 build/checks/CORNER/reference.json.
+
+Charge-lookup cases
+===================
+
+tests/cases/charge_lookup_CORNER.json holds fixed points at which a charge
+looked up from a run once missed. Each case gives its arc edge, transition,
+charge and load and the soft delay of a bench run there, measured by
+``jeqcrit cases --measure`` and committed. The gate looks the charge up from
+that run value on the written table and compares it with the case's own
+charge. A case passes within 5 %. A case that misses stays in the file as a
+listed miss, with the row jeqcrit:case:CELL/ARC/EDGE/CORNER/NAME in
+signoff/pending and its figure, and the gate fails on a miss without such a
+row and on a row whose case passes.
 
 Gate
 ====
@@ -665,6 +792,8 @@ Gate
   its cell is left out by a row of signoff/pending.
 * An arc edge of a sample cell that is not left out has no playback points.
 * The reference report is missing, or a reference deck missed or failed.
+* A charge-lookup case misses and is not listed, a listed case passes, or a
+  case cannot be judged (see Charge-lookup cases).
 
 The gate prints one GATE FAIL line for each problem and ends with GATE PASS
 or GATE FAIL. An accuracy miss cannot be excused by a pending row.

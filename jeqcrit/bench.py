@@ -169,6 +169,10 @@ class Bench:
             raise RunFailed(f"output starts at {out[0]:.3g} V, not at {start:.3g} V")
         return time, out, self.session.vector("filter2")
 
+    def ramp_end(self, slew):
+        """Time at which the switching input's ramp ends (s)."""
+        return START + ramp(slew)
+
     def clean(self, slew, load):
         """Delay, transition and window of the output edge, and the time of its Vdd/2 crossing."""
         self._set(slew, load)

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, corners, grids, kit, liberty, pending, playback, pool, reference, sta
+from . import cells, corners, grids, kit, liberty, lookup, pending, playback, pool, reference, sta
 from . import characterise as characterise_module
 from .capacitance import capacitance_job
 from .characterise import part_job, refine_job
@@ -29,8 +29,7 @@ def _cost(job):
     if job.get("part") == "timing":
         return LOAD_SECONDS + per_run * len(job["axes"][0]) * len(job["axes"][1])
     if job.get("part") == "soft_delay":
-        _, qs, cs = job["axes"]
-        return LOAD_SECONDS + per_run * len(job["transitions"]) * len(qs) * len(cs)
+        return LOAD_SECONDS + per_run * grids.slices_size(job["slices"])
     return LOAD_SECONDS
 
 
@@ -38,7 +37,7 @@ def plan(corner, cell_names, netlists, run_dir, soft_delay=True, grid_root=grids
     """Jobs of a characterisation on the committed grids, longest first.
 
     Each arc edge is cut into its timing job and soft-delay jobs of whole
-    transitions, about SLICE_SECONDS each, so that no single job holds the
+    slices, about SLICE_SECONDS each, so that no single job holds the
     critical path of the pool."""
     tasks = []
     for name in cell_names:
@@ -52,20 +51,32 @@ def plan(corner, cell_names, netlists, run_dir, soft_delay=True, grid_root=grids
                 if not soft_delay:
                     grid = {**grid, "soft_delay": None, "left_out": "--no-soft-delay"}
                 per_run = grid.get("seconds_per_run") or DEFAULT_SECONDS_PER_RUN
-                slices = 1
+                count = 1
                 if grid["soft_delay"] is not None:
-                    points = grids.size(grid["soft_delay"])
-                    slices = max(1, round(points * per_run / SLICE_SECONDS))
-                for number, part in enumerate(characterise_module.parts(grid, slices)):
+                    points = grids.slices_size(grid["soft_delay"])
+                    count = max(1, round(points * per_run / SLICE_SECONDS))
+                for number, part in enumerate(characterise_module.parts(grid, count)):
                     label = f"{cell.short} {arc.name} {edge} {part['part']}"
                     if part["part"] == "soft_delay":
-                        label += " t=" + ",".join(f"{t:g}" for t in part["transitions"])
+                        label += f" {len(part['slices'])} slices"
                     tasks.append((part_job, {
                         "corner": corner.name, "cell": cell.name, "arc": arc.name, "edge": edge,
                         "netlists": str(netlists), "seconds_per_run": per_run, "label": label,
+                        "reference_points": reference_points(corner.name, cell.name, arc.name, edge)
+                        if part["part"] == "timing" else [],
                         "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}_{number}"), **part}))
     tasks.sort(key=lambda task: -_cost(task[1]))
     return tasks
+
+
+def reference_points(corner, cell, arc, edge):
+    """(transition, load, charge) of the reference decks of one arc edge."""
+    found = []
+    for deck in sorted(reference.DECKS.glob("*.sp")):
+        where = reference.point(deck.read_text())
+        if (where["corner"], where["cell"], where["arc"], where["edge"]) == (corner, cell, arc, edge):
+            found.append((where["transition"], where["load"], where["charge"]))
+    return found
 
 
 def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
@@ -81,6 +92,7 @@ def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
                 tasks.append((refine_job, {
                     "corner": corner.name, "cell": cell.name, "arc": arc.name, "edge": edge,
                     "netlists": str(netlists), "transitions": transitions, "loads": loads,
+                    "reference_points": reference_points(corner.name, cell.name, arc.name, edge),
                     "soft_delay": soft_delay, "label": f"{cell.short} {arc.name} {edge} refinement",
                     "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}")}))
     # sequential cells first, they take longest
@@ -184,8 +196,11 @@ def main(argv=None):
     draw = commands.add_parser("cases", help="draw the fixed playback points once")
     draw.add_argument("--corner", default=DEFAULT_CORNER)
     draw.add_argument("--cells", nargs="+", default=list(SAMPLE))
-    draw.add_argument("--seed", type=int, required=True)
-    draw.add_argument("--out", required=True)
+    draw.add_argument("--seed", type=int)
+    draw.add_argument("--out")
+    draw.add_argument("--measure", help="run the bench at the points of this charge-lookup cases file")
+    draw.add_argument("--jobs", type=int, default=os.cpu_count())
+    draw.add_argument("--run")
     play = commands.add_parser("playback", help="fresh bench runs at the fixed points against the Liberty")
     play.add_argument("--corner", default=DEFAULT_CORNER)
     play.add_argument("--cases")
@@ -232,7 +247,14 @@ def main(argv=None):
                                 leave_out_soft=pending.left_out_soft_delay(rows, corner.name))
         print(f"{lib_path(corner)}: {', '.join(written)}")
         return 0
+    if args.command == "cases" and args.measure:
+        data = playback.measure_cases(args.corner, args.measure, args.jobs, run_name(args.run))
+        for point in data["points"]:
+            print(f"{point['name']}: {point['soft_delay_run'] * 1e3:.2f} ps")
+        return 0
     if args.command == "cases":
+        if args.seed is None or args.out is None:
+            parser.error("cases needs --seed and --out, or --measure")
         corner = corners.get(args.corner)
         points = playback.draw(corner, [cells.cell(c).name for c in args.cells], args.seed)
         Path(args.out).write_text(json.dumps({
@@ -320,7 +342,36 @@ def print_playback(report):
         print(f"  crashed {crash['error']}")
 
 
-def gate(corner, cell_names, pending_path, config):
+def case_problems(corner, rows, cases=None):
+    """Charge-lookup cases: a miss fails unless its row lists it, and a listed
+    case that passes fails too, because its row must then go."""
+    cases = Path(cases or f"tests/cases/charge_lookup_{corner.name}.json")
+    if not cases.exists():
+        return [f"{cases} is missing"]
+    try:
+        if not json.loads(cases.read_text())["points"]:
+            return []
+        verdicts = playback.charge_cases(cases, lookup.soft_delay_tables(lib_path(corner)))
+    except (lookup.LibertyError, OSError, KeyError, TypeError, json.JSONDecodeError) as error:
+        return [f"charge-lookup cases can't be judged: {error}"]
+    listed = {key for key, _ in rows}
+    problems = []
+    for verdict in verdicts:
+        key = (f"jeqcrit:case:{verdict['cell']}/{verdict['related']}_{verdict['pin']}/{verdict['edge']}/"
+               f"{corner.name}/{verdict['case']}")
+        figure = (f"{verdict['found']:.3f} fC for {verdict['charge']:g} fC ({verdict['error_pct']:+.1f}%)"
+                  if "found" in verdict else verdict.get("reason", ""))
+        print(f"CASE {verdict['status']} {key}: {figure}")
+        if verdict["status"] == "failed":
+            problems.append(f"{key} failed: {figure}")
+        elif verdict["status"] == "miss" and key not in listed:
+            problems.append(f"{key} misses and is not on the pending list: {figure}")
+        elif verdict["status"] == "pass" and key in listed:
+            problems.append(f"{key} passes, so its pending row must be removed: {figure}")
+    return problems
+
+
+def gate(corner, cell_names, pending_path, config, cases=None):
     """Problems that fail CI: a written table that missed playback, a miss not on the list,
     a missing report, or a pending row that names an accuracy check."""
     problems = []
@@ -346,6 +397,7 @@ def gate(corner, cell_names, pending_path, config):
                                 f"{entry.get('reason') or entry.get('rows')}")
     listed = pending.left_out_soft_delay(rows, corner.name)
     cells_out = pending.left_out_cells(rows, config, corner.name)
+    problems += case_problems(corner, rows, cases)
     seen = set()
     for verdict in report["verdicts"]:
         if verdict["table"] == "window" and verdict["status"] == "absent":

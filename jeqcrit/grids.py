@@ -4,7 +4,6 @@ from pathlib import Path
 
 TRANSITIONS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
 LOADS = (0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.1812843)
-SOFT_TRANSITIONS = (0.0230506, 0.1224745, 0.6507428)
 CHARGES = (0.0, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0)
 SOFT_LOADS = LOADS
 
@@ -12,12 +11,24 @@ NS = 1e-9
 PF = 1e-12
 FC = 1e-15
 
+# the first soft-delay axis: the input ramp left at the strike over that left
+# at the slowest transition of the same load
+FIRST_RAMP_RATIOS = (0.0, 1.0)
+RAMP_TOLERANCE = 0.2e-3
+RAMP_STEPS = 12
+SHORTEST_RAMP = 1e-3
+LONGEST_RAMP = 20.0
+
 MIDPOINT_PCT = 2.0
 MIDPOINT_PS = 1.0
 CHARGE_PCT = 2.0
 TIMING_ROUNDS = 3
-SOFT_ROUNDS = 4
-RUN_LIMIT = 7000
+SOFT_ROUNDS = 6
+RUN_LIMIT = 8000
+# a check estimated within a third of its bound is not run, but every
+# CONFIRM_EVERY-th such check is run to confirm the estimate
+ESTIMATE_SHARE = 3.0
+CONFIRM_EVERY = 8
 JUMP_PS = 20.0
 THRESHOLD_SHARE = 1e-3
 THRESHOLD_STEPS = 20
@@ -112,11 +123,47 @@ def committed(corner, cell, arc, edge, root=ROOT):
             raise GridError(f"{what}: soft_delay left_out gives no reason")
         return {"timing": timing, "soft_delay": None, "left_out": soft["left_out"],
                 "seconds_per_run": entry.get("seconds_per_run")}
-    axes = _axes(soft, ("index_1", "index_2", "index_3"), SOFT_CAP, f"{what}, soft delay")
-    if axes[1][0] != 0.0:
-        raise GridError(f"{what}: the charge axis must start at 0, the reference run")
-    return {"timing": timing, "soft_delay": axes, "left_out": None,
+    return {"timing": timing, "soft_delay": _slices(soft, f"{what}, soft delay"), "left_out": None,
             "seconds_per_run": entry.get("seconds_per_run")}
+
+
+def _slices(soft, what):
+    """The slices of a soft-delay grid: at each load its ramp ratios, from 0 to
+    1, its charges, from 0, and optionally the solved transition of each ratio."""
+    slices = soft.get("slices") if isinstance(soft, dict) else None
+    if not isinstance(slices, list) or not slices:
+        raise GridError(f"{what} has no slices")
+    out = []
+    for number, entry in enumerate(slices):
+        if not isinstance(entry, dict):
+            raise GridError(f"{what}: slice {number} is not a table of axes")
+        ratios, charges = _axes(entry, ("index_1", "index_2"), SOFT_CAP, f"{what}, slice {number}")
+        load = entry.get("load")
+        if not isinstance(load, (int, float)) or isinstance(load, bool) or not math.isfinite(load) or load <= 0:
+            raise GridError(f"{what}: slice {number} has no positive load")
+        if charges[0] != 0.0:
+            raise GridError(f"{what}: slice {number}: the charge axis must start at 0, the reference run")
+        if ratios[0] != 0.0 or ratios[-1] != 1.0:
+            raise GridError(f"{what}: slice {number}: the ramp ratio axis must run from 0 to 1")
+        transitions = entry.get("transitions")
+        if transitions is not None and (
+                not isinstance(transitions, list) or len(transitions) != len(ratios) or not all(
+                    isinstance(t, (int, float)) and not isinstance(t, bool) and math.isfinite(t) and t > 0
+                    for t in transitions)):
+            raise GridError(f"{what}: slice {number}: transitions must be positive numbers, one for each "
+                            f"ramp ratio")
+        out.append({"load": float(load), "index_1": ratios, "index_2": charges, "transitions": transitions})
+    loads = [entry["load"] for entry in out]
+    if any(b <= a for a, b in zip(loads, loads[1:])):
+        raise GridError(f"{what}: slice loads are not strictly increasing")
+    points = slices_size(out)
+    if points > SOFT_CAP:
+        raise GridError(f"{what}: grid of {len(out)} slices, {points} points is over the cap of {SOFT_CAP}")
+    return out
+
+
+def slices_size(slices):
+    return sum(len(entry["index_1"]) * len(entry["index_2"]) for entry in slices)
 
 
 def write(corner, cell, arcs, generated_by, run, root=ROOT):
@@ -134,7 +181,7 @@ def _worst_text(soft):
     if not worst or "charge_found" not in worst:
         return ""
     error = 100 * (worst["charge_found"] - worst["charge"]) / worst["charge"]
-    return (f"; the worst midpoint a charge {error:+.1f}% off at {worst['transition']:g} ns, "
+    return (f"; the worst check a charge {error:+.1f}% off at ramp ratio {worst['ramp_ratio']:g}, "
             f"{worst['charge']:g} fC, {worst['load'] * 1e3:.3g} fF")
 
 
@@ -166,20 +213,21 @@ def from_refinement(cell_data, verdicts):
             if soft.get("status") != "ok":
                 entry["soft_delay"] = {"left_out": f"refinement failed: {soft.get('reason')}{_worst_text(soft)}"}
             else:
-                axes = [soft["index_1"], soft["index_2"], soft["index_3"]]
+                slices = [{key: item[key] for key in ("load", "index_1", "index_2", "transitions")}
+                          for item in soft["slices"]]
+                points = slices_size(slices)
                 judged = {table: verdicts.get((arc["related"], arc["pin"], edge, table))
                           for table in ("soft_delay", "window", "injected_charge")}
                 bad = [f"{table} playback {v['status'] if v else 'missing'}{_verdict_text(v)}"
                        for table, v in judged.items() if not v or v["status"] != "pass"]
-                over = over_cap(axes, SOFT_CAP)
-                if over:
-                    bad.append(over)
+                if points > SOFT_CAP:
+                    bad.append(f"grid of {points} points is over the cap of {SOFT_CAP}")
                 if bad:
                     entry["soft_delay"] = {"left_out": "; ".join(bad)}
                 else:
-                    entry["soft_delay"] = {"index_1": axes[0], "index_2": axes[1], "index_3": axes[2]}
-                    entry["refinement"]["points"] = size(axes)
-                    entry["refinement"]["runs_per_point"] = round(runs["count"] / size(axes), 2)
+                    entry["soft_delay"] = {"slices": slices}
+                    entry["refinement"]["points"] = points
+                    entry["refinement"]["runs_per_point"] = round(runs["count"] / points, 2)
                     entry["playback"] = {table: _verdict_text(v).lstrip(", ") for table, v in judged.items()}
             arcs.setdefault(arc["name"], {})[edge] = entry
     return arcs

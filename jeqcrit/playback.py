@@ -31,32 +31,40 @@ def worst(points):
     return best
 
 
+WHERES = ("first transition", "last transition", "first charge", "last charge", "first load", "last load",
+          "first all", "last all")
+
+
 def draw(corner, cell_names, seed, per_edge=6):
-    """Fixed playback points: interior, and the last interval of each axis and of all three."""
+    """Fixed playback points of each arc edge: interior ones, and ones in the
+    first and the last interval of each axis and of all three at once.
+
+    Transitions span the kit's index (0.01 to 1.5 ns), charges the first
+    charge axis and loads the kit's load index of the arc; transitions,
+    charges and loads are drawn uniformly on a logarithmic scale."""
     rng = np.random.default_rng(seed)
     points = []
-    charges = grids.CHARGES
-    transitions = grids.SOFT_TRANSITIONS
+    charges = grids.CHARGES[1:]
     for name in cell_names:
         cell = cells.cell(name)
         for arc in cell.arcs:
-            _, loads = kit.index_points(corner.kit_liberty, cell.name, arc.related, arc.pin)
+            transitions, loads = kit.index_points(corner.kit_liberty, cell.name, arc.related, arc.pin)
             for edge in ("rise", "fall"):
-                def pick(axis, last, logarithmic):
-                    low, high = (axis[-2], axis[-1]) if last else (axis[0], axis[-2])
-                    if logarithmic:
-                        low = max(low, axis[1] if axis[0] == 0 else axis[0])
-                        return float(np.exp(rng.uniform(np.log(low), np.log(high))))
-                    return float(rng.uniform(low, high))
-                wheres = ["interior"] * per_edge + ["last transition", "last charge", "last load", "last all"]
-                for where in wheres:
-                    last_all = where == "last all"
+                def pick(axis, where, name):
+                    if where in (f"first {name}", "first all"):
+                        low, high = (axis[0] / 5, axis[0]) if name == "charge" else (axis[0], axis[1])
+                    elif where in (f"last {name}", "last all"):
+                        low, high = axis[-2], axis[-1]
+                    else:
+                        low, high = axis[1], axis[-2]
+                    return float(np.exp(rng.uniform(np.log(low), np.log(high))))
+                for where in ["interior"] * per_edge + list(WHERES):
                     points.append({
                         "cell": cell.name, "related": arc.related, "pin": arc.pin, "edge": edge,
                         "where": where,
-                        "transition": round(pick(transitions, last_all or where == "last transition", False), 6),
-                        "charge": round(pick(charges, last_all or where == "last charge", True), 4),
-                        "load": round(pick(loads, last_all or where == "last load", True), 7)})
+                        "transition": round(pick(transitions, where, "transition"), 6),
+                        "charge": round(pick(charges, where, "charge"), 4),
+                        "load": round(pick(loads, where, "load"), 7)})
     return points
 
 
@@ -170,3 +178,59 @@ def run(corner_name, lib, cases, jobs, run_name, netlists="build/extracted", out
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(report, indent=1))
     return report
+
+
+CASE_PCT = 5.0
+
+
+def measure_cases(corner_name, cases, jobs, run_name, netlists="build/extracted"):
+    """Fresh bench runs at the fixed charge-lookup cases, whose soft delay is
+    written back into the cases file as each case's run value."""
+    corner = corners.get(corner_name)
+    data = json.loads(Path(cases).read_text())
+    groups = {}
+    for number, point in enumerate(data["points"]):
+        groups.setdefault((point["cell"], point["related"], point["pin"], point["edge"]), []).append(number)
+    root = Path.cwd()
+    work = [(job, {"corner": corner.name, "cell": cell, "related": related, "pin": pin, "edge": edge,
+                   "netlists": str(root / netlists), "points": [data["points"][n] for n in numbers],
+                   "run_dir": str(root / "build" / "runs" / run_name /
+                                  f"cases_{cells.cell(cell).short}_{related}_{pin}_{edge}")})
+            for (cell, related, pin, edge), numbers in groups.items()]
+    results = pool.run(work, jobs)
+    for (_, numbers), result in zip(groups.items(), results):
+        if "error" in result:
+            raise RuntimeError(f"case runs crashed: {result['error']}")
+        for number, entry in zip(numbers, result["points"]):
+            if "failed" in entry:
+                raise RuntimeError(f"case {number} failed: {entry['failed']}")
+            data["points"][number]["soft_delay_run"] = round(entry["soft_delay_run"], 7)
+    data["measured_by"] = f"python3 -m jeqcrit cases --measure {cases} --run {run_name}"
+    Path(cases).write_text(json.dumps(data, indent=1) + "\n")
+    return data
+
+
+def charge_cases(cases, tables):
+    """The charge looked up from each case's committed run value on the written
+    table, against the case's own charge, within 5 %."""
+    verdicts = []
+    for number, point in enumerate(json.loads(Path(cases).read_text())["points"]):
+        key = (point["cell"], point["related"], point["pin"], point["edge"])
+        entry = {"case": point.get("name", str(number)), **{k: point[k] for k in (
+            "cell", "related", "pin", "edge", "transition", "charge", "load")}}
+        model = tables.get(key, {}).get("soft_delay")
+        if "soft_delay_run" not in point:
+            entry.update(status="failed", reason="the case has no run value")
+        elif model is None:
+            entry.update(status="failed", reason="the Liberty holds no soft-delay table for it")
+        else:
+            try:
+                found = model.charge(point["transition"], point["load"], point["soft_delay_run"])
+            except (table.OutOfRange, ValueError) as error:
+                entry.update(status="failed", reason=f"lookup failed: {error}")
+            else:
+                error = 100 * (found - point["charge"]) / point["charge"]
+                entry.update(found=found, error_pct=error,
+                             status="pass" if abs(error) <= CASE_PCT else "miss")
+        verdicts.append(entry)
+    return verdicts

@@ -238,3 +238,65 @@ class Table3:
 
     def charge(self, t, c, target):
         return pchip_inverse(self.index_2, self.curve(t, c), target)
+
+
+class Slice:
+    """Soft delay at one load over ramp ratio (rows) and charge (columns)."""
+
+    def __init__(self, load, ratios, charges, values):
+        self.load = float(load)
+        self.ratios = _axis(ratios, "ratios")
+        self.charges = _axis(charges, "charges")
+        self.values = _data(values, (self.ratios.size, self.charges.size), "values")
+
+    def curve(self, ratio):
+        """Soft delay at this slice's charges, linear in ratio between rows."""
+        lower, upper, fraction = _locate(self.ratios, float(ratio), "ratio")
+        return (1 - fraction) * self.values[lower] + fraction * self.values[upper]
+
+    def value(self, ratio, charge):
+        curve = self.curve(ratio)
+        return _pchip_evaluate(self.charges, curve, _pchip_slopes(self.charges, curve), charge, "charge")
+
+
+class SlicedTable:
+    """Soft delay over ramp ratio, charge and load, held as slices at loads,
+    each with its own ratio and charge axes.
+
+    Between two loads the curve over charge lies on the union of the two
+    slices' charges, each node the linear blend in load of the two slices'
+    own interpolation there; value() and charge() are the cubic through that
+    curve and its inverse, so they are exact inverses of each other."""
+
+    def __init__(self, slices):
+        slices = sorted(slices, key=lambda s: s.load)
+        if not slices:
+            raise ValueError("no slice")
+        loads = [s.load for s in slices]
+        if any(b <= a for a, b in zip(loads, loads[1:])):
+            raise ValueError("two slices at the same load")
+        self.slices = slices
+        self.loads = np.array(loads)
+
+    def curve(self, ratio, load):
+        lower, upper, fraction = _locate(self.loads, float(load), "load")
+        lower, upper, fraction = int(lower), int(upper), float(fraction)
+        low = self.slices[lower]
+        if fraction == 0.0 or lower == upper:
+            return low.charges, low.curve(ratio)
+        high = self.slices[upper]
+        if fraction == 1.0:
+            return high.charges, high.curve(ratio)
+        charges = np.union1d(low.charges, high.charges)
+        values = (1 - fraction) * np.atleast_1d(low.value(ratio, charges)) + \
+            fraction * np.atleast_1d(high.value(ratio, charges))
+        return charges, values
+
+    def value(self, ratio, charge, load):
+        charges, curve = self.curve(ratio, load)
+        return _scalar_or_array(_pchip_evaluate(charges, curve, _pchip_slopes(charges, curve), charge,
+                                                "charge"))
+
+    def charge(self, ratio, load, target):
+        charges, curve = self.curve(ratio, load)
+        return pchip_inverse(charges, curve, target)

@@ -23,7 +23,9 @@ def setup(tmp_path, monkeypatch, statuses, rows="", hand_status="pass"):
     hand = report.parent / "reference.json"
     hand.write_text(json.dumps([{"deck": "deck.sp", "status": hand_status}]))
     (tmp_path / "pending").write_text(rows)
-    return cli.gate(corner, [CELL], tmp_path / "pending", "ci")
+    cases = tmp_path / "cases.json"
+    cases.write_text('{"points": []}')
+    return cli.gate(corner, [CELL], tmp_path / "pending", "ci", cases)
 
 
 def test_all_passing_is_no_problem(tmp_path, monkeypatch):
@@ -103,3 +105,50 @@ def test_a_reference_deck_that_missed_fails(tmp_path, monkeypatch):
     problems = setup(tmp_path, monkeypatch, {}, hand_status="miss")
 
     assert len(problems) == 1 and "reference deck" in problems[0]
+
+
+def case_setup(tmp_path, monkeypatch, run_value, rows=""):
+    from test_liberty import cell_file
+    from jeqcrit import liberty
+    monkeypatch.chdir(tmp_path)
+    corner = corners.get("tt_025C_1v80")
+    path, _ = cell_file(tmp_path)
+    liberty.write(corner, [path], cli.lib_path(corner))
+    point = {"name": "one", "cell": CELL, "related": "A", "pin": "Y", "edge": "rise",
+             "transition": 0.01, "charge": 8.0, "load": 0.005}
+    if run_value is not None:
+        point["soft_delay_run"] = run_value
+    cases = tmp_path / "cases.json"
+    cases.write_text(json.dumps({"points": [point]}))
+    (tmp_path / "pending").write_text(rows)
+    return cli.case_problems(corner, pending.read(tmp_path / "pending"), cases)
+
+
+KEY = f"jeqcrit:case:{CELL}/A_Y/rise/tt_025C_1v80/one"
+# at 0.01 ns the ramp has ended before the strike, so the ratio is 0 and the curve at
+# 5 fF is 0.001 q (1 + 0.5) = 0.0015 q ns: 12 ps is 8 fC, 12.5 ps is 8.33 fC (+4.2 %)
+# and 12.7 ps is 8.47 fC (+5.8 %)
+
+
+def test_case_within_five_percent_passes(tmp_path, monkeypatch):
+    assert case_setup(tmp_path, monkeypatch, 0.0125) == []
+
+
+def test_case_past_five_percent_fails_unless_listed(tmp_path, monkeypatch):
+    unlisted = case_setup(tmp_path, monkeypatch, 0.0127)
+    listed = case_setup(tmp_path, monkeypatch, 0.0127, f"{KEY} misses by 5.8%\n")
+
+    assert len(unlisted) == 1 and "+5.8%" in unlisted[0]
+    assert listed == []
+
+
+def test_listed_case_that_passes_fails(tmp_path, monkeypatch):
+    problems = case_setup(tmp_path, monkeypatch, 0.0120, f"{KEY} misses by 7.4%\n")
+
+    assert len(problems) == 1 and "must be removed" in problems[0]
+
+
+def test_case_without_a_run_value_fails(tmp_path, monkeypatch):
+    problems = case_setup(tmp_path, monkeypatch, None)
+
+    assert len(problems) == 1 and "no run value" in problems[0]

@@ -3,15 +3,22 @@ import json
 import numpy as np
 import pytest
 
-from jeqcrit import characterise, grids
-from jeqcrit.characterise import Points
+from jeqcrit import characterise, grids, refine
+from jeqcrit.points import Points
 
-from test_characterise import Synthetic, smooth
+from synthetic import Synthetic
+
+
+def smooth(t, q, c):
+    return 0.002 * q * (1 + t) * (1 + 10 * c)
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__inv_1"
 TIMING = {"index_1": [0.01, 0.1, 1.5], "index_2": [0.0005, 0.005, 0.05]}
-SOFT = {"index_1": [0.02, 0.1, 0.6], "index_2": [0.0, 1.0, 4.0, 16.0], "index_3": [0.0005, 0.005, 0.05]}
+SLICES = [{"load": 0.0005, "index_1": [0.0, 0.5, 1.0], "index_2": [0.0, 1.0, 4.0, 16.0]},
+          {"load": 0.005, "index_1": [0.0, 1.0], "index_2": [0.0, 1.0, 2.0, 4.0, 16.0]},
+          {"load": 0.05, "index_1": [0.0, 0.25, 1.0], "index_2": [0.0, 4.0, 16.0]}]
+SOFT = {"slices": SLICES}
 
 
 def commit(tmp_path, soft=SOFT, cell=CELL, corner=CORNER):
@@ -25,7 +32,7 @@ def test_good_grid_is_read(tmp_path):
     grid = grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
     assert grid["timing"] == [TIMING["index_1"], TIMING["index_2"]]
-    assert grid["soft_delay"][1] == SOFT["index_2"]
+    assert [entry["index_2"] for entry in grid["soft_delay"]] == [entry["index_2"] for entry in SLICES]
     assert grid["left_out"] is None
 
 
@@ -41,14 +48,24 @@ def test_garbled_grid_fails(tmp_path):
         grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
 
+def with_slice(number, **change):
+    return {"slices": [dict(entry, **change) if k == number else entry for k, entry in enumerate(SLICES)]}
+
+
 def test_unsorted_axis_fails(tmp_path):
-    commit(tmp_path, soft={**SOFT, "index_3": [0.005, 0.0005, 0.05]})
+    commit(tmp_path, soft=with_slice(1, index_2=[0.0, 2.0, 1.0, 4.0]))
     with pytest.raises(grids.GridError, match="not strictly increasing"):
         grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
 
+def test_unsorted_loads_fail(tmp_path):
+    commit(tmp_path, soft=with_slice(2, load=0.004))
+    with pytest.raises(grids.GridError, match="loads are not strictly increasing"):
+        grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
+
+
 def test_text_in_an_axis_fails(tmp_path):
-    commit(tmp_path, soft={**SOFT, "index_2": [0.0, "1.0", 4.0]})
+    commit(tmp_path, soft=with_slice(0, index_2=[0.0, "1.0", 4.0]))
     with pytest.raises(grids.GridError, match="not a finite number"):
         grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
@@ -83,54 +100,56 @@ def test_left_out_grid_keeps_its_reason(tmp_path):
 
 
 def test_charge_axis_must_start_at_zero(tmp_path):
-    commit(tmp_path, soft={**SOFT, "index_2": [0.25, 1.0, 4.0]})
+    commit(tmp_path, soft=with_slice(2, index_2=[0.25, 1.0, 4.0]))
     with pytest.raises(grids.GridError, match="start at 0"):
         grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
 
-def cap_axes(points):
-    return {"index_1": [0.1], "index_2": [0.0] + [1.0 + k for k in range(points - 1)], "index_3": [0.005]}
+def test_grid_at_the_cap_passes_and_one_over_fails(tmp_path, monkeypatch):
+    # 12 + 10 + 9 points
+    commit(tmp_path)
+    monkeypatch.setattr(grids, "SOFT_CAP", 31)
+    assert grids.slices_size(grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)["soft_delay"]) == 31
 
-
-def test_grid_at_the_cap_passes_and_one_over_fails(tmp_path):
-    commit(tmp_path, soft=cap_axes(grids.SOFT_CAP))
-    assert grids.size(grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)["soft_delay"]) == grids.SOFT_CAP
-
-    commit(tmp_path, soft=cap_axes(grids.SOFT_CAP + 1))
-    with pytest.raises(grids.GridError, match=f"over the cap of {grids.SOFT_CAP}"):
+    monkeypatch.setattr(grids, "SOFT_CAP", 30)
+    with pytest.raises(grids.GridError, match="over the cap of 30"):
         grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
 
-def test_refinement_past_the_cap_fails_with_its_figures():
-    def curved(t, q, c):
-        return 0.3 * (1 - 2.718281828 ** (-q / 6.0))
-
-    axes = dict(transitions=(0.02, 0.1, 0.6), loads=(0.0005, 0.005, 0.05), charges=(0.0, 1.0, 4.0, 16.0, 64.0))
-    free = characterise.soft_delay(Points(Synthetic(curved)), **axes)
-    size = len(free["index_1"]) * len(free["index_2"]) * len(free["index_3"])
-    at_cap = characterise.soft_delay(Points(Synthetic(curved)), cap=size, **axes)
-    below = characterise.soft_delay(Points(Synthetic(curved)), cap=size - 1, **axes)
-
-    assert free["status"] == "ok" and at_cap["status"] == "ok"
-    assert below["status"] == "failed" and f"over the cap of {size - 1}" in below["reason"]
+def test_ramp_ratio_axis_must_run_from_0_to_1(tmp_path):
+    commit(tmp_path, soft=with_slice(1, index_1=[0.0, 0.5, 0.9]))
+    with pytest.raises(grids.GridError, match="from 0 to 1"):
+        grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
 
-def grid_of(axes):
-    return {"timing": [TIMING["index_1"], TIMING["index_2"]], "soft_delay": axes, "left_out": None}
+def test_transitions_of_the_wrong_length_fail(tmp_path):
+    commit(tmp_path, soft=with_slice(0, transitions=[0.1, 0.2]))
+    with pytest.raises(grids.GridError, match="one for each ramp ratio"):
+        grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
 
-def test_slices_cover_the_transitions_exactly_once():
-    axes = [[0.01, 0.02, 0.05, 0.1, 0.3], [0.0, 1.0, 4.0], [0.0005, 0.005]]
-    for slices in (1, 2, 3, 5, 9):
-        found = [t for part in characterise.parts(grid_of(axes), slices) if part["part"] == "soft_delay"
-                 for t in part["transitions"]]
-        assert sorted(found) == axes[0]
-        assert len(found) == len(set(found))
+def grid_of(slices):
+    return {"timing": [TIMING["index_1"], TIMING["index_2"]], "soft_delay": slices, "left_out": None}
 
 
-def run_jobs(bench_factory, grid, slices):
+def test_jobs_hold_every_slice_exactly_once():
+    slices = [dict(entry, load=load) for entry, load in zip(SLICES * 3, [0.0005 * 2 ** k for k in range(9)])]
+    for jobs in (1, 2, 3, 5, 12):
+        found = [entry["load"] for part in characterise.parts(grid_of(slices), jobs) if part["part"] == "soft_delay"
+                 for entry in part["slices"]]
+        assert sorted(found) == [entry["load"] for entry in slices]
+
+
+def test_jobs_are_dealt_to_about_equal_size():
+    slices = [dict(entry, load=load) for entry, load in zip(SLICES * 3, [0.0005 * 2 ** k for k in range(9)])]
+    sizes = [grids.slices_size(part["slices"]) for part in characterise.parts(grid_of(slices), 3)[1:]]
+
+    assert sum(sizes) == 3 * 31 and max(sizes) - min(sizes) <= 3
+
+
+def run_jobs(bench_factory, grid, jobs):
     results = []
-    for part in characterise.parts(grid, slices):
+    for part in characterise.parts(grid, jobs):
         points = Points(bench_factory())
         characterise.run_part(points, part)
         results.append({**part, "raw": characterise.raw(points), "runs": {"count": points.bench.runs}})
@@ -138,44 +157,67 @@ def run_jobs(bench_factory, grid, slices):
 
 
 def test_sliced_edge_equals_the_whole_edge():
-    axes = [[0.02, 0.1, 0.6], [0.0, 1.0, 4.0, 16.0], [0.0005, 0.005, 0.05]]
-    whole = run_jobs(lambda: Synthetic(smooth), grid_of(axes), 1)
-    sliced = run_jobs(lambda: Synthetic(smooth), grid_of(axes), 3)
+    whole = run_jobs(lambda: Synthetic(smooth), grid_of(SLICES), 1)
+    sliced = run_jobs(lambda: Synthetic(smooth), grid_of(SLICES), 3)
 
     assert whole["soft_delay"]["status"] == "ok"
     assert sliced["soft_delay"] == whole["soft_delay"]
     assert sliced["timing"] == whole["timing"]
-    assert whole["soft_delay"]["values"][2][3][1] == pytest.approx(smooth(0.6, 16.0, 0.005))
+    last = whole["soft_delay"]["slices"][2]
+    assert last["transitions"][-1] == 1.5
+    assert last["values"][-1][2] == pytest.approx(smooth(1.5, 16.0, 0.05))
+
+
+def knee(t, q, c):
+    left = max(0.0, t / 1.2 - (0.02 + 0.5 * t + 4.0 * c))
+    return 0.002 * q * (1 + 10 * c) * (1 + 30 * left)
 
 
 def test_sliced_edge_equals_the_refinement_tables():
-    axes = dict(transitions=(0.02, 0.1, 0.6), loads=(0.0005, 0.005, 0.05), charges=(0.0, 1.0, 4.0, 16.0, 64.0))
-    refined = characterise.soft_delay(Points(Synthetic(smooth)), **axes)
-    grid = grid_of([refined["index_1"], refined["index_2"], refined["index_3"]])
-    sliced = run_jobs(lambda: Synthetic(smooth), grid, 2)["soft_delay"]
+    refined = refine.soft_delay(Points(Synthetic(knee)), (0.0005, 0.005, 0.05), (0.0, 1.0, 4.0, 16.0, 64.0))
+    grid = grid_of([{key: entry[key] for key in ("load", "index_1", "index_2", "transitions")}
+                    for entry in refined["slices"]])
+    sliced = run_jobs(lambda: Synthetic(knee), grid, 2)["soft_delay"]
 
-    assert np.allclose(sliced["values"], refined["values"], rtol=1e-12, atol=0)
-    assert np.allclose(sliced["window"]["values"], refined["window"]["values"], rtol=1e-12, atol=0)
+    assert refined["status"] == "ok" and sliced["status"] == "ok"
+    for mine, theirs in zip(sliced["slices"], refined["slices"]):
+        assert np.allclose(mine["values"], theirs["values"], rtol=1e-12, atol=0)
+        assert mine["transitions"] == theirs["transitions"]
+
+
+def test_committed_transitions_are_taken_without_a_solve():
+    solved = run_jobs(lambda: Synthetic(smooth), grid_of(SLICES), 1)["soft_delay"]["slices"]
+    hinted = [dict(entry, transitions=mine["transitions"]) for entry, mine in zip(SLICES, solved)]
+    counted = []
+
+    def bench():
+        synthetic = Synthetic(smooth)
+        counted.append(synthetic)
+        return synthetic
+
+    again = run_jobs(bench, grid_of(hinted), 1)["soft_delay"]["slices"]
+
+    assert [entry["transitions"] for entry in again] == [entry["transitions"] for entry in solved]
+    # a clean run at the slowest transition of each load, one at each committed
+    # transition below it, and the struck runs
+    assert counted[1].runs == 3 + (2 + 1 + 2) + (12 + 10 + 9)
 
 
 def test_failed_run_on_a_committed_grid_fails_the_table():
-    axes = [[0.02, 0.1], [0.0, 1.0, 4.0, 16.0], [0.0005, 0.005]]
-    entry = run_jobs(lambda: Synthetic(smooth, fail_at=4.0), grid_of(axes), 2)
+    entry = run_jobs(lambda: Synthetic(smooth, fail_at=4.0), grid_of(SLICES), 2)
 
     assert entry["soft_delay"]["status"] == "failed"
     assert {f["charge"] for f in entry["soft_delay"]["failed"]} == {4.0}
 
 
 def test_falling_curve_on_a_committed_grid_fails_the_table():
-    axes = [[0.02, 0.1], [0.0, 1.0, 4.0, 16.0], [0.0005, 0.005]]
-    entry = run_jobs(lambda: Synthetic(lambda t, q, c: 0.01 * q if q < 10 else 0.001), grid_of(axes), 1)
+    entry = run_jobs(lambda: Synthetic(lambda t, q, c: 0.01 * q if q < 10 else 0.001), grid_of(SLICES), 1)
 
     assert entry["soft_delay"]["status"] == "failed" and entry["soft_delay"]["falls"]
 
 
 def test_crashed_slice_fails_the_table():
-    axes = [[0.02, 0.1], [0.0, 1.0], [0.0005, 0.005]]
-    grid = grid_of(axes)
+    grid = grid_of(SLICES)
     timing_part = characterise.parts(grid, 1)[0]
     points = Points(Synthetic(smooth))
     characterise.run_part(points, timing_part)
@@ -188,8 +230,10 @@ def test_crashed_slice_fails_the_table():
 
 
 def refined_cell(status="ok"):
-    soft = {"status": status, "index_1": SOFT["index_1"], "index_2": SOFT["index_2"], "index_3": SOFT["index_3"],
-            "rounds": [{"round": 0, "worst": []}], "reason": "refinement does not converge"}
+    slices = [dict(entry, transitions=[0.05 * (k + 1) for k in range(len(entry["index_1"]))], values=[])
+              for entry in SLICES]
+    soft = {"status": status, "slices": slices, "rounds": [{"round": 0, "worst": []}],
+            "reason": "refinement does not converge"}
     edge = {"timing": {"status": "ok", **TIMING}, "soft_delay": soft, "runs": [{"count": 720, "seconds": 72.0}]}
     return {"cell": CELL, "refined": True,
             "arcs": [{"name": "A_Y", "related": "A", "pin": "Y", "rise": edge, "fall": edge}]}
@@ -204,8 +248,9 @@ def test_grid_is_committed_only_after_playback_passes():
     passed = grids.from_refinement(refined_cell(), verdicts())
     missed = grids.from_refinement(refined_cell(), verdicts("miss"))
 
-    assert passed["A_Y"]["rise"]["soft_delay"]["index_2"] == SOFT["index_2"]
-    assert passed["A_Y"]["rise"]["refinement"]["runs_per_point"] == pytest.approx(720 / 36)
+    assert passed["A_Y"]["rise"]["soft_delay"]["slices"][1]["index_2"] == SLICES[1]["index_2"]
+    assert "values" not in passed["A_Y"]["rise"]["soft_delay"]["slices"][1]
+    assert passed["A_Y"]["rise"]["refinement"]["runs_per_point"] == round(720 / 31, 2)
     assert "soft_delay playback miss" in missed["A_Y"]["rise"]["soft_delay"]["left_out"]
 
 

@@ -3,22 +3,28 @@ import json
 import numpy as np
 import pytest
 
-from jeqcrit import corners, liberty, lookup, sta
+from jeqcrit import corners, liberty, lookup, sta, table
 
 def edge_data(offset):
     index_1 = [0.01, 0.1, 1.0]
     index_2 = [0.0005, 0.005, 0.05]
     delay = [[0.02 + offset + 0.1 * i + 2.0 * j for j in index_2] for i in index_1]
     transition = [[0.01 + offset + 0.2 * i + 3.0 * j for j in index_2] for i in index_1]
-    charges = [0.0, 1.0, 8.0, 64.0]
-    values = [[[0.001 * q * (1 + t) * (1 + 100 * c) + offset * q / 64 for c in index_2]
-               for q in charges] for t in index_1]
     window = [[0.03 + offset + 0.3 * t + 4 * c for c in index_2] for t in index_1]
+    # slices of their own axes: the lightest load has a ratio row and a charge more
+    slices = []
+    for c in index_2:
+        ratios = [0.0, 0.25, 0.5, 1.0] if c == index_2[0] else [0.0, 0.5, 1.0]
+        charges = [0.0, 1.0, 4.0, 8.0, 64.0] if c == index_2[0] else [0.0, 1.0, 8.0, 64.0]
+        slices.append({"load": c, "index_1": ratios, "index_2": charges,
+                       "values": [[soft_value(w, q, c, offset) for q in charges] for w in ratios]})
     return {"timing": {"status": "ok", "index_1": index_1, "index_2": index_2, "delay": delay,
-                       "transition": transition},
-            "soft_delay": {"status": "ok", "index_1": index_1, "index_2": charges, "index_3": index_2,
-                           "values": values,
-                           "window": {"index_1": index_1, "index_2": index_2, "values": window}}}
+                       "transition": transition, "window": window},
+            "soft_delay": {"status": "ok", "slices": slices}}
+
+
+def soft_value(w, q, c, offset=0.0):
+    return 0.001 * q * (1 + w) * (1 + 100 * c) + offset * q / 64
 
 
 def cell_file(tmp_path, name="sky130_fd_sc_hd__inv_1"):
@@ -46,10 +52,49 @@ def test_soft_delay_round_trip(tmp_path):
     for edge in ("rise", "fall"):
         soft = data["arcs"][0][edge]["soft_delay"]
         model = tables["sky130_fd_sc_hd__inv_1", "A", "Y", edge]["soft_delay"]
-        assert np.allclose(model.values, soft["values"], rtol=1e-6)
-        assert model.value(0.1, 8.0, 0.005) == pytest.approx(soft["values"][1][2][1], rel=1e-6)
+        for written, read in zip(soft["slices"], model.table.slices):
+            assert read.load == pytest.approx(written["load"], rel=1e-6)
+            assert np.allclose(read.ratios, written["index_1"]) and np.allclose(read.charges, written["index_2"])
+            assert np.allclose(read.values, written["values"], rtol=1e-6)
+        assert model.table.value(0.5, 8.0, 0.005) == pytest.approx(soft["slices"][1]["values"][1][2], rel=1e-6)
         window = tables["sky130_fd_sc_hd__inv_1", "A", "Y", edge]["window"]
-        assert window.value(1.0, 0.05) == pytest.approx(soft["window"]["values"][2][2], rel=1e-6)
+        timing = data["arcs"][0][edge]["timing"]
+        assert window.value(1.0, 0.05) == pytest.approx(timing["window"][2][2], rel=1e-6)
+
+
+def test_ramp_ratio_from_the_delay_table_by_hand(tmp_path):
+    lib, data = write(tmp_path)
+    model = lookup.soft_delay_tables(lib)["sky130_fd_sc_hd__inv_1", "A", "Y", "rise"]["soft_delay"]
+
+    # at 0.55 ns and 27.5 fF the delay is 0.02 + 0.1 * 0.55 + 2.0 * 0.0275 = 0.13 ns, since
+    # the table is linear in both axes between its grid points; the ramp lasts 0.55 / 0.6 ns
+    # and has half of that left at the input midpoint, so 0.458333 - 0.13 = 0.328333 ns is
+    # left at the strike; at the slowest transition, 1.0 ns, the delay is 0.175 ns and
+    # 0.833333 - 0.175 = 0.658333 ns is left
+    assert model.ratio(0.55, 0.0275) == pytest.approx(0.328333 / 0.658333, rel=1e-5)
+    assert model.value(0.55, 8.0, 0.0275) == pytest.approx(
+        model.table.value(0.328333 / 0.658333, 8.0, 0.0275), rel=1e-5)
+    # a ramp that has ended before the strike leaves nothing
+    assert model.ratio(0.01, 0.0275) == 0.0
+    assert model.ratio(1.0, 0.0275) == 1.0
+
+
+def test_transition_beyond_the_delay_table_is_out_of_range(tmp_path):
+    lib, _ = write(tmp_path)
+    model = lookup.soft_delay_tables(lib)["sky130_fd_sc_hd__inv_1", "A", "Y", "rise"]["soft_delay"]
+
+    with pytest.raises(table.OutOfRange):
+        model.value(1.2, 8.0, 0.005)
+    with pytest.raises(table.OutOfRange):
+        model.value(0.005, 8.0, 0.005)
+
+
+def test_asymmetric_trip_points_fail(tmp_path):
+    lib, _ = write(tmp_path)
+    lib.write_text(lib.read_text().replace("slew_lower_threshold_pct_fall : 20;", "slew_lower_threshold_pct_fall : 10;"))
+
+    with pytest.raises(lookup.LibertyError, match="differs between rise and fall"):
+        lookup.soft_delay_tables(lib)
 
 
 def test_rise_and_fall_kept_apart(tmp_path):

@@ -98,13 +98,16 @@ def test_absent_table_is_reported_absent():
     assert verdicts(run)["soft_delay"]["status"] == "absent"
 
 
-def test_drawn_points_cover_the_last_intervals_and_stay_off_the_grid():
+def test_drawn_points_cover_the_first_and_last_intervals_and_stay_off_the_grid():
     corner = corners.get("tt_025C_1v80")
     points = playback.draw(corner, ["sky130_fd_sc_hd__inv_1"], seed=1)
     wheres = {p["where"] for p in points}
 
-    assert {"interior", "last transition", "last charge", "last load", "last all"} <= wheres
+    assert {"interior", *playback.WHERES} <= wheres
     last = [p for p in points if p["where"] == "last all"]
-    assert all(0.1224745 < p["transition"] < 0.6507428 and 64 < p["charge"] < 128 and
-               0.0678883 < p["load"] < 0.1812843 for p in last)
+    first = [p for p in points if p["where"] == "first all"]
+    assert last and all(0.650743 < p["transition"] < 1.5 and 64 < p["charge"] < 128 and
+                        0.0678883 < p["load"] < 0.181284 for p in last)
+    assert first and all(0.01 < p["transition"] < 0.0230506 and 0.05 < p["charge"] < 0.25 and
+                         0.0005 < p["load"] < 0.00133517 for p in first)
     assert all(p["charge"] not in (0.25, 0.5, 1, 2, 4, 8, 16, 32, 64, 128) for p in points)
