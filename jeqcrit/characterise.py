@@ -386,12 +386,20 @@ def part_job(job):
     return result
 
 
+def _reference_points(points, job):
+    """The points of the hand-written reference decks, run on this bench so
+    that the decks have a characterised run to compare with."""
+    for slew, load, charge in job.get("reference_points", ()):
+        points.strike(slew, load, charge)
+
+
 def run_part(points, job):
     if job["part"] == "timing":
         xs, ys = job["axes"]
         for x in xs:
             for y in ys:
                 points.clean(x, y)
+        _reference_points(points, job)
         return
     _, qs, cs = job["axes"]
     for t in job["transitions"]:

@@ -63,9 +63,21 @@ def plan(corner, cell_names, netlists, run_dir, soft_delay=True, grid_root=grids
                     tasks.append((part_job, {
                         "corner": corner.name, "cell": cell.name, "arc": arc.name, "edge": edge,
                         "netlists": str(netlists), "seconds_per_run": per_run, "label": label,
+                        "reference_points": reference_points(corner.name, cell.name, arc.name, edge)
+                        if part["part"] == "timing" else [],
                         "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}_{number}"), **part}))
     tasks.sort(key=lambda task: -_cost(task[1]))
     return tasks
+
+
+def reference_points(corner, cell, arc, edge):
+    """(transition, load, charge) of the reference decks of one arc edge."""
+    found = []
+    for deck in sorted(reference.DECKS.glob("*.sp")):
+        where = reference.point(deck.read_text())
+        if (where["corner"], where["cell"], where["arc"], where["edge"]) == (corner, cell, arc, edge):
+            found.append((where["transition"], where["load"], where["charge"]))
+    return found
 
 
 def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):

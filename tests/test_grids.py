@@ -224,3 +224,21 @@ def test_written_grid_names_its_generator(tmp_path):
     data = json.loads(commit(tmp_path).read_text())
 
     assert data["generated_by"].startswith("make grids") and data["run"] == "test"
+
+
+def test_timing_part_runs_the_reference_points():
+    part = {**characterise.parts(grid_of([[0.02], [0.0, 1.0], [0.005]]), 1)[0],
+            "reference_points": [(0.1224745, 0.00356533, 8.0)]}
+    points = Points(Synthetic(smooth))
+    characterise.run_part(points, part)
+    strike = characterise.raw(points)["strike"]
+
+    assert [(e["transition"], e["load"], e["charge"]) for e in strike if e["charge"]] == [(0.1224745, 0.00356533, 8.0)]
+    assert strike[-1]["soft_delay"] == pytest.approx(smooth(0.1224745, 8.0, 0.00356533))
+
+
+def test_reference_points_are_those_of_the_decks_of_the_arc_edge():
+    from jeqcrit import cli
+
+    assert cli.reference_points(CORNER, CELL, "A_Y", "rise") == [(0.1224745, 0.00356533, 8.0)]
+    assert cli.reference_points(CORNER, CELL, "B_Y", "rise") == []
