@@ -167,8 +167,8 @@ is never given a default value, and the table that needed it fails.
 
 The runs go to a pool of worker processes (``--jobs``, one per core by
 default), with one task to a process. On the committed grids a task is one
-part of one arc edge: its timing grid, or the soft-delay points of some of
-its transitions, all in one session. An arc edge is cut into soft-delay
+part of one arc edge: its timing grid with the point of its reference deck,
+or the soft-delay points of some of its transitions, all in one session. An arc edge is cut into soft-delay
 tasks of whole transitions, as many as give about 150 s each at the run time
 that ``make grids`` measured for it and recorded in its grid. The tasks are
 started longest first, so that no single task holds the critical path while
@@ -640,9 +640,12 @@ soft delay and the window. Only the paths of the models and netlists are
 filled in when it runs, and it runs in the ngspice program, not through the
 binding, with a 2 ps step and no breakpoints.
 
-``jeqcrit reference`` compares the deck's figures with the raw points of the
-same arc edge in build/cells/CORNER/CELL.json, which are kept whether or not
-the arc edge's tables were written. A figure passes within 5 % of the deck or
+Characterisation runs the point of each deck on the bench of its arc edge,
+in the task of the edge's timing grid, so that an arc edge without a
+soft-delay grid still has a characterised run there. ``jeqcrit reference``
+compares the deck's figures with these raw points of the same arc edge in
+build/cells/CORNER/CELL.json, which are kept whether or not the arc edge's
+tables were written. A figure passes within 5 % of the deck or
 2 ps, whichever is larger. A swapped pulse direction turns soft delay
 negative and a wrong charge scale changes it many times over, and either
 shows up here as a value mismatch. The report goes to
