@@ -335,15 +335,20 @@ def _stats(bench, began, loaded, job):
             "started": job.get("started", 0.0)}
 
 
-def refine_job(job):
-    """The refinement of one arc edge of one cell at one corner, in one session."""
+def _open(job):
+    """The bench of a job's arc edge, with the time it took to load."""
     corner = corners.get(job["corner"])
     cell = cells.cell(job["cell"])
     arc = next(a for a in cell.arcs if a.name == job["arc"])
     began = time.perf_counter()
     job["started"] = time.time()
     bench = Bench(cell, arc, job["edge"], corner, job["netlists"], job["run_dir"])
-    loaded = time.perf_counter() - began
+    return corner, cell, arc, bench, began, time.perf_counter() - began
+
+
+def refine_job(job):
+    """The refinement of one arc edge of one cell at one corner, in one session."""
+    corner, cell, arc, bench, began, loaded = _open(job)
     points = Points(bench, job.get("run_limit", grids.RUN_LIMIT))
     result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name, "part": "refine"}
     result["timing"] = timing(points, job["transitions"], job["loads"])
@@ -369,13 +374,7 @@ def refine_job(job):
 def part_job(job):
     """One part of an arc edge on its committed grid, in its own session: the
     timing grid, or the soft-delay points of some transitions."""
-    corner = corners.get(job["corner"])
-    cell = cells.cell(job["cell"])
-    arc = next(a for a in cell.arcs if a.name == job["arc"])
-    began = time.perf_counter()
-    job["started"] = time.time()
-    bench = Bench(cell, arc, job["edge"], corner, job["netlists"], job["run_dir"])
-    loaded = time.perf_counter() - began
+    corner, cell, arc, bench, began, loaded = _open(job)
     points = Points(bench)
     run_part(points, job)
     result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name,

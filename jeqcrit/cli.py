@@ -34,6 +34,12 @@ def _cost(job):
     return LOAD_SECONDS
 
 
+def _capacitance_task(corner, cell, netlists, run_dir):
+    return (capacitance_job, {"corner": corner.name, "cell": cell.name, "netlists": str(netlists),
+                              "label": f"{cell.short} capacitance",
+                              "run_dir": str(run_dir / f"{cell.short}_capacitance")})
+
+
 def plan(corner, cell_names, netlists, run_dir, soft_delay=True, grid_root=grids.ROOT):
     """Jobs of a characterisation on the committed grids, longest first.
 
@@ -43,9 +49,7 @@ def plan(corner, cell_names, netlists, run_dir, soft_delay=True, grid_root=grids
     tasks = []
     for name in cell_names:
         cell = cells.cell(name)
-        tasks.append((capacitance_job, {"corner": corner.name, "cell": cell.name, "netlists": str(netlists),
-                                        "label": f"{cell.short} capacitance",
-                                        "run_dir": str(run_dir / f"{cell.short}_capacitance")}))
+        tasks.append(_capacitance_task(corner, cell, netlists, run_dir))
         for arc in cell.arcs:
             for edge in ("rise", "fall"):
                 grid = grids.committed(corner.name, cell.name, arc.name, edge, grid_root)
@@ -84,9 +88,7 @@ def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
     tasks = []
     for name in cell_names:
         cell = cells.cell(name)
-        tasks.append((capacitance_job, {"corner": corner.name, "cell": cell.name, "netlists": str(netlists),
-                                        "label": f"{cell.short} capacitance",
-                                        "run_dir": str(run_dir / f"{cell.short}_capacitance")}))
+        tasks.append(_capacitance_task(corner, cell, netlists, run_dir))
         for arc in cell.arcs:
             transitions, loads = kit.index_points(corner.kit_liberty, cell.name, arc.related, arc.pin)
             for edge in ("rise", "fall"):
