@@ -167,10 +167,10 @@ is never given a default value, and the table that needed it fails.
 
 The runs go to a pool of worker processes (``--jobs``, one per core by
 default), with one task to a process. On the committed grids a task is one
-part of one arc edge: its timing grid with the points of its reference decks,
-or the soft-delay points of some of its ramp rows, all in one session. An arc
-edge is cut into soft-delay tasks of whole ramp rows, as many as give about
-150 s each at the run time
+part of one arc edge: its timing grid with the point of its reference deck,
+or the soft-delay points of some of its slices, all in one session. An arc
+edge's slices are dealt into soft-delay tasks of about equal size, as many as
+give about 150 s each at the run time
 that ``make grids`` measured for it and recorded in its grid. The tasks are
 started longest first, so that no single task holds the critical path while
 another core stands idle. The pin-capacitance runs of one cell are a task of
@@ -754,9 +754,11 @@ binding, with a 2 ps step and no breakpoints.
 
 Characterisation runs the point of each deck on the bench of its arc edge,
 in the task of the edge's timing grid, because the point need not lie on the
-soft-delay grid. ``jeqcrit reference`` compares the deck's figures with
-these raw points of the same arc edge in build/cells/CORNER/CELL.json, which
-are kept whether or not the arc edge's tables were written. A figure passes within 5 % of the deck or
+soft-delay grid and an arc edge without one still needs a characterised run
+there. ``jeqcrit reference`` compares the deck's figures with these raw
+points of the same arc edge in build/cells/CORNER/CELL.json, which are kept
+whether or not the arc edge's tables were written. A figure passes within
+5 % of the deck or
 2 ps, whichever is larger. A swapped pulse direction turns soft delay
 negative and a wrong charge scale changes it many times over, and either
 shows up here as a value mismatch. The report goes to

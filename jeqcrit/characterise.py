@@ -36,15 +36,20 @@ def _reference_points(points, job):
         points.strike(slew, load, charge)
 
 
-def refine_job(job):
-    """The refinement of one arc edge of one cell at one corner, in one session."""
+def _open(job):
+    """The bench of a job's arc edge, with the time it took to load."""
     corner = corners.get(job["corner"])
     cell = cells.cell(job["cell"])
     arc = next(a for a in cell.arcs if a.name == job["arc"])
     began = time.perf_counter()
     job["started"] = time.time()
     bench = Bench(cell, arc, job["edge"], corner, job["netlists"], job["run_dir"])
-    loaded = time.perf_counter() - began
+    return corner, cell, arc, bench, began, time.perf_counter() - began
+
+
+def refine_job(job):
+    """The refinement of one arc edge of one cell at one corner, in one session."""
+    corner, cell, arc, bench, began, loaded = _open(job)
     points = Points(bench, job.get("run_limit", grids.RUN_LIMIT), top_transition=job["transitions"][-1])
     result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name, "part": "refine"}
     result["timing"] = refine.timing(points, job["transitions"], job["loads"])
@@ -54,9 +59,9 @@ def refine_job(job):
         def progress(entry):
             log.write(json.dumps(entry) + "\n")
             log.flush()
-            print(f"{_label(job)} round {entry['round']}: {entry['ramp_left']} x {entry['charges']} x "
-                  f"{entry['loads']}, {entry['checks']} checks ({entry['estimated']} estimated), "
-                  f"{entry['missed']} missing, {entry['runs']} runs so far", flush=True)
+            print(f"{_label(job)} round {entry['round']}: {entry['loads']} slices, {entry['points']} points, "
+                  f"{entry['checks']} checks ({entry['estimated']} estimated), {entry['missed']} missing, "
+                  f"{entry['runs']} runs so far", flush=True)
 
         try:
             result["soft_delay"] = refine.soft_delay(points, job["loads"], progress=progress)
@@ -76,14 +81,8 @@ def refine_job(job):
 def part_job(job):
     """One part of an arc edge on its committed grid, in its own session: the
     timing grid with the reference points, or the soft-delay points of some
-    ramp rows."""
-    corner = corners.get(job["corner"])
-    cell = cells.cell(job["cell"])
-    arc = next(a for a in cell.arcs if a.name == job["arc"])
-    began = time.perf_counter()
-    job["started"] = time.time()
-    bench = Bench(cell, arc, job["edge"], corner, job["netlists"], job["run_dir"])
-    loaded = time.perf_counter() - began
+    slices."""
+    corner, cell, arc, bench, began, loaded = _open(job)
     points = Points(bench, top_transition=job["top_transition"])
     run_part(points, job)
     result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name,
@@ -92,6 +91,13 @@ def part_job(job):
     bench.close()
     (Path(job["run_dir"]) / "result.json").write_text(json.dumps(result))
     return result
+
+
+def _reference_points(points, job):
+    """The points of the hand-written reference decks, run on this bench so
+    that the decks have a characterised run to compare with."""
+    for slew, load, charge in job.get("reference_points", ()):
+        points.strike(slew, load, charge)
 
 
 def run_part(points, job):
