@@ -214,6 +214,12 @@ class Session:
         """Runs a transient and returns how it ended; raises RunFailed."""
         if self.sourced is None:
             raise NgspiceError("no deck sourced")
+        # every transient adds a plot, and a session that keeps thousands of
+        # them slows each run by about 30 us for every plot it holds, so the
+        # vectors of the run before, read by now, are dropped first
+        self._lib.ngSpice_Command(b"destroy all")
+        with self._lock:
+            self.output.clear()
         self._points = 0
         self._halt_reason = None
         self._watch = watch

@@ -1,3 +1,6 @@
+import bisect
+import math
+
 import numpy as np
 
 RELATIVE_SLACK = 1e-9
@@ -32,6 +35,8 @@ def _slack(first, last):
 
 
 def _locate(axis, x, name):
+    if np.ndim(x) == 0:
+        return _locate_scalar(axis, float(x), name)
     x = np.asarray(x, dtype=float)
     if np.any(np.isnan(x)):
         raise ValueError(f"{name} query is NaN")
@@ -54,6 +59,20 @@ def _locate(axis, x, name):
     upper = lower + 1
     fraction = (x - axis[lower]) / (axis[upper] - axis[lower])
     return lower, upper, fraction
+
+
+def _locate_scalar(axis, x, name):
+    if math.isnan(x):
+        raise ValueError(f"{name} query is NaN")
+    first, last = float(axis[0]), float(axis[-1])
+    slack = _slack(first, last)
+    if x < first - slack or x > last + slack:
+        raise OutOfRange(f"{name} = {x!r} outside [{axis[0]!r}, {axis[-1]!r}]")
+    x = min(max(x, first), last)
+    if axis.size == 1:
+        return 0, 0, 0.0
+    lower = min(max(bisect.bisect_right(axis, x) - 1, 0), axis.size - 2)
+    return lower, lower + 1, (x - axis[lower]) / (axis[lower + 1] - axis[lower])
 
 
 def _scalar_or_array(result):

@@ -150,3 +150,23 @@ def test_breakpoints_are_landed_on(tmp_path):
     """)
 
     assert max(result["gaps"]) < 1e-16
+
+
+def test_a_session_keeps_only_the_plot_of_its_last_run(tmp_path):
+    result = run(tmp_path, """
+        import ctypes
+        session = Session()
+        session.source("rc.cir")
+        for _ in range(5):
+            session.tran(1e-12, 0.2e-9, max_step=1e-12)
+        last = float(session.vector("out")[-1])
+        session._lib.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
+        plots = session._lib.ngSpice_AllPlots()
+        names = []
+        while plots[len(names)]:
+            names.append(plots[len(names)].decode())
+        print(json.dumps({"plots": names, "last": last}))
+    """)
+
+    assert len([name for name in result["plots"] if name.startswith("tran")]) == 1
+    assert result["last"] > 0.1

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from jeqcrit import table
 from jeqcrit.table import (OutOfRange, Table2, Table3, interp1, interp2, pchip,
                            pchip_inverse)
 
@@ -196,3 +197,67 @@ def test_garbled_lookups():
         Table2([0.0, 1.0], [0.0, 1.0], [[1.0, 2.0], [3.0, np.nan]])
     with pytest.raises(ValueError):
         pchip([], [])
+
+
+def sliced_table():
+    # two slices of their own axes; every corner value differs
+    light = table.Slice(0.001, [0.0, 0.5, 1.0], [0.0, 1.0, 4.0],
+                        [[0.0, 0.010, 0.030], [0.0, 0.013, 0.037], [0.0, 0.017, 0.045]])
+    heavy = table.Slice(0.003, [0.0, 1.0], [0.0, 2.0, 4.0],
+                        [[0.0, 0.008, 0.021], [0.0, 0.011, 0.029]])
+    return table.SlicedTable([heavy, light])
+
+
+def test_sliced_value_at_a_node_of_a_slice():
+    model = sliced_table()
+
+    assert model.value(0.5, 1.0, 0.001) == pytest.approx(0.013)
+    assert model.value(1.0, 2.0, 0.003) == pytest.approx(0.011)
+
+
+def test_sliced_value_inside_a_slice_is_linear_in_ratio():
+    # in the last ratio interval of the light slice at a charge node: 0.013 + 0.5 * (0.017 - 0.013)
+    assert sliced_table().value(0.75, 1.0, 0.001) == pytest.approx(0.015)
+
+
+def test_sliced_value_between_slices_by_hand():
+    # at load 0.0025 (three quarters of the way) and ratio 1, charge 4 is a node of both
+    # slices: 0.25 * 0.045 + 0.75 * 0.029
+    assert sliced_table().value(1.0, 4.0, 0.0025) == pytest.approx(0.25 * 0.045 + 0.75 * 0.029)
+
+
+def test_sliced_value_off_the_grid_in_every_axis_and_in_the_last_interval():
+    model = sliced_table()
+    ratio, charge, load = 0.8, 3.1, 0.0027
+    charges, curve = model.curve(ratio, load)
+    light = table.pchip([0.0, 1.0, 4.0], [0.0, 0.4 * 0.013 + 0.6 * 0.017, 0.4 * 0.037 + 0.6 * 0.045])
+    heavy = table.pchip([0.0, 2.0, 4.0], [0.0, 0.2 * 0.008 + 0.8 * 0.011, 0.2 * 0.021 + 0.8 * 0.029])
+    share = (load - 0.001) / 0.002
+
+    assert list(charges) == [0.0, 1.0, 2.0, 4.0]
+    assert curve == pytest.approx([(1 - share) * light(q) + share * heavy(q) for q in charges])
+    assert model.value(ratio, charge, load) == pytest.approx(table.pchip(charges, curve)(charge))
+    assert model.charge(ratio, load, model.value(ratio, charge, load)) == pytest.approx(charge)
+
+
+@pytest.mark.parametrize("ratio, charge, load", [(1.2, 1.0, 0.002), (0.5, 4.5, 0.002), (0.5, 1.0, 0.0005),
+                                                 (0.5, 1.0, 0.0031), (-0.1, 1.0, 0.002)])
+def test_sliced_query_beyond_the_table_is_out_of_range(ratio, charge, load):
+    with pytest.raises(table.OutOfRange):
+        sliced_table().value(ratio, charge, load)
+
+
+def test_sliced_target_beyond_the_curve_is_out_of_range():
+    with pytest.raises(table.OutOfRange):
+        sliced_table().charge(0.5, 0.002, 0.2)
+
+
+def test_two_slices_at_one_load_fail():
+    one = table.Slice(0.001, [0.0, 1.0], [0.0, 1.0], [[0.0, 0.01], [0.0, 0.02]])
+    with pytest.raises(ValueError, match="same load"):
+        table.SlicedTable([one, one])
+
+
+def test_slice_with_values_of_the_wrong_shape_fails():
+    with pytest.raises(ValueError, match="shape"):
+        table.Slice(0.001, [0.0, 1.0], [0.0, 1.0, 2.0], [[0.0, 0.01], [0.0, 0.02]])
