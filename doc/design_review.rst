@@ -5,7 +5,7 @@ Design review
 The table holds the findings of the design review of the first release (DR1
 to DR12), of the review of the committed grids and the table layout (DR13 to
 DR18), of a second review of the jeqcrit architecture (R1 to R6), and of
-the characterisation runs (M1 to M6). Each
+the characterisation runs (M1 to M7). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
 rows of signoff/pending, where the parts not built yet are listed.
@@ -364,3 +364,17 @@ rows of signoff/pending, where the parts not built yet are listed.
        miss is larger than in the round before.
      - tests/test_refine.py: a ripple finer than any split still stops the
        refinement.
+   * - M7
+     - A session kept the plot of every transient it ran. Each further run
+       then took about 30 us longer for every plot held: on inv_1 the mean
+       run rose from 0.076 to 0.112 s over 1,250 runs of one session, and a
+       refinement session of several thousand runs spent most of its time
+       so.
+     - medium
+     - Built. A transient first drops the plots of the runs before it, whose
+       vectors have been read by then, and clears the session's output
+       buffer; the ngspice log keeps every line. The same 1,500 runs then
+       stayed between 0.073 and 0.083 s.
+     - tests/test_session.py: a session holds one transient plot after
+       five runs.
+

@@ -149,6 +149,10 @@ callback.
 The step limit is counted in the data callback. A run that passes it is
 halted with ``bg_halt`` and fails with the step limit as its reason.
 
+Each transient first drops the plots of the runs before it with ``destroy
+all``, because their vectors have been read by then, and a session that
+holds thousands of plots slows every run by about 30 us for each of them.
+
 The same callback ends a run early. After the input ramp has ended, and on a
 struck run after twice the time from the start of the pulse to its peak
 current, the run stops once the output and the filter output are both
