@@ -2,13 +2,15 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CORNER ?= tt_025C_1v80
 SAMPLE = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1
+# the bench's filter is built of this cell, so its netlist is always extracted
+FILTER = sky130_fd_sc_hd__inv_1
 RUN ?= sample
 
 .PHONY: netlists grids sample playback reference gate signoff check test clean
 
 netlists:
 	rm -rf build/extracted build/netlists
-	signoff extract signoff/ci.toml $(SAMPLE) -j $(JOBS) --to build/extracted
+	signoff extract signoff/ci.toml $(sort $(SAMPLE) $(FILTER)) -j $(JOBS) --to build/extracted
 	mkdir -p build/netlists
 	cp build/extracted/*.spice build/netlists/
 
