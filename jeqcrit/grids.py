@@ -177,11 +177,17 @@ def write(corner, cell, arcs, generated_by, run, root=ROOT):
 
 def _worst_text(soft):
     rounds = soft.get("rounds") or []
-    worst = (rounds[-1].get("worst") or [None])[0] if rounds else None
-    if not worst or "charge_found" not in worst:
+    if not rounds:
         return ""
+    last = rounds[-1]
+    text = ""
+    if "checks" in last:
+        text = f"; round {last['round']} left {last['missed']} of {last['checks']} checks missing"
+    worst = (last.get("worst") or [None])[0]
+    if not worst or "charge_found" not in worst:
+        return text
     error = 100 * (worst["charge_found"] - worst["charge"]) / worst["charge"]
-    return (f"; the worst check a charge {error:+.1f}% off at ramp ratio {worst['ramp_ratio']:g}, "
+    return (text + f", the worst a charge {error:+.1f}% off at ramp ratio {worst['ramp_ratio']:g}, "
             f"{worst['charge']:g} fC, {worst['load'] * 1e3:.3g} fF")
 
 
