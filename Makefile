@@ -17,7 +17,7 @@ netlists:
 grids: netlists
 	$(PYTHON) -m jeqcrit characterise --refine --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
 	$(PYTHON) -m jeqcrit liberty --corner $(CORNER) --cells $(SAMPLE)
-	$(PYTHON) -m jeqcrit playback --corner $(CORNER) --jobs $(JOBS) --run $(RUN)
+	$(PYTHON) -m jeqcrit playback --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
 	$(PYTHON) -m jeqcrit grids --corner $(CORNER) --cells $(SAMPLE) --run $(RUN)
 
 sample: netlists
@@ -25,7 +25,7 @@ sample: netlists
 	$(PYTHON) -m jeqcrit liberty --corner $(CORNER) --cells $(SAMPLE)
 
 playback:
-	$(PYTHON) -m jeqcrit playback --corner $(CORNER) --jobs $(JOBS) --run $(RUN)
+	$(PYTHON) -m jeqcrit playback --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
 
 reference:
 	$(PYTHON) -m jeqcrit reference --corner $(CORNER) --run $(RUN)

@@ -401,14 +401,16 @@ Ramp ratio
 
 Soft delay hardly depends on the input transition while the input ramp has
 ended before the output crosses Vdd/2, and it rises with the part of the ramp
-still to come at the strike. On inv_1 at 8 fF and 8 fC (rise) it was 44.6 to
-44.9 ps for every transition up to 0.19 ns, and 47.8, 89.7 and 165.9 ps at
-0.28, 0.65 and 1.5 ns. The transition at which it starts to rise moves with
-load, from about 0.03 ns at 0.5 fF to beyond 1.5 ns at 181 fF, so a plain
-transition axis needs points near every such knee at every load. On
-dfxtp_1 the struck node is driven by a stage that the CLK ramp does not
-reach, and soft delay stayed within 0.5 ps from 0.01 to 3 ns of CLK
-transition at every load tried.
+still to come at the strike. In a scan of inv_1 at tt on 2026-12-20 (25
+transitions from 0.01 to 1.5 ns, 10 loads, 11 charges, on the bench below),
+soft delay at 8 fF and 8 fC (rise) was 44.6 to 44.9 ps for every transition
+up to 0.19 ns, and 47.8, 89.7 and 165.9 ps at 0.28, 0.65 and 1.5 ns. The
+transition at which it starts to rise moves with load, from about 0.03 ns at
+0.5 fF to beyond 1.5 ns at 181 fF, so a plain transition axis needs points
+near every such knee at every load. On dfxtp_1 the struck node is driven by
+a stage that the CLK ramp does not reach, and in a scan of the same day soft
+delay stayed within 0.5 ps from 0.01 to 3 ns of CLK transition at 0.5, 3.4,
+23.5 and 162 fF.
 
 The first axis of a soft-delay table is therefore the ramp ratio w, the input
 ramp left at the strike over the ramp left at the slowest transition of the
@@ -446,10 +448,10 @@ about 2.5 V times the load, and that charge sweeps the whole charge axis
 from the lightest to the heaviest load. A tensor grid pays for the steep part
 of every load in every row, while a slice needs points only near its own.
 The ramp ratio matters only at loads whose output crosses Vdd/2 before the
-input ramp ends, so at heavy loads a slice keeps two ratio rows. On inv_1
-rise at tt a tensor grid grew to 9 ramp ratios by 31 charges by 24 loads
-(6,696 points) after two rounds of the refinement below, with checks still
-missing.
+input ramp ends, so at heavy loads a slice keeps two ratio rows. In a trial
+refinement of inv_1 rise at tt on 2026-12-20 with a tensor grid and the rules
+below, the grid grew to 9 ramp ratios by 31 charges by 24 loads (6,696
+points) after two rounds, with checks still missing.
 
 Within a slice, soft delay is linear in ramp ratio between rows and follows
 the monotone piecewise cubic through the row along charge. Between two

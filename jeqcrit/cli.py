@@ -206,6 +206,7 @@ def main(argv=None):
     play = commands.add_parser("playback", help="fresh bench runs at the fixed points against the Liberty")
     play.add_argument("--corner", default=DEFAULT_CORNER)
     play.add_argument("--cases")
+    play.add_argument("--cells", nargs="+", help="only the points of these cells")
     play.add_argument("--jobs", type=int, default=os.cpu_count())
     play.add_argument("--run")
     hand = commands.add_parser("reference", help="run the hand-written reference decks against the raw points")
@@ -267,7 +268,8 @@ def main(argv=None):
     if args.command == "playback":
         corner = corners.get(args.corner)
         cases = args.cases or f"tests/cases/playback_{corner.name}.json"
-        report = playback.run(corner.name, lib_path(corner), cases, args.jobs, run_name(args.run))
+        names = [cells.cell(c).name for c in args.cells] if args.cells else None
+        report = playback.run(corner.name, lib_path(corner), cases, args.jobs, run_name(args.run), cell_names=names)
         print_playback(report)
         return 0
     if args.command == "reference":

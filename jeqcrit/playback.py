@@ -152,7 +152,7 @@ def injected(result):
     return verdict
 
 
-def run(corner_name, lib, cases, jobs, run_name, netlists="build/extracted", out=None):
+def run(corner_name, lib, cases, jobs, run_name, netlists="build/extracted", out=None, cell_names=None):
     corner = corners.get(corner_name)
     data = json.loads(Path(cases).read_text())
     if data.get("corner") != corner.name:
@@ -160,6 +160,8 @@ def run(corner_name, lib, cases, jobs, run_name, netlists="build/extracted", out
     tables = lookup.soft_delay_tables(lib)
     groups = {}
     for point in data["points"]:
+        if cell_names is not None and point["cell"] not in cell_names:
+            continue
         groups.setdefault((point["cell"], point["related"], point["pin"], point["edge"]), []).append(point)
     root = Path.cwd()
     work = [(job, {"corner": corner.name, "cell": cell, "related": related, "pin": pin, "edge": edge,
