@@ -5,7 +5,7 @@ Design review
 The table holds the findings of the design review of the first release (DR1
 to DR12), of the review of the committed grids and the table layout (DR13 to
 DR18), of a second review of the jeqcrit architecture (R1 to R6), and of
-the characterisation runs (M1 to M7). Each
+the characterisation runs (M1 to M8). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
 rows of signoff/pending, where the parts not built yet are listed.
@@ -377,4 +377,22 @@ rows of signoff/pending, where the parts not built yet are listed.
        stayed between 0.073 and 0.083 s.
      - tests/test_session.py: a session holds one transient plot after
        five runs.
+   * - M8
+     - On inv_1 the refinement of the slices does not converge inside the cap
+       of 2,000 points. Past the ridge soft delay is nearly flat in charge
+       (about 0.55 ps for each fC at 64 fC and 8 fF), so the charge rule asks
+       for about 1 ps of accuracy along the ramp ratio, where soft delay at
+       64 fC and 8 fF dips from 282 to 273 ps and climbs to 358 ps. In run
+       ``grids`` the rise edge reached 32 slices and 2,469 points after two
+       rounds with 954 of 3,819 checks missing, and in a trial beside the
+       project it reached 4,262 points after four rounds with 1,561 of
+       15,942 still missing.
+     - high
+     - None yet. Both inv_1 soft-delay tables are left out and listed with
+       these figures. A grid that converges would hold several thousand
+       points an edge, more than CI can run for a gate; a higher-order
+       interpolation along the ramp ratio, whose curves over charge stay
+       monotone, is the candidate.
+     - ``make grids`` on inv_1, whose committed grid gives the reason and
+       figures.
 

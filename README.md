@@ -15,7 +15,8 @@ at tt_025C_1v80); the last line printed names the Liberty file:
     python3 -m venv build/venv && build/venv/bin/pip install numpy pytest && make sample PYTHON=build/venv/bin/python
 
 The sample is characterised on the grids committed in grids/. They are chosen once for each
-library build by midpoint refinement, which takes about an hour on the CI sample:
+library build by midpoint refinement, which took 25 minutes on the CI sample with three jobs
+(run grids, dfxtp_1 CLK to Q rise being the longest edge):
 
     make grids PYTHON=build/venv/bin/python RUN=grids
 
