@@ -5,8 +5,11 @@ SAMPLE = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1
 # the bench's filter is built of this cell, so its netlist is always extracted
 FILTER = sky130_fd_sc_hd__inv_1
 RUN ?= sample
+# the cells and device of the planted faults
+FAULT_CELLS = sky130_fd_sc_hd__dfxtp_1
+DEVICE ?=
 
-.PHONY: netlists grids sample playback reference gate signoff check test clean
+.PHONY: netlists grids sample playback reference gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
 
 netlists:
 	rm -rf build/extracted build/netlists
@@ -48,3 +51,20 @@ check:
 
 clean:
 	rm -rf build
+
+fault-points:
+	$(PYTHON) -m jeqcrit characterise --reference-only --corner $(CORNER) --cells $(FAULT_CELLS) --jobs $(JOBS) --run fault
+
+reference-check:
+	$(PYTHON) -m jeqcrit reference --strict --corner $(CORNER) --cells $(FAULT_CELLS) --run fault
+
+charge-check:
+	$(PYTHON) -m jeqcrit reference --strict --injected --corner $(CORNER) --cells $(FAULT_CELLS) --jobs $(JOBS) --run fault
+
+clock-fault:
+	$(PYTHON) -m jeqcrit clockfault double --cell sky130_fd_sc_hd__dfxtp_1 --device $(DEVICE)
+	$(PYTHON) -m jeqcrit characterise --no-soft-delay --corner $(CORNER) --cells sky130_fd_sc_hd__dfxtp_1 --jobs $(JOBS) --run fault
+	$(PYTHON) -m jeqcrit liberty --corner $(CORNER) --cells $(SAMPLE)
+
+clock-shifts:
+	$(PYTHON) -m jeqcrit clockfault measure --corner $(CORNER) --jobs $(JOBS) --run $(RUN)

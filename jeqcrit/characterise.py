@@ -101,6 +101,9 @@ def _reference_points(points, job):
 
 
 def run_part(points, job):
+    if job["part"] == "reference":
+        _reference_points(points, job)
+        return
     if job["part"] == "timing":
         xs, ys = job["axes"]
         for x in xs:
@@ -207,6 +210,17 @@ def soft_table(raw_runs, slices):
     if falls:
         return {"status": "failed", "reason": "soft delay falls with rising charge", "falls": falls}
     return {"status": "ok", "slices": out}
+
+
+def reference_entry(results):
+    """An arc edge of a reference-only run: its raw runs and no tables."""
+    reason = "a reference-only run writes no tables"
+    crashed = [r["error"] for r in results if "error" in r]
+    if crashed:
+        reason = f"its job crashed: {crashed[0]}"
+    done = [r for r in results if "error" not in r]
+    return {"raw": merge(done), "runs": [r["runs"] for r in done],
+            "timing": {"status": "failed", "reason": reason}, "soft_delay": {"status": "failed", "reason": reason}}
 
 
 def edge_entry(grid, results):

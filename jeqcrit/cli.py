@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, corners, grids, kit, liberty, lookup, pending, playback, pool, reference, sta
+from . import cells, clockfault, corners, grids, kit, liberty, lookup, pending, playback, pool, reference, sta
 from . import characterise as characterise_module
 from .capacitance import capacitance_job
 from .characterise import part_job, refine_job
@@ -83,6 +83,25 @@ def reference_points(corner, cell, arc, edge):
     return found
 
 
+def reference_plan(corner, cell_names, netlists, run_dir):
+    """One job for each arc edge that has reference decks, running their points only."""
+    tasks = []
+    for name in cell_names:
+        cell = cells.cell(name)
+        for arc in cell.arcs:
+            for edge in ("rise", "fall"):
+                found = reference_points(corner.name, cell.name, arc.name, edge)
+                if found:
+                    tasks.append((part_job, {
+                        "corner": corner.name, "cell": cell.name, "arc": arc.name, "edge": edge, "part": "reference",
+                        "netlists": str(netlists), "reference_points": found, "top_transition": grids.TRANSITIONS[-1],
+                        "label": f"{cell.short} {arc.name} {edge} reference",
+                        "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}_reference")}))
+    if not tasks:
+        raise grids.GridError(f"no reference deck for {', '.join(cell_names)} at {corner.name}")
+    return tasks
+
+
 def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
     tasks = []
     for name in cell_names:
@@ -103,12 +122,14 @@ def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
 
 
 def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", out="build/cells",
-                 soft_delay=True, refine=False, grid_root=grids.ROOT):
+                 soft_delay=True, refine=False, grid_root=grids.ROOT, reference_only=False):
     corner = corners.get(corner_name)
     root = Path.cwd()
     run_dir = root / "build" / "runs" / run
     if refine:
         tasks = refine_plan(corner, cell_names, root / netlists, run_dir, soft_delay)
+    elif reference_only:
+        tasks = reference_plan(corner, cell_names, root / netlists, run_dir)
     else:
         tasks = plan(corner, cell_names, root / netlists, run_dir, soft_delay, grid_root)
 
@@ -133,6 +154,8 @@ def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", 
                 mine = [r for r in results if _owner(r) == (cell.name, arc.name, edge)]
                 if refine:
                     entry[edge] = _refined_entry(mine)
+                elif reference_only:
+                    entry[edge] = characterise_module.reference_entry(mine)
                 else:
                     grid = grids.committed(corner.name, cell.name, arc.name, edge, grid_root)
                     if not soft_delay:
@@ -184,6 +207,8 @@ def main(argv=None):
     step.add_argument("--jobs", type=int, default=os.cpu_count())
     step.add_argument("--run")
     step.add_argument("--no-soft-delay", action="store_true")
+    step.add_argument("--reference-only", action="store_true",
+                      help="run only the points of the reference decks, for a planted fault's rebuild")
     step.add_argument("--refine", action="store_true",
                       help="choose the grids by midpoint refinement instead of reading the committed ones")
     grid = commands.add_parser("grids", help="commit the grids of a refinement run whose playback passed")
@@ -211,7 +236,23 @@ def main(argv=None):
     play.add_argument("--run")
     hand = commands.add_parser("reference", help="run the hand-written reference decks against the raw points")
     hand.add_argument("--corner", default=DEFAULT_CORNER)
+    hand.add_argument("--cells", nargs="+", help="only the decks of these cells")
     hand.add_argument("--run")
+    hand.add_argument("--strict", action="store_true",
+                      help="exit with 1 on a miss, and end with one line naming every miss")
+    hand.add_argument("--injected", action="store_true",
+                      help="also run the injected-charge check at the playback points of the cells")
+    hand.add_argument("--jobs", type=int, default=os.cpu_count())
+    fault = commands.add_parser("clockfault", help="the doubled clock device: measure, choose or plant it")
+    fault.add_argument("action", choices=("measure", "double"))
+    fault.add_argument("--corner", default=DEFAULT_CORNER)
+    fault.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
+    fault.add_argument("--device", help="the device to double, for double")
+    fault.add_argument("--report", default="build/signoff/ci/report.json",
+                       help="signoff's report, which names the points its arcs check ran")
+    fault.add_argument("--netlists", default="build/extracted")
+    fault.add_argument("--jobs", type=int, default=os.cpu_count())
+    fault.add_argument("--run")
     report = commands.add_parser("budget", help="print the run counts and times of a run")
     report.add_argument("--run", required=True)
     judge = commands.add_parser("gate", help="fail unless every written soft-delay table passed playback")
@@ -225,7 +266,8 @@ def main(argv=None):
         run = run_name(args.run)
         try:
             written, errors = characterise(args.corner, [cells.cell(c).name for c in args.cells],
-                                           args.jobs, run, soft_delay=not args.no_soft_delay, refine=args.refine)
+                                           args.jobs, run, soft_delay=not args.no_soft_delay, refine=args.refine,
+                                           reference_only=args.reference_only)
         except grids.GridError as error:
             print(f"characterise: {error}", file=sys.stderr)
             return 1
@@ -274,18 +316,57 @@ def main(argv=None):
         return 0
     if args.command == "reference":
         corner = corners.get(args.corner)
-        results = reference.run(corner.name, run_name(args.run))
+        names = [cells.cell(c).name for c in args.cells] if args.cells else None
+        run = run_name(args.run)
+        results = reference.run(corner.name, run, cell_names=names)
         out = Path("build/checks") / corner.name / "reference.json"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(results, indent=1))
+        misses = []
         for entry in results:
             if entry["status"] == "failed":
                 print(f"  failed {entry['deck']}: {entry['reason']}")
+                misses.append(f"reference {entry['deck']} failed")
                 continue
             for row in entry["rows"]:
                 print(f"  {row['status']:6} {entry['deck']} {row['figure']}: deck {row['deck']:.3f}, "
                       f"characterised {row['characterised']:.3f} ({row['error']:+.3f}, bound {row['allowed']:.3f})")
+                if row["status"] != "pass":
+                    misses.append(f"reference {entry['cell']} {entry['arc']} {entry['edge']} {row['figure']}")
+        if args.injected:
+            cases = f"tests/cases/playback_{corner.name}.json"
+            report = playback.run(corner.name, None, cases, args.jobs, run, cell_names=names,
+                                  out=Path("build/checks") / corner.name / "injected.json")
+            injected = [v for v in report["verdicts"] if v["table"] == "injected_charge"]
+            print_playback({**report, "verdicts": injected, "crashed": []})
+            misses += [f"injected_charge {v['cell']} {v['related']}_{v['pin']} {v['edge']}"
+                       for v in injected if v["status"] != "pass"]
+            misses += [f"injected_charge job crashed: {crash['error']}" for crash in report["crashed"]]
+        if args.strict:
+            print("MISS " + "; ".join(sorted(misses)) if misses else "NO MISS")
+            return 1 if misses else 0
         return 0
+    if args.command == "clockfault":
+        cell = cells.cell(args.cell)
+        if args.action == "double":
+            if not args.device:
+                parser.error("double needs --device")
+            path = Path("build/netlists") / f"{cell.name}.spice"
+            path.write_text(clockfault.double_length(path.read_text(), cell.name, args.device))
+            print(f"{path}: l of {args.device} doubled")
+            return 0
+        run = run_name(args.run)
+        judged, results = clockfault.measure(args.corner, cell.name, args.netlists, args.report,
+                                             Path("build/runs") / run / "clockfault", args.jobs)
+        table = clockfault.tabulate(judged, results)
+        device, least = clockfault.choose(table, judged)
+        print(clockfault_report(table, judged, least, device))
+        out = Path("build/checks") / args.corner / "clock_fault.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps({"run": run, "judged": judged, "least": least, "chosen": device,
+                                   "shifts": {d: [[*k, *v] for k, v in points.items()] for d, points in table.items()}},
+                                  indent=1))
+        return 0 if device else 1
     if args.command == "budget":
         print(budget(args.run))
         return 0
@@ -319,6 +400,20 @@ def commit_grids(corner, cell_names, run, cells_dir="build/cells", checks="build
                         f"--corner {corner.name} --run {run}")
         files.append(grids.write(corner.name, name, arcs, generated_by, run, root))
     return files
+
+
+def clockfault_report(table, judged, least, device):
+    """Each device's shift over the whole grid and at the judged points, as shares of the arc bound."""
+    lines = ["device  figure  edge  least share over grid  median  at judged points (least)"]
+    for name, points in sorted(table.items()):
+        for figure in ("delay", "slew"):
+            for edge in ("rise", "fall"):
+                shares = sorted(abs(faulted - clean) / clockfault.bound(clean)
+                                for (f, e, _, _), (clean, faulted) in points.items() if f == figure and e == edge)
+                lines.append(f"{name:6}  {figure:6}  {edge:4}  {shares[0]:.2f}  {shares[len(shares) // 2]:.2f}")
+        lines.append(f"{name:6}  judged points: least share {least[name]:.2f}")
+    lines.append(f"chosen: {device}" if device else "chosen: none clears the bound at every judged point")
+    return "\n".join(lines)
 
 
 def lib_path(corner):

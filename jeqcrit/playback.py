@@ -157,7 +157,8 @@ def run(corner_name, lib, cases, jobs, run_name, netlists="build/extracted", out
     data = json.loads(Path(cases).read_text())
     if data.get("corner") != corner.name:
         raise ValueError(f"{cases} holds points for {data.get('corner')}, not {corner.name}")
-    tables = lookup.soft_delay_tables(lib)
+    # the injected-charge check alone needs no Liberty, and is run with lib None
+    tables = lookup.soft_delay_tables(lib) if lib is not None else {}
     groups = {}
     for point in data["points"]:
         if cell_names is not None and point["cell"] not in cell_names:

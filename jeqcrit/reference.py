@@ -94,17 +94,19 @@ def compare(deck_figures, table_figures):
     return rows
 
 
-def decks_of(corner, decks=DECKS):
-    """The reference decks whose point lies at corner."""
-    paths = [deck for deck in sorted(Path(decks).glob("*.sp")) if point(deck.read_text())["corner"] == corner]
+def decks_of(corner, decks=DECKS, cell_names=None):
+    """The reference decks whose point lies at corner, of the cells named or of all."""
+    paths = [deck for deck in sorted(Path(decks).glob("*.sp")) if point(deck.read_text())["corner"] == corner
+             and (cell_names is None or point(deck.read_text())["cell"] in cell_names)]
     if not paths:
-        raise ReferenceError(f"no reference deck in {decks} for {corner}")
+        raise ReferenceError(f"no reference deck in {decks} for {corner}"
+                             + (f" and {', '.join(cell_names)}" if cell_names else ""))
     return paths
 
 
-def run(corner, run_name, netlists="build/extracted", cells_dir="build/cells", decks=DECKS):
+def run(corner, run_name, netlists="build/extracted", cells_dir="build/cells", decks=DECKS, cell_names=None):
     results = []
-    paths = decks_of(corner, decks)
+    paths = decks_of(corner, decks, cell_names)
     for deck in paths:
         entry = {"deck": deck.name}
         try:

@@ -286,3 +286,25 @@ def test_reference_points_are_those_of_the_decks_of_the_arc_edge():
 
     assert cli.reference_points(CORNER, CELL, "A_Y", "rise") == [(0.1224745, 0.00356533, 8.0)]
     assert cli.reference_points(CORNER, CELL, "B_Y", "rise") == []
+
+
+def test_reference_only_run_keeps_the_raw_points_and_writes_no_table():
+    part = {"part": "reference", "reference_points": [(0.1224745, 0.00343455, 8.0)], "top_transition": 1.5}
+    points = Points(Synthetic(smooth))
+    characterise.run_part(points, part)
+    entry = characterise.reference_entry([{**part, "raw": characterise.raw(points), "runs": {"count": points.bench.runs}}])
+
+    assert [(e["transition"], e["load"], e["charge"]) for e in entry["raw"]["strike"]] == [
+        (0.1224745, 0.00343455, 0.0), (0.1224745, 0.00343455, 8.0)]
+    assert entry["timing"]["status"] == "failed" and entry["soft_delay"]["status"] == "failed"
+    assert points.bench.runs == 3
+
+
+def test_reference_plan_has_a_job_for_each_edge_with_a_deck():
+    from pathlib import Path
+    from jeqcrit import cli, corners
+
+    tasks = cli.reference_plan(corners.get(CORNER), ["sky130_fd_sc_hd__dfxtp_1"], Path("nets"), Path("runs"))
+
+    assert sorted(task[1]["edge"] for task in tasks) == ["fall", "rise"]
+    assert all(task[1]["part"] == "reference" and len(task[1]["reference_points"]) == 1 for task in tasks)
