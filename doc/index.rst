@@ -770,6 +770,56 @@ negative and a wrong charge scale changes it many times over, and either
 shows up here as a value mismatch. The report goes to
 build/checks/CORNER/reference.json.
 
+Planted faults
+==============
+
+Three faults of the specification are planted by ``signoff run
+signoff/ci.toml``, each in a copy of the project and its build, as
+``[[fault]]`` entries. Each must turn a check that passes on the clean copy
+into one that fails on the fault's own arc with a value mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted as
+     - rebuilt (``build``)
+     - caught by (``command`` or ``fails``)
+   * - swap_pulse_polarity
+     - tests/faults/swap_pulse_polarity.patch, which gives the strike of a
+       rising output edge the source of a falling one and the reverse
+     - ``make fault-points``: the points of the reference decks of dfxtp_1,
+       rise and fall, on the bench (three runs each)
+     - ``make reference-check``, the reference decks of dfxtp_1, which ends
+       with one line naming every miss
+   * - charge_times_1000
+     - tests/faults/charge_times_1000.patch, which makes the pulse amplitude
+       1000 times the one that carries the stated charge
+     - ``make fault-points``, as above
+     - ``make charge-check``, the reference decks and the injected-charge
+       check at the playback points of dfxtp_1
+   * - clock_length_doubled
+     - ``make clock-fault DEVICE=...``, which doubles the channel length of
+       one clock-buffer device of dfxtp_1 in build/netlists
+     - the same target characterises dfxtp_1 CLK to Q without soft delay and
+       writes the Liberty again
+     - signoff's arcs check on dfxtp_1 CLK to Q
+
+Each patch says in its first lines that it is a deliberate test bug. The
+first two faults rebuild only the points that the reference decks compare,
+because those are what their checks read, and take seconds.
+
+The clock-buffer devices of dfxtp_1 are the inverter on CLK and the inverter
+that its output drives, four devices whose source or drain lies on a rail;
+the pass devices that the buffer's nodes gate are not among them.
+``make clock-shifts`` doubles each device's length in turn on the extracted
+netlist and runs the committed CLK to Q timing grid of both edges and the
+points that signoff's arcs check ran, as named in its report.json. For each
+device it gives the shift of delay and transition as a share of the arc
+bound (5 % or 2 ps), over the whole grid and at the judged points, and it
+chooses the device whose least share over the judged points is largest, if
+that least share clears 1.
+
 Charge-lookup cases
 ===================
 

@@ -363,7 +363,8 @@ def main(argv=None):
         print(clockfault_report(table, judged, least, device))
         out = Path("build/checks") / args.corner / "clock_fault.json"
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps({"run": run, "judged": judged, "least": least, "chosen": device,
+        out.write_text(json.dumps({"run": run, "judged": judged, "chosen": device,
+                                   "least": [[*key, share] for key, share in least.items()],
                                    "shifts": {d: [[*k, *v] for k, v in points.items()] for d, points in table.items()}},
                                   indent=1))
         return 0 if device else 1
@@ -411,8 +412,11 @@ def clockfault_report(table, judged, least, device):
                 shares = sorted(abs(faulted - clean) / clockfault.bound(clean)
                                 for (f, e, _, _), (clean, faulted) in points.items() if f == figure and e == edge)
                 lines.append(f"{name:6}  {figure:6}  {edge:4}  {shares[0]:.2f}  {shares[len(shares) // 2]:.2f}")
-        lines.append(f"{name:6}  judged points: least share {least[name]:.2f}")
-    lines.append(f"chosen: {device}" if device else "chosen: none clears the bound at every judged point")
+        for edge in ("rise", "fall"):
+            if (name, edge) in least:
+                lines.append(f"{name:6}  judged delay points, {edge}: least share {least[name, edge]:.2f}")
+    lines.append(f"chosen: {device[0]} on the {device[1]} edge" if device else
+                 "chosen: none clears the bound at every judged point of an edge")
     return "\n".join(lines)
 
 

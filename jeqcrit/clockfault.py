@@ -105,29 +105,36 @@ def bound(value):
 
 
 def least_shares(shifts, points):
-    """For each device, the least share of the arc bound by which its shift
-    clears the clean value over the judged points. shifts maps a device to
-    {(figure, edge, slew, load): (clean, faulted)}."""
+    """For each device and output edge, the least share of the arc bound by
+    which its delay shift clears the clean delay over the judged delay points
+    of that edge. shifts maps a device to {(figure, edge, slew, load): (clean,
+    faulted)}; a clock device moves the delay, not the output's slew."""
     least = {}
     for device, values in shifts.items():
-        shares = []
-        for point in points:
+        for figure, edge, slew, load in points:
+            if figure != "delay":
+                continue
+            point = (figure, edge, slew, load)
             if point not in values:
                 raise FaultError(f"{device} has no run at {point}")
             clean, faulted = values[point]
-            shares.append(abs(faulted - clean) / bound(clean))
-        least[device] = min(shares)
+            share = abs(faulted - clean) / bound(clean)
+            key = (device, edge)
+            least[key] = min(least.get(key, share), share)
+    if not least:
+        raise FaultError("no judged delay point")
     return least
 
 
 def choose(shifts, points):
-    """The device whose least shift over the judged points clears the bound
-    by the most, or None where no device clears it at every point."""
+    """The device and edge whose least delay shift over the edge's judged
+    points clears the bound by the most, or None where none clears it at
+    every judged point of an edge."""
     least = least_shares(shifts, points)
-    clearing = {device: share for device, share in least.items() if share > 1.0}
+    clearing = {key: share for key, share in least.items() if share > 1.0}
     if not clearing:
         return None, least
-    return max(sorted(clearing), key=lambda device: clearing[device]), least
+    return max(sorted(clearing), key=lambda key: clearing[key]), least
 
 
 def shift_job(job):

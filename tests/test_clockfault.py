@@ -76,45 +76,58 @@ def test_missing_or_garbled_report_fails(tmp_path):
         clockfault.judged_points(empty, CELL, "tt_025C_1v80")
 
 
-POINTS = [("delay", "fall", 0.12, 0.003), ("delay", "rise", 0.65, 0.024), ("slew", "rise", 0.04, 0.001)]
+POINTS = [("delay", "fall", 0.12, 0.003), ("delay", "fall", 0.47, 0.0024), ("delay", "rise", 0.65, 0.024),
+          ("slew", "rise", 0.04, 0.001)]
 
 
 def shifted(*shifts_ps):
-    # clean values of 0.3 ns, 0.6 ns and 0.03 ns, whose bounds are 15 ps, 30 ps and 2 ps
-    clean = [0.3, 0.6, 0.03]
+    # clean values of 0.3, 0.4 and 0.6 ns and a slew of 0.03 ns, whose bounds are 15, 20, 30 and 2 ps
+    clean = [0.3, 0.4, 0.6, 0.03]
     return {point: (value, value + shift * 1e-3) for point, value, shift in zip(POINTS, clean, shifts_ps)}
 
 
-def test_device_that_misses_the_bound_at_one_judged_point_is_rejected():
-    device, least = clockfault.choose({"X3": shifted(40, 60, 1.9)}, POINTS)
+def test_least_share_is_taken_for_each_edge_over_its_delay_points():
+    least = clockfault.least_shares({"X3": shifted(30, 25, 60, 0.0)}, POINTS)
 
-    assert device is None and least["X3"] == pytest.approx(1.9 / 2)
+    assert least == {("X3", "fall"): pytest.approx(25 / 20), ("X3", "rise"): pytest.approx(60 / 30)}
+
+
+def test_device_that_misses_the_bound_at_one_judged_point_of_each_edge_is_rejected():
+    device, least = clockfault.choose({"X3": shifted(40, 19, 29, 5)}, POINTS)
+
+    assert device is None
+    assert least[("X3", "fall")] == pytest.approx(19 / 20) and least[("X3", "rise")] == pytest.approx(29 / 30)
 
 
 def test_just_past_the_bound_clears_and_just_short_does_not():
-    assert clockfault.choose({"X3": shifted(15.1, 30.1, 2.01)}, POINTS)[0] == "X3"
-    assert clockfault.choose({"X3": shifted(14.9, 30.1, 2.01)}, POINTS)[0] is None
+    assert clockfault.choose({"X3": shifted(15.1, 20.1, 0, 0)}, POINTS)[0] == ("X3", "fall")
+    assert clockfault.choose({"X3": shifted(14.9, 20.1, 0, 0)}, POINTS)[0] is None
 
 
 @pytest.mark.parametrize("order", [("X14", "X19"), ("X19", "X14")])
 def test_of_two_clearing_devices_the_larger_least_share_is_taken(order):
-    shifts = {"X14": shifted(40, 90, 2.4), "X19": shifted(20, 33, 5.0)}
+    shifts = {"X14": shifted(24, 36, 0, 0), "X19": shifted(40, 33, 0, 0)}
     device, least = clockfault.choose({name: shifts[name] for name in order}, POINTS)
 
-    # X14: least of 40/15, 90/30, 2.4/2 is 1.2; X19: least of 20/15, 33/30, 5/2 is 1.1
-    assert device == "X14"
-    assert least["X14"] == pytest.approx(1.2) and least["X19"] == pytest.approx(1.1)
+    # X14: least of 24/15 and 36/20 is 1.6; X19: least of 40/15 and 33/20 is 1.65
+    assert device == ("X19", "fall")
+    assert least[("X14", "fall")] == pytest.approx(1.6) and least[("X19", "fall")] == pytest.approx(1.65)
 
 
 def test_device_without_a_run_at_a_judged_point_fails():
-    partial = shifted(40, 60, 5)
+    partial = shifted(40, 60, 5, 0)
     del partial[POINTS[1]]
     with pytest.raises(clockfault.FaultError, match="has no run"):
         clockfault.choose({"X3": partial}, POINTS)
 
 
-def test_slower_delay_counts_as_much_as_a_faster_one():
-    faster = {point: (clean, 2 * clean - faulted) for point, (clean, faulted) in shifted(40, 60, 5).items()}
+def test_faster_delay_counts_as_much_as_a_slower_one():
+    faster = {point: (clean, 2 * clean - faulted) for point, (clean, faulted) in shifted(40, 60, 5, 0).items()}
 
-    assert clockfault.least_shares({"X3": faster}, POINTS) == clockfault.least_shares({"X3": shifted(40, 60, 5)},
-                                                                                          POINTS)
+    assert clockfault.least_shares({"X3": faster}, POINTS) == clockfault.least_shares(
+        {"X3": shifted(40, 60, 5, 0)}, POINTS)
+
+
+def test_judged_points_without_a_delay_fail():
+    with pytest.raises(clockfault.FaultError, match="no judged delay point"):
+        clockfault.least_shares({"X3": shifted(40, 60, 5, 0)}, [POINTS[3]])
