@@ -125,24 +125,27 @@ rows of signoff/pending, where the parts not built yet are listed.
        that soft delay rises with charge dropped the arc, and the reference
        check then had nothing to compare. The fault went uncaught.
      - medium
-     - A failed arc edge keeps its raw points and reason in
-       build/cells/CORNER/CELL.json, so a reference deck has values to
-       compare. The reference decks are built and compare against those raw
-       points. The planted fault is not built yet
-       (jeqcrit:fault:swap_pulse_polarity).
-     - ``make reference`` and tests/test_reference.py, whose swapped-sign
-       case must miss. The polarity fault in ``signoff run
-       signoff/ci.toml`` is later work (faults), not built yet.
+     - Built. A failed arc edge keeps its raw points and reason in
+       build/cells/CORNER/CELL.json, characterisation runs the point of each
+       reference deck whatever the grid, and the reference decks compare
+       against those raw points.
+     - The swap_pulse_polarity [[fault]] of ``signoff run signoff/ci.toml``:
+       in the CI run that landed the faults, soft delay came out at -9.0 ps
+       against the deck's 16.5 ps (fall) and -10.9 ps against 45.1 ps
+       (rise). tests/test_reference.py, whose swapped-sign case must miss.
    * - DR10
      - The shift from a doubled clock device fell under the sign-off bound
        wherever CLK to Q was slow, so whether the fault was caught depended
        on the points sampled.
      - medium
-     - In the plan the device is chosen by its measured shift over the whole
-       CLK to Q grid on the extracted netlist. Not built yet
-       (jeqcrit:fault:clock_length_doubled).
-     - The clock-length fault in ``signoff run signoff/ci.toml``, later work
-       (faults), not built yet.
+     - Built. ``make clock-shifts`` measures the shift of each clock-buffer
+       device over the whole CLK to Q grid on the extracted netlist and
+       chooses X19, the pfet of the second clock inverter, whose fall delay
+       moved by 92 to 104 ps, at least 2.0 times the arc bound, at every
+       point of the fall grid.
+     - The clock_length_doubled [[fault]] of ``signoff run
+       signoff/ci.toml``, caught by the arcs item of dfxtp_1 CLK to Q fall
+       delay (436.3 ps in the table against 343.7 ps, +26.9 %).
    * - DR11
      - Soft delay at a fixed load and charge more than doubled from a fast to
        a slow input, so a table at one input transition put the critical
@@ -208,12 +211,15 @@ rows of signoff/pending, where the parts not built yet are listed.
        exist, because the slowest CLK to Q delays need shifts larger than
        any single device gave.
      - medium
-     - Not built yet (jeqcrit:fault:clock_length_doubled). The device is to
-       be chosen by its least shift over the points that the arcs check of
-       signoff runs, as named in its report, with its shift over the whole
-       grid recorded.
-     - The clock-length fault in ``signoff run signoff/ci.toml``, not built
-       yet.
+     - Built. The device and edge are chosen by the least delay shift over
+       the points at which signoff's arcs check judged that edge's delay,
+       as its report.json names them, and the shift over the whole grid is
+       recorded in the reference manual (Planted faults). A clock-buffer
+       device moves the delay and not the output's slew, so the slew items
+       do not enter the choice. No device clears the bound at every point of
+       both edges; X19 clears it on the fall edge by 4.6 times at the judged
+       points and 2.0 times over the whole grid.
+     - tests/test_clockfault.py, and the clock_length_doubled [[fault]].
    * - DR17
      - Read literally, a step of more than 20 ps between neighbouring charges
        that is not a threshold fails the arc, although past the ridge a

@@ -817,8 +817,45 @@ netlist and runs the committed CLK to Q timing grid of both edges and the
 points that signoff's arcs check ran, as named in its report.json. For each
 device it gives the shift of delay and transition as a share of the arc
 bound (5 % or 2 ps), over the whole grid and at the judged points, and it
-chooses the device whose least share over the judged points is largest, if
-that least share clears 1.
+chooses the device and edge whose least share over that edge's judged delay
+points is largest, if that least share clears 1. A clock-buffer device moves
+the delay of Q and hardly its slew, so the slew items do not enter the
+choice. The shifts below were measured on 2026-12-20 at tt, over the 49
+points of each committed timing grid and the two points at which signoff
+judged each edge's delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device (l doubled)
+     - stage
+     - rise delay shift (ps)
+     - fall delay shift (ps)
+     - least share of the bound, rise and fall grid
+   * - X3
+     - first inverter, pfet
+     - -5.6 to 1.9
+     - -6.3 to 1.8
+     - 0.01, 0.02
+   * - X23
+     - first inverter, nfet
+     - 25.4 to 38.8
+     - 23.8 to 35.6
+     - 0.35, 0.57
+   * - X14
+     - second inverter, nfet
+     - 2.9 to 12.6
+     - 6.6 to 15.2
+     - 0.04, 0.15
+   * - X19
+     - second inverter, pfet
+     - 3.4 to 6.4
+     - 92.4 to 103.7
+     - 0.04, 2.01
+
+X19 on the fall edge is the only choice that clears the bound everywhere on
+its edge, 4.58 times at the judged points and 2.01 times over the whole
+grid, and it is the device of the clock_length_doubled fault.
 
 Charge-lookup cases
 ===================
@@ -878,7 +915,7 @@ its short name (dfxtp_1).
    * - characterise
      - ``--corner``, ``--cells``, ``--jobs`` (cores by default), ``--run``
        (a name from the date and time by default), ``--no-soft-delay``,
-       ``--refine``
+       ``--refine``, ``--reference-only``
      - simulates the cells on their committed grids into build/cells/CORNER,
        or with ``--refine`` chooses the grids by refinement, and exits with 1
        if a task failed or a committed grid is refused
@@ -892,15 +929,27 @@ its short name (dfxtp_1).
      - writes build/lib/CORNER from build/cells/CORNER and prints the cells
        written
    * - cases
-     - ``--corner``, ``--cells``, ``--seed`` (required), ``--out`` (required)
-     - draws the fixed playback points once
+     - ``--corner``, ``--cells``, ``--seed`` and ``--out``, or ``--measure``
+       FILE with ``--jobs`` and ``--run``
+     - draws the fixed playback points once, or measures the run values of
+       a charge-lookup cases file
    * - playback
      - ``--corner``, ``--cases`` (tests/cases/playback_CORNER.json),
-       ``--jobs``, ``--run``
-     - runs the bench at the fixed points against the Liberty
+       ``--cells``, ``--jobs``, ``--run``
+     - runs the bench at the fixed points of the cells named (all by
+       default) against the Liberty
    * - reference
-     - ``--corner``, ``--run``
-     - runs the reference decks and compares them with the raw points
+     - ``--corner``, ``--cells``, ``--run``, ``--strict``, ``--injected``,
+       ``--jobs``
+     - runs the reference decks and compares them with the raw points; with
+       ``--strict`` it exits with 1 on a miss and ends with a line naming
+       every miss, and with ``--injected`` it runs the injected-charge check
+       at the playback points of the cells too
+   * - clockfault
+     - ``measure`` or ``double``, ``--corner``, ``--cell`` (dfxtp_1),
+       ``--device``, ``--report``, ``--netlists``, ``--jobs``, ``--run``
+     - measures each clock-buffer device's shift and chooses one, or doubles
+       the length of one device in build/netlists
    * - budget
      - ``--run`` (required)
      - prints the run counts and times of a run's tasks and soft-delay arc
@@ -936,6 +985,19 @@ its short name (dfxtp_1).
    * - check
      - test, sample, playback, reference, gate and signoff in this order,
        printing the time of each step
+   * - fault-points
+     - characterises only the points of the reference decks of dfxtp_1, the
+       rebuild of the polarity and charge faults
+   * - reference-check, charge-check
+     - the reference decks of dfxtp_1, and with charge-check the
+       injected-charge check at its playback points, exiting with 1 and one
+       line naming every miss
+   * - clock-fault
+     - doubles the length of the device DEVICE of dfxtp_1 in build/netlists,
+       characterises its timing again and writes the Liberty
+   * - clock-shifts
+     - measures and chooses the clock-buffer device, from signoff's
+       report.json
    * - clean
      - removes build
 
