@@ -101,6 +101,7 @@ class Bench:
         self.runs = 0
         self.seconds = 0.0
 
+        described = cells.check_stimulus(cell, arc, edge)
         ports, text = port_list(cell, netlists)
         drivers = []
         for pin in cell.inputs:
@@ -110,14 +111,14 @@ class Bench:
                 level = self.stimulus.levels[pin] * self.vdd
                 drivers.append(f"vin_{node(pin)} {node(pin)} vgnd dc {level:.6g}")
         nodesets = ""
-        if cell.ff:
+        if cell.stored:
             gate = cells.output_stage_gate(text, cell.name, arc.pin)
             level = 0.0 if self.stimulus.output_before else self.vdd
             nodesets = f".nodeset v(xdut.{gate})={level:.6g}"
         self.deck = write_deck(
             "bench.sp", self.run_dir / "bench.sp",
             cell=cell.name, related=arc.related, pin=self.pin, edge=edge, corner=corner.name,
-            models=corner.models, process=corner.process,
+            stimulus=described, models=corner.models, process=corner.process,
             includes=includes(netlists, [cell.name, cells.FILTER]),
             temp=f"{corner.temp:g}", options=OPTIONS, vdd=f"{self.vdd:g}",
             drivers="\n".join(drivers), ports=ports, nodesets=nodesets,

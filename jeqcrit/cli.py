@@ -10,7 +10,8 @@ from . import characterise as characterise_module
 from .capacitance import capacitance_job
 from .characterise import part_job, refine_job
 
-SAMPLE = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1")
+SAMPLE = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2",
+          "sky130_fd_sc_hd__inv_1")
 DEFAULT_CORNER = "tt_025C_1v80"
 
 
@@ -117,7 +118,7 @@ def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
                     "soft_delay": soft_delay, "label": f"{cell.short} {arc.name} {edge} refinement",
                     "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}")}))
     # sequential cells first, they take longest
-    tasks.sort(key=lambda task: (task[0] is capacitance_job, not cells.cell(task[1]["cell"]).ff))
+    tasks.sort(key=lambda task: (task[0] is capacitance_job, not cells.cell(task[1]["cell"]).stored))
     return tasks
 
 
@@ -226,6 +227,8 @@ def main(argv=None):
     draw.add_argument("--seed", type=int)
     draw.add_argument("--out")
     draw.add_argument("--measure", help="run the bench at the points of this charge-lookup cases file")
+    draw.add_argument("--append", action="store_true",
+                      help="keep the points of other cells in --out and draw only those of --cells")
     draw.add_argument("--jobs", type=int, default=os.cpu_count())
     draw.add_argument("--run")
     play = commands.add_parser("playback", help="fresh bench runs at the fixed points against the Liberty")
@@ -301,11 +304,21 @@ def main(argv=None):
         if args.seed is None or args.out is None:
             parser.error("cases needs --seed and --out, or --measure")
         corner = corners.get(args.corner)
-        points = playback.draw(corner, [cells.cell(c).name for c in args.cells], args.seed)
-        Path(args.out).write_text(json.dumps({
-            "generated_by": f"python3 -m jeqcrit cases --seed {args.seed} --corner {corner.name}",
-            "seed": args.seed, "corner": corner.name, "points": points}, indent=1) + "\n")
-        print(f"{args.out}: {len(points)} points")
+        names = [cells.cell(c).name for c in args.cells]
+        points = playback.draw(corner, names, args.seed)
+        command = f"python3 -m jeqcrit cases --seed {args.seed} --corner {corner.name} --cells {' '.join(names)}"
+        data = {"generated_by": [command], "seeds": [args.seed], "corner": corner.name, "points": points}
+        if args.append:
+            kept = json.loads(Path(args.out).read_text())
+            if kept.get("corner") != corner.name:
+                parser.error(f"{args.out} holds points for {kept.get('corner')}, not {corner.name}")
+            before = kept["generated_by"] if isinstance(kept["generated_by"], list) else [kept["generated_by"]]
+            seeds = kept.get("seeds") or [kept["seed"]]
+            data = {"generated_by": before + [command + " --append"], "seeds": seeds + [args.seed],
+                    "corner": corner.name,
+                    "points": [p for p in kept["points"] if p["cell"] not in names] + points}
+        Path(args.out).write_text(json.dumps(data, indent=1) + "\n")
+        print(f"{args.out}: {len(data['points'])} points")
         return 0
     if args.command == "playback":
         corner = corners.get(args.corner)

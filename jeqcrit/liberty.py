@@ -110,6 +110,16 @@ def cell_group(cell, data, leave_out_soft=()):
         iq, iqn = cell.ff["names"]
         out += [f'    ff ({iq}, {iqn}) {{', f'      clocked_on : "{cell.ff["clocked_on"]}";',
                 f'      next_state : "{cell.ff["next_state"]}";', "    }"]
+    if cell.latch:
+        iq, iqn = cell.latch["names"]
+        out += [f'    latch ({iq}, {iqn}) {{', f'      enable : "{cell.latch["enable"]}";',
+                f'      data_in : "{cell.latch["data_in"]}";', "    }"]
+    if cell.gating:
+        inputs, state, table = cell.gating["statetable"]
+        out += [f'    clock_gating_integrated_cell : "{cell.gating["kind"]}";',
+                f'    statetable ("{inputs}", "{state}") {{', f'      table : "{table}";', "    }",
+                f"    pin ({cell.gating['node']}) {{", "      direction : internal;",
+                f"      internal_node : {cell.gating['node']};", "    }"]
     capacitance = data["capacitance"]
     for pin in cell.inputs:
         cap = capacitance[pin]
@@ -121,10 +131,17 @@ def cell_group(cell, data, leave_out_soft=()):
                 "      max_transition : 1.5;"]
         if pin in cell.clocks:
             out.append("      clock : true;")
+        if cell.gating and pin == cell.gating["clock"]:
+            out.append("      clock_gate_clock_pin : true;")
+        if cell.gating and pin == cell.gating["enable"]:
+            out.append("      clock_gate_enable_pin : true;")
         out.append("    }")
     for pin, function in cell.outputs.items():
-        out += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
+        kind, text = function if isinstance(function, tuple) else ("function", function)
+        out += [f"    pin ({pin}) {{", "      direction : output;", f'      {kind} : "{text}";',
                 "      related_ground_pin : VGND;", "      related_power_pin : VPWR;"]
+        if cell.gating:
+            out.append("      clock_gate_out_pin : true;")
         arcs = [arc for arc in data["arcs"] if arc["pin"] == pin]
         loads = [arc["rise"]["timing"]["index_2"][-1] for arc in arcs] + \
                 [arc["fall"]["timing"]["index_2"][-1] for arc in arcs]

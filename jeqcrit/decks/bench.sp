@@ -1,4 +1,5 @@
 * jeqcrit bench ${cell} ${related} to ${pin} ${edge} at ${corner}
+* stimulus: ${stimulus}
 .lib "${models}" ${process}
 ${includes}
 .temp ${temp}
