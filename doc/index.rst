@@ -41,13 +41,28 @@ unmet figures, which CI prints.
      - rising_edge
      - non_unate
      - flop, positive edge
+   * - sky130_fd_sc_hd__dlxtp_1
+     - D to Q
+     - combinational
+     - positive_unate
+     - latch, transparent while GATE is high
+   * - sky130_fd_sc_hd__dlxtp_1
+     - GATE to Q
+     - rising_edge
+     - non_unate
+     - latch, opening edge
+   * - sky130_fd_sc_hd__dlclkp_2
+     - CLK to GCLK
+     - combinational
+     - positive_unate
+     - integrated clock gate, latch_posedge
    * - sky130_fd_sc_hd__inv_1
      - A to Y
      - combinational
      - negative_unate
      - gate of a path, and the filter of the bench
 
-These two cells at tt_025C_1v80 are the CI sample.
+These four cells at tt_025C_1v80 are the CI sample.
 
 Data flow
 =========
@@ -259,6 +274,42 @@ kit's Liberty.
      - CLK rises
      - D low
      - high
+   * - sky130_fd_sc_hd__dlxtp_1
+     - D to Q
+     - rise
+     - D rises
+     - GATE high
+     - low
+   * - sky130_fd_sc_hd__dlxtp_1
+     - D to Q
+     - fall
+     - D falls
+     - GATE high
+     - high
+   * - sky130_fd_sc_hd__dlxtp_1
+     - GATE to Q
+     - rise
+     - GATE rises
+     - D high
+     - low
+   * - sky130_fd_sc_hd__dlxtp_1
+     - GATE to Q
+     - fall
+     - GATE rises
+     - D low
+     - high
+   * - sky130_fd_sc_hd__dlclkp_2
+     - CLK to GCLK
+     - rise
+     - CLK rises
+     - GATE high
+     - low
+   * - sky130_fd_sc_hd__dlclkp_2
+     - CLK to GCLK
+     - fall
+     - CLK falls
+     - GATE high
+     - high
    * - sky130_fd_sc_hd__inv_1
      - A to Y
      - rise
@@ -272,8 +323,17 @@ kit's Liberty.
      - none
      - high
 
-The stored state of a flop is set by ``.nodeset`` on the node that drives
-the gates of the output stage. That node is found in the extracted netlist as
+Before a bench is built its stimulus is played through the cell's own logic
+model: the inverter, the flop that takes D on a rising CLK, the latch that is
+transparent while GATE is high, and the clock gate whose latch follows GATE
+while CLK is low and whose GCLK is CLK and the latched GATE. A stimulus is
+refused, with its reason, when no stored level gives the stated output
+level before the edge or when the switching input does not move the output
+to the other level, for example D to Q with GATE low. The filled-in deck
+names the stimulus in a comment (D rises, GATE high, Q starts low).
+
+The stored level of a flop, a latch or a clock gate is set by ``.nodeset``
+on the node that drives the gates of the output stage. That node is found in the extracted netlist as
 the one gate node of the devices whose drain or source is the output pin,
 and it is set to the opposite of the output's starting level. A nodeset on
 the output pin itself does not reach the latch, because the pin sits behind
@@ -654,7 +714,13 @@ tables therefore use a separate template group.
 
 Beside these groups each cell holds its area, power and ground pins, the ff
 group of a flop, input pin capacitance, output functions and max_capacitance,
-and the timing tables. Constraints, internal power and leakage are not
+and the timing tables. The latch has a latch group with enable GATE and
+data_in D. The clock gate follows the kit's form: the attribute
+clock_gating_integrated_cell ("latch_posedge"), the pin attributes
+clock_gate_clock_pin (CLK), clock_gate_enable_pin (GATE) and
+clock_gate_out_pin (GCLK), the state_function (CLK*M0) of GCLK on the
+internal pin M0, and a statetable in which M0 follows GATE while CLK is low
+and holds while it is high. Constraints, internal power and leakage are not
 characterised yet.
 
 Lookup
@@ -749,9 +815,11 @@ Reference decks
 ===============
 
 A second simulation, written by hand, checks one point of each arc edge. The
-decks are in tests/cases/reference, one for each of dfxtp_1 CLK to Q and
-inv_1 A to Y, rising and falling, at an input transition of 0.1224745 ns, a
-load of the kit's fourth load point and 8 fC. Each deck computes the pulse
+decks are in tests/cases/reference, one for each output edge of each arc of
+the sample, at an input transition of 0.1224745 ns, a load of the kit's
+fourth load point and 8 fC. The decks of the latch and the clock gate hold
+the side input at its level and set the stored level by ``.nodeset`` on the
+node that drives the output stage, as the bench does. Each deck computes the pulse
 amplitude in its comments, finds the clean output's Vdd/2 crossing with
 ``meas``, moves the pulse there with ``alter`` and runs again, and prints the
 soft delay and the window. Only the paths of the models and netlists are

@@ -146,3 +146,34 @@ def test_opensta_refuses_garbled_table(tmp_path):
 
     with pytest.raises(sta.StaError):
         sta.read_liberty([lib])
+
+
+def stored_cell_file(tmp_path, name, pins, output, arcs):
+    data = {"cell": name, "corner": "tt_025C_1v80", "run": "test",
+            "capacitance": {pin: {"rise": 0.0018, "fall": 0.0017} for pin in pins},
+            "arcs": [{"name": f"{related}_{output}", "related": related, "pin": output, "timing_type": kind,
+                      "timing_sense": sense, "rise": edge_data(0.0), "fall": edge_data(0.001)}
+                     for related, kind, sense in arcs]}
+    path = tmp_path / f"{name}.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_latch_and_clock_gate_are_read_by_opensta_and_the_lookup(tmp_path):
+    corner = corners.get("tt_025C_1v80")
+    latch = stored_cell_file(tmp_path, "sky130_fd_sc_hd__dlxtp_1", ["D", "GATE"], "Q",
+                             [("D", "combinational", "positive_unate"), ("GATE", "rising_edge", "non_unate")])
+    gate = stored_cell_file(tmp_path, "sky130_fd_sc_hd__dlclkp_2", ["CLK", "GATE"], "GCLK",
+                            [("CLK", "combinational", "positive_unate")])
+    lib = tmp_path / "stored.lib"
+    liberty.write(corner, [latch, gate], lib)
+    text = lib.read_text()
+
+    assert 'latch (IQ, IQ_N) {' in text and 'enable : "GATE";' in text and 'data_in : "D";' in text
+    assert 'clock_gating_integrated_cell : "latch_posedge";' in text
+    assert 'state_function : "(CLK*M0)";' in text and "clock_gate_out_pin : true;" in text
+    assert 'table : "L L : - : L, L H : - : H, H - : - : N";' in text
+    assert sta.read_liberty([lib]) == [["jeqcrit_sky130_fd_sc_hd__tt_025C_1v80", "2"]]
+    tables = lookup.soft_delay_tables(lib)
+    assert {key[:3] for key in tables} == {("sky130_fd_sc_hd__dlxtp_1", "D", "Q"), ("sky130_fd_sc_hd__dlxtp_1", "GATE", "Q"),
+                                          ("sky130_fd_sc_hd__dlclkp_2", "CLK", "GCLK")}

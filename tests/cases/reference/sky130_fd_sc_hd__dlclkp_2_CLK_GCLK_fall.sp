@@ -1,0 +1,38 @@
+* reference deck: sky130_fd_sc_hd__dlclkp_2 CLK to GCLK, falling GCLK, soft delay and window at one point
+* jeqcrit: cell=sky130_fd_sc_hd__dlclkp_2 arc=CLK_GCLK edge=fall transition=0.1224745 load=0.0121599 charge=8 corner=tt_025C_1v80
+* point: CLK transition 0.1224745 ns (20-80 %), load 12.1599 fF, charge 8 fC, tt_025C_1v80, GATE held at 1.8 V
+* ramp: 0.1224745 ns / 0.6 = 204.1242 ps from 1.8 to 0 V, starting at 20 ps
+* pulse: I0 = Q / (tf - tr) = 8 fC / (50 ps - 5 ps) = 177.78 uA, from the supply into GCLK on the falling edge
+.lib "{models}" tt
+.include "{netlists}/sky130_fd_sc_hd__dlclkp_2.spice"
+.include "{netlists}/sky130_fd_sc_hd__inv_1.spice"
+.temp 25
+.option reltol=1e-4
+vpwr vpwr 0 1.8
+vclk clk 0 pwl(0 1.8 20p 1.8 224.1242p 0)
+vgate gate 0 1.8
+xdut clk gate 0 0 vpwr vpwr gclk sky130_fd_sc_hd__dlclkp_2
+cload gclk 0 12.1599f
+* GCLK starts high: the latch holds GATE high while CLK is high
+.nodeset v(xdut.a_957_369)=0
+* filter through a unity-gain copy of GCLK
+ecopy fin 0 gclk 0 1
+xf1 fin 0 0 vpwr vpwr f1 sky130_fd_sc_hd__inv_1
+xf2 f1 0 0 vpwr vpwr f2 sky130_fd_sc_hd__inv_1
+istrike vpwr gclk exp(0 0 1n 5p 1n 50p)
+.control
+tran 1p 1.5n 0 2p
+meas tran td when v(gclk)=0.9 fall=1
+meas tran clean when v(f2)=0.9 fall=last
+meas tran edge_start when v(gclk)=1.44 fall=1
+meas tran edge_end when v(gclk)=0.18 fall=1
+let window = (edge_end - edge_start) * 1e12
+echo "window_ps = $&window"
+* the pulse starts where the clean GCLK crosses Vdd/2
+alter @istrike[exp] = [ 0 177.7778e-6 $&td 5e-12 $&td 50e-12 ]
+tran 1p 2n 0 2p
+meas tran struck when v(f2)=0.9 fall=last
+let soft = (struck - tran1.clean) * 1e12
+echo "soft_delay_ps = $&soft"
+.endc
+.end
