@@ -115,9 +115,10 @@ rows of signoff/pending, where the parts not built yet are listed.
      - high
      - In the plan clocks are propagated, and a strike on the clock network
        is added to the clock-to-output arcs of the registers it clocks, so
-       only the launch edge moves. Not built yet, and dlclkp_2 is not
-       characterised yet (jeqcrit:feature:critical_charge,
-       jeqcrit:cell:sky130_fd_sc_hd__dlclkp_2).
+       only the launch edge moves. dlclkp_2 is characterised, with its
+       CLK to GCLK arcs and the kit's clock-gate form in Liberty; the
+       critical-charge analysis is not built yet
+       (jeqcrit:feature:critical_charge).
      - A clock-gate path case in ngspice, later work (critical charge, path
        decks), not built yet.
    * - DR9
