@@ -9,19 +9,21 @@ Wolff), Section IV, Step 1 and Step 2. The reference manual is in doc/.
 
 ## Fresh machine
 
-Set up and characterise the CI sample (sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__inv_1
-at tt_025C_1v80); the last line printed names the Liberty file:
+Set up and characterise the CI sample (sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtp_1,
+sky130_fd_sc_hd__dlclkp_2 and sky130_fd_sc_hd__inv_1 at tt_025C_1v80); the last line printed
+names the Liberty file:
 
     python3 -m venv build/venv && build/venv/bin/pip install numpy pytest && make sample PYTHON=build/venv/bin/python
 
 The sample is characterised on the grids committed in grids/. They are chosen once for each
-library build by midpoint refinement, which took 25 minutes on the CI sample with three jobs
-(run grids, dfxtp_1 CLK to Q rise being the longest edge):
+library build by midpoint refinement, in a session for each arc edge; each edge of the sample
+took 12 to 25 minutes on one core (run grids):
 
-    make grids PYTHON=build/venv/bin/python RUN=grids
+    make grids PYTHON=build/venv/bin/python RUN=grids JOBS=8
 
 Run the tests: pytest, the sample built afresh on the committed grids, playback of the
-soft-delay tables, and the whole sign-off of the sample:
+soft-delay tables, the reference decks, the gate, and the whole sign-off of the sample with
+its three planted faults:
 
     make check PYTHON=build/venv/bin/python JOBS=2
 
