@@ -3,17 +3,18 @@ from pathlib import Path
 
 import pytest
 
-from jeqcrit import reference
+from jeqcrit import cells, cli, reference
 
 DECKS = Path(__file__).resolve().parent / "cases" / "reference"
 
 
-def test_every_deck_names_its_point():
+def test_every_arc_edge_of_the_sample_has_one_deck_naming_its_point():
     decks = sorted(DECKS.glob("*.sp"))
     points = [reference.point(deck.read_text()) for deck in decks]
+    wanted = {(cell, arc.name, edge) for cell in cli.SAMPLE for arc in cells.cell(cell).arcs
+              for edge in ("rise", "fall")}
 
-    assert {(p["arc"], p["edge"]) for p in points} == {("CLK_Q", "rise"), ("CLK_Q", "fall"),
-                                                        ("A_Y", "rise"), ("A_Y", "fall")}
+    assert sorted((p["cell"], p["arc"], p["edge"]) for p in points) == sorted(wanted)
     assert all(p["charge"] == 8 and p["corner"] == "tt_025C_1v80" for p in points)
 
 
