@@ -89,10 +89,11 @@ rows of signoff/pending, where the parts not built yet are listed.
        for soft delay on two cores, partly because runs cut into chunks reloaded the
        models many times.
      - medium
-     - The CI sample is fixed at dfxtp_1 and inv_1 at tt, and the other
-       cells and corners stand in signoff/pending. A session runs all points
-       of one arc edge and is not cut into chunks. Constraint bisection is
-       not built yet.
+     - The CI sample is dfxtp_1, dlxtp_1, dlclkp_2 and inv_1 at tt, and the
+       other cells and corners stand in signoff/pending. A session holds
+       whole slices of one arc edge and loads the models once; no session is
+       cut into chunks that reload them. Constraint bisection is not built
+       yet.
      - The budget report in reports/ and CI time on two jobs, with the time
        of each step printed by ``make check``.
    * - DR7

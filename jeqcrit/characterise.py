@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import cells, corners, grids, refine
 from .bench import Bench
-from .points import FAILURES, Points, RunLimit
+from .points import Points, RunLimit
 
 
 def raw(points):

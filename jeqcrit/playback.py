@@ -6,7 +6,7 @@ import numpy as np
 
 from . import cells, corners, grids, kit, lookup, pool, table
 from .bench import Bench
-from .characterise import FAILURES
+from .points import FAILURES
 from .grids import FC, NS, PF
 
 PCT = 5.0

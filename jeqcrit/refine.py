@@ -1,8 +1,6 @@
 import bisect
 import zlib
 
-import numpy as np
-
 from . import grids, table
 from .grids import midpoint, within
 from .points import RunLimit
