@@ -139,13 +139,7 @@ def soft_delay_tables(path):
                         delays = list(_groups(timing, f"cell_{edge}"))
                         if len(delays) != 1:
                             raise LibertyError(f"{what}: the timing group has {len(delays)} cell_{edge} tables")
-                        delay_indexes, delay_values = _table_group(delays[0][1], f"{what} cell_{edge}")
-                        delay_shape = (len(delay_indexes[1]), len(delay_indexes.get(2, [])))
-                        if 0 in delay_shape or len(delay_values) != delay_shape[0] * delay_shape[1]:
-                            raise LibertyError(f"{what} cell_{edge}: {len(delay_values)} values for a "
-                                               f"{delay_shape} table")
-                        delay = table.Table2(delay_indexes[1], delay_indexes[2],
-                                             np.array(delay_values).reshape(delay_shape))
+                        delay = _table2(delays[0][1], f"{what} cell_{edge}")
                         try:
                             sliced = table.SlicedTable(slices)
                         except ValueError as error:
@@ -153,11 +147,15 @@ def soft_delay_tables(path):
                         tables.setdefault(key, {})["soft_delay"] = SoftDelay(sliced, delay, ramp_share, input_share)
                     for _, group in _groups(timing, f"vulnerability_window_{edge}"):
                         what = f"{cell} {related.group(1)} to {pin} vulnerability_window_{edge}"
-                        indexes, values = _table_group(group, what)
-                        shape = (len(indexes[1]), len(indexes.get(2, [])))
-                        if 0 in shape or len(values) != shape[0] * shape[1]:
-                            raise LibertyError(f"{what}: {len(values)} values for a {shape} table")
                         key = (cell, related.group(1), pin, edge)
-                        tables.setdefault(key, {})["window"] = table.Table2(
-                            indexes[1], indexes[2], np.array(values).reshape(shape))
+                        tables.setdefault(key, {})["window"] = _table2(group, what)
     return tables
+
+
+def _table2(body, what):
+    """A table over two axes, its count of values checked against them."""
+    indexes, values = _table_group(body, what)
+    shape = (len(indexes[1]), len(indexes.get(2, [])))
+    if 0 in shape or len(values) != shape[0] * shape[1]:
+        raise LibertyError(f"{what}: {len(values)} values for a {shape} table")
+    return table.Table2(indexes[1], indexes[2], np.array(values).reshape(shape))
