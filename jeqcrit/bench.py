@@ -4,8 +4,6 @@ import time as clock
 from pathlib import Path
 from string import Template
 
-import numpy as np
-
 from . import cells, measure
 from .ngspice import RunFailed, Session, Watch
 

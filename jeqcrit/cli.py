@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, clockfault, corners, grids, kit, liberty, lookup, pending, playback, pool, reference, sta
+from . import cells, clockfault, corners, grids, kit, liberty, lookup, pending, playback, pool, reference
 from . import characterise as characterise_module
 from .capacitance import capacitance_job
 from .characterise import part_job, refine_job
