@@ -4,7 +4,7 @@ Design review
 
 The table holds the findings of the design review of the first release (DR1
 to DR12), of the review of the committed grids and the table layout (DR13 to
-DR18), of a second review of the jeqcrit architecture (R1 to R6), and of
+DR18), of the review of the transition layout (DR19 to DR22), of a second review of the jeqcrit architecture (R1 to R6), and of
 the characterisation runs (M1 to M8). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
@@ -193,8 +193,8 @@ rows of signoff/pending, where the parts not built yet are listed.
      - high
      - Built. Every round runs every cell of the grid at its centre, off the
        grid in all three axes, under the midpoint rules, and a missed centre
-       splits the cell along ramp ratio or load (jeqcrit reference manual,
-       Soft-delay refinement).
+       splits the cell along transition, charge or load (jeqcrit reference
+       manual, Soft-delay refinement).
      - tests/test_refine.py: a knee across cells converges with every centre
        within the rules, and a knee that leaves every edge midpoint exact is
        caught at the centres. ``make playback`` in every CI run.
@@ -203,11 +203,11 @@ rows of signoff/pending, where the parts not built yet are listed.
        0.651 ns, so the fast edge of a lightly loaded inverter and the slow
        edge of a heavy net were out of range and had no critical charge.
      - medium
-     - Built. The first axis is the ramp ratio, which covers every
-       transition of the arc edge's delay table, 0.01 to 1.5 ns, and a
+     - Built. Every charge line of a soft-delay table covers the
+       transitions of the arc edge's delay table, 0.01 to 1.5 ns, and a
        transition beyond that table is out of range.
      - Playback points in the first and the last transition interval of each
-       arc edge, and tests/test_liberty.py for the ratio and the range.
+       arc edge, and tests/test_liberty.py for the range.
    * - DR16
      - A clock device whose shift clears 5 % at every grid point may not
        exist, because the slowest CLK to Q delays need shifts larger than
@@ -243,6 +243,59 @@ rows of signoff/pending, where the parts not built yet are listed.
        times of the pulse past the strike before it may stop.
      - The injected-charge verdicts of ``make playback`` and
        tests/test_pulse.py.
+   * - DR19
+     - With the first axis as the ramp share clamped at zero, every
+       transition whose ramp ends before the strike shared one grid line,
+       tabulated at the knee transition (0.298 ns for dlclkp_2 GCLK fall at
+       0.5 fF). GCLK is two stages from CLK, and at 0.01 ns its soft delay at
+       small charges is 5 to 7 % below that line, so the charge looked up
+       from a run missed by up to 6.96 % while every soft delay stayed
+       inside 5 % or 2 ps.
+     - high
+     - Built. Every transition from 0.01 to 1.5 ns is its own point: each
+       charge line of a slice has its own transitions, and no axis maps a
+       range of transitions onto one grid line.
+     - Three charge-lookup cases of dlclkp_2 CLK to GCLK fall at 0.01 and
+       0.03 ns (tests/cases/charge_lookup_tt_025C_1v80.json), two playback
+       points an arc edge at 0.01 to 0.03 ns, and tests/test_refine.py: two
+       transitions below a knee give different table points.
+   * - DR20
+     - inv_1 diverged because its transition knee moves with charge, from
+       near 0.07 ns at small charges to near 0.55 ns past the clamp, so one
+       transition axis for all charges of a slice needs 300 to 650 points at
+       light loads.
+     - high
+     - Built. Each charge line has its own transitions on a logarithmic
+       scale, and a line that does not depend on the transition keeps one
+       node, at the fastest transition.
+     - ``make grids`` on inv_1, and tests/test_refine.py: a surface whose
+       knee moves with charge converges with fewer nodes than one shared
+       axis, a flat line keeps one node and a line flat but near the
+       fastest transition keeps more.
+   * - DR21
+     - The lookup was linear in transition while the layout planned a cubic
+       in the logarithm of transition; at 8 fF and 64 fC the two read 313
+       and 324 ps at 1.0 ns, about 23 % apart in charge, so a grid that
+       passed refinement could fail the critical-charge gate.
+     - high
+     - Built. One interpolant serves the refinement, the lookup and the
+       inverse: the monotone cubic in the logarithm of transition on each
+       charge line, the monotone cubic in charge and the linear blend in
+       load (jeqcrit.table.SlicedTable, which the refinement and the Liberty
+       reader both build).
+     - tests/test_table.py: values and the inverse off the grid in every
+       axis, in the first and the last intervals, on a table whose corners
+       all differ, checked against a hand composition of the three steps.
+   * - DR22
+     - A threshold charge that moves with transition and load lies between
+       charge lines, so a line could hold 3.2 ps at one transition node and
+       169 ps at the next, and a query between them would read a value the
+       cell never shows.
+     - medium
+     - Not built yet (jeqcrit:feature:threshold_charge_tables). An arc edge
+       whose soft delay jumps with charge still fails with the jump
+       recorded, so no table across a jump is written.
+     - tests/test_refine.py: a jump fails the arc with the jump recorded.
    * - R1
      - Soft delay interpolated linearly in load between two loads whose
        threshold charges differ crosses the jump and shows a stretch that
@@ -357,21 +410,23 @@ rows of signoff/pending, where the parts not built yet are listed.
        Inside the kit's range the same load showed no jump, because even a
        1.5 ns ramp ends before that output crosses Vdd/2.
      - medium
-     - Built. The first axis is the ramp left over that left at the slowest
-       transition of the same load, so every grid point lies inside the
-       kit's transition range.
-     - The refinement of inv_1 in ``make grids``, and
-       tests/test_characterise.py for the solved transitions.
+     - Superseded by DR19 and DR20. The ramp ratio that fixed it is gone;
+       every transition of a table now lies inside the kit's range by
+       construction, because each charge line runs over the delay table's
+       transitions.
+     - tests/test_grids.py: a committed line outside the range is refused.
    * - M6
      - A refinement that stops when a round leaves more checks missing than
        the round before stopped on smooth surfaces once checks ran at every
        charge line and every cell centre, because the count of checks grows
        faster than the misses shrink.
      - medium
-     - Built. A round fails the arc edge when the share of its checks that
-       miss is larger than in the round before.
-     - tests/test_refine.py: a ripple finer than any split still stops the
-       refinement.
+     - Built differently. A refinement stops after six rounds, or when its
+       grid grows past three times the cap, and fails the arc edge with its
+       misses. A rule on the share of missing checks from round to round,
+       which this row named before, is not in the code.
+     - tests/test_refine.py: a ripple finer than any split stops at the
+       working cap, and a kink no split lands on stops after its rounds.
    * - M7
      - A session kept the plot of every transient it ran. Each further run
        then took about 30 us longer for every plot held: on inv_1 the mean

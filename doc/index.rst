@@ -417,8 +417,8 @@ Committed grids
 playback points back against it and then writes grids/CORNER/CELL.json with
 ``jeqcrit grids``. The file names the command and the run that made it.
 For each arc edge it holds the timing axes, the soft-delay slices with the
-solved transition of each ratio row, the mean run time of the refinement's
-bench and the refinement's run count. A
+charge lines of each and the transitions of each line, the mean run time of
+the refinement's bench and the refinement's run count. A
 soft-delay grid is written only when the refinement converged and the
 soft-delay, window and injected-charge playback of that arc edge passed.
 Otherwise the entry holds the reason with its figures in place of the axes,
@@ -431,16 +431,23 @@ and characterisation writes no soft-delay table for that arc edge.
      - cap on its size
    * - timing (transitions x loads)
      - 400 points
-   * - soft delay (the sum over slices of ratios x charges)
+   * - soft delay of a flop, latch or clock gate (the sum of the nodes of
+       every charge line of every slice)
      - 2,000 points
+   * - soft delay of a gate
+     - 4,000 points
 
-A refinement that would grow a grid past its cap fails with the grid's
-shape, and a committed grid over its cap is refused. A committed grid that
-is missing, cannot be parsed, has an axis or slice loads that are not
-strictly increasing or not numeric, has a charge axis that does not start
-at 0 or a ramp ratio axis that does not run from 0 to 1, has solved
-transitions of the wrong length, or names another cell or corner stops
-characterisation with an error that names the file.
+A gate's soft delay follows the input ramp, so its grid needs about twice
+the points of a flop's, whose struck node is driven by a stage that the CLK
+ramp does not reach. A refinement may grow its grid to three times the cap
+before its flat lines are cut, and fails past that with the grid's shape. A
+refined grid over its cap after the cut is not written, and a committed grid
+over its cap is refused. A committed grid that is missing or cannot be
+parsed, whose slice loads, charges or transitions are not strictly
+increasing or not positive numbers, whose charges do not start at 0, whose
+line of several nodes does not run over the transition range of the timing
+grid, whose line of one node lies outside it, or which names another cell
+or corner stops characterisation with an error that names the file.
 
 Refinement
 ----------
@@ -456,106 +463,95 @@ left after the last round are recorded with the table.
 The timing refinement checks the window of vulnerability beside delay and
 transition, because the window table shares the timing grid.
 
-Ramp ratio
-----------
+Soft-delay layout
+-----------------
 
-Soft delay hardly depends on the input transition while the input ramp has
-ended before the output crosses Vdd/2, and it rises with the part of the ramp
-still to come at the strike. In a scan of inv_1 at tt on 2026-12-20 (25
-transitions from 0.01 to 1.5 ns, 10 loads, 11 charges, on the bench below),
-soft delay at 8 fF and 8 fC (rise) was 44.6 to 44.9 ps for every transition
-up to 0.19 ns, and 47.8, 89.7 and 165.9 ps at 0.28, 0.65 and 1.5 ns. The
-transition at which it starts to rise moves with load, from about 0.03 ns at
-0.5 fF to beyond 1.5 ns at 181 fF, so a plain transition axis needs points
-near every such knee at every load. On dfxtp_1 the struck node is driven by
-a stage that the CLK ramp does not reach, and in a scan of the same day soft
-delay stayed within 0.5 ps from 0.01 to 3 ns of CLK transition at 0.5, 3.4,
-23.5 and 162 fF.
+A soft-delay table is a set of slices, one at each of its loads. Each slice
+has its own charges, and each charge line of a slice has its own input
+transitions, from the first to the last transition of the arc's delay
+table (0.01 to 1.5 ns). Every transition is its own point of the table.
 
-The first axis of a soft-delay table is therefore the ramp ratio w, the input
-ramp left at the strike over the ramp left at the slowest transition of the
-delay table at the same load.
+Soft delay climbs steeply with charge near the charge that clamps the node
+at the opposite rail, about 2.5 V times the load, and that charge sweeps the
+whole charge axis from the lightest to the heaviest load, so each slice
+places its charges near its own steep part. Soft delay hardly depends on
+the input transition while the input ramp has ended before the output
+crosses Vdd/2, and rises past that knee. The knee moves with charge: on
+inv_1 it lies near 0.07 ns at small charges and near 0.55 ns past the
+clamp, where soft delay first dips by about 3 % and then climbs (282.1 ps
+up to 0.2 ns, 273.1 ps at 0.55 ns and 357.6 ps at 1.5 ns at 8 fF and
+64 fC). One transition axis shared by every charge of a slice needs nodes
+near every charge's knee on every line, and in scans of inv_1 at tt it
+needed 300 to 650 points a slice at light loads, against 160 to 185 with a
+transition axis of its own for each charge line. A first layout that
+indexed the table by the share of the input ramp left at the strike put
+every transition whose ramp ended before the strike on one grid line. On
+dlclkp_2 GCLK fall, two stages from CLK, soft delay at small charges still
+changes by 5 to 7 % below the knee, and the charge looked up from a run
+missed by up to 7 % there.
 
-.. math::
+A line whose soft delay does not depend on the transition keeps one node,
+at the fastest transition, where a run is shortest, and that value holds
+across the range. That is the case of a flop, whose struck node is driven
+by a stage that the CLK ramp does not reach, and of heavy loads, and of the
+zero-charge line, which is the reference run.
 
-   r(t, C) = \max\left(0, \frac{t}{0.6} \cdot 0.5 - d(t, C)\right),
-   \qquad w(t, C) = \frac{r(t, C)}{r(t_{max}, C)}
+.. list-table::
+   :header-rows: 1
 
-Here t is the 20-80 % input transition, t/0.6 the full ramp, 0.5 the share
-of the ramp left at the input's midpoint, d the clean delay of the same arc
-edge and t\ :sub:`max` the last transition of its delay table (1.5 ns).
-Every transition whose ramp ends before the strike gives w = 0, and the
-slowest gives w = 1, so the knee lies on the first grid line at every load
-and every grid point lies inside the kit's transition range. Where even the
-slowest ramp ends before the strike (r(t\ :sub:`max`, C) = 0), every w gives
-the slowest transition and the row is flat.
+   * - axis
+     - interpolation
+   * - input transition, along each charge line
+     - the monotone piecewise cubic in the logarithm of the transition
+   * - charge, at one transition in one slice
+     - the monotone piecewise cubic through the lines' values there
+   * - load, between two slices
+     - the curve over charge lies on the union of the two slices' charges,
+       each node the linear blend in load of the two slices' own values
+       there, and the value is the monotone cubic through that curve
 
-The bench reaches a grid point (w, C) by solving for the transition whose
-clean run leaves r = w r(t\ :sub:`max`, C), to 0.2 ps, by secant steps within
-the bracket [0.001 ns, t\ :sub:`max`], 12 clean runs at most. A new point
-starts from the mean of the transitions solved on each side of it, and a
-committed grid carries the solved transition of each (w, C) point, so that a
-characterisation on it usually needs a single clean run to confirm each.
-A solve that does not converge fails the point with its reason.
-
-Slices
-------
-
-A soft-delay table is a set of slices, one at each of its loads, and each
-slice has its own ramp ratio and charge axes. Soft delay climbs steeply
-with charge near the charge that clamps the node at the opposite rail,
-about 2.5 V times the load, and that charge sweeps the whole charge axis
-from the lightest to the heaviest load. A tensor grid pays for the steep part
-of every load in every row, while a slice needs points only near its own.
-The ramp ratio matters only at loads whose output crosses Vdd/2 before the
-input ramp ends, so at heavy loads a slice keeps two ratio rows. In a trial
-refinement of inv_1 rise at tt on 2026-12-20 with a tensor grid and the rules
-below, the grid grew to 9 ramp ratios by 31 charges by 24 loads (6,696
-points) after two rounds, with checks still missing.
-
-Within a slice, soft delay is linear in ramp ratio between rows and follows
-the monotone piecewise cubic through the row along charge. Between two
-slices, the curve over charge lies on the union of their charges, each node
-the linear blend in load of the two slices' values there, and the value and
-its inverse are the cubic through that curve and its inverse.
+The inverse, the charge that gives a soft delay at a transition and load,
+is solved on the same curve over charge, so the refinement, the lookup and
+the inverse use one interpolant.
 
 Soft-delay refinement
 ---------------------
 
-The refinement starts with a slice at each of the cell's 7 load points, each
-with the ramp ratios 0, 0.125 and 1 and the charges 0, 0.25, 0.5, 1, 2, 4,
-8, 16, 32, 64 and 128 fC.
+The refinement starts with a slice at each of the cell's 7 load points,
+each with the charges 0, 0.25, 0.5, 1, 2, 4, 8, 16, 32, 64 and 128 fC, and
+each charge line with the kit's 7 transitions of the arc. The zero-charge
+line keeps its one node.
 
 Each round checks every slice and every pair of neighbouring slices.
+Midpoints in transition are taken on the logarithm of the transition.
 
 .. list-table::
    :header-rows: 1
 
    * - check
      - where
-     - table value
+   * - transition midpoint
+     - halfway between two neighbouring nodes of a charge line
    * - charge midpoint
-     - halfway between two charges of a slice, on each of its ratio rows
-     - the cubic through the row
-   * - ramp midpoint
-     - halfway between two ratio rows of a slice, at each of its charges
-     - the mean of the two rows
+     - halfway between two neighbouring charge lines of a slice, at every
+       transition of either line
    * - centre in a slice
-     - the centre of each cell of a slice, off its grid in ratio and charge
-     - the cubic through the mean of the two rows
+     - halfway in charge between two neighbouring lines and halfway between
+       two neighbouring transitions of either, off the grid in transition
+       and charge
    * - load midpoint
-     - halfway between two slices, at every ratio and charge of either
-     - the blend of the two slices
+     - halfway between two slices, at every node of the one with more points
    * - centre between slices
-     - halfway between two slices, at the centre of every cell of either,
-       off the grid in all three axes
-     - the blend of the two slices
+     - halfway between two slices, at the centre of every cell of the one
+       with more points, off the grid in all three axes
 
-A check passes when the run is within 2 % of the table or 1 ps, whichever
-is larger, and when the charge looked up from the run's soft delay on the
-table's curve at the check's ratio and load is within 2 % of the check's own
-charge. The second rule matters where the curve is steep or flat, because a
-small delay error there is a large charge error.
+Each check compares a run with the table value there, read as described
+under Soft-delay layout. It passes when the run is within 2 % of the table
+or 1 ps, whichever is larger, and when the charge looked up from the run's
+soft delay on the table's curve at the check's transition and load is
+within 2 % of the check's own charge. The second rule matters where the
+curve is steep or flat, because a small delay error there is a large charge
+error.
 
 A midpoint check need not be run when a second estimate stands in for the
 run. The estimate is the cubic through the two nodes on each side of the
@@ -564,7 +560,7 @@ axis), and between slices the cubic through the values of the four nearest
 slices. When the table's value meets both rules against the estimate
 within a third of their bounds, the check is estimated, not run. Every
 eighth estimated check, in a fixed order, is run all the same, and if any of
-these confirmations misses, every estimated check of that round is run. An
+these confirmations misses, every estimated check along that axis is run. An
 axis of two nodes has no estimate, and every centre is run. Checks are
 judged again in every round, with the runs kept from earlier rounds, so an
 interval is checked again at charges added later.
@@ -574,43 +570,54 @@ interval is checked again at charges added later.
 
    * - missed check
      - split
-   * - charge or ramp midpoint
-     - the midpoint is added to that axis of the slice
+   * - transition midpoint
+     - the midpoint is added to that charge line
+   * - charge midpoint
+     - a charge line goes in at the midpoint, with the union of the
+       transitions of the two lines around it
    * - load midpoint
      - the node is added to whichever of the two slices lacks it, and where
-       both hold it, a new slice goes in halfway, with the union of their
-       ratios and charges
+       both hold it, a new slice goes in halfway, with the charges of both
+       and on each charge line the union of their transitions there
    * - centre
-     - along the axis whose edge checks in the cell use the largest share of
-       their bound; where every edge is exact, the miss lies across the cell
-       and every axis along which the cell changes by more than the midpoint
-       bound is split, charge where none does
+     - a corner of its cell that a slice involved lacks is added first; then
+       the split goes along the axis whose edge checks in the cell use the
+       largest share of their bound, a transition split adding the node to
+       both lines of the cell; where every edge is exact, the miss lies
+       across the cell and every axis along which the cell changes by more
+       than the midpoint bound is split, charge where none does
 
-The refinement runs five rounds at most. A check that still misses after the
-last round fails the arc edge, and so does a grid that grows past its cap or
-a bench that reaches 8,000 runs, timing included. The rounds of each arc
-edge, with their checks, estimates, confirmations and worst misses, stay in
-its entry.
+The refinement runs six rounds at most. A check that still misses after the
+last round fails the arc edge, and so does a grid that grows past three
+times its cap or a bench that reaches 30,000 runs, timing included. The
+rounds of each arc edge, with their checks, estimates, confirmations and
+worst misses, stay in its entry.
 
-When the refinement has converged, each slice whose runs do not depend on
-the ramp is cut to its first and last ratio row, if every run between its
-neighbouring slices, interior rows and checks included, still meets the
-rules on the cut table. That is the case of a flop, whose soft delay does
-not depend on the CLK ramp, and of heavy loads.
+When the refinement has converged, the grid is cut. Each charge line is cut
+to its one node at the fastest transition if no run around it then misses
+the rules, and otherwise each interior node that the line can do without is
+dropped on the same terms. The runs judged are every run kept from the
+rounds, grid points and checks alike, in the line's slice and its two
+neighbours and within two lines along charge, because the cubic's slopes
+carry a line's values that far. A run that already missed a rule before the
+cut, which can happen at a point that was checked in an earlier round and
+lies off the checks of the last one, does not hold the cut back, and the
+cut must not add a miss anywhere. A cut grid over its cap fails the arc edge.
 
 On a committed grid the same tables are assembled from the runs of the
 tasks of each arc edge. A grid run that failed, or a grid point that no
 task ran, fails the table with the points named.
 
-Soft delay must rise with charge. A table in which it falls is a failed arc
-edge and is not smoothed. A failed grid run also fails the table.
+Soft delay must rise with charge. A table in which it falls between two
+neighbouring charge lines at a transition that both lines run is a failed
+arc edge and is not smoothed. A failed grid run also fails the table.
 
 The window of vulnerability is tabulated against input transition and load
 on the grid of the timing tables, from the same clean runs.
 
 Pin capacitance is the charge that an input draws during its swing divided
 by the swing, rising and falling, with a ramp at the middle transition of the
-soft-delay axis.
+kit's index (0.1224745 ns).
 
 The runs of an arc edge, each with its result or the reason it failed, stay
 in build/cells/CORNER/CELL.json beside the tables.
@@ -624,11 +631,11 @@ in build/cells/CORNER/CELL.json beside the tables.
      - index points, delay, transition and window, and the misses left after
        refinement
    * - soft_delay
-     - status, the slices with their axes, values and the solved transition
-       of each ratio row, and on failure the reason with its jumps, falls,
-       failed runs or misses
+     - status, the slices with their charge lines, each with its
+       transitions and values, and on failure the reason with its jumps,
+       falls, failed runs or misses
    * - raw
-     - every clean and struck run, and every solved transition
+     - every clean and struck run
    * - runs
      - for each task of the arc edge, its run count, simulation time,
        session loading time and worker folder
@@ -697,13 +704,14 @@ tables therefore use a separate template group.
      - τ\ :sub:`r` and τ\ :sub:`f` of the pulse in ns
    * - soft_delay_template
      - library group
-     - variable_1 is input_ramp_left_ratio, variable_2 is injected_charge and
+     - variable_1 is input_net_transition, variable_2 is injected_charge and
        variable_3 is total_output_net_capacitance
    * - soft_delay_rise, soft_delay_fall
      - timing groups
      - soft delay (ns) of the rising or falling output edge, one group for
-       each slice, whose index_3 is the slice's single load, with one value
-       for each pair of ramp ratio and charge
+       each charge line of each slice, whose index_1 holds the line's own
+       transitions, index_2 its single charge and index_3 the slice's single
+       load
    * - vulnerability_window_rise, vulnerability_window_fall
      - timing groups
      - window of vulnerability (ns) on the standard delay template, on the
@@ -726,22 +734,21 @@ characterised yet.
 Lookup
 ======
 
-The module jeqcrit.lookup reads the soft-delay and window tables of all cells
-back from a Liberty file, with the cell_rise or cell_fall table of the same
-timing group and the library's slew and input thresholds, which must be the
-same for rising and falling edges. A soft-delay value at a transition,
-charge and load is found in two steps. The ramp ratio w is computed from
-the transition and the delay table, as defined under Ramp ratio, and the
-value is then read from the slices as described under Slices. The inverse,
-the charge that gives a soft delay at a transition and load, is solved on
-the same curve over charge and returns the smallest such charge. The window table is interpolated linearly in
-transition and load.
+The module jeqcrit.lookup reads the soft-delay and window tables of all
+cells back from a Liberty file. The soft_delay groups of an arc edge are
+gathered into slices by their load and into charge lines by their charge,
+and the transition range of every line is that of the cell_rise or
+cell_fall table of the same timing group. A value at a transition, charge
+and load, and its inverse, the smallest charge that gives a soft delay at a
+transition and load, are read as described under Soft-delay layout. The
+window table is interpolated linearly in transition and load.
 
-A transition or load beyond the delay table, or a charge, load or soft delay
-beyond the soft-delay table, is an error and is never extrapolated. A ratio
-at most 1e-6 above 1, which the printed digits of the delay table can give
-at the slowest transition, is taken as 1. A table whose values are garbled,
-or whose count of values does not match its axes, is an error too.
+A transition beyond the delay table, or a charge, load or soft delay beyond
+the soft-delay table, is an error and is never extrapolated. A group with
+more than one charge or load, a line of several nodes that does not run
+over the delay table's transitions, two lines at one charge, a table whose
+values are garbled, or one whose count of values does not match its axes,
+is an error too.
 
 Playback
 ========
@@ -771,6 +778,10 @@ command that drew them.
      - first or last interval
      - first or last
      - first or last interval
+   * - two at the fastest transitions
+     - the first point to three times it (0.01 to 0.03 ns)
+     - first to second-last non-zero point
+     - second to second-last point
 
 Transitions and loads are those of the kit's index of the arc (0.01 to
 1.5 ns), and charges those of the first charge axis. All three are drawn
@@ -938,6 +949,27 @@ listed miss, with the row jeqcrit:case:CELL/ARC/EDGE/CORNER/NAME in
 signoff/pending and its figure, and the gate fails on a miss without such a
 row and on a row whose case passes.
 
+Cases against a real gate load
+==============================
+
+The load of a soft-delay table is lumped, as in every NLDM table, while a
+real gate input is not its average capacitance, least of all at the
+lightest loads. tests/cases/real_load_CORNER.json holds points at which
+decks with the filter driven by the struck node itself, as in the bench of
+Soft Delay Error Analysis in Logic Circuits, missed the tables. ``jeqcrit
+cases --real-load FILE`` runs the bench with the filter's first inverter on
+the node in place of ecopy, at each case's transition, charge and added
+load, and writes the soft delay and the window of each run into the file,
+with the filter's input capacitance from the project's own pin-capacitance
+run of inv_1 (the mean of rise and fall). The gate reads the tables at the
+added load plus that capacitance and compares soft delay and window within
+5 % or 2 ps and the charge looked up from the run's soft delay within 5 %.
+A case that misses stays as a listed miss, with the row
+jeqcrit:real_load:CELL/ARC/EDGE/CORNER/NAME in signoff/pending and its
+figures, until a bench or a lookup that accounts for a real fanout passes
+it. The gate fails on a miss without such a row and on a row whose case
+passes.
+
 Gate
 ====
 
@@ -957,6 +989,8 @@ Gate
 * The reference report is missing, or a reference deck missed or failed.
 * A charge-lookup case misses and is not listed, a listed case passes, or a
   case cannot be judged (see Charge-lookup cases).
+* A case against a real gate load misses and is not listed, a listed one
+  passes, or one cannot be judged.
 
 The gate prints one GATE FAIL line for each problem and ends with GATE PASS
 or GATE FAIL. An accuracy miss cannot be excused by a pending row.
@@ -998,9 +1032,10 @@ its short name (dfxtp_1).
        written
    * - cases
      - ``--corner``, ``--cells``, ``--seed`` and ``--out``, or ``--measure``
-       FILE with ``--jobs`` and ``--run``
+       FILE or ``--real-load`` FILE with ``--jobs`` and ``--run``
      - draws the fixed playback points once, or measures the run values of
-       a charge-lookup cases file
+       a charge-lookup cases file, or those of the cases against a real gate
+       load
    * - playback
      - ``--corner``, ``--cases`` (tests/cases/playback_CORNER.json),
        ``--cells``, ``--jobs``, ``--run``

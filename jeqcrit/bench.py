@@ -17,6 +17,11 @@ MAX_STEP = 2e-12
 SOFT_MAX_STEP = 5e-12
 SETTLE_SHARE = 0.02
 CHARGE_TAILS = 14
+FILTER_DRIVES = {
+    False: "* filter, driven by a copy of the struck node so that cload is the whole load\n"
+           "ecopy fin vgnd {pin} vgnd 1",
+    True: "* filter, driven by the struck node itself, so its first inverter adds its own load\n"
+          "vfilter fin {pin} 0"}
 
 
 def ramp(slew):
@@ -87,7 +92,8 @@ def write_deck(template, path, **fields):
 class Bench:
     """One output edge of one arc, in its own session."""
 
-    def __init__(self, cell, arc, edge, corner, netlists, run_dir, step_limit=40000, log=None):
+    def __init__(self, cell, arc, edge, corner, netlists, run_dir, step_limit=40000, log=None,
+                 real_filter=False):
         self.cell, self.arc, self.edge, self.corner = cell, arc, edge, corner
         self.stimulus = arc.stimulus(edge)
         self.vdd = corner.vdd
@@ -113,13 +119,14 @@ class Bench:
             gate = cells.output_stage_gate(text, cell.name, arc.pin)
             level = 0.0 if self.stimulus.output_before else self.vdd
             nodesets = f".nodeset v(xdut.{gate})={level:.6g}"
+        filter_drive = FILTER_DRIVES[real_filter].format(pin=self.pin)
         self.deck = write_deck(
             "bench.sp", self.run_dir / "bench.sp",
             cell=cell.name, related=arc.related, pin=self.pin, edge=edge, corner=corner.name,
             stimulus=described, models=corner.models, process=corner.process,
             includes=includes(netlists, [cell.name, cells.FILTER]),
             temp=f"{corner.temp:g}", options=OPTIONS, vdd=f"{self.vdd:g}",
-            drivers="\n".join(drivers), ports=ports, nodesets=nodesets,
+            drivers="\n".join(drivers), ports=ports, nodesets=nodesets, filter_drive=filter_drive,
             saves=f"v({self.pin}) v(filter2) @istrike_gnd[current] @istrike_vdd[current]")
         self.log = open(self.run_dir / "ngspice.out", "a")
         self.session = Session(step_limit=step_limit, log=self.log)

@@ -14,9 +14,7 @@ def raw(points):
              for (t, c), run in sorted(points.clean_runs.items())]
     strike = [{"transition": t, "load": c, "charge": q, **run}
               for (t, c, q), run in sorted(points.strike_runs.items())]
-    solved = [{"ramp_ratio": x, "load": c, **({"transition": t} if not isinstance(t, dict) else t)}
-              for (x, c), t in sorted(points.solved.items())]
-    return {"clean": clean, "strike": strike, "solved": solved}
+    return {"clean": clean, "strike": strike}
 
 
 def _label(job):
@@ -50,7 +48,7 @@ def _open(job):
 def refine_job(job):
     """The refinement of one arc edge of one cell at one corner, in one session."""
     corner, cell, arc, bench, began, loaded = _open(job)
-    points = Points(bench, job.get("run_limit", grids.RUN_LIMIT), top_transition=job["transitions"][-1])
+    points = Points(bench, job.get("run_limit", grids.RUN_LIMIT))
     result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name, "part": "refine"}
     result["timing"] = refine.timing(points, job["transitions"], job["loads"])
     if job.get("soft_delay", True):
@@ -64,7 +62,8 @@ def refine_job(job):
                   f"{entry['runs']} runs so far", flush=True)
 
         try:
-            result["soft_delay"] = refine.soft_delay(points, job["loads"], progress=progress)
+            result["soft_delay"] = refine.soft_delay(points, job["loads"], job["transitions"], progress=progress,
+                                                     cap=grids.soft_cap(cell.name))
         finally:
             log.close()
     try:
@@ -83,7 +82,7 @@ def part_job(job):
     timing grid with the reference points, or the soft-delay points of some
     slices."""
     corner, cell, arc, bench, began, loaded = _open(job)
-    points = Points(bench, top_transition=job["top_transition"])
+    points = Points(bench)
     run_part(points, job)
     result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name,
               "part": job["part"], "slices": job.get("slices"), "raw": raw(points),
@@ -91,13 +90,6 @@ def part_job(job):
     bench.close()
     (Path(job["run_dir"]) / "result.json").write_text(json.dumps(result))
     return result
-
-
-def _reference_points(points, job):
-    """The points of the hand-written reference decks, run on this bench so
-    that the decks have a characterised run to compare with."""
-    for slew, load, charge in job.get("reference_points", ()):
-        points.strike(slew, load, charge)
 
 
 def run_part(points, job):
@@ -112,33 +104,27 @@ def run_part(points, job):
         _reference_points(points, job)
         return
     for entry in job["slices"]:
-        load, hints = entry["load"], entry.get("transitions")
-        for k, ratio in enumerate(entry["index_1"]):
-            slew = points.transition(ratio, load, hints[k] if hints else None)
-            if isinstance(slew, dict):
-                continue
-            for charge in entry["index_2"]:
-                points.strike(slew, load, charge)
+        for line in entry["lines"]:
+            for slew in line["transitions"]:
+                points.strike(slew, entry["load"], line["charge"])
 
 
 def parts(grid, jobs):
     """The jobs of one arc edge: its timing grid, and its soft-delay slices
     dealt into at most jobs groups of about equal size."""
-    top = grid["timing"][0][-1]
-    out = [{"part": "timing", "axes": grid["timing"], "top_transition": top}]
+    out = [{"part": "timing", "axes": grid["timing"]}]
     if grid["soft_delay"] is None:
         return out
     slices = grid["soft_delay"]
     count = max(1, min(jobs, len(slices)))
     groups = [[] for _ in range(count)]
     sizes = [0] * count
-    for entry in sorted(slices, key=lambda e: -len(e["index_1"]) * len(e["index_2"])):
+    for entry in sorted(slices, key=lambda e: -grids.slices_size([e])):
         smallest = sizes.index(min(sizes))
         groups[smallest].append(entry)
-        sizes[smallest] += len(entry["index_1"]) * len(entry["index_2"])
+        sizes[smallest] += grids.slices_size([entry])
     for group in groups:
-        out.append({"part": "soft_delay", "slices": sorted(group, key=lambda e: e["load"]),
-                    "top_transition": top})
+        out.append({"part": "soft_delay", "slices": sorted(group, key=lambda e: e["load"])})
     return out
 
 
@@ -146,7 +132,7 @@ def merge(results):
     """Raw runs of the parts of one arc edge, soft-delay parts first."""
     ordered = sorted(results, key=lambda r: (r["part"] == "timing",
                                              [e["load"] for e in r.get("slices") or []]))
-    return {name: [e for r in ordered for e in r["raw"].get(name, [])] for name in ("clean", "strike", "solved")}
+    return {name: [e for r in ordered for e in r["raw"].get(name, [])] for name in ("clean", "strike")}
 
 
 def _first(entries, keys):
@@ -173,37 +159,29 @@ def timing_table(raw_runs, axes):
 
 def soft_table(raw_runs, slices):
     """The soft-delay slices of an arc edge from the runs on its committed grid."""
-    solved = _first(raw_runs["solved"], ("ramp_ratio", "load"))
     strike = _first(raw_runs["strike"], ("transition", "load", "charge"))
     missing, failed, falls, out = [], [], [], []
     for entry in slices:
-        load, ratios, charges = entry["load"], entry["index_1"], entry["index_2"]
-        values, slews = [], []
-        for ratio in ratios:
-            found = solved.get((ratio, load))
-            if found is None:
-                missing.append((ratio, load))
-                continue
-            if "failed" in found:
-                failed.append({"ramp_ratio": ratio, "load": load, "failed": found["failed"]})
-                continue
-            slews.append(found["transition"])
-            row = []
-            for charge in charges:
-                run = strike.get((found["transition"], load, charge))
+        load, lines = entry["load"], []
+        for line in entry["lines"]:
+            values = []
+            for slew in line["transitions"]:
+                run = strike.get((slew, load, line["charge"]))
                 if run is None:
-                    missing.append((ratio, load, charge))
+                    missing.append((slew, load, line["charge"]))
                 elif "failed" in run:
-                    failed.append({"ramp_ratio": ratio, "load": load, "charge": charge, "failed": run["failed"]})
+                    failed.append({"transition": slew, "load": load, "charge": line["charge"], "failed": run["failed"]})
                 else:
-                    row.append(run["soft_delay"])
-            if len(row) == len(charges):
-                values.append(row)
-                for q0, q1, d0, d1 in zip(charges, charges[1:], row, row[1:]):
-                    if d1 < d0:
-                        falls.append({"ramp_ratio": ratio, "load": load, "charges": [q0, q1],
-                                      "soft_delay": [d0, d1]})
-        out.append({"load": load, "index_1": ratios, "index_2": charges, "values": values, "transitions": slews})
+                    values.append(run["soft_delay"])
+            lines.append({**line, "values": values})
+        # soft delay must rise with charge wherever two neighbouring lines share a transition
+        for low, high in zip(lines, lines[1:]):
+            below = dict(zip(low["transitions"], low["values"]))
+            for slew, value in zip(high["transitions"], high["values"]):
+                if slew in below and value < below[slew]:
+                    falls.append({"transition": slew, "load": load, "charges": [low["charge"], high["charge"]],
+                                  "soft_delay": [below[slew], value]})
+        out.append({"load": load, "lines": lines})
     if missing or failed:
         return {"status": "failed", "reason": f"{len(failed)} grid runs failed, {len(missing)} not run",
                 "failed": failed, "missing": missing}

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, clockfault, corners, grids, kit, liberty, lookup, pending, playback, pool, reference
+from . import cells, clockfault, corners, fanout, grids, kit, liberty, lookup, pending, playback, pool, reference
 from . import characterise as characterise_module
 from .capacitance import capacitance_job
 from .characterise import part_job, refine_job
@@ -95,7 +95,7 @@ def reference_plan(corner, cell_names, netlists, run_dir):
                 if found:
                     tasks.append((part_job, {
                         "corner": corner.name, "cell": cell.name, "arc": arc.name, "edge": edge, "part": "reference",
-                        "netlists": str(netlists), "reference_points": found, "top_transition": grids.TRANSITIONS[-1],
+                        "netlists": str(netlists), "reference_points": found,
                         "label": f"{cell.short} {arc.name} {edge} reference",
                         "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}_reference")}))
     if not tasks:
@@ -117,8 +117,8 @@ def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
                     "reference_points": reference_points(corner.name, cell.name, arc.name, edge),
                     "soft_delay": soft_delay, "label": f"{cell.short} {arc.name} {edge} refinement",
                     "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}")}))
-    # sequential cells first, they take longest
-    tasks.sort(key=lambda task: (task[0] is capacitance_job, not cells.cell(task[1]["cell"]).stored))
+    # the largest grids first, they take longest
+    tasks.sort(key=lambda task: (task[0] is capacitance_job, -grids.soft_cap(task[1]["cell"])))
     return tasks
 
 
@@ -227,6 +227,7 @@ def main(argv=None):
     draw.add_argument("--seed", type=int)
     draw.add_argument("--out")
     draw.add_argument("--measure", help="run the bench at the points of this charge-lookup cases file")
+    draw.add_argument("--real-load", help="run the bench with the filter on the struck node at this file's cases")
     draw.add_argument("--append", action="store_true",
                       help="keep the points of other cells in --out and draw only those of --cells")
     draw.add_argument("--jobs", type=int, default=os.cpu_count())
@@ -294,6 +295,17 @@ def main(argv=None):
                                 leave_out=pending.left_out_cells(rows, args.config, corner.name),
                                 leave_out_soft=pending.left_out_soft_delay(rows, corner.name))
         print(f"{lib_path(corner)}: {', '.join(written)}")
+        return 0
+    if args.command == "cases" and args.real_load:
+        try:
+            data = fanout.measure(args.corner, args.real_load, args.jobs, run_name(args.run))
+        except (ValueError, RuntimeError, OSError) as error:
+            print(f"cases: {error}", file=sys.stderr)
+            return 1
+        print(f"filter capacitance {data['filter_capacitance'] * 1e3:.4f} fF")
+        for point in data["points"]:
+            print(f"{point['name']}: soft delay {point['soft_delay_run'] * 1e3:.3f} ps, "
+                  f"window {point['window_run'] * 1e3:.3f} ps")
         return 0
     if args.command == "cases" and args.measure:
         data = playback.measure_cases(args.corner, args.measure, args.jobs, run_name(args.run))
@@ -478,16 +490,52 @@ def case_problems(corner, rows, cases=None):
         figure = (f"{verdict['found']:.3f} fC for {verdict['charge']:g} fC ({verdict['error_pct']:+.1f}%)"
                   if "found" in verdict else verdict.get("reason", ""))
         print(f"CASE {verdict['status']} {key}: {figure}")
-        if verdict["status"] == "failed":
-            problems.append(f"{key} failed: {figure}")
-        elif verdict["status"] == "miss" and key not in listed:
-            problems.append(f"{key} misses and is not on the pending list: {figure}")
-        elif verdict["status"] == "pass" and key in listed:
-            problems.append(f"{key} passes, so its pending row must be removed: {figure}")
+        problems += _listed_case(key, verdict["status"], figure, listed)
     return problems
 
 
-def gate(corner, cell_names, pending_path, config, cases=None):
+def _listed_case(key, status, figure, listed):
+    """A case fails unless it passes unlisted or misses listed."""
+    if status == "failed":
+        return [f"{key} failed: {figure}"]
+    if status == "miss" and key not in listed:
+        return [f"{key} misses and is not on the pending list: {figure}"]
+    if status == "pass" and key in listed:
+        return [f"{key} passes, so its pending row must be removed: {figure}"]
+    return []
+
+
+def real_load_problems(corner, rows, cases=None):
+    """Cases run with a real inverter on the node: a miss fails unless its row
+    lists it, and a listed case that passes fails too."""
+    cases = Path(cases or f"tests/cases/real_load_{corner.name}.json")
+    if not cases.exists():
+        return [f"{cases} is missing"]
+    try:
+        if json.loads(cases.read_text()).get("points") == []:
+            return []
+        tables = lookup.soft_delay_tables(lib_path(corner))
+    except (lookup.LibertyError, OSError, AttributeError, json.JSONDecodeError) as error:
+        return [f"real-load cases can't be judged: {error}"]
+    listed = {key for key, _ in rows}
+    problems = []
+    for verdict in fanout.judge(cases, tables):
+        if "cell" not in verdict:
+            problems.append(f"real-load case {verdict['case']} failed: {verdict['reason']}")
+            continue
+        key = (f"jeqcrit:real_load:{verdict['cell']}/{verdict['related']}_{verdict['pin']}/{verdict['edge']}/"
+               f"{corner.name}/{verdict['case']}")
+        figure = verdict.get("reason", "")
+        if "figures" in verdict:
+            figure = ", ".join(f"{f['figure']} {100 * f['error'] / f['run']:+.2f}%"
+                               + (f" ({f['error'] * 1e3:+.2f} ps)" if f["figure"] != "charge" else "")
+                               for f in verdict["figures"])
+        print(f"REAL LOAD {verdict['status']} {key}: {figure}")
+        problems += _listed_case(key, verdict["status"], figure, listed)
+    return problems
+
+
+def gate(corner, cell_names, pending_path, config, cases=None, real_load=None):
     """Problems that fail CI: a written table that missed playback, a miss not on the list,
     a missing report, or a pending row that names an accuracy check."""
     problems = []
@@ -514,6 +562,7 @@ def gate(corner, cell_names, pending_path, config, cases=None):
     listed = pending.left_out_soft_delay(rows, corner.name)
     cells_out = pending.left_out_cells(rows, config, corner.name)
     problems += case_problems(corner, rows, cases)
+    problems += real_load_problems(corner, rows, real_load)
     seen = set()
     for verdict in report["verdicts"]:
         if verdict["table"] == "window" and verdict["status"] == "absent":

@@ -2,6 +2,8 @@ import json
 import math
 from pathlib import Path
 
+from . import cells
+
 TRANSITIONS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
 LOADS = (0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.1812843)
 CHARGES = (0.0, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0)
@@ -11,20 +13,12 @@ NS = 1e-9
 PF = 1e-12
 FC = 1e-15
 
-# the first soft-delay axis: the input ramp left at the strike over that left
-# at the slowest transition of the same load
-FIRST_RAMP_RATIOS = (0.0, 1.0)
-RAMP_TOLERANCE = 0.2e-3
-RAMP_STEPS = 12
-SHORTEST_RAMP = 1e-3
-LONGEST_RAMP = 20.0
-
 MIDPOINT_PCT = 2.0
 MIDPOINT_PS = 1.0
 CHARGE_PCT = 2.0
 TIMING_ROUNDS = 3
 SOFT_ROUNDS = 6
-RUN_LIMIT = 8000
+RUN_LIMIT = 60000
 # a check estimated within a third of its bound is not run, but every
 # CONFIRM_EVERY-th such check is run to confirm the estimate
 ESTIMATE_SHARE = 3.0
@@ -33,9 +27,12 @@ JUMP_PS = 20.0
 THRESHOLD_SHARE = 1e-3
 THRESHOLD_STEPS = 20
 
-# caps on the size of a committed grid, in points
-SOFT_CAP = 2000
+# caps on the size of a committed grid, in points; a gate's soft-delay grid
+# needs about twice a flop's, because its soft delay follows the input ramp
+SOFT_CAPS = {"sequential": 2000, "gate": 4000}
 TIMING_CAP = 400
+# a refinement may pass its cap by this factor before its flat lines are cut
+WORKING_CAP = 3
 
 ROOT = Path(__file__).resolve().parent.parent / "grids"
 
@@ -123,54 +120,79 @@ def committed(corner, cell, arc, edge, root=ROOT):
             raise GridError(f"{what}: soft_delay left_out gives no reason")
         return {"timing": timing, "soft_delay": None, "left_out": soft["left_out"],
                 "seconds_per_run": entry.get("seconds_per_run")}
-    return {"timing": timing, "soft_delay": _slices(soft, f"{what}, soft delay"), "left_out": None,
-            "seconds_per_run": entry.get("seconds_per_run")}
+    span = (timing[0][0], timing[0][-1])
+    return {"timing": timing, "soft_delay": _slices(soft, span, soft_cap(cell), f"{what}, soft delay"),
+            "left_out": None, "seconds_per_run": entry.get("seconds_per_run")}
 
 
-def _slices(soft, what):
-    """The slices of a soft-delay grid: at each load its ramp ratios, from 0 to
-    1, its charges, from 0, and optionally the solved transition of each ratio."""
+def soft_cap(cell):
+    """The cap on the soft-delay grid of one arc edge of a cell."""
+    return SOFT_CAPS["sequential" if cells.cell(cell).stored else "gate"]
+
+
+def _number(value, positive=False):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+            and (value > 0 or not positive))
+
+
+def _slices(soft, span, cap, what):
+    """The slices of a soft-delay grid: at each load its charge lines, from 0,
+    each with its own input transitions. A line of several nodes runs over the
+    whole transition range of the timing grid, and a line of one node holds
+    there across it."""
     slices = soft.get("slices") if isinstance(soft, dict) else None
     if not isinstance(slices, list) or not slices:
         raise GridError(f"{what} has no slices")
     out = []
     for number, entry in enumerate(slices):
-        if not isinstance(entry, dict):
-            raise GridError(f"{what}: slice {number} is not a table of axes")
-        ratios, charges = _axes(entry, ("index_1", "index_2"), SOFT_CAP, f"{what}, slice {number}")
-        load = entry.get("load")
-        if not isinstance(load, (int, float)) or isinstance(load, bool) or not math.isfinite(load) or load <= 0:
+        if not isinstance(entry, dict) or not _number(entry.get("load"), positive=True):
             raise GridError(f"{what}: slice {number} has no positive load")
+        lines = entry.get("lines")
+        if not isinstance(lines, list) or not lines:
+            raise GridError(f"{what}: slice {number} has no charge lines")
+        charges, kept = [], []
+        for line in lines:
+            if not isinstance(line, dict) or not _number(line.get("charge")):
+                raise GridError(f"{what}: slice {number} has a charge line without a charge")
+            transitions = line.get("transitions")
+            name = f"{what}, slice {number}, charge {line['charge']:g}"
+            if not isinstance(transitions, list) or not transitions:
+                raise GridError(f"{name} has no transitions")
+            if not all(_number(t, positive=True) for t in transitions):
+                raise GridError(f"{name}: a transition is not a positive number")
+            if any(b <= a for a, b in zip(transitions, transitions[1:])):
+                raise GridError(f"{name}: transitions are not strictly increasing")
+            if len(transitions) == 1 and not span[0] <= transitions[0] <= span[1]:
+                raise GridError(f"{name}: its one node {transitions[0]:g} ns is outside {span[0]:g} to "
+                                f"{span[1]:g} ns")
+            if len(transitions) > 1 and (transitions[0] != span[0] or transitions[-1] != span[1]):
+                raise GridError(f"{name}: transitions run from {transitions[0]:g} to {transitions[-1]:g} ns, "
+                                f"not over {span[0]:g} to {span[1]:g} ns")
+            charges.append(float(line["charge"]))
+            kept.append({"charge": float(line["charge"]), "transitions": [float(t) for t in transitions]})
         if charges[0] != 0.0:
             raise GridError(f"{what}: slice {number}: the charge axis must start at 0, the reference run")
-        if ratios[0] != 0.0 or ratios[-1] != 1.0:
-            raise GridError(f"{what}: slice {number}: the ramp ratio axis must run from 0 to 1")
-        transitions = entry.get("transitions")
-        if transitions is not None and (
-                not isinstance(transitions, list) or len(transitions) != len(ratios) or not all(
-                    isinstance(t, (int, float)) and not isinstance(t, bool) and math.isfinite(t) and t > 0
-                    for t in transitions)):
-            raise GridError(f"{what}: slice {number}: transitions must be positive numbers, one for each "
-                            f"ramp ratio")
-        out.append({"load": float(load), "index_1": ratios, "index_2": charges, "transitions": transitions})
+        if any(b <= a for a, b in zip(charges, charges[1:])):
+            raise GridError(f"{what}: slice {number}: charges are not strictly increasing")
+        out.append({"load": float(entry["load"]), "lines": kept})
     loads = [entry["load"] for entry in out]
     if any(b <= a for a, b in zip(loads, loads[1:])):
         raise GridError(f"{what}: slice loads are not strictly increasing")
     points = slices_size(out)
-    if points > SOFT_CAP:
-        raise GridError(f"{what}: grid of {len(out)} slices, {points} points is over the cap of {SOFT_CAP}")
+    if points > cap:
+        raise GridError(f"{what}: grid of {len(out)} slices, {points} points is over the cap of {cap}")
     return out
 
 
 def slices_size(slices):
-    return sum(len(entry["index_1"]) * len(entry["index_2"]) for entry in slices)
+    return sum(len(line["transitions"]) for entry in slices for line in entry["lines"])
 
 
 def write(corner, cell, arcs, generated_by, run, root=ROOT):
     file = path(corner, cell, root)
     file.parent.mkdir(parents=True, exist_ok=True)
     data = {"generated_by": generated_by, "run": run, "cell": cell, "corner": corner,
-            "caps": {"soft_delay": SOFT_CAP, "timing": TIMING_CAP}, "arcs": arcs}
+            "caps": {"soft_delay": soft_cap(cell), "timing": TIMING_CAP}, "arcs": arcs}
     file.write_text(json.dumps(data, indent=1) + "\n")
     return file
 
@@ -187,7 +209,7 @@ def _worst_text(soft):
     if not worst or "charge_found" not in worst:
         return text
     error = 100 * (worst["charge_found"] - worst["charge"]) / worst["charge"]
-    return (text + f", the worst a charge {error:+.1f}% off at ramp ratio {worst['ramp_ratio']:g}, "
+    return (text + f", the worst a charge {error:+.1f}% off at {worst['transition']:g} ns, "
             f"{worst['charge']:g} fC, {worst['load'] * 1e3:.3g} fF")
 
 
@@ -219,15 +241,17 @@ def from_refinement(cell_data, verdicts):
             if soft.get("status") != "ok":
                 entry["soft_delay"] = {"left_out": f"refinement failed: {soft.get('reason')}{_worst_text(soft)}"}
             else:
-                slices = [{key: item[key] for key in ("load", "index_1", "index_2", "transitions")}
-                          for item in soft["slices"]]
+                slices = [{"load": item["load"],
+                           "lines": [{"charge": line["charge"], "transitions": line["transitions"]}
+                                     for line in item["lines"]]} for item in soft["slices"]]
                 points = slices_size(slices)
                 judged = {table: verdicts.get((arc["related"], arc["pin"], edge, table))
                           for table in ("soft_delay", "window", "injected_charge")}
                 bad = [f"{table} playback {v['status'] if v else 'missing'}{_verdict_text(v)}"
                        for table, v in judged.items() if not v or v["status"] != "pass"]
-                if points > SOFT_CAP:
-                    bad.append(f"grid of {points} points is over the cap of {SOFT_CAP}")
+                cap = soft_cap(cell_data["cell"])
+                if points > cap:
+                    bad.append(f"grid of {points} points is over the cap of {cap}")
                 if bad:
                     entry["soft_delay"] = {"left_out": "; ".join(bad)}
                 else:

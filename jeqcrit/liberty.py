@@ -6,9 +6,6 @@ from . import cells
 PROCESS = {"tt": 1.0, "ss": 1.0, "ff": 1.0}
 TEMPLATE_2D = "delay_template"
 SOFT_TEMPLATE = "soft_delay_template"
-# the input ramp left when the output crosses its threshold, over that left
-# at the slowest transition of the delay table at the same load
-RAMP_VARIABLE = "input_ramp_left_ratio"
 THRESHOLD_TEMPLATE = "threshold_charge_template"
 
 
@@ -88,7 +85,7 @@ def header(corner, name, runs=()):
            '    index_2 ("1, 2");',
            "  }",
            f"  {SOFT_TEMPLATE} (soft_delay_3d) {{",
-           f"    variable_1 : {RAMP_VARIABLE};",
+           "    variable_1 : input_net_transition;",
            "    variable_2 : injected_charge;",
            "    variable_3 : total_output_net_capacitance;",
            "  }"]
@@ -159,11 +156,12 @@ def cell_group(cell, data, leave_out_soft=()):
                 soft = arc[edge].get("soft_delay")
                 if not soft or soft.get("status") != "ok" or (arc["name"], edge) in leave_out_soft:
                     continue
-                # one group for each load, with that slice's own ratio and charge axes
+                # a group for each charge line of each load, over the line's own transitions
                 for entry in soft["slices"]:
-                    _table(out, 8, f"soft_delay_{edge}", "soft_delay_3d",
-                           (entry["index_1"], entry["index_2"], [entry["load"]]),
-                           [[value] for row in entry["values"] for value in row])
+                    for line in entry["lines"]:
+                        _table(out, 8, f"soft_delay_{edge}", "soft_delay_3d",
+                               (line["transitions"], [line["charge"]], [entry["load"]]),
+                               [[value] for value in line["values"]])
                 timing = arc[edge]["timing"]
                 _table(out, 8, f"vulnerability_window_{edge}", TEMPLATE_2D,
                        (timing["index_1"], timing["index_2"]), timing["window"])

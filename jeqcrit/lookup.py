@@ -3,67 +3,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import grids, table
+from . import table
 
 
 class LibertyError(ValueError):
     pass
-
-
-class SoftDelay:
-    """Soft delay of one arc edge by input transition (ns), charge (fC) and load (pF).
-
-    The table's first axis is the input ramp left when the output crosses its
-    threshold, over the ramp left at the slowest transition of the delay table
-    at the same load. Both come from the input transition and the delay of the
-    same arc edge's delay table, and a ramp that ended before the crossing
-    counts as none left."""
-
-    def __init__(self, soft, delay, ramp_share, input_share):
-        self.table = soft
-        self.delay = delay
-        self.ramp_share = ramp_share
-        self.input_share = input_share
-
-    def _left(self, transition, load):
-        # the delay table raises for a transition or load beyond its axes
-        return transition / self.ramp_share * (1 - self.input_share) - float(self.delay.value(transition, load))
-
-    def ratio(self, transition, load):
-        top = self._left(float(self.delay.index_1[-1]), load)
-        if top <= grids.RAMP_TOLERANCE:
-            return 0.0
-        ratio = max(0.0, self._left(transition, load)) / top
-        # the delay table's printed digits can carry the slowest ramp a hair past 1
-        if 1.0 < ratio <= 1.0 + 1e-6:
-            ratio = 1.0
-        return ratio
-
-    def value(self, transition, charge, load):
-        return self.table.value(self.ratio(transition, load), charge, load)
-
-    def charge(self, transition, load, target):
-        return self.table.charge(self.ratio(transition, load), load, target)
-
-
-def trip_points(text):
-    """Ramp share (20 to 80 %) and input threshold of a library, which must be
-    the same for rising and falling edges."""
-    found = {}
-    for name in ("slew_lower_threshold_pct", "slew_upper_threshold_pct", "input_threshold_pct"):
-        values = []
-        for edge in ("rise", "fall"):
-            match = re.search(rf"\b{name}_{edge}\s*:\s*([-+0-9.eE]+)\s*;", text)
-            if not match:
-                raise LibertyError(f"the library has no {name}_{edge}")
-            values.append(float(match.group(1)))
-        if values[0] != values[1]:
-            raise LibertyError(f"{name} differs between rise and fall ({values[0]:g}, {values[1]:g})")
-        found[name] = values[0]
-    share = (found["slew_upper_threshold_pct"] - found["slew_lower_threshold_pct"]) / 100
-    if share <= 0:
-        raise LibertyError("slew thresholds give no ramp")
-    return share, found["input_threshold_pct"] / 100
 
 
 _GROUP = re.compile(r"(\w+)\s*\(([^)]*)\)\s*\{")
@@ -108,12 +52,16 @@ def _table_group(body, what):
 
 
 def soft_delay_tables(path):
-    """Soft-delay and window tables of every cell, keyed (cell, related, pin, edge)."""
+    """Soft-delay and window tables of every cell, keyed (cell, related, pin, edge).
+
+    Each soft_delay group is one charge line at one load, over its own input
+    transitions. The lines of an arc edge cover the input transitions of the
+    arc's delay table for the same edge, and a line of one node holds across
+    them."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise LibertyError(f"{path} can't be read: {error}") from error
-    ramp_share, input_share = trip_points(text)
     tables = {}
     for cell, body in _groups(text, "cell"):
         for pin, pin_body in _groups(body, "pin"):
@@ -121,34 +69,35 @@ def soft_delay_tables(path):
                 related = re.search(r'related_pin\s*:\s*"?(\w+)"?\s*;', timing)
                 if not related:
                     raise LibertyError(f"{cell}/{pin}: timing group without related_pin")
+                key = (cell, related.group(1), pin)
                 for edge in ("rise", "fall"):
                     what = f"{cell} {related.group(1)} to {pin} soft_delay_{edge}"
-                    slices = []
+                    lines = {}
                     for _, group in _groups(timing, f"soft_delay_{edge}"):
                         indexes, values = _table_group(group, what)
                         shape = tuple(len(indexes.get(n, [])) for n in (1, 2, 3))
-                        if 0 in shape or shape[2] != 1 or len(values) != shape[0] * shape[1]:
-                            raise LibertyError(f"{what}: {len(values)} values for a {shape} slice")
+                        if 0 in shape or shape[1:] != (1, 1) or len(values) != shape[0]:
+                            raise LibertyError(f"{what}: {len(values)} values for a {shape} charge line")
                         try:
-                            slices.append(table.Slice(indexes[3][0], indexes[1], indexes[2],
-                                                      np.array(values).reshape(shape[:2])))
+                            line = table.Line(indexes[2][0], indexes[1], values)
                         except ValueError as error:
                             raise LibertyError(f"{what}: {error}") from error
-                    if slices:
-                        key = (cell, related.group(1), pin, edge)
+                        lines.setdefault(indexes[3][0], []).append(line)
+                    if lines:
                         delays = list(_groups(timing, f"cell_{edge}"))
                         if len(delays) != 1:
                             raise LibertyError(f"{what}: the timing group has {len(delays)} cell_{edge} tables")
                         delay = _table2(delays[0][1], f"{what} cell_{edge}")
+                        span = (float(delay.index_1[0]), float(delay.index_1[-1]))
                         try:
-                            sliced = table.SlicedTable(slices)
+                            sliced = table.SlicedTable([table.Slice(load, found, span)
+                                                        for load, found in lines.items()])
                         except ValueError as error:
                             raise LibertyError(f"{what}: {error}") from error
-                        tables.setdefault(key, {})["soft_delay"] = SoftDelay(sliced, delay, ramp_share, input_share)
+                        tables.setdefault((*key, edge), {})["soft_delay"] = sliced
                     for _, group in _groups(timing, f"vulnerability_window_{edge}"):
                         what = f"{cell} {related.group(1)} to {pin} vulnerability_window_{edge}"
-                        key = (cell, related.group(1), pin, edge)
-                        tables.setdefault(key, {})["window"] = _table2(group, what)
+                        tables.setdefault((*key, edge), {})["window"] = _table2(group, what)
     return tables
 
 

@@ -33,11 +33,14 @@ def worst(points):
 
 WHERES = ("first transition", "last transition", "first charge", "last charge", "first load", "last load",
           "first all", "last all")
+# the fastest transitions, from the first index point to three times it
+FASTEST = 3.0
 
 
-def draw(corner, cell_names, seed, per_edge=6):
-    """Fixed playback points of each arc edge: interior ones, and ones in the
-    first and the last interval of each axis and of all three at once.
+def draw(corner, cell_names, seed, per_edge=6, fastest=2):
+    """Fixed playback points of each arc edge: interior ones, ones in the
+    first and the last interval of each axis and of all three at once, and
+    ones at the fastest transitions.
 
     Transitions span the kit's index (0.01 to 1.5 ns), charges the first
     charge axis and loads the kit's load index of the arc; transitions,
@@ -51,14 +54,16 @@ def draw(corner, cell_names, seed, per_edge=6):
             transitions, loads = kit.index_points(corner.kit_liberty, cell.name, arc.related, arc.pin)
             for edge in ("rise", "fall"):
                 def pick(axis, where, name):
-                    if where in (f"first {name}", "first all"):
+                    if where == "fastest transition" and name == "transition":
+                        low, high = axis[0], FASTEST * axis[0]
+                    elif where in (f"first {name}", "first all"):
                         low, high = (axis[0] / 5, axis[0]) if name == "charge" else (axis[0], axis[1])
                     elif where in (f"last {name}", "last all"):
                         low, high = axis[-2], axis[-1]
                     else:
                         low, high = axis[1], axis[-2]
                     return float(np.exp(rng.uniform(np.log(low), np.log(high))))
-                for where in ["interior"] * per_edge + list(WHERES):
+                for where in ["interior"] * per_edge + list(WHERES) + ["fastest transition"] * fastest:
                     points.append({
                         "cell": cell.name, "related": arc.related, "pin": arc.pin, "edge": edge,
                         "where": where,

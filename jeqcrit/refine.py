@@ -1,4 +1,5 @@
 import bisect
+import math
 import zlib
 
 from . import grids, table
@@ -66,19 +67,22 @@ def timing(points, transitions=grids.TRANSITIONS, loads=grids.LOADS, rounds=grid
             "window": window, "unresolved": unresolved}
 
 
-def charge_error(charges, curve, soft_delay, charge):
+def charge_error(curve, soft_delay, charge):
+    """The charge that curve (a table.Curve over charge) gives for soft_delay,
+    or None and the reason."""
+    charges, values = curve.axis, curve.data
     try:
-        found = table.pchip_inverse(charges, curve, soft_delay)
+        found = curve.inverse(soft_delay)
     except table.OutOfRange as error:
-        if charge != charges[-1] or soft_delay < curve[-1]:
+        if charge != charges[-1] or soft_delay < values[-1]:
             return None, str(error)
         # A run above the table's top at the last charge has no inverse on the
         # table, so its charge error is taken along the last interval's secant;
         # the cubic's own end slope is often zero there.
-        slope = (curve[-1] - curve[-2]) / (charges[-1] - charges[-2])
+        slope = (values[-1] - values[-2]) / (charges[-1] - charges[-2])
         if slope <= 0:
             return None, str(error)
-        return charges[-1] + (soft_delay - curve[-1]) / slope, None
+        return float(charges[-1] + (soft_delay - values[-1]) / slope), None
     except ValueError as error:
         return None, str(error)
     return found, None
@@ -133,12 +137,13 @@ def confirmed(at):
     return zlib.crc32(repr(tuple(round(v, 12) for v in at)).encode()) % grids.CONFIRM_EVERY == 0
 
 
-def verdict(value, guess, charges, curve, charge, share=1.0):
-    """The midpoint rules on a run or an estimate of it; share tightens both
-    bounds, for an estimate that is to stand in for a run."""
+def verdict(value, guess, curve, charge, share=1.0):
+    """The midpoint rules on a run or an estimate of it, with curve the
+    table's curve over charge there; share tightens both bounds, for an
+    estimate that is to stand in for a run."""
     miss = {"run": value, "interpolated": guess}
     good = within(guess, value, grids.MIDPOINT_PCT / share, grids.MIDPOINT_PS / share)
-    found, why = charge_error(charges, curve, value, charge)
+    found, why = charge_error(curve, value, charge)
     if found is None:
         miss["charge_lookup"] = why
         return False, miss
@@ -157,158 +162,199 @@ def worst_misses(misses, count=3):
     return sorted(misses, key=error, reverse=True)[:count]
 
 
-class Slices:
-    """Soft-delay slices at loads, each over its own ramp ratios and charges,
-    with the runs taken from a Points cache."""
+def log_midpoint(a, b):
+    return round(math.sqrt(a * b), 9)
 
-    def __init__(self, points, loads, ratios, charges):
+
+def _union(*axes):
+    return sorted(set().union(*[set(axis) for axis in axes]))
+
+
+class Grid:
+    """Soft-delay slices at loads, each a charge line at every charge with its
+    own input transitions, and the runs behind them in a Points cache."""
+
+    def __init__(self, points, loads, charges, transitions):
         self.points = points
-        self.grid = {load: (list(ratios), list(charges)) for load in loads}
+        self.span = (transitions[0], transitions[-1])
+        # the zero-charge line is the reference run, zero by definition
+        self.lines = {load: {q: list(transitions) if q else [transitions[0]] for q in charges} for load in loads}
 
     @property
     def loads(self):
-        return sorted(self.grid)
+        return sorted(self.lines)
 
-    def hint(self, ratio, load):
-        """A first transition for a new pair: the mean of the solved pairs on
-        each side of it along ratio or load."""
-        ratios = self.grid.get(load, ([], []))[0]
-        for axis, make in ((ratios, lambda v: (v, load)), (self.loads, lambda v: (ratio, v))):
-            k = bisect.bisect_left(axis, ratio if axis is ratios else load)
-            if 0 < k < len(axis):
-                low = self.points.solved.get(make(axis[k - 1]))
-                high = self.points.solved.get(make(axis[k]))
-                if isinstance(low, float) and isinstance(high, float):
-                    return 0.5 * (low + high)
-        return None
+    def charges(self, load):
+        return sorted(self.lines[load])
 
-    def run(self, ratio, charge, load):
-        slew = self.points.transition(ratio, load, self.hint(ratio, load))
-        if isinstance(slew, dict):
-            return {"failed": slew["failed"]}
-        return self.points.strike(slew, load, charge)
+    def nodes(self, load, charge):
+        """Transitions of a charge line, or for a charge between lines the
+        union of the two lines around it."""
+        lines = self.lines[load]
+        if charge in lines:
+            return lines[charge]
+        below, above = _bracket(self.charges(load), charge)
+        return _union(lines[below], lines[above])
 
-    def ran(self, ratio, charge, load):
-        slew = self.points.solved.get((ratio, load))
-        if slew is None or isinstance(slew, dict):
-            return False
-        return (slew, load, charge) in self.points.strike_runs and (slew, load, 0.0) in self.points.strike_runs
+    def cells(self, load):
+        """Pairs of neighbouring charges, each with the union of their
+        transitions and the transitions that bound its cells: those of the
+        line with fewer nodes, or of the other where that line has one."""
+        out = []
+        charges = self.charges(load)
+        for q0, q1 in zip(charges, charges[1:]):
+            low, high = self.lines[load][q0], self.lines[load][q1]
+            coarse = min((low, high), key=len)
+            if len(coarse) < 2:
+                coarse = max((low, high), key=len)
+            out.append((q0, q1, _union(low, high), coarse))
+        return out
+
+    def run(self, t, q, load):
+        return self.points.strike(t, load, q)
+
+    def ran(self, t, q, load):
+        return (t, load, q) in self.points.strike_runs and (t, load, 0.0) in self.points.strike_runs
 
     def size(self):
-        return sum(len(ratios) * len(charges) for ratios, charges in self.grid.values())
+        return sum(len(nodes) for lines in self.lines.values() for nodes in lines.values())
 
     def shape(self):
-        return f"{len(self.grid)} loads, {self.size()} points"
+        return f"{len(self.lines)} slices, {self.size()} points"
 
-    def values(self, load):
-        ratios, charges = self.grid[load]
-        return [[self.run(w, q, load).get("soft_delay") for q in charges] for w in ratios]
+    def line_values(self, load, q):
+        return [self.run(t, q, load).get("soft_delay") for t in self.lines[load][q]]
 
-    def model(self):
-        return table.SlicedTable([table.Slice(load, *self.grid[load], self.values(load)) for load in self.loads])
+    def slice(self, load):
+        return table.Slice(load, [table.Line(q, nodes, self.line_values(load, q))
+                                  for q, nodes in sorted(self.lines[load].items())], self.span)
+
+    def model(self, slices=None):
+        """The table of the grid, taking any slice already built from slices."""
+        slices = slices or {}
+        return table.SlicedTable([slices[load] if load in slices else self.slice(load) for load in self.loads])
 
 
-def _line_checks(slices, model, load):
-    """Midpoints along charge and ratio inside one slice."""
-    ratios, charges = slices.grid[load]
-    values = {w: row for w, row in zip(ratios, slices.values(load))}
+def _line_checks(grid, model, load):
+    """Midpoints along each charge line in the log of transition, along charge
+    at every transition of the two lines around the midpoint, and at the
+    centre of each cell of a slice, off the grid in transition and charge."""
     checks = []
-    for w in ratios:
-        for k in range(len(charges) - 1):
-            q = midpoint(charges[k], charges[k + 1])
-            checks.append({"axis": "charge", "at": (w, q, load), "split": ("q", load, q),
-                           "estimate": lagrange(charges, values[w], k, q)})
-    for k, q in enumerate(charges[1:], start=1):
-        for i in range(len(ratios) - 1):
-            w = midpoint(ratios[i], ratios[i + 1])
-            checks.append({"axis": "ramp", "at": (w, q, load), "split": ("w", load, w),
-                           "estimate": lagrange(ratios, [values[x][k] for x in ratios], i, w)})
+    slice_ = model.slices[list(model.loads).index(load)]
+    for q, nodes in sorted(grid.lines[load].items()):
+        values = grid.line_values(load, q)
+        logs = [math.log(t) for t in nodes]
+        for i in range(len(nodes) - 1):
+            t = log_midpoint(nodes[i], nodes[i + 1])
+            checks.append({"axis": "transition", "at": (t, q, load), "split": [("t", load, q, t)],
+                           "estimate": lagrange(logs, values, i, math.log(t))})
+    charges = list(slice_.charges)
+    for k, (q0, q1, nodes, bounds) in enumerate(grid.cells(load)):
+        q = midpoint(q0, q1)
+        for t in nodes:
+            checks.append({"axis": "charge", "at": (t, q, load), "split": [("q", load, q)],
+                           "estimate": lagrange(charges, list(slice_.curve(t).data), k, q)})
+        for t0, t1 in zip(bounds, bounds[1:]):
+            checks.append({"axis": "centre", "at": (log_midpoint(t0, t1), q, load), "estimate": None})
     return checks
 
 
-def _load_checks(slices, model, low, high):
+def _load_checks(grid, model, low, high):
     """Checks between two neighbouring slices, halfway between their loads: at
     every node of the finer of the two, and at the centre of each of its
     cells, which lies off the grid in all three axes."""
     middle = midpoint(low, high)
-    loads = slices.loads
+    loads = grid.loads
     j = loads.index(low)
     around = loads[max(0, j - 1):j + 3]
-    finer = max((low, high), key=lambda load: (len(slices.grid[load][0]) * len(slices.grid[load][1]), -load))
-    ratios, charges = slices.grid[finer]
+    finer = max((low, high), key=lambda load: (sum(len(n) for n in grid.lines[load].values()), -load))
     checks = []
-    for w in ratios:
-        for q in charges[1:]:
+    for q, nodes in sorted(grid.lines[finer].items()):
+        if not q:
+            continue
+        for t in nodes:
             estimate = None
             if len(around) >= 3:
-                estimate = lagrange(around, [float(model.value(w, q, c)) for c in around], around.index(low),
+                estimate = lagrange(around, [float(model.value(t, q, c)) for c in around], around.index(low),
                                     middle)
-            checks.append({"axis": "load", "at": (w, q, middle), "estimate": estimate, "between": (low, high)})
-    pairs = list(zip(ratios, ratios[1:])) or [(ratios[0], ratios[0])]
-    for w0, w1 in pairs:
-        for q0, q1 in zip(charges, charges[1:]):
-            checks.append({"axis": "centre", "at": (midpoint(w0, w1), midpoint(q0, q1), middle), "estimate": None,
-                           "between": (low, high), "owner": finer})
+            checks.append({"axis": "load", "at": (t, q, middle), "estimate": estimate, "between": (low, high)})
+    for q0, q1, _, bounds in grid.cells(finer):
+        pairs = list(zip(bounds, bounds[1:])) or [(bounds[0], bounds[0])]
+        for t0, t1 in pairs:
+            checks.append({"axis": "centre", "at": (log_midpoint(t0, t1), midpoint(q0, q1), middle),
+                           "estimate": None, "between": (low, high), "owner": finer})
     return checks
 
 
-def _share(slices, model, check):
+def _share(grid, model, check):
     """How much of its bound a check uses, from its run or its estimate."""
-    w, q, c = check["at"]
-    value = slices.run(w, q, c).get("soft_delay") if slices.ran(w, q, c) else check["estimate"]
+    t, q, c = check["at"]
+    value = grid.run(t, q, c).get("soft_delay") if grid.ran(t, q, c) else check["estimate"]
     if value is None:
         return None
-    guess = float(model.value(w, q, c))
+    guess = float(model.value(t, q, c))
     return abs(value - guess) / max(grids.MIDPOINT_PCT / 100 * abs(value), grids.MIDPOINT_PS * 1e-3)
 
 
-def _nodes_missing(slices, low, high, points):
-    """Splits that give both slices every one of points as a node."""
+def _nodes_missing(grid, loads, corners):
+    """Splits that give the charge lines of every slice of loads each corner
+    (transition, charge) as a node."""
     splits = []
-    for load in (low, high):
-        ratios, charges = slices.grid[load]
-        for w, q in points:
-            if w not in ratios:
-                splits.append(("w", load, w))
-            if q not in charges:
+    for load in loads:
+        for t, q in corners:
+            if q not in grid.lines[load]:
                 splits.append(("q", load, q))
+            elif q and t not in grid.lines[load][q]:
+                splits.append(("t", load, q, t))
     return splits
 
 
-def _between_split(slices, model, check, shares):
-    """Where a check between two slices that missed is split. A node that one
-    of the two slices lacks is added to it first, because the miss may be that
-    slice's own interpolation. A load check at a node of both puts a new slice
-    halfway. A centre is split along the axis whose edge checks in its cell
-    miss most: load (a new slice), or ratio or charge inside the slice that
-    owns the cell; where every edge is exact the miss lies across the cell,
-    and every axis along which the cell changes by more than the midpoint
-    bound is split."""
-    w, q, c = check["at"]
-    low, high = check["between"]
-    if check["axis"] == "load":
-        return _nodes_missing(slices, low, high, [(w, q)]) or [("c", c, None)]
-    owner = check["owner"]
-    w0, w1 = _bracket(slices.grid[owner][0], w)
-    q0, q1 = _bracket(slices.grid[owner][1], q)
-    corners = [(x, y) for x in (w0, w1) for y in (q0, q1)]
-    missing = _nodes_missing(slices, low, high, corners)
+def _cell_corners(grid, load, t, q):
+    q0, q1 = _bracket(grid.charges(load), q)
+    t0, t1 = _bracket(_union(grid.nodes(load, q0), grid.nodes(load, q1)), t)
+    return (t0, t1), (q0, q1), [(x, y) for x in (t0, t1) for y in (q0, q1)]
+
+
+def _centre_split(grid, model, check, shares):
+    """Where a centre that missed is split. A corner of its cell that one of
+    the slices involved lacks as a node is added first, because the miss may
+    be that slice's own interpolation. Then the split goes along the axis
+    whose edge checks in the cell miss most: load (a new slice), charge (a new
+    line) or transition (a node on both lines of the cell). Where every edge
+    is exact the miss lies across the cell, and every axis along which the
+    cell changes by more than the midpoint bound is split."""
+    t, q, c = check["at"]
+    owner = check.get("owner", c)
+    involved = list(check["between"]) if "between" in check else [owner]
+    (t0, t1), (q0, q1), corners = _cell_corners(grid, owner, t, q)
+    missing = _nodes_missing(grid, involved, corners)
     if missing:
         return missing
-    edges = {("c", c, None): [shares.get((x, y, c)) for x, y in corners],
-             ("q", owner, q): [shares.get((x, q, owner)) for x in (w0, w1)],
-             ("w", owner, w): [shares.get((w, y, owner)) for y in (q0, q1)] if w0 != w1 else []}
-    found = {split: max([v for v in values if v is not None], default=0.0) for split, values in edges.items()}
+    along_t = [("t", load, y, t) for load in involved for y in (q0, q1)]
+    edges = {("q",): ([("q", load, q) for load in involved], [shares.get((x, q, owner)) for x in (t0, t1)]),
+             ("t",): (along_t, [shares.get((t, y, owner)) for y in (q0, q1)] if t0 != t1 else [])}
+    if "between" in check:
+        edges[("c",)] = ([("c", c)], [shares.get((x, y, c)) for x, y in corners])
+    found = {kind: max([v for v in values if v is not None], default=0.0) for kind, (_, values) in edges.items()}
     largest = max(found.values())
     if largest >= EDGE_SIGNAL:
-        return [split for split, share in found.items() if share == largest]
+        return [split for kind, share in found.items() if share == largest for split in edges[kind][0]]
     splits = []
-    if any(not within(float(model.value(x, y, high)), float(model.value(x, y, low))) for x, y in corners):
-        splits.append(("c", c, None))
-    if w0 != w1 and any(not within(float(model.value(w1, y, owner)), float(model.value(w0, y, owner)))
+    if "between" in check:
+        low, high = check["between"]
+        if any(not within(float(model.value(x, y, high)), float(model.value(x, y, low))) for x, y in corners):
+            splits.append(("c", c))
+    if t0 != t1 and any(not within(float(model.value(t1, y, owner)), float(model.value(t0, y, owner)))
                         for y in (q0, q1)):
-        splits.append(("w", owner, w))
-    return splits or [("q", owner, q)]
+        splits += along_t
+    return splits or edges[("q",)][0]
+
+
+def _load_split(grid, check):
+    """A load check that missed at a node that one slice lacks adds it there;
+    at a node of both it puts a new slice halfway."""
+    t, q, c = check["at"]
+    return _nodes_missing(grid, check["between"], [(t, q)]) or [("c", c)]
 
 
 # an edge check that uses less than this share of its bound says nothing of
@@ -322,97 +368,92 @@ def _bracket(axis, value):
     return [axis[max(k - 1, 0)], axis[min(k, len(axis) - 1)]]
 
 
-def _inside_split(slices, model, load, w, q, shares):
-    """Where a failing centre inside a slice is split: along the axis whose
-    edge checks in its cell miss most, or where the edges are exact and the
-    miss lies across the cell, along charge and, where the rows differ, ratio."""
-    ratios, charges = slices.grid[load]
-    w0, w1 = _bracket(ratios, w)
-    q0, q1 = _bracket(charges, q)
-    edges = {("w", load, w): [shares.get((w, y, load)) for y in (q0, q1)],
-             ("q", load, q): [shares.get((x, q, load)) for x in (w0, w1)]}
-    found = {split: max([v for v in values if v is not None], default=0.0) for split, values in edges.items()}
-    largest = max(found.values())
-    if largest >= EDGE_SIGNAL:
-        return [split for split, share in found.items() if share == largest]
-    splits = [("q", load, q)]
-    if any(not within(float(model.value(w1, y, load)), float(model.value(w0, y, load))) for y in (q0, q1)):
-        splits.append(("w", load, w))
-    return splits
-
-
-def soft_delay(points, loads, charges=grids.CHARGES, ratios=None, rounds=grids.SOFT_ROUNDS,
-               progress=None, cap=grids.SOFT_CAP):
-    """Refines the soft-delay slices of one arc edge."""
+def soft_delay(points, loads, transitions, charges=grids.CHARGES, rounds=grids.SOFT_ROUNDS, progress=None,
+               cap=grids.SOFT_CAPS["gate"]):
+    """Refines the soft-delay slices of one arc edge, starting from a line of
+    the given transitions at every load and charge."""
     state = {}
     try:
-        return _soft_delay(points, loads, charges, ratios, rounds, progress, state, cap)
+        return _soft_delay(points, loads, transitions, charges, rounds, progress, state, cap)
     except RunLimit as error:
         return {"status": "failed", "reason": f"{error} in round {len(state.get('history', []))}",
                 "rounds": state.get("history", []), "misses": state.get("misses", [])}
 
 
-def _soft_delay(points, loads, charges, ratios, rounds, progress, state, cap):
-    slices = Slices(points, loads, grids.FIRST_RAMP_RATIOS if ratios is None else ratios, charges)
+def _grid_failures(grid):
+    failed = []
+    for load in grid.loads:
+        for q, nodes in sorted(grid.lines[load].items()):
+            for t in nodes:
+                run = grid.run(t, q, load)
+                if "failed" in run:
+                    failed.append({"transition": t, "load": load, "charge": q, "failed": run["failed"]})
+    return failed
+
+
+def _jumps_and_falls(grid):
+    """Steps of more than the jump size between neighbouring charge lines, each
+    bisected into a threshold or found continuous, and falls of soft delay with
+    charge, both at every transition where the two lines have a run."""
+    jumps, falls = [], []
+    for load in grid.loads:
+        for q0, q1, nodes, _ in grid.cells(load):
+            for t in nodes:
+                if not (grid.ran(t, q0, load) and grid.ran(t, q1, load)):
+                    continue
+                d0, d1 = grid.run(t, q0, load)["soft_delay"], grid.run(t, q1, load)["soft_delay"]
+                if d1 - d0 > grids.JUMP_PS * 1e-3:
+                    found = threshold(grid.points, t, load, q0, q1)
+                    if not found.get("continuous"):
+                        jumps.append({"transition": t, "load": load, **found})
+                if d1 < d0:
+                    falls.append({"transition": t, "load": load, "charges": [q0, q1], "soft_delay": [d0, d1]})
+    return jumps, falls
+
+
+def _soft_delay(points, loads, transitions, charges, rounds, progress, state, cap):
+    grid = Grid(points, loads, charges, transitions)
     history = state["history"] = []
     misses = []
+    working_cap = grids.WORKING_CAP * cap
     for round_ in range(rounds + 1):
-        # grid
-        failed = []
-        for load in slices.loads:
-            ratios_, charges_ = slices.grid[load]
-            for w in ratios_:
-                for q in charges_:
-                    run = slices.run(w, q, load)
-                    if "failed" in run:
-                        failed.append({"ramp_ratio": w, "load": load, "charge": q, "failed": run["failed"]})
+        failed = _grid_failures(grid)
         if failed:
             return {"status": "failed", "reason": f"{len(failed)} grid runs failed", "failed": failed,
-                    "slices": _layout(slices)}
-
-        # jumps and monotony
-        jumps, falls = [], []
-        for load in slices.loads:
-            ratios_, charges_ = slices.grid[load]
-            for w, curve in zip(ratios_, slices.values(load)):
-                for q0, q1, d0, d1 in zip(charges_, charges_[1:], curve, curve[1:]):
-                    if d1 - d0 > grids.JUMP_PS * 1e-3:
-                        found = threshold(points, points.transition(w, load), load, q0, q1)
-                        if not found.get("continuous"):
-                            jumps.append({"ramp_ratio": w, "load": load, **found})
-                    if d1 < d0:
-                        falls.append({"ramp_ratio": w, "load": load, "charges": [q0, q1], "soft_delay": [d0, d1]})
+                    "slices": _layout(grid)}
+        jumps, falls = _jumps_and_falls(grid)
         if jumps:
             return {"status": "failed", "reason": "soft delay jumps with charge; threshold tables "
-                    "are not written yet", "jumps": jumps, "slices": _layout(slices)}
+                    "are not written yet", "jumps": jumps, "slices": _layout(grid)}
         if falls:
             return {"status": "failed", "reason": "soft delay falls with rising charge", "falls": falls,
-                    "slices": _layout(slices)}
+                    "slices": _layout(grid)}
 
         # checks: run where no run exists and no estimate stands in
-        model = slices.model()
+        model = grid.model()
         checks = []
-        for load in slices.loads:
-            checks += _line_checks(slices, model, load)
-        for low, high in zip(slices.loads, slices.loads[1:]):
-            checks += _load_checks(slices, model, low, high)
+        for load in grid.loads:
+            checks += _line_checks(grid, model, load)
+        for low, high in zip(grid.loads, grid.loads[1:]):
+            checks += _load_checks(grid, model, low, high)
         for check in checks:
-            w, q, c = check["at"]
-            check["guess"] = float(model.value(w, q, c))
-            check["curve"] = model.curve(w, c)
+            t, q, c = check["at"]
+            check["guess"] = float(model.value(t, q, c))
+            check["curve"] = model.curve(t, c)
         to_run, skipped = [], []
         for check in checks:
-            w, q, c = check["at"]
-            if slices.ran(w, q, c) or check["estimate"] is None:
+            t, q, c = check["at"]
+            if grid.ran(t, q, c) or check["estimate"] is None:
                 to_run.append(check)
                 continue
-            good, _ = verdict(check["estimate"], check["guess"], *check["curve"], q, grids.ESTIMATE_SHARE)
+            good, _ = verdict(check["estimate"], check["guess"], check["curve"], q, grids.ESTIMATE_SHARE)
             (skipped if good else to_run).append(check)
+        # estimates are confirmed in groups: each axis in each slice, and
+        # along load between each pair of slices
         confirm, rest = {}, {}
-        for axis in ("charge", "ramp", "load"):
-            mine = [check for check in skipped if check["axis"] == axis]
-            confirm[axis] = [check for check in mine if confirmed(check["at"])]
-            rest[axis] = [check for check in mine if not confirmed(check["at"])]
+        for check in skipped:
+            group = (check["axis"], *(check.get("between") or (check["at"][2],)))
+            (confirm if confirmed(check["at"]) else rest).setdefault(group, []).append(check)
 
         misses = state["misses"] = []
         splits = set()
@@ -421,130 +462,183 @@ def _soft_delay(points, loads, charges, ratios, rounds, progress, state, cap):
         def judge(batch):
             missed = 0
             for check in batch:
-                w, q, c = check["at"]
-                run = slices.run(w, q, c)
+                t, q, c = check["at"]
+                run = grid.run(t, q, c)
                 if "failed" in run:
                     good, miss = False, {"failed": run["failed"]}
                 else:
-                    good, miss = verdict(run["soft_delay"], check["guess"], *check["curve"], q)
+                    good, miss = verdict(run["soft_delay"], check["guess"], check["curve"], q)
                 if good:
                     continue
                 missed += 1
-                misses.append({"axis": check["axis"], "ramp_ratio": w, "charge": q, "load": c, **miss})
-                if "between" in check:
-                    splits.update(_between_split(slices, model, check, shares))
-                elif check["axis"] == "centre":
-                    w, q, c = check["at"]
-                    splits.update(_inside_split(slices, model, c, w, q, shares))
+                misses.append({"axis": check["axis"], "transition": t, "charge": q, "load": c, **miss})
+                if check["axis"] == "centre":
+                    splits.update(_centre_split(grid, model, check, shares))
+                elif check["axis"] == "load":
+                    splits.update(_load_split(grid, check))
                 else:
-                    splits.add(check["split"])
+                    splits.update(check["split"])
             return missed
 
         lines = [check for check in to_run if check["axis"] != "centre"]
         centres = [check for check in to_run if check["axis"] == "centre"]
         judge(lines)
-        # a confirmation that misses sends every estimate along its axis to a run
-        distrusted = [axis for axis in confirm if judge(confirm[axis]) > 0]
-        for axis in distrusted:
-            judge(rest[axis])
+        # a confirmation that misses sends every estimate of its group to a run
+        distrusted = [group for group in confirm if judge(confirm[group]) > 0]
+        for group in distrusted:
+            judge(rest.get(group, []))
         for check in checks:
             if check["axis"] != "centre":
-                shares[check["at"]] = _share(slices, model, check)
+                shares[check["at"]] = _share(grid, model, check)
         judge(centres)
-        history.append({"round": round_, "loads": len(slices.grid), "points": slices.size(),
+        history.append({"round": round_, "loads": len(grid.lines), "points": grid.size(),
                         "checks": len(checks),
-                        "estimated": sum(len(rest[axis]) for axis in rest if axis not in distrusted),
-                        "confirmed": sum(len(found) for found in confirm.values()), "distrusted": distrusted,
+                        "estimated": sum(len(rest[group]) for group in rest if group not in distrusted),
+                        "confirmed": sum(len(found) for found in confirm.values()),
+                        "distrusted": sorted({group[0] for group in distrusted}),
+                        "distrusted_groups": len(distrusted),
                         "misses": {axis: sum(1 for m in misses if m["axis"] == axis)
-                                   for axis in ("charge", "ramp", "load", "centre")},
+                                   for axis in ("charge", "transition", "load", "centre")},
                         "missed": len(misses), "worst": worst_misses(misses), "runs": points.bench.runs})
         if progress:
             progress(history[-1])
         if not splits or round_ == rounds:
             break
-        _apply(slices, splits)
-        if slices.size() > cap:
-            return {"status": "failed", "slices": _layout(slices), "misses": misses, "rounds": history,
-                    "reason": f"round {round_ + 1}: grid of {slices.shape()} is over the cap of {cap}"}
+        _apply(grid, splits)
+        if grid.size() > working_cap:
+            return {"status": "failed", "slices": _layout(grid), "misses": misses, "rounds": history,
+                    "reason": f"round {round_ + 1}: grid of {grid.shape()} is over {grids.WORKING_CAP} times "
+                              f"the cap of {cap}"}
 
     result = {"misses": misses, "rounds": history}
     if misses:
         result.update(status="failed", reason=f"{len(misses)} checks still miss after {rounds} rounds")
     else:
         result["status"] = "ok"
-        pruned = _prune_flat_ratios(slices)
-        if pruned:
-            result["pruned"] = pruned
-    result["slices"] = _layout(slices)
+        # runs kept from earlier rounds off the current checks may miss the
+        # midpoint rules already; pruning must not add to them
+        before = {_key(miss) for miss in judge_runs(grid, grid.model())}
+        result["pruned"] = prune(grid, before)
+        added = [miss for miss in judge_runs(grid, grid.model()) if _key(miss) not in before]
+        if added:
+            result.update(status="failed", reason=f"{len(added)} runs miss the pruned grid", misses=added)
+        elif grid.size() > cap:
+            result.update(status="failed", reason=f"the pruned grid of {grid.shape()} is over the cap of {cap}")
+    result["slices"] = _layout(grid)
     return result
 
 
-def _apply(slices, splits):
-    """Adds the split points; a new slice takes the union of its neighbours' axes."""
-    for kind, load, value in sorted(splits, key=lambda s: (s[0] != "c", s[1], s[2] or 0.0)):
-        if kind == "c":
-            if load in slices.grid:
-                continue
-            loads = slices.loads
-            k = bisect.bisect_left(loads, load)
-            low, high = slices.grid[loads[k - 1]], slices.grid[loads[k]]
-            slices.grid[load] = (sorted(set(low[0]) | set(high[0])), sorted(set(low[1]) | set(high[1])))
-    for kind, load, value in splits:
-        if kind in ("w", "q") and load in slices.grid:
-            _insert(slices.grid[load][0 if kind == "w" else 1], value)
+def _apply(grid, splits):
+    """Adds the split points. A new slice takes at each charge of either
+    neighbour the union of their transitions there, and a new charge line the
+    union of the two lines around it."""
+    for split in sorted(s for s in splits if s[0] == "c"):
+        load = split[1]
+        if load in grid.lines:
+            continue
+        loads = grid.loads
+        k = bisect.bisect_left(loads, load)
+        low, high = loads[k - 1], loads[k]
+        grid.lines[load] = {q: _union(grid.nodes(low, q), grid.nodes(high, q))
+                            for q in _union(grid.charges(low), grid.charges(high))}
+    for split in sorted(s for s in splits if s[0] == "q"):
+        _, load, q = split
+        if load in grid.lines and q not in grid.lines[load]:
+            grid.lines[load][q] = list(grid.nodes(load, q))
+    # the zero-charge line is zero at every transition and keeps its one node;
+    # another line of one node opens over the whole range when split
+    for split in splits:
+        if split[0] != "t" or not split[2] or split[1] not in grid.lines or split[2] not in grid.lines[split[1]]:
+            continue
+        nodes = grid.lines[split[1]][split[2]]
+        if len(nodes) == 1:
+            nodes[:] = _union(nodes, grid.span)
+        if split[3] not in nodes:
+            bisect.insort(nodes, split[3])
 
 
-def _layout(slices):
+def _layout(grid):
     out = []
-    for load in slices.loads:
-        ratios, charges = slices.grid[load]
-        entry = {"load": load, "index_1": list(ratios), "index_2": list(charges)}
-        solved = [slices.points.solved.get((w, load)) for w in ratios]
-        if all(isinstance(t, float) for t in solved):
-            entry["transitions"] = solved
-            values = slices.values(load)
-            if all(v is not None for row in values for v in row):
-                entry["values"] = values
-        out.append(entry)
+    for load in grid.loads:
+        lines = []
+        for q, nodes in sorted(grid.lines[load].items()):
+            line = {"charge": q, "transitions": list(nodes)}
+            values = grid.line_values(load, q) if all(grid.ran(t, q, load) for t in nodes) else None
+            if values and all(v is not None for v in values):
+                line["values"] = values
+            lines.append(line)
+        out.append({"load": load, "lines": lines})
     return out
 
 
-def judge_runs(slices, model, low=None, high=None):
-    """Every struck run of the cache inside the slices' range, judged on model:
-    its misses of the midpoint rules."""
-    loads = slices.loads
-    low = loads[0] if low is None else low
-    high = loads[-1] if high is None else high
-    pairs = {(slew, c): w for (w, c), slew in slices.points.solved.items() if isinstance(slew, float)}
+def _runs(grid, loads=None, charges=None):
+    """Struck runs of the cache with a soft delay, inside the given load and
+    charge ranges (inclusive) and the grid's transition range."""
+    low, high = (grid.loads[0], grid.loads[-1]) if loads is None else loads
+    for (t, c, q), run in grid.points.strike_runs.items():
+        if q <= 0 or "soft_delay" not in run or not (low <= c <= high):
+            continue
+        if charges is not None and not charges[0] <= q <= charges[1]:
+            continue
+        if grid.span[0] <= t <= grid.span[1]:
+            yield t, q, c, run["soft_delay"]
+
+
+def judge_runs(grid, model, loads=None, charges=None):
+    """Every struck run of the cache inside the ranges, judged on model: its
+    misses of the midpoint rules."""
     misses = []
-    for (slew, c, q), run in slices.points.strike_runs.items():
-        w = pairs.get((slew, c))
-        if w is None or q <= 0 or "soft_delay" not in run or not (low <= c <= high):
+    for t, q, c, value in _runs(grid, loads, charges):
+        curve = model.curve(t, c)
+        if q > curve.axis[-1]:
             continue
-        charges, curve = model.curve(w, c)
-        if q > charges[-1]:
-            continue
-        good, miss = verdict(run["soft_delay"], float(model.value(w, q, c)), list(charges), list(curve), q)
+        good, miss = verdict(value, float(curve.value(q)), curve, q)
         if not good:
-            misses.append({"ramp_ratio": w, "charge": q, "load": c, **miss})
+            misses.append({"transition": t, "charge": q, "load": c, **miss})
     return misses
 
 
-def _prune_flat_ratios(slices):
-    """Cuts each slice whose soft delay does not depend on the ramp to its
-    first and last ratio, when every run between its neighbours, interior
-    rows and checks included, still meets the rules. Returns what was cut."""
+def _key(miss):
+    return miss["transition"], miss["charge"], miss["load"]
+
+
+def prune(grid, before=frozenset()):
+    """Cuts each charge line to one node, at the fastest transition, where its
+    soft delay does not depend on the transition, and otherwise drops the
+    interior nodes that the line can do without, as long as no run around
+    the line, checks included, misses the rules that did not miss them
+    before (those of before, keyed by transition, charge and load). Returns
+    the nodes cut from each line."""
     cut = []
-    loads = slices.loads
+    loads = grid.loads
+    built = {load: grid.slice(load) for load in loads}
     for j, load in enumerate(loads):
-        ratios, charges = slices.grid[load]
-        if len(ratios) < 3:
-            continue
-        kept = (list(ratios), list(charges))
-        slices.grid[load] = ([ratios[0], ratios[-1]], list(charges))
-        low, high = loads[max(j - 1, 0)], loads[min(j + 1, len(loads) - 1)]
-        if judge_runs(slices, slices.model(), low, high):
-            slices.grid[load] = kept
-        else:
-            cut.append({"load": load, "ratios": [w for w in kept[0] if w not in (kept[0][0], kept[0][-1])]})
+        around = (loads[max(j - 1, 0)], loads[min(j + 1, len(loads) - 1)])
+        charges = grid.charges(load)
+        for k, q in enumerate(charges):
+            if len(grid.lines[load][q]) < 2:
+                continue
+            # the cubic's slopes carry a line's values two intervals along charge
+            span = (charges[max(k - 2, 0)], charges[min(k + 2, len(charges) - 1)])
+
+            def holds(trial):
+                kept = grid.lines[load][q]
+                grid.lines[load][q] = trial
+                trial_slice = grid.slice(load)
+                model = grid.model({**built, load: trial_slice})
+                # the line's own runs first, where most trials fail
+                if any(_key(miss) not in before for miss in judge_runs(grid, model, (load, load), (q, q)) +
+                       judge_runs(grid, model, around, span)):
+                    grid.lines[load][q] = kept
+                    return False
+                built[load] = trial_slice
+                return True
+
+            first = grid.lines[load][q]
+            if holds(first[:1]):
+                cut.append({"load": load, "charge": q, "transitions": first[1:]})
+                continue
+            dropped = [t for t in first[1:-1] if holds([x for x in grid.lines[load][q] if x != t])]
+            if dropped:
+                cut.append({"load": load, "charge": q, "transitions": dropped})
     return cut

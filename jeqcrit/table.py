@@ -88,20 +88,6 @@ def _bilinear(grid, row, column):
     return (1 - u) * near + u * far
 
 
-def interp1(x, xs, ys):
-    axis = _axis(xs, "xs")
-    data = _data(ys, axis.shape, "ys")
-    lower, upper, fraction = _locate(axis, x, "x")
-    return _scalar_or_array((1 - fraction) * data[lower] + fraction * data[upper])
-
-
-def interp2(x, y, xs, ys, values):
-    rows = _axis(xs, "xs")
-    columns = _axis(ys, "ys")
-    grid = _data(values, (rows.size, columns.size), "values")
-    return _scalar_or_array(_bilinear(grid, _locate(rows, x, "x"), _locate(columns, y, "y")))
-
-
 def _end_slope(width, next_width, secant, next_secant):
     slope = ((2 * width + next_width) * secant - width * next_secant) / (width + next_width)
     if np.sign(slope) != np.sign(secant):
@@ -140,6 +126,10 @@ def _hermite(t, start, end, start_slope, end_slope):
     s = 1 - t
     rise = end - start
     shape = start_slope * t * s * s - end_slope * t * t * s
+    if np.ndim(t) == 0:
+        if t < 0.5:
+            return start + rise * t * t * (3 - 2 * t) + shape
+        return end - rise * (1 + 2 * t) * s * s + shape
     from_start = start + rise * t * t * (3 - 2 * t)
     from_end = end - rise * (1 + 2 * t) * s * s
     return np.where(t < 0.5, from_start, from_end) + shape
@@ -153,6 +143,10 @@ def _hermite_derivative(t, start, end, start_slope, end_slope):
 
 def _pchip_evaluate(axis, data, slopes, x, name="x"):
     lower, upper, fraction = _locate(axis, x, name)
+    if np.ndim(x) == 0:
+        width = float(axis[upper] - axis[lower])
+        return _hermite(float(fraction), float(data[lower]), float(data[upper]),
+                        width * float(slopes[lower]), width * float(slopes[upper]))
     width = axis[upper] - axis[lower]
     return _hermite(fraction, data[lower], data[upper],
                     width * slopes[lower], width * slopes[upper])
@@ -160,14 +154,7 @@ def _pchip_evaluate(axis, data, slopes, x, name="x"):
 
 def pchip(xs, ys):
     """Monotone cubic interpolant with scipy PchipInterpolator slopes; no extrapolation."""
-    axis = _axis(xs, "xs")
-    data = _data(ys, axis.shape, "ys")
-    slopes = _pchip_slopes(axis, data)
-
-    def evaluate(x):
-        return _scalar_or_array(_pchip_evaluate(axis, data, slopes, x))
-
-    return evaluate
+    return Curve(xs, ys).value
 
 
 def _solve_piece(start, end, start_slope, end_slope, target):
@@ -194,31 +181,49 @@ def _solve_piece(start, end, start_slope, end_slope, target):
 
 
 def pchip_inverse(xs, ys, target):
-    """Smallest x with pchip(xs, ys)(x) == target, for non-decreasing ys."""
-    axis = _axis(xs, "xs")
-    data = _data(ys, axis.shape, "ys")
-    if np.any(np.diff(data) < 0):
-        raise ValueError("ys is not non-decreasing")
-    target = float(target)
-    if np.isnan(target):
-        raise ValueError("target is NaN")
+    """Smallest x with pchip(xs, ys)(x) == target."""
+    return Curve(xs, ys).inverse(target)
 
-    slack = _slack(data[0], data[-1])
-    if target < data[0] - slack or target > data[-1] + slack:
-        raise OutOfRange(f"target {target!r} outside [{data[0]!r}, {data[-1]!r}]")
-    target = min(max(target, data[0]), data[-1])
 
-    # exact hit on a node, first of a flat run
-    index = int(np.searchsorted(data, target, side="left"))
-    if data[index] == target:
-        return float(axis[index])
+class Curve:
+    """The monotone cubic through (xs, ys), with its value and its inverse."""
 
-    lower = index - 1
-    width = axis[index] - axis[lower]
-    slopes = _pchip_slopes(axis, data)
-    t = _solve_piece(data[lower], data[index], width * slopes[lower],
-                     width * slopes[index], target)
-    return float(min(axis[lower] + t * width, axis[index]))
+    def __init__(self, xs, ys):
+        self.axis = _axis(xs, "xs")
+        self.data = _data(ys, self.axis.shape, "ys")
+        self.slopes = _pchip_slopes(self.axis, self.data)
+
+    def value(self, x, name="x"):
+        return _scalar_or_array(_pchip_evaluate(self.axis, self.data, self.slopes, x, name))
+
+    def inverse(self, target):
+        """Smallest x at which the curve reaches target.
+
+        Each piece of the monotone cubic lies between the values at its two
+        ends, so the curve first reaches target in the first interval whose
+        upper end does, even where two lines of a table cross between their
+        nodes and the curve dips."""
+        axis, data = self.axis, self.data
+        target = float(target)
+        if np.isnan(target):
+            raise ValueError("target is NaN")
+
+        top = float(np.max(data))
+        slack = _slack(data[0], top)
+        if target < data[0] - slack or target > top + slack:
+            raise OutOfRange(f"target {target!r} outside [{data[0]!r}, {top!r}]")
+        target = min(max(target, data[0]), top)
+
+        # exact hit on a node, first of a flat run
+        index = int(np.argmax(data >= target))
+        if data[index] == target:
+            return float(axis[index])
+
+        lower = index - 1
+        width = axis[index] - axis[lower]
+        t = _solve_piece(data[lower], data[index], width * self.slopes[lower],
+                         width * self.slopes[index], target)
+        return float(min(axis[lower] + t * width, axis[index]))
 
 
 class Table2:
@@ -232,55 +237,72 @@ class Table2:
                                           _locate(self.index_2, y, "index_2")))
 
 
-class Table3:
-    """Soft delay over transition (index_1), charge (index_2) and load (index_3)."""
+class Line:
+    """Soft delay on one charge line of a slice, over the line's own input
+    transitions, by the monotone cubic in the log of transition. A line of
+    one node holds its value across the whole transition range of its slice."""
 
-    def __init__(self, index_1, index_2, index_3, values):
-        self.index_1 = _axis(index_1, "index_1")
-        self.index_2 = _axis(index_2, "index_2")
-        self.index_3 = _axis(index_3, "index_3")
-        shape = (self.index_1.size, self.index_2.size, self.index_3.size)
-        self.values = _data(values, shape, "values")
+    def __init__(self, charge, transitions, values):
+        self.charge = float(charge)
+        self.transitions = _axis(transitions, "transitions")
+        if self.transitions[0] <= 0:
+            raise ValueError("transitions must be positive")
+        self.values = _data(values, self.transitions.shape, "values")
+        self._logs = np.log(self.transitions)
+        self._slopes = _pchip_slopes(self._logs, self.values)
 
-    def curve(self, t, c):
-        t = float(t)
-        c = float(c)
-        rows = np.moveaxis(self.values, 1, 2)
-        return _bilinear(rows, _locate(self.index_1, t, "index_1"),
-                         _locate(self.index_3, c, "index_3"))
-
-    def value(self, t, q, c):
-        # Blending the curves before pchip keeps value() and charge() exact inverses.
-        curve = self.curve(t, c)
-        slopes = _pchip_slopes(self.index_2, curve)
-        return _scalar_or_array(_pchip_evaluate(self.index_2, curve, slopes, q, "index_2"))
-
-    def charge(self, t, c, target):
-        return pchip_inverse(self.index_2, self.curve(t, c), target)
+    def value(self, transition):
+        if self.transitions.size == 1:
+            return float(self.values[0])
+        at = min(max(math.log(transition), self._logs[0]), self._logs[-1])
+        return float(_pchip_evaluate(self._logs, self.values, self._slopes, at, "transition"))
 
 
 class Slice:
-    """Soft delay at one load over ramp ratio (rows) and charge (columns)."""
+    """Soft delay at one load: a line at each charge, each over its own
+    transitions, and the monotone cubic in charge between the lines."""
 
-    def __init__(self, load, ratios, charges, values):
+    def __init__(self, load, lines, span):
         self.load = float(load)
-        self.ratios = _axis(ratios, "ratios")
-        self.charges = _axis(charges, "charges")
-        self.values = _data(values, (self.ratios.size, self.charges.size), "values")
+        self.lines = sorted(lines, key=lambda line: line.charge)
+        if not self.lines:
+            raise ValueError(f"slice at {self.load!r} has no charge line")
+        self.charges = _axis([line.charge for line in self.lines], "charges")
+        self.span = (float(span[0]), float(span[1]))
+        if not 0 < self.span[0] < self.span[1]:
+            raise ValueError(f"transition range {self.span!r} is not a positive interval")
+        slack = _slack(*self.span)
+        for line in self.lines:
+            first, last = line.transitions[0], line.transitions[-1]
+            if line.transitions.size == 1:
+                if not self.span[0] - slack <= first <= self.span[1] + slack:
+                    raise ValueError(f"charge line {line.charge!r} at {self.load!r}: node {first!r} outside "
+                                     f"the transition range {self.span!r}")
+            elif abs(first - self.span[0]) > slack or abs(last - self.span[1]) > slack:
+                raise ValueError(f"charge line {line.charge!r} at {self.load!r} runs from {first!r} to {last!r}, "
+                                 f"not over the transition range {self.span!r}")
+        self._curves = {}
 
-    def curve(self, ratio):
-        """Soft delay at this slice's charges, linear in ratio between rows."""
-        lower, upper, fraction = _locate(self.ratios, float(ratio), "ratio")
-        return (1 - fraction) * self.values[lower] + fraction * self.values[upper]
+    def curve(self, transition):
+        """Soft delay over this slice's charges, each line taken at the transition."""
+        transition = float(transition)
+        if math.isnan(transition):
+            raise ValueError("transition query is NaN")
+        found = self._curves.get(transition)
+        if found is None:
+            slack = _slack(*self.span)
+            if not self.span[0] - slack <= transition <= self.span[1] + slack:
+                raise OutOfRange(f"transition = {transition!r} outside [{self.span[0]!r}, {self.span[1]!r}]")
+            found = self._curves[transition] = Curve(self.charges, [line.value(transition) for line in self.lines])
+        return found
 
-    def value(self, ratio, charge):
-        curve = self.curve(ratio)
-        return _pchip_evaluate(self.charges, curve, _pchip_slopes(self.charges, curve), charge, "charge")
+    def value(self, transition, charge):
+        return self.curve(transition).value(charge, "charge")
 
 
 class SlicedTable:
-    """Soft delay over ramp ratio, charge and load, held as slices at loads,
-    each with its own ratio and charge axes.
+    """Soft delay over input transition, charge and load, held as slices at
+    loads, each with its own charge lines.
 
     Between two loads the curve over charge lies on the union of the two
     slices' charges, each node the linear blend in load of the two slices'
@@ -294,28 +316,37 @@ class SlicedTable:
         loads = [s.load for s in slices]
         if any(b <= a for a, b in zip(loads, loads[1:])):
             raise ValueError("two slices at the same load")
+        if any(s.span != slices[0].span for s in slices):
+            raise ValueError("slices cover different transition ranges")
         self.slices = slices
         self.loads = np.array(loads)
+        self.span = slices[0].span
+        self._curves = {}
 
-    def curve(self, ratio, load):
-        lower, upper, fraction = _locate(self.loads, float(load), "load")
+    def curve(self, transition, load):
+        """Soft delay over charge at one transition and load, as a Curve."""
+        key = (float(transition), float(load))
+        found = self._curves.get(key)
+        if found is not None:
+            return found
+        lower, upper, fraction = _locate(self.loads, key[1], "load")
         lower, upper, fraction = int(lower), int(upper), float(fraction)
         low = self.slices[lower]
         if fraction == 0.0 or lower == upper:
-            return low.charges, low.curve(ratio)
-        high = self.slices[upper]
-        if fraction == 1.0:
-            return high.charges, high.curve(ratio)
-        charges = np.union1d(low.charges, high.charges)
-        values = (1 - fraction) * np.atleast_1d(low.value(ratio, charges)) + \
-            fraction * np.atleast_1d(high.value(ratio, charges))
-        return charges, values
+            found = low.curve(transition)
+        elif fraction == 1.0:
+            found = self.slices[upper].curve(transition)
+        else:
+            high = self.slices[upper]
+            charges = np.union1d(low.charges, high.charges)
+            values = (1 - fraction) * np.atleast_1d(low.value(transition, charges)) + \
+                fraction * np.atleast_1d(high.value(transition, charges))
+            found = Curve(charges, values)
+        self._curves[key] = found
+        return found
 
-    def value(self, ratio, charge, load):
-        charges, curve = self.curve(ratio, load)
-        return _scalar_or_array(_pchip_evaluate(charges, curve, _pchip_slopes(charges, curve), charge,
-                                                "charge"))
+    def value(self, transition, charge, load):
+        return self.curve(transition, load).value(charge, "charge")
 
-    def charge(self, ratio, load, target):
-        charges, curve = self.curve(ratio, load)
-        return pchip_inverse(charges, curve, target)
+    def charge(self, transition, load, target):
+        return self.curve(transition, load).inverse(target)

@@ -5,7 +5,7 @@ import pytest
 from jeqcrit import characterise, grids, refine
 from jeqcrit.points import Points
 
-from synthetic import Synthetic, ramp_left
+from synthetic import Synthetic
 
 
 def smooth(t, q, c):
@@ -51,53 +51,13 @@ def test_midpoint_rule_just_inside_and_past():
     assert not grids.within(0.0111, 0.010)
 
 
-@pytest.mark.parametrize("ratio", [0.0, 0.3, 0.7])
-def test_transition_is_solved_to_its_share_of_the_ramp(ratio):
-    points = Points(Synthetic(smooth))
-    slew = points.transition(ratio, 0.005)
-    top = ramp_left(1.5, 0.005)
-
-    # unclipped, so that ratio 0 is the knee itself
-    left = slew / 1.2 - (0.02 + 0.5 * slew + 4.0 * 0.005)
-    assert abs(left - ratio * top) <= grids.RAMP_TOLERANCE
-
-
-def test_ratio_one_is_the_slowest_transition_without_a_solve():
-    synthetic = Synthetic(smooth)
-    points = Points(synthetic)
-
-    assert points.transition(1.0, 0.005) == 1.5
-    assert synthetic.runs == 1
-
-
-def test_load_whose_slowest_ramp_ends_before_the_strike_takes_the_slowest_transition():
-    # at 200 fF the delay is 0.82 ns, more than the 0.5 ns from the input midpoint to its end
-    points = Points(Synthetic(smooth))
-
-    assert points.transition(0.0, 0.2) == 1.5 and points.transition(0.5, 0.2) == 1.5
-
-
-def test_failed_clean_run_fails_the_solve_with_its_reason():
-    class Failing(Synthetic):
-        def clean(self, slew, load):
-            if slew < 1.0:
-                from jeqcrit.ngspice import RunFailed
-                raise RunFailed("timestep too small")
-            return super().clean(slew, load)
-
-    found = Points(Failing(smooth)).transition(0.3, 0.005)
-
-    assert isinstance(found, dict) and "timestep too small" in found["failed"]
-
-
 def test_raw_points_keep_the_input_transition_apart_from_the_output_one():
     points = Points(Synthetic(smooth))
     points.strike(0.1, 0.005, 4.0)
-    points.transition(1.0, 0.005)
     entries = characterise.raw(points)
 
     assert entries["clean"][0] == {"transition": 0.1, "load": 0.005, "delay": pytest.approx(0.09),
                                    "output_transition": pytest.approx(0.07),
                                    "td": pytest.approx(0.02 + 0.1 / 1.2 + 0.09), "window": pytest.approx(0.095)}
     assert entries["strike"][1]["transition"] == 0.1 and entries["strike"][1]["charge"] == 4.0
-    assert entries["solved"] == [{"ramp_ratio": 1.0, "load": 0.005, "transition": 1.5}]
+    assert set(entries) == {"clean", "strike"}

@@ -25,7 +25,7 @@ def setup(tmp_path, monkeypatch, statuses, rows="", hand_status="pass"):
     (tmp_path / "pending").write_text(rows)
     cases = tmp_path / "cases.json"
     cases.write_text('{"points": []}')
-    return cli.gate(corner, [CELL], tmp_path / "pending", "ci", cases)
+    return cli.gate(corner, [CELL], tmp_path / "pending", "ci", cases, cases)
 
 
 def test_all_passing_is_no_problem(tmp_path, monkeypatch):
@@ -125,9 +125,8 @@ def case_setup(tmp_path, monkeypatch, run_value, rows=""):
 
 
 KEY = f"jeqcrit:case:{CELL}/A_Y/rise/tt_025C_1v80/one"
-# at 0.01 ns the ramp has ended before the strike, so the ratio is 0 and the curve at
-# 5 fF is 0.001 q (1 + 0.5) = 0.0015 q ns: 12 ps is 8 fC, 12.5 ps is 8.33 fC (+4.2 %)
-# and 12.7 ps is 8.47 fC (+5.8 %)
+# at 0.01 ns and 5 fF the lines hold 1.5, 12.12 and 96.96 ps at 1, 8 and 64 fC, nearly
+# 1.517 ps for each fC past 1 fC: 12.5 ps is 8.25 fC (+3.1 %) and 12.8 ps is 8.45 fC (+5.6 %)
 
 
 def test_case_within_five_percent_passes(tmp_path, monkeypatch):
@@ -135,10 +134,10 @@ def test_case_within_five_percent_passes(tmp_path, monkeypatch):
 
 
 def test_case_past_five_percent_fails_unless_listed(tmp_path, monkeypatch):
-    unlisted = case_setup(tmp_path, monkeypatch, 0.0127)
-    listed = case_setup(tmp_path, monkeypatch, 0.0127, f"{KEY} misses by 5.8%\n")
+    unlisted = case_setup(tmp_path, monkeypatch, 0.0128)
+    listed = case_setup(tmp_path, monkeypatch, 0.0128, f"{KEY} misses by 5.6%\n")
 
-    assert len(unlisted) == 1 and "+5.8%" in unlisted[0]
+    assert len(unlisted) == 1 and "+5.6%" in unlisted[0]
     assert listed == []
 
 
@@ -152,3 +151,46 @@ def test_case_without_a_run_value_fails(tmp_path, monkeypatch):
     problems = case_setup(tmp_path, monkeypatch, None)
 
     assert len(problems) == 1 and "no run value" in problems[0]
+
+
+def real_load_setup(tmp_path, monkeypatch, window_run, rows=""):
+    from test_liberty import cell_file
+    from jeqcrit import liberty
+    monkeypatch.chdir(tmp_path)
+    corner = corners.get("tt_025C_1v80")
+    path, _ = cell_file(tmp_path)
+    liberty.write(corner, [path], cli.lib_path(corner))
+    # at 0.01 ns, 8 fC and 3 + 2 fF the table reads 12.12 ps and a window of 53 ps
+    point = {"name": "near", "cell": CELL, "related": "A", "pin": "Y", "edge": "rise", "transition": 0.01,
+             "charge": 8.0, "added_load": 0.003, "soft_delay_run": 0.01212, "window_run": window_run}
+    cases = tmp_path / "real.json"
+    cases.write_text(json.dumps({"corner": corner.name, "filter_capacitance": 0.002, "points": [point]}))
+    (tmp_path / "pending").write_text(rows)
+    return cli.real_load_problems(corner, pending.read(tmp_path / "pending"), cases)
+
+
+REAL_KEY = f"jeqcrit:real_load:{CELL}/A_Y/rise/tt_025C_1v80/near"
+
+
+def test_real_load_case_that_agrees_passes(tmp_path, monkeypatch):
+    assert real_load_setup(tmp_path, monkeypatch, 0.0530) == []
+
+
+def test_real_load_miss_fails_unless_listed(tmp_path, monkeypatch):
+    unlisted = real_load_setup(tmp_path, monkeypatch, 0.0560)
+    listed = real_load_setup(tmp_path, monkeypatch, 0.0560, f"{REAL_KEY} window 5.4% off\n")
+
+    assert len(unlisted) == 1 and "not on the pending list" in unlisted[0] and "window -5.36%" in unlisted[0]
+    assert listed == []
+
+
+def test_listed_real_load_case_that_passes_fails(tmp_path, monkeypatch):
+    problems = real_load_setup(tmp_path, monkeypatch, 0.0530, f"{REAL_KEY} window 5.4% off\n")
+
+    assert len(problems) == 1 and "must be removed" in problems[0]
+
+
+def test_real_load_case_without_a_run_value_fails(tmp_path, monkeypatch):
+    problems = real_load_setup(tmp_path, monkeypatch, None)
+
+    assert len(problems) == 1 and "failed" in problems[0]

@@ -7,6 +7,7 @@ from jeqcrit import characterise, grids, refine
 from jeqcrit.points import Points
 
 from synthetic import Synthetic
+from test_refine import moving, refined_once
 
 
 def smooth(t, q, c):
@@ -15,9 +16,19 @@ def smooth(t, q, c):
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__inv_1"
 TIMING = {"index_1": [0.01, 0.1, 1.5], "index_2": [0.0005, 0.005, 0.05]}
-SLICES = [{"load": 0.0005, "index_1": [0.0, 0.5, 1.0], "index_2": [0.0, 1.0, 4.0, 16.0]},
-          {"load": 0.005, "index_1": [0.0, 1.0], "index_2": [0.0, 1.0, 2.0, 4.0, 16.0]},
-          {"load": 0.05, "index_1": [0.0, 0.25, 1.0], "index_2": [0.0, 4.0, 16.0]}]
+
+
+
+def lines(*pairs):
+    return [{"charge": q, "transitions": list(transitions)} for q, transitions in pairs]
+
+
+# 9 + 9 + 8 points, on 4, 3 and 4 distinct transitions
+SLICES = [{"load": 0.0005, "lines": lines((0.0, [0.01]), (1.0, [0.01, 0.1, 1.5]), (4.0, [0.01, 0.03, 0.1, 1.5]),
+                                          (16.0, [0.01]))},
+          {"load": 0.005, "lines": lines((0.0, [0.01]), (1.0, [0.01]), (2.0, [0.01, 1.5]), (4.0, [0.01, 0.1, 1.5]),
+                                         (16.0, [0.01, 1.5]))},
+          {"load": 0.05, "lines": lines((0.0, [0.01]), (4.0, [0.01, 0.3, 1.5]), (16.0, [0.01, 0.1, 0.3, 1.5]))}]
 SOFT = {"slices": SLICES}
 
 
@@ -32,7 +43,7 @@ def test_good_grid_is_read(tmp_path):
     grid = grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
     assert grid["timing"] == [TIMING["index_1"], TIMING["index_2"]]
-    assert [entry["index_2"] for entry in grid["soft_delay"]] == [entry["index_2"] for entry in SLICES]
+    assert grid["soft_delay"] == SLICES
     assert grid["left_out"] is None
 
 
@@ -52,21 +63,29 @@ def with_slice(number, **change):
     return {"slices": [dict(entry, **change) if k == number else entry for k, entry in enumerate(SLICES)]}
 
 
-def test_unsorted_axis_fails(tmp_path):
-    commit(tmp_path, soft=with_slice(1, index_2=[0.0, 2.0, 1.0, 4.0]))
-    with pytest.raises(grids.GridError, match="not strictly increasing"):
-        grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
+def with_line(number, charge, transitions):
+    changed = [dict(line, transitions=transitions) if line["charge"] == charge else line
+               for line in SLICES[number]["lines"]]
+    return with_slice(number, lines=changed)
 
 
-def test_unsorted_loads_fail(tmp_path):
-    commit(tmp_path, soft=with_slice(2, load=0.004))
-    with pytest.raises(grids.GridError, match="loads are not strictly increasing"):
-        grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
-
-
-def test_text_in_an_axis_fails(tmp_path):
-    commit(tmp_path, soft=with_slice(0, index_2=[0.0, "1.0", 4.0]))
-    with pytest.raises(grids.GridError, match="not a finite number"):
+@pytest.mark.parametrize("soft, match", [
+    (with_slice(1, lines=lines((0.0, [0.01]), (2.0, [0.01]), (1.0, [0.01]))), "charges are not strictly increasing"),
+    (with_line(0, 4.0, [0.01, 0.1, 0.03, 1.5]), "transitions are not strictly increasing"),
+    (with_line(0, 4.0, [0.01, 0.03, "0.1", 1.5]), "not a positive number"),
+    (with_line(0, 4.0, [0.0, 0.03, 0.1, 1.5]), "not a positive number"),
+    (with_line(2, 4.0, [0.01, 0.3, 1.2]), "not over 0.01 to 1.5 ns"),
+    (with_line(2, 4.0, [0.02, 0.3, 1.5]), "not over 0.01 to 1.5 ns"),
+    (with_line(1, 1.0, [1.6]), "outside 0.01 to 1.5 ns"),
+    (with_line(1, 1.0, []), "has no transitions"),
+    (with_slice(1, lines=[]), "has no charge lines"),
+    (with_slice(2, load=0.004), "loads are not strictly increasing"),
+    (with_slice(2, load="0.05"), "has no positive load"),
+    (with_slice(2, lines=lines((0.25, [0.01]), (4.0, [0.01]))), "start at 0"),
+])
+def test_garbled_soft_delay_grid_fails(tmp_path, soft, match):
+    commit(tmp_path, soft=soft)
+    with pytest.raises(grids.GridError, match=match):
         grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
 
@@ -99,33 +118,19 @@ def test_left_out_grid_keeps_its_reason(tmp_path):
     assert grid["soft_delay"] is None and "302" in grid["left_out"]
 
 
-def test_charge_axis_must_start_at_zero(tmp_path):
-    commit(tmp_path, soft=with_slice(2, index_2=[0.25, 1.0, 4.0]))
-    with pytest.raises(grids.GridError, match="start at 0"):
-        grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
-
-
 def test_grid_at_the_cap_passes_and_one_over_fails(tmp_path, monkeypatch):
-    # 12 + 10 + 9 points
     commit(tmp_path)
-    monkeypatch.setattr(grids, "SOFT_CAP", 31)
-    assert grids.slices_size(grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)["soft_delay"]) == 31
+    monkeypatch.setattr(grids, "SOFT_CAPS", {"sequential": 2000, "gate": 26})
+    assert grids.slices_size(grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)["soft_delay"]) == 26
 
-    monkeypatch.setattr(grids, "SOFT_CAP", 30)
-    with pytest.raises(grids.GridError, match="over the cap of 30"):
+    monkeypatch.setattr(grids, "SOFT_CAPS", {"sequential": 2000, "gate": 25})
+    with pytest.raises(grids.GridError, match="over the cap of 25"):
         grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
 
-def test_ramp_ratio_axis_must_run_from_0_to_1(tmp_path):
-    commit(tmp_path, soft=with_slice(1, index_1=[0.0, 0.5, 0.9]))
-    with pytest.raises(grids.GridError, match="from 0 to 1"):
-        grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
-
-
-def test_transitions_of_the_wrong_length_fail(tmp_path):
-    commit(tmp_path, soft=with_slice(0, transitions=[0.1, 0.2]))
-    with pytest.raises(grids.GridError, match="one for each ramp ratio"):
-        grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
+def test_a_gate_has_twice_the_cap_of_a_flop():
+    assert grids.soft_cap("sky130_fd_sc_hd__inv_1") == 4000
+    assert grids.soft_cap("sky130_fd_sc_hd__dfxtp_1") == grids.soft_cap("sky130_fd_sc_hd__dlclkp_2") == 2000
 
 
 def grid_of(slices):
@@ -144,7 +149,7 @@ def test_jobs_are_dealt_to_about_equal_size():
     slices = [dict(entry, load=load) for entry, load in zip(SLICES * 3, [0.0005 * 2 ** k for k in range(9)])]
     sizes = [grids.slices_size(part["slices"]) for part in characterise.parts(grid_of(slices), 3)[1:]]
 
-    assert sum(sizes) == 3 * 31 and max(sizes) - min(sizes) <= 3
+    assert sum(sizes) == 3 * 26 and max(sizes) - min(sizes) <= 2
 
 
 def run_jobs(bench_factory, grid, jobs):
@@ -163,31 +168,26 @@ def test_sliced_edge_equals_the_whole_edge():
     assert whole["soft_delay"]["status"] == "ok"
     assert sliced["soft_delay"] == whole["soft_delay"]
     assert sliced["timing"] == whole["timing"]
-    last = whole["soft_delay"]["slices"][2]
-    assert last["transitions"][-1] == 1.5
-    assert last["values"][-1][2] == pytest.approx(smooth(1.5, 16.0, 0.05))
-
-
-def knee(t, q, c):
-    left = max(0.0, t / 1.2 - (0.02 + 0.5 * t + 4.0 * c))
-    return 0.002 * q * (1 + 10 * c) * (1 + 30 * left)
+    last = whole["soft_delay"]["slices"][2]["lines"][2]
+    assert last["transitions"] == [0.01, 0.1, 0.3, 1.5]
+    assert last["values"][-1] == pytest.approx(smooth(1.5, 16.0, 0.05))
 
 
 def test_sliced_edge_equals_the_refinement_tables():
-    refined = refine.soft_delay(Points(Synthetic(knee)), (0.0005, 0.005, 0.05), (0.0, 1.0, 4.0, 16.0, 64.0))
-    grid = grid_of([{key: entry[key] for key in ("load", "index_1", "index_2", "transitions")}
+    refined, _ = refined_once("moving")
+    grid = grid_of([{"load": entry["load"], "lines": [{key: line[key] for key in ("charge", "transitions")}
+                                                      for line in entry["lines"]]}
                     for entry in refined["slices"]])
-    sliced = run_jobs(lambda: Synthetic(knee), grid, 2)["soft_delay"]
+    sliced = run_jobs(lambda: Synthetic(moving), grid, 2)["soft_delay"]
 
     assert refined["status"] == "ok" and sliced["status"] == "ok"
     for mine, theirs in zip(sliced["slices"], refined["slices"]):
-        assert np.allclose(mine["values"], theirs["values"], rtol=1e-12, atol=0)
-        assert mine["transitions"] == theirs["transitions"]
+        for line, other in zip(mine["lines"], theirs["lines"]):
+            assert line["transitions"] == other["transitions"]
+            assert np.allclose(line["values"], other["values"], rtol=1e-12, atol=0)
 
 
-def test_committed_transitions_are_taken_without_a_solve():
-    solved = run_jobs(lambda: Synthetic(smooth), grid_of(SLICES), 1)["soft_delay"]["slices"]
-    hinted = [dict(entry, transitions=mine["transitions"]) for entry, mine in zip(SLICES, solved)]
+def test_a_part_runs_each_transition_of_a_slice_once_clean_and_once_without_charge():
     counted = []
 
     def bench():
@@ -195,12 +195,11 @@ def test_committed_transitions_are_taken_without_a_solve():
         counted.append(synthetic)
         return synthetic
 
-    again = run_jobs(bench, grid_of(hinted), 1)["soft_delay"]["slices"]
+    run_jobs(bench, grid_of(SLICES), 1)
 
-    assert [entry["transitions"] for entry in again] == [entry["transitions"] for entry in solved]
-    # a clean run at the slowest transition of each load, one at each committed
-    # transition below it, and the struck runs
-    assert counted[1].runs == 3 + (2 + 1 + 2) + (12 + 10 + 9)
+    # 4 + 3 + 4 distinct transitions, each a clean and a reference run, and
+    # 8 + 8 + 7 struck points
+    assert counted[1].runs == 2 * 11 + 23
 
 
 def test_failed_run_on_a_committed_grid_fails_the_table():
@@ -230,8 +229,8 @@ def test_crashed_slice_fails_the_table():
 
 
 def refined_cell(status="ok"):
-    slices = [dict(entry, transitions=[0.05 * (k + 1) for k in range(len(entry["index_1"]))], values=[])
-              for entry in SLICES]
+    slices = [{"load": entry["load"], "lines": [dict(line, values=[0.001] * len(line["transitions"]))
+                                                for line in entry["lines"]]} for entry in SLICES]
     soft = {"status": status, "slices": slices, "rounds": [{"round": 0, "worst": []}],
             "reason": "refinement does not converge"}
     edge = {"timing": {"status": "ok", **TIMING}, "soft_delay": soft, "runs": [{"count": 720, "seconds": 72.0}]}
@@ -248,9 +247,8 @@ def test_grid_is_committed_only_after_playback_passes():
     passed = grids.from_refinement(refined_cell(), verdicts())
     missed = grids.from_refinement(refined_cell(), verdicts("miss"))
 
-    assert passed["A_Y"]["rise"]["soft_delay"]["slices"][1]["index_2"] == SLICES[1]["index_2"]
-    assert "values" not in passed["A_Y"]["rise"]["soft_delay"]["slices"][1]
-    assert passed["A_Y"]["rise"]["refinement"]["runs_per_point"] == round(720 / 31, 2)
+    assert passed["A_Y"]["rise"]["soft_delay"]["slices"] == SLICES
+    assert passed["A_Y"]["rise"]["refinement"]["runs_per_point"] == round(720 / 26, 2)
     assert "soft_delay playback miss" in missed["A_Y"]["rise"]["soft_delay"]["left_out"]
 
 
@@ -289,7 +287,7 @@ def test_reference_points_are_those_of_the_decks_of_the_arc_edge():
 
 
 def test_reference_only_run_keeps_the_raw_points_and_writes_no_table():
-    part = {"part": "reference", "reference_points": [(0.1224745, 0.00343455, 8.0)], "top_transition": 1.5}
+    part = {"part": "reference", "reference_points": [(0.1224745, 0.00343455, 8.0)]}
     points = Points(Synthetic(smooth))
     characterise.run_part(points, part)
     entry = characterise.reference_entry([{**part, "raw": characterise.raw(points), "runs": {"count": points.bench.runs}}])

@@ -11,20 +11,24 @@ def edge_data(offset):
     delay = [[0.02 + offset + 0.1 * i + 2.0 * j for j in index_2] for i in index_1]
     transition = [[0.01 + offset + 0.2 * i + 3.0 * j for j in index_2] for i in index_1]
     window = [[0.03 + offset + 0.3 * t + 4 * c for c in index_2] for t in index_1]
-    # slices of their own axes: the lightest load has a ratio row and a charge more
+    # slices of their own charge lines: the lightest load has a charge more, and
+    # each line its own transitions, one node where it ignores the transition
     slices = []
     for c in index_2:
-        ratios = [0.0, 0.25, 0.5, 1.0] if c == index_2[0] else [0.0, 0.5, 1.0]
         charges = [0.0, 1.0, 4.0, 8.0, 64.0] if c == index_2[0] else [0.0, 1.0, 8.0, 64.0]
-        slices.append({"load": c, "index_1": ratios, "index_2": charges,
-                       "values": [[soft_value(w, q, c, offset) for q in charges] for w in ratios]})
+        lines = []
+        for q in charges:
+            transitions = [0.01] if q in (0.0, 1.0) else ([0.01, 0.1, 1.0] if q < 64 else [0.01, 0.03, 0.3, 1.0])
+            lines.append({"charge": q, "transitions": transitions,
+                          "values": [soft_value(t, q, c, offset) for t in transitions]})
+        slices.append({"load": c, "lines": lines})
     return {"timing": {"status": "ok", "index_1": index_1, "index_2": index_2, "delay": delay,
                        "transition": transition, "window": window},
             "soft_delay": {"status": "ok", "slices": slices}}
 
 
-def soft_value(w, q, c, offset=0.0):
-    return 0.001 * q * (1 + w) * (1 + 100 * c) + offset * q / 64
+def soft_value(t, q, c, offset=0.0):
+    return 0.001 * q * (1 + (t if q > 1 else 0.0)) * (1 + 100 * c) + offset * q / 64
 
 
 def cell_file(tmp_path, name="sky130_fd_sc_hd__inv_1"):
@@ -52,31 +56,34 @@ def test_soft_delay_round_trip(tmp_path):
     for edge in ("rise", "fall"):
         soft = data["arcs"][0][edge]["soft_delay"]
         model = tables["sky130_fd_sc_hd__inv_1", "A", "Y", edge]["soft_delay"]
-        for written, read in zip(soft["slices"], model.table.slices):
+        for written, read in zip(soft["slices"], model.slices):
             assert read.load == pytest.approx(written["load"], rel=1e-6)
-            assert np.allclose(read.ratios, written["index_1"]) and np.allclose(read.charges, written["index_2"])
-            assert np.allclose(read.values, written["values"], rtol=1e-6)
-        assert model.table.value(0.5, 8.0, 0.005) == pytest.approx(soft["slices"][1]["values"][1][2], rel=1e-6)
+            assert np.allclose(read.charges, [line["charge"] for line in written["lines"]])
+            for line, found in zip(written["lines"], read.lines):
+                assert np.allclose(found.transitions, line["transitions"])
+                assert np.allclose(found.values, line["values"], rtol=1e-6)
+        assert model.value(0.1, 8.0, 0.005) == pytest.approx(soft["slices"][1]["lines"][2]["values"][1], rel=1e-6)
         window = tables["sky130_fd_sc_hd__inv_1", "A", "Y", edge]["window"]
         timing = data["arcs"][0][edge]["timing"]
         assert window.value(1.0, 0.05) == pytest.approx(timing["window"][2][2], rel=1e-6)
 
 
-def test_ramp_ratio_from_the_delay_table_by_hand(tmp_path):
-    lib, data = write(tmp_path)
+def test_each_charge_line_is_a_group_of_its_own_transitions(tmp_path):
+    lib, _ = write(tmp_path)
+    text = lib.read_text()
+
+    assert "variable_1 : input_net_transition;" in text
+    # five lines at the lightest load and four at each of the others, on both edges
+    assert text.count("soft_delay_rise (soft_delay_3d)") == 13
+    assert 'index_1 ("0.01, 0.03, 0.3, 1");' in text and 'index_2 ("64");' in text
+
+
+def test_one_node_line_holds_over_the_delay_table_range(tmp_path):
+    lib, _ = write(tmp_path)
     model = lookup.soft_delay_tables(lib)["sky130_fd_sc_hd__inv_1", "A", "Y", "rise"]["soft_delay"]
 
-    # at 0.55 ns and 27.5 fF the delay is 0.02 + 0.1 * 0.55 + 2.0 * 0.0275 = 0.13 ns, since
-    # the table is linear in both axes between its grid points; the ramp lasts 0.55 / 0.6 ns
-    # and has half of that left at the input midpoint, so 0.458333 - 0.13 = 0.328333 ns is
-    # left at the strike; at the slowest transition, 1.0 ns, the delay is 0.175 ns and
-    # 0.833333 - 0.175 = 0.658333 ns is left
-    assert model.ratio(0.55, 0.0275) == pytest.approx(0.328333 / 0.658333, rel=1e-5)
-    assert model.value(0.55, 8.0, 0.0275) == pytest.approx(
-        model.table.value(0.328333 / 0.658333, 8.0, 0.0275), rel=1e-5)
-    # a ramp that has ended before the strike leaves nothing
-    assert model.ratio(0.01, 0.0275) == 0.0
-    assert model.ratio(1.0, 0.0275) == 1.0
+    # the 1 fC lines hold one node at 0.01 ns, and the delay table runs from 0.01 to 1 ns
+    assert model.value(1.0, 1.0, 0.005) == model.value(0.01, 1.0, 0.005) == pytest.approx(soft_value(0.01, 1.0, 0.005))
 
 
 def test_transition_beyond_the_delay_table_is_out_of_range(tmp_path):
@@ -87,13 +94,23 @@ def test_transition_beyond_the_delay_table_is_out_of_range(tmp_path):
         model.value(1.2, 8.0, 0.005)
     with pytest.raises(table.OutOfRange):
         model.value(0.005, 8.0, 0.005)
+    with pytest.raises(table.OutOfRange):
+        model.value(1.2, 1.0, 0.005)
 
 
-def test_asymmetric_trip_points_fail(tmp_path):
+def test_line_that_stops_short_of_the_delay_table_range_fails(tmp_path):
     lib, _ = write(tmp_path)
-    lib.write_text(lib.read_text().replace("slew_lower_threshold_pct_fall : 20;", "slew_lower_threshold_pct_fall : 10;"))
+    lib.write_text(lib.read_text().replace('index_1 ("0.01, 0.03, 0.3, 1");', 'index_1 ("0.01, 0.03, 0.3, 0.9");', 1))
 
-    with pytest.raises(lookup.LibertyError, match="differs between rise and fall"):
+    with pytest.raises(lookup.LibertyError, match="not over the transition range"):
+        lookup.soft_delay_tables(lib)
+
+
+def test_line_with_two_charges_fails(tmp_path):
+    lib, _ = write(tmp_path)
+    lib.write_text(lib.read_text().replace('index_2 ("64");', 'index_2 ("64, 128");', 1))
+
+    with pytest.raises(lookup.LibertyError, match="charge line"):
         lookup.soft_delay_tables(lib)
 
 
@@ -102,6 +119,7 @@ def test_rise_and_fall_kept_apart(tmp_path):
     tables = lookup.soft_delay_tables(lib)
     rise = tables["sky130_fd_sc_hd__inv_1", "A", "Y", "rise"]["soft_delay"].value(1.0, 64.0, 0.05)
     fall = tables["sky130_fd_sc_hd__inv_1", "A", "Y", "fall"]["soft_delay"].value(1.0, 64.0, 0.05)
+
 
     assert fall - rise == pytest.approx(0.001, rel=1e-4)
 

@@ -30,10 +30,10 @@ def test_worst_of_nothing_is_none():
 
 def tables():
     index_1, index_2, index_3 = [0.02, 0.1, 0.6], [0.0, 1.0, 8.0, 64.0], [0.0005, 0.005, 0.05]
-    values = np.array([[[0.002 * q * (1 + t) * (1 + 10 * c) for c in index_3] for q in index_2]
-                       for t in index_1])
+    slices = [table.Slice(c, [table.Line(q, index_1, [0.002 * q * (1 + t) * (1 + 10 * c) for t in index_1])
+                              for q in index_2], (index_1[0], index_1[-1])) for c in index_3]
     window = np.array([[0.02 + 0.4 * t + 7 * c for c in index_3] for t in index_1])
-    return {("cell", "A", "Y", "rise"): {"soft_delay": table.Table3(index_1, index_2, index_3, values),
+    return {("cell", "A", "Y", "rise"): {"soft_delay": table.SlicedTable(slices),
                                         "window": table.Table2(index_1, index_3, window)}}
 
 
@@ -111,3 +111,5 @@ def test_drawn_points_cover_the_first_and_last_intervals_and_stay_off_the_grid()
     assert first and all(0.01 < p["transition"] < 0.0230506 and 0.05 < p["charge"] < 0.25 and
                          0.0005 < p["load"] < 0.00133517 for p in first)
     assert all(p["charge"] not in (0.25, 0.5, 1, 2, 4, 8, 16, 32, 64, 128) for p in points)
+    fastest = [p for p in points if p["where"] == "fastest transition"]
+    assert len(fastest) == 4 and all(0.01 < p["transition"] < 0.03 for p in fastest)

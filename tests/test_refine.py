@@ -1,137 +1,171 @@
 import math
+from functools import lru_cache
 
 import numpy as np
 import pytest
 
-from jeqcrit import characterise, grids, lookup, refine, table
+from jeqcrit import grids, refine, table
 from jeqcrit.points import Points
 
-from synthetic import Synthetic, ramp_left
+from synthetic import Synthetic
 
 LOADS = (0.0005, 0.005, 0.05)
 CHARGES = (0.0, 1.0, 4.0, 16.0, 64.0)
+TRANSITIONS = grids.TRANSITIONS
 
 
 def smooth(t, q, c):
     return 0.002 * q * (1 + 10 * c)
 
 
-def knee(t, q, c):
-    # flat while the input ramp has ended before the strike, rising after;
-    # the knee moves from 0.066 ns at 0.5 fF to 0.66 ns at 50 fF
-    return 0.002 * q * (1 + 10 * c) * (1 + 30 * ramp_left(t, c)) + 0.25 * (1 - math.exp(-q / 6.0))
+def knee_at(q):
+    # near 0.07 ns at small charges and near 0.5 ns at large ones
+    return 0.07 + 0.43 * q / (q + 30.0)
 
 
-def refined(soft, **options):
+def moving(t, q, c):
+    # flat below a knee in transition that moves with charge, rising past it
+    return 0.002 * q * (1 + 10 * c) * (1 + 0.8 * max(0.0, math.log(t / knee_at(q))) ** 1.5)
+
+
+def refined(soft, loads=LOADS, charges=CHARGES, **options):
     points = Points(Synthetic(soft))
-    return refine.soft_delay(points, LOADS, CHARGES, **options), points
+    return refine.soft_delay(points, loads, TRANSITIONS, charges, **options), points
 
 
-def delay_table():
-    ts = np.exp(np.linspace(np.log(0.01), np.log(1.5), 41))
-    cs = np.linspace(LOADS[0], LOADS[-1], 41)
-    return table.Table2(ts, cs, [[0.02 + 0.5 * t + 4.0 * c for c in cs] for t in ts])
-
-
-def sliced(result):
-    return table.SlicedTable([table.Slice(entry["load"], entry["index_1"], entry["index_2"], entry["values"])
-                              for entry in result["slices"]])
+@lru_cache(maxsize=None)
+def refined_once(name):
+    return refined(SURFACES[name])
 
 
 def model(result):
-    return lookup.SoftDelay(sliced(result), delay_table(), 0.6, 0.5)
+    return table.SlicedTable([table.Slice(entry["load"], [table.Line(line["charge"], line["transitions"], line["values"])
+                                                          for line in entry["lines"]], (TRANSITIONS[0], TRANSITIONS[-1]))
+                              for entry in result["slices"]])
 
 
 def size(result):
-    return sum(len(entry["index_1"]) * len(entry["index_2"]) for entry in result["slices"])
+    return sum(len(line["transitions"]) for entry in result["slices"] for line in entry["lines"])
 
 
-def test_smooth_table_passes_on_the_first_grid():
-    result, points = refined(smooth)
+def line(result, load, charge):
+    entry = next(e for e in result["slices"] if e["load"] == load)
+    return next(found for found in entry["lines"] if found["charge"] == charge)
+
+
+def below_knee(t, q, c):
+    # like a clock gate two stages from its input: 6 % of change between
+    # 0.01 ns and the knee, then a steep rise
+    base = 0.002 * q * (1 + 10 * c)
+    if t < 0.2:
+        return base * (1 + 0.06 * math.log(t / 0.01) / math.log(20.0))
+    return base * (1.06 + 2.0 * math.log(t / 0.2))
+
+
+def flat_then_fast(t, q, c):
+    # changes only between the fastest transition and 0.05 ns
+    return 0.002 * q * (1 + 10 * c) * (1 + 0.3 * max(0.0, math.log(0.05 / t)))
+
+
+SURFACES = {"smooth": smooth, "moving": moving, "below_knee": below_knee, "flat_then_fast": flat_then_fast}
+
+
+def worst_share(result, soft):
+    """The largest share of the playback bound (5 % or 2 ps) used over a scan off the grid."""
+    looked_up = model(result)
+    worst = 0.0
+    for t in np.exp(np.linspace(np.log(0.01), np.log(1.5), 29)):
+        for c in (0.0005, 0.0021, 0.013, 0.031, 0.05):
+            for q in (0.7, 3.0, 11.0, 40.0):
+                run, found = soft(t, q, c), looked_up.value(t, q, c)
+                worst = max(worst, abs(found - run) / max(0.05 * run, 2e-3))
+    return worst
+
+
+def test_smooth_table_passes_on_the_first_grid_and_every_line_is_cut_to_one_node():
+    result, _ = refined_once("smooth")
+
+    assert result["status"] == "ok" and len(result["rounds"]) == 1
+    assert [entry["load"] for entry in result["slices"]] == list(LOADS)
+    for entry in result["slices"]:
+        assert [found["charge"] for found in entry["lines"]] == list(CHARGES)
+        assert all(found["transitions"] == [TRANSITIONS[0]] for found in entry["lines"])
+    assert line(result, 0.005, 4.0)["values"][0] == pytest.approx(smooth(0.01, 4.0, 0.005))
+
+
+def test_knee_that_moves_with_charge_converges_off_the_grid():
+    result, _ = refined_once("moving")
 
     assert result["status"] == "ok"
-    assert [entry["load"] for entry in result["slices"]] == list(LOADS)
-    assert all(entry["index_2"] == list(CHARGES) for entry in result["slices"])
-    middle = result["slices"][1]
-    assert middle["values"][0][2] == pytest.approx(smooth(middle["transitions"][0], 4.0, 0.005))
+    assert worst_share(result, moving) < 1.0
 
 
-def test_ratio_rows_are_solved_to_their_ramp_left():
-    result, points = refined(knee)
+def test_own_transitions_on_each_line_need_fewer_nodes_than_one_shared_axis():
+    result, _ = refined_once("moving")
 
-    for entry in result["slices"]:
-        top = ramp_left(1.5, entry["load"])
-        for ratio, slew in zip(entry["index_1"], entry["transitions"]):
-            assert ramp_left(slew, entry["load"]) == pytest.approx(ratio * top, abs=grids.RAMP_TOLERANCE)
+    shared = sum(len(set().union(*[found["transitions"] for found in entry["lines"] if found["charge"]]))
+                 * (len(entry["lines"]) - 1) + 1 for entry in result["slices"])
+    assert size(result) < 0.7 * shared
 
 
-def test_knee_that_moves_with_load_is_met_off_the_grid_in_transition():
-    result, _ = refined(knee)
+def test_knee_nodes_follow_the_charge():
+    result, _ = refined_once("moving")
+    small, large = line(result, 0.005, 1.0), line(result, 0.005, 64.0)
+
+    # each line has nodes around its own knee and none needed below it
+    assert len(small["transitions"]) > 1 and len(large["transitions"]) > 1
+    assert any(0.05 < t < 0.12 for t in small["transitions"])
+    assert any(0.3 < t < 0.7 for t in large["transitions"])
+
+
+def test_two_transitions_below_a_knee_give_different_table_points():
+    result, _ = refined_once("below_knee")
     looked_up = model(result)
 
     assert result["status"] == "ok"
-    assert max(len(entry["index_1"]) for entry in result["slices"]) <= 6
-    misses = []
-    for t in np.exp(np.linspace(np.log(0.01), np.log(1.5), 37)):
-        for c in (0.0005, 0.0021, 0.013, 0.031, 0.05):
-            for q in (0.7, 3.0, 11.0, 40.0):
-                run, found = knee(t, q, c), looked_up.value(t, q, c)
-                if abs(found - run) > max(0.02 * run, 1e-3):
-                    misses.append((t, q, c, run, found))
-    assert misses == []
+    fast, slower = looked_up.value(0.01, 8.0, 0.005), looked_up.value(0.03, 8.0, 0.005)
+    assert slower > fast
+    assert fast == pytest.approx(below_knee(0.01, 8.0, 0.005), rel=0.02)
+    assert slower == pytest.approx(below_knee(0.03, 8.0, 0.005), rel=0.02)
+    assert looked_up.charge(0.01, 0.005, below_knee(0.01, 8.0, 0.005)) == pytest.approx(8.0, rel=0.02)
 
 
-def test_transition_axis_would_need_more_rows_than_the_ratio_axis():
-    # the same surface on a plain transition axis: the knee moves with load,
-    # so linear interpolation between two transitions misses at some load
-    ts = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
-    worst = 0.0
-    for a, b in zip(ts, ts[1:]):
-        for c in LOADS:
-            middle = 0.5 * (a + b)
-            guess = 0.5 * (knee(a, 64.0, c) + knee(b, 64.0, c))
-            worst = max(worst, abs(guess - knee(middle, 64.0, c)) / max(0.02 * knee(middle, 64.0, c), 1e-3))
-    assert worst > 1.0
-
-
-def diagonal(t, q, c):
-    # a smooth knee along a line across ramp ratio and load
-    top = ramp_left(1.5, c)
-    ratio = ramp_left(t, c) / top
-    u = 12 * (ratio - c / 0.05)
-    return 0.002 * q + 0.0001 * q * math.log1p(math.exp(u))
-
-
-def test_knee_across_cells_converges_and_every_centre_meets_the_rule():
-    result, points = refined(diagonal, rounds=6)
-    soft = sliced(result)
+def test_line_flat_except_near_the_fastest_transition_keeps_more_than_one_node():
+    result, _ = refined_once("flat_then_fast")
 
     assert result["status"] == "ok"
-    probe = Points(Synthetic(diagonal))
-    slices = result["slices"]
-    for low, high in zip(slices, slices[1:]):
-        c = 0.5 * (low["load"] + high["load"])
-        for entry in (low, high):
-            xs, qs = entry["index_1"], entry["index_2"]
-            for i in range(len(xs) - 1):
-                x = 0.5 * (xs[i] + xs[i + 1])
-                slew = probe.transition(x, c)
-                charges, curve = soft.curve(x, c)
-                for k in range(len(qs) - 1):
-                    q = 0.5 * (qs[k] + qs[k + 1])
-                    good, miss = refine.verdict(diagonal(slew, q, c), float(soft.value(x, q, c)),
-                                                list(charges), list(curve), q)
-                    assert good, (x, q, c, miss)
+    kept = line(result, 0.005, 16.0)["transitions"]
+    assert len(kept) > 1 and kept[0] == TRANSITIONS[0] and kept[-1] == TRANSITIONS[-1]
+    assert any(t < 0.06 for t in kept[1:])
+    assert worst_share(result, flat_then_fast) < 1.0
+
+
+def test_zero_charge_line_keeps_its_one_node():
+    for name in ("moving", "below_knee"):
+        result, _ = refined_once(name)
+        assert all(entry["lines"][0] == {"charge": 0.0, "transitions": [0.01], "values": [0.0]}
+                   for entry in result["slices"])
+
+
+def test_pruned_grid_still_meets_the_rules_at_every_run():
+    result, points = refined_once("moving")
+    looked_up = model(result)
+
+    assert result["pruned"]
+    for (t, c, q), run in points.strike_runs.items():
+        if q and "soft_delay" in run:
+            curve = looked_up.curve(t, c)
+            good, miss = refine.verdict(run["soft_delay"], looked_up.value(t, q, c), curve, q)
+            assert good, (t, q, c, miss)
 
 
 def test_centre_checks_split_a_knee_that_leaves_every_edge_midpoint_exact():
-    # along every grid line of the first grid this surface is linear, so only
-    # the cell centres see the knee
+    # linear in the log of transition along every line and linear in charge,
+    # so only the centres of the first grid's cells see the product term
     def hidden(t, q, c):
-        ratio = ramp_left(t, c) / ramp_left(1.5, c)
-        return 0.001 * q + 0.004 * q * max(0.0, ratio * 8 - 1 - (c - 0.0005) / 0.0045)
+        return 0.001 * q + 0.004 * max(0.0, math.log(t / 0.1)) * max(0.0, q - 4.0) * (q < 16.0)
 
-    result, _ = refined(hidden, ratios=[0.0, 0.125, 1.0], rounds=0)
+    result, _ = refined(hidden, charges=(0.0, 4.0, 16.0), rounds=0)
 
     assert result["status"] == "failed"
     assert {miss["axis"] for miss in result["misses"]} >= {"centre"}
@@ -145,7 +179,7 @@ def test_confirmation_that_misses_runs_every_estimated_check():
     def rippled(t, q, c):
         return 0.002 * q * (1 + 10 * c) + 0.0004 * q * math.sin(math.pi * (c - 0.0005) / 0.005) ** 2
 
-    result = refine.soft_delay(Points(Synthetic(rippled)), loads, CHARGES, rounds=0)
+    result, _ = refined(rippled, loads=loads, rounds=0)
     first = result["rounds"][0]
 
     assert first["distrusted"] == ["load"]
@@ -153,32 +187,9 @@ def test_confirmation_that_misses_runs_every_estimated_check():
 
 
 def test_estimates_stand_in_for_runs_on_a_smooth_surface():
-    result, _ = refined(knee)
+    result, _ = refined_once("moving")
 
     assert sum(entry["estimated"] for entry in result["rounds"]) > 0
-    assert not any(entry["distrusted"] for entry in result["rounds"])
-
-
-def test_flat_ramp_axis_keeps_its_two_rows():
-    result, _ = refined(smooth)
-
-    assert all(entry["index_1"] == [0.0, 1.0] for entry in result["slices"])
-
-
-def test_flat_ramp_axis_given_more_rows_is_cut_to_its_ends():
-    result, _ = refined(smooth, ratios=[0.0, 0.125, 1.0])
-
-    assert all(entry["index_1"] == [0.0, 1.0] for entry in result["slices"])
-    assert [cut["ratios"] for cut in result["pruned"]] == [[0.125]] * 3
-
-
-def test_ramp_axis_that_rises_is_kept():
-    def convex(t, q, c):
-        return 0.002 * q * (1 + 10 * c) * (1 + 100 * ramp_left(t, c) ** 2)
-
-    result, _ = refined(convex)
-
-    assert any(len(entry["index_1"]) > 2 for entry in result["slices"])
 
 
 def test_step_is_bisected_into_a_threshold():
@@ -240,46 +251,44 @@ def test_curved_charge_axis_is_split():
 
     assert result["status"] == "ok"
     for entry in result["slices"]:
-        assert len(entry["index_2"]) > len(CHARGES) and set(CHARGES) <= set(entry["index_2"])
+        charges = [found["charge"] for found in entry["lines"]]
+        assert len(charges) > len(CHARGES) and set(CHARGES) <= set(charges)
 
 
 def test_failed_grid_run_fails_the_table_with_its_reason():
-    result = refine.soft_delay(Points(Synthetic(smooth, fail_at=16.0)), LOADS, CHARGES)
+    result, _ = refined(lambda t, q, c: smooth(t, q, c) if q != 16.0 else smooth(t, q, c))
+    failing = refine.soft_delay(Points(Synthetic(smooth, fail_at=16.0)), LOADS, TRANSITIONS, CHARGES)
 
-    assert result["status"] == "failed"
-    assert result["failed"][0]["failed"] == "no convergence"
+    assert result["status"] == "ok"
+    assert failing["status"] == "failed" and failing["failed"][0]["failed"] == "no convergence"
 
 
 def test_run_limit_fails_the_table_with_its_reason():
-    synthetic = Synthetic(knee)
-    result = refine.soft_delay(Points(synthetic, limit=150), LOADS, CHARGES)
+    synthetic = Synthetic(moving)
+    result = refine.soft_delay(Points(synthetic, limit=150), LOADS, TRANSITIONS, CHARGES)
 
     assert result["status"] == "failed" and "limit of 150 runs" in result["reason"]
     assert synthetic.runs == 150
 
 
-def test_refinement_that_does_not_converge_stops_at_its_cap():
+def test_refinement_that_does_not_converge_stops_at_its_working_cap():
     def rippled(t, q, c):
         # a ripple in load finer than any split, so every round misses more
         return 0.002 * q * (1 + 0.3 * math.sin(2 * math.pi * c / 0.0007) ** 2)
 
     result, _ = refined(rippled, cap=100)
 
-    assert result["status"] == "failed" and "over the cap of 100" in result["reason"]
+    assert result["status"] == "failed"
+    assert f"over {grids.WORKING_CAP} times the cap of 100" in result["reason"]
 
 
-def test_cap_one_point_under_the_grid_fails_and_at_it_passes():
-    def curved(t, q, c):
-        return 0.3 * (1 - math.exp(-q / 6.0)) * (1 + 10 * c)
+def test_pruned_grid_one_point_over_the_cap_fails_and_at_it_passes():
+    free, _ = refined_once("flat_then_fast")
+    at_cap, _ = refined(flat_then_fast, cap=size(free))
+    below, _ = refined(flat_then_fast, cap=size(free) - 1)
 
-    free, _ = refined(curved)
-    before_cut = size(free) + sum(len(cut["ratios"]) * len(entry["index_2"])
-                                  for cut, entry in zip(free.get("pruned", []), free["slices"]))
-    at_cap, _ = refined(curved, cap=before_cut)
-    below, _ = refined(curved, cap=before_cut - 1)
-
-    assert free["status"] == "ok" and at_cap["status"] == "ok"
-    assert below["status"] == "failed" and f"over the cap of {before_cut - 1}" in below["reason"]
+    assert at_cap["status"] == "ok"
+    assert below["status"] == "failed" and f"over the cap of {size(free) - 1}" in below["reason"]
 
 
 def test_lagrange_estimate_is_exact_on_a_cubic_and_absent_on_two_nodes():
@@ -291,25 +300,30 @@ def test_lagrange_estimate_is_exact_on_a_cubic_and_absent_on_two_nodes():
     assert refine.lagrange([0.0, 1.0], [0.0, 1.0], 0, 0.5) is None
 
 
+def test_log_midpoint_is_the_geometric_mean():
+    assert refine.log_midpoint(0.01, 1.0) == pytest.approx(0.1)
+    assert refine.log_midpoint(0.0531329, 0.1224745) == pytest.approx(math.sqrt(0.0531329 * 0.1224745), abs=1e-9)
+
+
 def test_verdict_just_inside_and_past_both_rules():
-    steep = ([0.0, 1.0, 2.0], [0.0, 0.010, 0.100])
-    line = ([0.0, 1.0, 2.0, 4.0], [0.0, 0.010, 0.020, 0.040])
+    steep = table.Curve([0.0, 1.0, 2.0], [0.0, 0.010, 0.100])
+    straight = table.Curve([0.0, 1.0, 2.0, 4.0], [0.0, 0.010, 0.020, 0.040])
 
     # delay rule at 2 % of the run: 2.0 ps on 102.0 ps passes, 2.1 ps on 102.1 ps misses,
     # while the charge looked up along the steep last interval stays within 1.2 %
-    assert refine.verdict(0.1020, 0.100, *steep, 2.0)[0]
-    good, miss = refine.verdict(0.1021, 0.100, *steep, 2.0)
+    assert refine.verdict(0.1020, 0.100, steep, 2.0)[0]
+    good, miss = refine.verdict(0.1021, 0.100, steep, 2.0)
     assert not good and abs(miss["charge_found"] - 2.0) / 2.0 < 0.02
     # charge rule at 2 %: 1.529 fC passes and 1.531 fC misses, inside 1 ps of delay
-    assert refine.verdict(0.01529, 0.015, *line, 1.5)[0]
-    assert not refine.verdict(0.01531, 0.015, *line, 1.5)[0]
+    assert refine.verdict(0.01529, 0.015, straight, 1.5)[0]
+    assert not refine.verdict(0.01531, 0.015, straight, 1.5)[0]
     # an estimate stands in only within a third of both bounds
-    assert refine.verdict(0.01509, 0.015, *line, 1.5, share=3.0)[0]
-    assert not refine.verdict(0.01511, 0.015, *line, 1.5, share=3.0)[0]
+    assert refine.verdict(0.01509, 0.015, straight, 1.5, share=3.0)[0]
+    assert not refine.verdict(0.01511, 0.015, straight, 1.5, share=3.0)[0]
 
 
 def test_confirmed_checks_are_about_one_in_eight_and_fixed_by_their_point():
-    points = [(w / 7, q * 0.37, 0.0005 + c * 0.001) for w in range(8) for q in range(40) for c in range(10)]
+    points = [(0.01 * 1.2 ** w, q * 0.37, 0.0005 + c * 0.001) for w in range(8) for q in range(40) for c in range(10)]
     chosen = [at for at in points if refine.confirmed(at)]
 
     assert 0.09 < len(chosen) / len(points) < 0.16

@@ -10,8 +10,7 @@ ${drivers}
 xdut ${ports} ${cell}
 cload ${pin} vgnd 1f
 ${nodesets}
-* filter, driven by a copy of the struck node so that cload is the whole load
-ecopy fin vgnd ${pin} vgnd 1
+${filter_drive}
 xfilter1 fin vgnd vgnd vpwr vpwr filter1 sky130_fd_sc_hd__inv_1
 xfilter2 filter1 vgnd vgnd vpwr vpwr filter2 sky130_fd_sc_hd__inv_1
 * strike, one source for each edge
