@@ -287,13 +287,20 @@ def _load_checks(grid, model, low, high):
 
 
 def _share(grid, model, check):
-    """How much of its bound a check uses, from its run or its estimate."""
+    """How much of its bounds a check uses, from its run or its estimate: the
+    larger share of the delay rule and the charge rule. At small charges the
+    delay rule's 1 ps floor says nothing, and only the charge rule tells
+    along which axis a cell misses."""
     t, q, c = check["at"]
     value = grid.run(t, q, c).get("soft_delay") if grid.ran(t, q, c) else check["estimate"]
     if value is None:
         return None
     guess = float(model.value(t, q, c))
-    return abs(value - guess) / max(grids.MIDPOINT_PCT / 100 * abs(value), grids.MIDPOINT_PS * 1e-3)
+    share = abs(value - guess) / max(grids.MIDPOINT_PCT / 100 * abs(value), grids.MIDPOINT_PS * 1e-3)
+    found, _ = charge_error(check["curve"], value, q)
+    if found is None:
+        return max(share, UNREAD_SHARE)
+    return max(share, abs(found - q) / (grids.CHARGE_PCT / 100 * q))
 
 
 def _nodes_missing(grid, loads, corners):
@@ -360,6 +367,8 @@ def _load_split(grid, check):
 # an edge check that uses less than this share of its bound says nothing of
 # where a centre's miss comes from
 EDGE_SIGNAL = 0.01
+# the share of a check whose charge can't be looked up at all
+UNREAD_SHARE = 10.0
 
 
 def _bracket(axis, value):

@@ -328,3 +328,16 @@ def test_confirmed_checks_are_about_one_in_eight_and_fixed_by_their_point():
 
     assert 0.09 < len(chosen) / len(points) < 0.16
     assert chosen == [at for at in reversed(points) if refine.confirmed(at)][::-1]
+
+
+def test_miss_along_transition_at_small_charges_splits_transition_not_charge():
+    # linear in charge, so the cubic in charge is exact, with a wave along
+    # transition worth a few percent of a value far below the 1 ps floor
+    def small(t, q, c):
+        return 0.0004 * q * (1 + 10 * c) * (1 + 0.3 * math.sin(2.5 * math.log(t / 0.01)))
+
+    result, _ = refined(small, loads=(0.0005, 0.005), charges=(0.0, 0.25, 1.0))
+
+    assert result["status"] == "ok"
+    assert all([line["charge"] for line in entry["lines"]] == [0.0, 0.25, 1.0] for entry in result["slices"])
+    assert max(len(line["transitions"]) for entry in result["slices"] for line in entry["lines"]) > 7
