@@ -4,8 +4,9 @@ Design review
 
 The table holds the findings of the design review of the first release (DR1
 to DR12), of the review of the committed grids and the table layout (DR13 to
-DR18), of the review of the transition layout (DR19 to DR22), of a second review of the jeqcrit architecture (R1 to R6), and of
-the characterisation runs (M1 to M8). Each
+DR18), of the review of the transition layout (DR19 to DR22), of a second
+review of the jeqcrit architecture (R1 to R6), and of the characterisation
+runs (M1 to M10). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
 rows of signoff/pending, where the parts not built yet are listed.
@@ -441,21 +442,59 @@ rows of signoff/pending, where the parts not built yet are listed.
      - tests/test_session.py: a session holds one transient plot after
        five runs.
    * - M8
-     - On inv_1 the refinement of the slices does not converge inside the cap
-       of 2,000 points. Past the ridge soft delay is nearly flat in charge
-       (about 0.55 ps for each fC at 64 fC and 8 fF), so the charge rule asks
-       for about 1 ps of accuracy along the ramp ratio, where soft delay at
-       64 fC and 8 fF dips from 282 to 273 ps and climbs to 358 ps. In run
-       ``grids`` the rise edge reached 32 slices and 2,469 points after two
-       rounds with 954 of 3,819 checks missing, and in a trial beside the
-       project it reached 4,262 points after four rounds with 1,561 of
-       15,942 still missing.
+     - On inv_1 the soft-delay refinement does not fit the cap of a gate's
+       grid. Past the clamp soft delay is nearly flat in charge at slow
+       transitions, so the charge rule asks for well under 1 ps of accuracy
+       along transition, charge and load at once, and along load the clamp
+       line crosses the charge axis at every load up to about 50 fF. The
+       last misses of run ``grids`` lie there (1.35 ns, 122 fC, 41.3 fF on
+       the fall edge). In run
+       ``grids`` on the transition layout the fall edge stopped after six
+       rounds at 43 slices and 8,196 points with 5 of 38,315 checks missing,
+       and cutting its flat nodes would leave 4,903 points; the rise edge
+       stopped at 47 slices and 11,283 points with 23 of 53,093 missing. Each
+       line held about nine transitions (900 lines of the fall edge), so the
+       size comes from the count of slices and charge lines, not from the
+       transition axis.
      - high
      - None yet. Both inv_1 soft-delay tables are left out and listed with
-       these figures. A grid that converges would hold several thousand
-       points an edge, more than CI can run for a gate; a higher-order
-       interpolation along the ramp ratio, whose curves over charge stay
-       monotone, is the candidate.
+       these figures, and nand2_1 and nor2_1 wait on the same cause. The
+       transition layout fixed the earlier divergence along the ramp ratio
+       (DR20), and the refinement now reaches its last round with a handful
+       of checks missing; what is left is the size of the grid against the
+       cap of 4,000 points and the CI time that goes with it.
      - ``make grids`` on inv_1, whose committed grid gives the reason and
        figures.
+   * - M9
+     - The load of a soft-delay table is lumped, while a real inverter input
+       is not its average capacitance. Decks with the filter on the struck
+       node, with 2.423 fF of filter input added to the load, missed the
+       tables of run ci (25cd5c6) at light loads: dlxtp_1 GATE to Q rise by
+       -2.76 ps in soft delay and -5.22 % in window at 0.086 ns, 6.23 fC and
+       0.53 fF added, and by +9.06 % in looked-up charge at 0.022 ns,
+       0.30 fC and 0.60 fF added; dlxtp_1 D to Q rise by -5.25 % in window
+       and +6.07 % in charge at 0.284 ns, 4.69 fC and 0.74 fF added; dfxtp_1
+       CLK to Q rise by -5.25 % in window at 0.087 ns and 0.79 fF added.
+     - medium
+     - None yet. The points are committed as cases against a real gate load
+       (tests/cases/real_load_tt_025C_1v80.json), run on the bench with the
+       filter's first inverter on the node, and each miss stands as a
+       jeqcrit:real_load row with its figures until a bench or a lookup that
+       accounts for a real fanout passes it. The path decks will measure the
+       same effect on whole paths.
+     - The gate, which judges the cases on every written Liberty.
+   * - M10
+     - Proving that a line of a flop does not depend on the transition costs
+       runs: every line starts with the kit's seven transitions, and its
+       transition, charge, load and centre checks run at all of them before
+       the line is cut to one node. In run ``grids`` the refinement took 28
+       to 31 runs for each final point of dfxtp_1 and dlxtp_1 and 9 to 14
+       for dlclkp_2, against the 4 for each point that the plan's budget
+       names for ``make grids``.
+     - low
+     - None yet. The cost falls on ``make grids`` only, once for each
+       library build (91 minutes for the sample on 7 jobs in run
+       ``grids``); CI runs the cut grids, which hold half the points of the
+       ratio-axis grids.
+     - The refinement's run counts in the committed grids.
 

@@ -474,21 +474,22 @@ table (0.01 to 1.5 ns). Every transition is its own point of the table.
 Soft delay climbs steeply with charge near the charge that clamps the node
 at the opposite rail, about 2.5 V times the load, and that charge sweeps the
 whole charge axis from the lightest to the heaviest load, so each slice
-places its charges near its own steep part. Soft delay hardly depends on
-the input transition while the input ramp has ended before the output
-crosses Vdd/2, and rises past that knee. The knee moves with charge: on
-inv_1 it lies near 0.07 ns at small charges and near 0.55 ns past the
-clamp, where soft delay first dips by about 3 % and then climbs (282.1 ps
-up to 0.2 ns, 273.1 ps at 0.55 ns and 357.6 ps at 1.5 ns at 8 fF and
-64 fC). One transition axis shared by every charge of a slice needs nodes
-near every charge's knee on every line, and in scans of inv_1 at tt it
-needed 300 to 650 points a slice at light loads, against 160 to 185 with a
-transition axis of its own for each charge line. A first layout that
-indexed the table by the share of the input ramp left at the strike put
-every transition whose ramp ended before the strike on one grid line. On
-dlclkp_2 GCLK fall, two stages from CLK, soft delay at small charges still
-changes by 5 to 7 % below the knee, and the charge looked up from a run
-missed by up to 7 % there.
+places its charges near its own steep part. Soft delay hardly depends on the
+input transition while the input ramp has ended before the output crosses
+Vdd/2, and rises past that knee. The knee moves with charge. In the review
+scans of inv_1 at tt (41 transitions by 21 charges a slice, on the project's
+bench, against the tables of run ci on 25cd5c6) it lies near 0.07 ns at
+small charges and near 0.55 ns past the clamp, where soft delay first dips
+by about 3 % and then climbs (282.1 ps up to 0.2 ns, 273.1 ps at 0.55 ns and
+357.6 ps at 1.5 ns at 8 fF and 64 fC). One transition axis shared by every
+charge of a slice needs nodes near every charge's knee on every line, and in
+the same scans it needed 300 to 650 points a slice at light loads, against
+160 to 185 with a transition axis of its own for each charge line. A first
+layout that indexed the table by the share of the input ramp left at the
+strike put every transition whose ramp ended before the strike on one grid
+line. On dlclkp_2 GCLK fall, two stages from CLK, soft delay at small
+charges still changes by 5 to 7 % below the knee, and in the same scans the
+charge looked up from a run missed by up to 6.96 % there.
 
 A line whose soft delay does not depend on the transition keeps one node,
 at the fastest transition, where a run is shortest, and that value holds
@@ -512,7 +513,11 @@ zero-charge line, which is the reference run.
 
 The inverse, the charge that gives a soft delay at a transition and load,
 is solved on the same curve over charge, so the refinement, the lookup and
-the inverse use one interpolant.
+the inverse use one interpolant. It is the smallest charge at which the
+curve reaches the soft delay. Each piece of the monotone cubic lies between
+the values at its two ends, so where two charge lines cross between their
+nodes and the curve dips, the first crossing is still found in the first
+interval whose upper end reaches the soft delay.
 
 Soft-delay refinement
 ---------------------

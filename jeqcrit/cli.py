@@ -529,6 +529,7 @@ def real_load_problems(corner, rows, cases=None):
         if "figures" in verdict:
             figure = ", ".join(f"{f['figure']} {100 * f['error'] / f['run']:+.2f}%"
                                + (f" ({f['error'] * 1e3:+.2f} ps)" if f["figure"] != "charge" else "")
+                               + (" over its bound" if abs(f["error"]) > f["allowed"] else "")
                                for f in verdict["figures"])
         print(f"REAL LOAD {verdict['status']} {key}: {figure}")
         problems += _listed_case(key, verdict["status"], figure, listed)

@@ -34,10 +34,6 @@ def cross(time, wave, level, rising, which="first", after=None):
     return float(at[0] if which == "first" else at[-1])
 
 
-def settles(wave, target, vdd, share=0.05):
-    return abs(float(wave[-1]) - target) <= share * vdd
-
-
 def edge(time, wave, vdd, rising, which="first", after=None):
     """Mid, slew (20 to 80) and window points of one output edge."""
     low, mid, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd

@@ -264,5 +264,3 @@ class Session:
             raise RunFailed(f"vector {name} is empty")
         return np.ctypeslib.as_array(info.contents.v_realdata, shape=(length,)).copy()
 
-    def destroy_plots(self):
-        self._lib.ngSpice_Command(b"destroy all")

@@ -16,10 +16,10 @@ names the Liberty file:
     python3 -m venv build/venv && build/venv/bin/pip install numpy pytest && make sample PYTHON=build/venv/bin/python
 
 The sample is characterised on the grids committed in grids/. They are chosen once for each
-library build by midpoint refinement, in a session for each arc edge; each edge of the sample
-took 12 to 25 minutes on one core (run grids):
+library build by midpoint refinement, in a session for each arc edge; the sample took 91 minutes
+on 7 jobs, an arc edge 20 to 86 minutes on one core (run grids):
 
-    make grids PYTHON=build/venv/bin/python RUN=grids JOBS=8
+    make grids PYTHON=build/venv/bin/python RUN=grids JOBS=7
 
 Run the tests: pytest, the sample built afresh on the committed grids, playback of the
 soft-delay tables, the reference decks, the gate, and the whole sign-off of the sample with
