@@ -452,7 +452,8 @@ rows of signoff/pending, where the parts not built yet are listed.
        ``grids`` on the transition layout the fall edge stopped after six
        rounds at 43 slices and 8,196 points with 5 of 38,315 checks missing,
        and cutting its flat nodes would leave 4,903 points; the rise edge
-       stopped at 47 slices and 11,283 points with 23 of 53,093 missing. Each
+       stopped at 47 slices and 11,283 points with 23 of 53,093 missing,
+       and the cut would leave 5,949. Each
        line held about nine transitions (900 lines of the fall edge), so the
        size comes from the count of slices and charge lines, not from the
        transition axis.

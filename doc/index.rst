@@ -594,7 +594,7 @@ interval is checked again at charges added later.
 
 The refinement runs six rounds at most. A check that still misses after the
 last round fails the arc edge, and so does a grid that grows past three
-times its cap or a bench that reaches 30,000 runs, timing included. The
+times its cap or a bench that reaches 60,000 runs, timing included. The
 rounds of each arc edge, with their checks, estimates, confirmations and
 worst misses, stay in its entry.
 

@@ -107,21 +107,26 @@ def test_a_reference_deck_that_missed_fails(tmp_path, monkeypatch):
     assert len(problems) == 1 and "reference deck" in problems[0]
 
 
-def case_setup(tmp_path, monkeypatch, run_value, rows=""):
+def written_case(tmp_path, monkeypatch, cases, rows):
+    """A small Liberty, a cases file and a pending list in tmp_path."""
     from test_liberty import cell_file
     from jeqcrit import liberty
     monkeypatch.chdir(tmp_path)
     corner = corners.get("tt_025C_1v80")
     path, _ = cell_file(tmp_path)
     liberty.write(corner, [path], cli.lib_path(corner))
+    found = tmp_path / "cases.json"
+    found.write_text(json.dumps(cases))
+    (tmp_path / "pending").write_text(rows)
+    return corner, pending.read(tmp_path / "pending"), found
+
+
+def case_setup(tmp_path, monkeypatch, run_value, rows=""):
     point = {"name": "one", "cell": CELL, "related": "A", "pin": "Y", "edge": "rise",
              "transition": 0.01, "charge": 8.0, "load": 0.005}
     if run_value is not None:
         point["soft_delay_run"] = run_value
-    cases = tmp_path / "cases.json"
-    cases.write_text(json.dumps({"points": [point]}))
-    (tmp_path / "pending").write_text(rows)
-    return cli.case_problems(corner, pending.read(tmp_path / "pending"), cases)
+    return cli.case_problems(*written_case(tmp_path, monkeypatch, {"points": [point]}, rows))
 
 
 KEY = f"jeqcrit:case:{CELL}/A_Y/rise/tt_025C_1v80/one"
@@ -154,19 +159,11 @@ def test_case_without_a_run_value_fails(tmp_path, monkeypatch):
 
 
 def real_load_setup(tmp_path, monkeypatch, window_run, rows=""):
-    from test_liberty import cell_file
-    from jeqcrit import liberty
-    monkeypatch.chdir(tmp_path)
-    corner = corners.get("tt_025C_1v80")
-    path, _ = cell_file(tmp_path)
-    liberty.write(corner, [path], cli.lib_path(corner))
     # at 0.01 ns, 8 fC and 3 + 2 fF the table reads 12.12 ps and a window of 53 ps
     point = {"name": "near", "cell": CELL, "related": "A", "pin": "Y", "edge": "rise", "transition": 0.01,
              "charge": 8.0, "added_load": 0.003, "soft_delay_run": 0.01212, "window_run": window_run}
-    cases = tmp_path / "real.json"
-    cases.write_text(json.dumps({"corner": corner.name, "filter_capacitance": 0.002, "points": [point]}))
-    (tmp_path / "pending").write_text(rows)
-    return cli.real_load_problems(corner, pending.read(tmp_path / "pending"), cases)
+    cases = {"corner": "tt_025C_1v80", "filter_capacitance": 0.002, "points": [point]}
+    return cli.real_load_problems(*written_case(tmp_path, monkeypatch, cases, rows))
 
 
 REAL_KEY = f"jeqcrit:real_load:{CELL}/A_Y/rise/tt_025C_1v80/near"
