@@ -34,7 +34,7 @@ reference:
 	$(PYTHON) -m jeqcrit reference --corner $(CORNER) --run $(RUN)
 
 gate:
-	$(PYTHON) -m jeqcrit gate --corner $(CORNER) --cells $(SAMPLE)
+	$(PYTHON) -m jeqcrit gate --corner $(CORNER) --cells $(SAMPLE) --run $(RUN)
 
 signoff:
 	signoff run signoff/ci.toml

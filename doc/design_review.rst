@@ -5,8 +5,9 @@ Design review
 The table holds the findings of the design review of the first release (DR1
 to DR12), of the review of the committed grids and the table layout (DR13 to
 DR18), of the review of the transition layout (DR19 to DR22), of a second
-review of the jeqcrit architecture (R1 to R6), and of the characterisation
-runs (M1 to M10). Each
+review of the jeqcrit architecture (R1 to R6), of the characterisation
+runs (M1 to M10), and of a trial with the README's commands and bad input
+(U1 to U7). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
 rows of signoff/pending, where the parts not built yet are listed.
@@ -498,4 +499,76 @@ rows of signoff/pending, where the parts not built yet are listed.
        ``grids``); CI runs the cut grids, which hold half the points of the
        ratio-axis grids.
      - The refinement's run counts in the committed grids.
-
+   * - U1
+     - One SIGINT to make, jeqcrit and both workers during ``make sample``
+       did not stop the run at once, and the stop that came ended in a
+       traceback. Both workers and the pool's pipe could be ready together,
+       and the pool then looked up a worker it had already ended
+       (KeyError).
+     - high
+     - The pool skips a worker it has ended. Workers start with SIGINT
+       blocked and then ignore it, so only the parent acts. jeqcrit installs
+       its own SIGINT handler, because a shell may start a background job
+       with SIGINT ignored; it ends every worker, starts nothing new and
+       exits with 130 and one line.
+     - ``test_an_interrupt_ends_the_run_and_starts_no_job`` (a synthetic job
+       list in a process group of its own); ``make sample`` interrupted by
+       hand (closing note of the issue).
+   * - U2
+     - A characterisation whose worker was killed overwrote a good cell file
+       with failed statuses, and ``jeqcrit liberty`` then died with
+       ``KeyError: 'capacitance'``.
+     - high
+     - A cell's results are written only when every task of the cell
+       finished, by rename; the run says which file kept which run. The
+       Liberty writer refuses missing, garbled or incomplete results in one
+       line and writes by rename.
+     - ``test_a_failed_job_keeps_the_cell_file_of_the_run_before``,
+       ``test_a_killed_worker_fails_its_job_with_the_signal``, the writer's
+       tests with missing and garbled results.
+   * - U3
+     - ``make gate`` printed GATE PASS on the reports of an earlier run after
+       the cell files had been overwritten, because it read only
+       build/checks.
+     - high
+     - Playback and reference reports hold their run and the SHA-256 digest
+       of every file they read. The gate fails on a report of another run,
+       on a changed or unread cell file or Liberty, and on cell results of
+       mixed runs, naming both.
+     - The gate's tests of another run, a changed cell file, a rewritten
+       Liberty, an unread cell, an old report without digests and a garbled
+       report.
+   * - U4
+     - PDK_ROOT unset, a netlist missing from build/netlists, an unknown cell
+       or corner and ``--jobs 0`` each gave a traceback or an error for every
+       task, and cell files were overwritten.
+     - medium
+     - One check before anything is simulated: the names, PDK_ROOT and the
+       model file, and the netlist of every cell needed with the filter's
+       inv_1. Each mistake is one line with exit status 2. Argument errors
+       are one line too.
+     - ``tests/test_run.py``, a good and a bad input for each check.
+   * - U5
+     - With ``--jobs`` left out, a process limited to two cores started
+       eight workers (os.cpu_count), while the Makefile's nproc gives two.
+     - low
+     - ``--jobs`` defaults to the cores of the process's affinity.
+     - ``test_jobs_default_to_the_cores_the_process_may_use``.
+   * - U6
+     - A soft delay of -0.5 in a Liberty was accepted by the lookup.
+     - medium
+     - The reader refuses a negative soft delay and one that falls from one
+       charge line to the next at a transition that both lines hold, naming
+       the table. A fall between nodes of two lines is not judged there,
+       because each line has its own transitions; the characterisation judges
+       the runs.
+     - The reader's tests with a negative value, a falling line and two
+       equal lines.
+   * - U7
+     - The README said that ``.ci/run`` runs the second command, while it
+       runs the third, and did not say that ``signoff``, ``sta`` and
+       ``ngspice`` must be on PATH and PDK_ROOT set.
+     - low
+     - The README numbers its three commands and names the tools and
+       PDK_ROOT first.
+     - The README.

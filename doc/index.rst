@@ -196,6 +196,24 @@ another core stands idle. The pin-capacitance runs of one cell are a task of
 their own. A refinement run (``--refine``) keeps one task for each arc edge,
 because its rounds need every point of the edge.
 
+A task whose worker raises fails with its error, and one whose worker dies
+fails with the signal that ended it (``its worker was ended by SIGKILL``);
+the other tasks go on. A cell's results are written only when every task of
+the cell finished, and by rename, so that a failed or interrupted run keeps
+the results from before and says so. The Liberty is written the same way.
+
+The first interrupt (Ctrl-C, which the terminal sends to every process of
+the group, or SIGTERM to jeqcrit) ends the run at once. Workers ignore SIGINT
+and start with it blocked, so the parent alone acts on it. It ends every
+worker, starts nothing new, prints one line that counts the tasks ended and
+not started, and exits with 128 plus the signal number (130 for SIGINT).
+
+Before anything is simulated or written, each command checks the corner and
+cell names, PDK_ROOT and the kit's model file, and the netlist of every cell
+that it needs (the filter's inv_1 included). ``--jobs`` must be 1 or more,
+and it defaults to the cores that the process may run on. A mistake is
+reported in one line that names it, with exit status 2.
+
 Each task has its own run folder, build/runs/RUN/CELL_ARC_EDGE_N, which holds
 the filled-in deck and the ngspice log. A line is printed for each task that
 ends, with the runs so far, and during a refinement for each round. The
@@ -753,7 +771,9 @@ the soft-delay table, is an error and is never extrapolated. A group with
 more than one charge or load, a line of several nodes that does not run
 over the delay table's transitions, two lines at one charge, a table whose
 values are garbled, or one whose count of values does not match its axes,
-is an error too.
+is an error too. So is a negative soft delay, and a soft delay that falls
+from one charge line to the next at a transition that both lines hold; the
+error names the table, the charges, the transition and the load.
 
 Playback
 ========
@@ -985,6 +1005,13 @@ Gate
   NAME:reference of signoff's kit median and the rows jeqcrit:check for
   kit_median, playback, window_playback, bisection and timed_paths.
 * The playback report is missing, or a playback job crashed.
+* The cell results of the sample come from more than one run, or from
+  another run than ``--run`` names.
+* The playback or the reference report is of another run, or did not read
+  the results of every sample cell, or a file that it read (a cell's
+  results, or the Liberty for playback) has changed since. Each report holds
+  its run and the SHA-256 digest of every file it read, and the gate names
+  both the report and the file or both runs.
 * A soft-delay or window table that the Liberty holds has the verdict miss
   or failed.
 * The injected-charge check of an arc edge has the verdict miss or failed.
@@ -1063,8 +1090,10 @@ its short name (dfxtp_1).
      - prints the run counts and times of a run's tasks and soft-delay arc
        edges as tables, and the workers' idle share
    * - gate
-     - ``--corner``, ``--cells``, ``--pending``, ``--config``
-     - fails unless every written soft-delay table passed playback
+     - ``--corner``, ``--cells``, ``--pending``, ``--config``, ``--run``
+       (the run of the cell results by default)
+     - fails unless every written soft-delay table passed playback, on
+       reports of the run and the results judged
 
 .. list-table::
    :header-rows: 1

@@ -1,11 +1,12 @@
 import argparse
 import json
 import os
+import signal
 import sys
 import time
 from pathlib import Path
 
-from . import cells, clockfault, corners, fanout, grids, kit, liberty, lookup, pending, playback, pool, reference
+from . import cells, clockfault, corners, fanout, grids, kit, liberty, lookup, pending, playback, pool, provenance, reference
 from . import characterise as characterise_module
 from .capacitance import capacitance_job
 from .characterise import part_job, refine_job
@@ -140,9 +141,15 @@ def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", 
     wall = time.perf_counter() - began
 
     errors = [result for result in results if "error" in result]
-    written = []
+    written, kept = [], []
     for name in cell_names:
         cell = cells.cell(name)
+        path = Path(out) / corner.name / f"{cell.name}.json"
+        # a cell whose jobs did not all finish keeps the results it had
+        crashed = [e for e in errors if e["job"].get("cell") == cell.name]
+        if crashed:
+            kept.append((path, crashed[0]))
+            continue
         data = {"cell": cell.name, "corner": corner.name, "run": run, "netlists": netlists,
                 "refined": refine, "arcs": []}
         for result in results:
@@ -163,9 +170,7 @@ def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", 
                         grid = {**grid, "soft_delay": None, "left_out": "--no-soft-delay"}
                     entry[edge] = characterise_module.edge_entry(grid, mine)
             data["arcs"].append(entry)
-        path = Path(out) / corner.name / f"{cell.name}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(data, indent=1))
+        provenance.write_json(path, data)
         written.append(str(path))
     summary = {"run": run, "corner": corner.name, "jobs": jobs, "wall_seconds": wall, "started": started,
                "refined": refine,
@@ -173,11 +178,21 @@ def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", 
                           **(result.get("runs") if isinstance(result.get("runs"), dict) else
                              {"error": result.get("error")})}
                          for task, result in zip(tasks, results)]}
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "summary.json").write_text(json.dumps(summary, indent=1))
+    provenance.write_json(run_dir / "summary.json", summary)
     for error in errors:
         print(f"job failed: {error['error']} ({error['job'].get('label')})", file=sys.stderr)
+    for path, error in kept:
+        before = f"the results of run {_run_of(path)}" if path.exists() else "no results"
+        print(f"{path} not written, it keeps {before}, because a job of the cell failed: {error['error']}",
+              file=sys.stderr)
     return written, errors
+
+
+def _run_of(path):
+    try:
+        return json.loads(path.read_text()).get("run")
+    except (OSError, ValueError, AttributeError):
+        return "unknown"
 
 
 def _owner(result):
@@ -199,13 +214,72 @@ def _refined_entry(results):
     return entry
 
 
+class UsageError(ValueError):
+    pass
+
+
+# a user's mistake is one line naming it, never a traceback
+USER_ERRORS = (UsageError, cells.CellError, corners.CornerError, grids.GridError, pending.PendingError,
+               lookup.LibertyError, liberty.LibertyWriteError, reference.ReferenceError)
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def jobs_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"--jobs {text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"--jobs {count} is less than 1")
+    return count
+
+
+def preflight(corner_name, cell_names, netlists):
+    """The corner, the cells and the kit's models and netlists they need,
+    checked before anything is simulated or written."""
+    corner = corners.get(corner_name)
+    names = [cells.cell(name).name for name in cell_names]
+    if not corner.models.is_file():
+        raise UsageError(f"the kit's models {corner.models} are missing; check PDK_ROOT")
+    missing = [name for name in sorted(set(names) | {cells.FILTER})
+               if not (Path(netlists) / f"{name}.spice").is_file()]
+    if missing:
+        raise UsageError(f"no netlist of {', '.join(missing)} in {netlists}; make netlists extracts them")
+    return corner, names
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="jeqcrit")
-    commands = parser.add_subparsers(dest="command", required=True)
+    return guarded(lambda: dispatch(argv))
+
+
+def guarded(command):
+    """Runs a command; an interrupt or a user's mistake ends it with one line."""
+    # a shell that starts a job in the background may leave SIGINT ignored
+    signal.signal(signal.SIGINT, signal.default_int_handler)
+    try:
+        return command()
+    except pool.Interrupted as error:
+        print(f"jeqcrit: {error}", file=sys.stderr)
+        return 128 + error.signal
+    except KeyboardInterrupt:
+        print("jeqcrit: interrupted", file=sys.stderr)
+        return 128 + signal.SIGINT
+    except USER_ERRORS as error:
+        print(f"jeqcrit: {error}", file=sys.stderr)
+        return 2
+
+
+def dispatch(argv=None):
+    parser = Parser(prog="jeqcrit")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
     step = commands.add_parser("characterise", help="simulate cells into build/cells/CORNER")
     step.add_argument("--corner", default=DEFAULT_CORNER)
     step.add_argument("--cells", nargs="+", default=list(SAMPLE))
-    step.add_argument("--jobs", type=int, default=os.cpu_count())
+    step.add_argument("--jobs", type=jobs_count, default=pool.cores())
     step.add_argument("--run")
     step.add_argument("--no-soft-delay", action="store_true")
     step.add_argument("--reference-only", action="store_true",
@@ -230,13 +304,13 @@ def main(argv=None):
     draw.add_argument("--real-load", help="run the bench with the filter on the struck node at this file's cases")
     draw.add_argument("--append", action="store_true",
                       help="keep the points of other cells in --out and draw only those of --cells")
-    draw.add_argument("--jobs", type=int, default=os.cpu_count())
+    draw.add_argument("--jobs", type=jobs_count, default=pool.cores())
     draw.add_argument("--run")
     play = commands.add_parser("playback", help="fresh bench runs at the fixed points against the Liberty")
     play.add_argument("--corner", default=DEFAULT_CORNER)
     play.add_argument("--cases")
     play.add_argument("--cells", nargs="+", help="only the points of these cells")
-    play.add_argument("--jobs", type=int, default=os.cpu_count())
+    play.add_argument("--jobs", type=jobs_count, default=pool.cores())
     play.add_argument("--run")
     hand = commands.add_parser("reference", help="run the hand-written reference decks against the raw points")
     hand.add_argument("--corner", default=DEFAULT_CORNER)
@@ -246,7 +320,7 @@ def main(argv=None):
                       help="exit with 1 on a miss, and end with one line naming every miss")
     hand.add_argument("--injected", action="store_true",
                       help="also run the injected-charge check at the playback points of the cells")
-    hand.add_argument("--jobs", type=int, default=os.cpu_count())
+    hand.add_argument("--jobs", type=jobs_count, default=pool.cores())
     fault = commands.add_parser("clockfault", help="the doubled clock device: measure, choose or plant it")
     fault.add_argument("action", choices=("measure", "double"))
     fault.add_argument("--corner", default=DEFAULT_CORNER)
@@ -255,7 +329,7 @@ def main(argv=None):
     fault.add_argument("--report", default="build/signoff/ci/report.json",
                        help="signoff's report, which names the points its arcs check ran")
     fault.add_argument("--netlists", default="build/extracted")
-    fault.add_argument("--jobs", type=int, default=os.cpu_count())
+    fault.add_argument("--jobs", type=jobs_count, default=pool.cores())
     fault.add_argument("--run")
     report = commands.add_parser("budget", help="print the run counts and times of a run")
     report.add_argument("--run", required=True)
@@ -264,18 +338,15 @@ def main(argv=None):
     judge.add_argument("--cells", nargs="+", default=list(SAMPLE))
     judge.add_argument("--pending", default="signoff/pending")
     judge.add_argument("--config", default="ci")
+    judge.add_argument("--run", help="the run whose results are judged; by default the run of the cell results")
     args = parser.parse_args(argv)
 
     if args.command == "characterise":
         run = run_name(args.run)
-        try:
-            written, errors = characterise(args.corner, [cells.cell(c).name for c in args.cells],
-                                           args.jobs, run, soft_delay=not args.no_soft_delay, refine=args.refine,
-                                           reference_only=args.reference_only)
-        except grids.GridError as error:
-            print(f"characterise: {error}", file=sys.stderr)
-            return 1
-        print(f"run {run}: " + ", ".join(written))
+        corner, names = preflight(args.corner, args.cells, "build/netlists")
+        written, errors = characterise(corner.name, names, args.jobs, run, soft_delay=not args.no_soft_delay,
+                                       refine=args.refine, reference_only=args.reference_only)
+        print(f"run {run}: " + (", ".join(written) or "no cell results written"))
         return 1 if errors else 0
     if args.command == "grids":
         corner = corners.get(args.corner)
@@ -289,13 +360,15 @@ def main(argv=None):
         return 0
     if args.command == "liberty":
         corner = corners.get(args.corner)
-        files = [Path("build/cells") / corner.name / f"{cells.cell(c).name}.json" for c in args.cells]
+        files = provenance.cell_files(corner.name, [cells.cell(c).name for c in args.cells])
         rows = pending.read(args.pending)
         written = liberty.write(corner, files, lib_path(corner),
                                 leave_out=pending.left_out_cells(rows, args.config, corner.name),
                                 leave_out_soft=pending.left_out_soft_delay(rows, corner.name))
         print(f"{lib_path(corner)}: {', '.join(written)}")
         return 0
+    if args.command == "cases" and (args.real_load or args.measure):
+        preflight(args.corner, [], "build/extracted")
     if args.command == "cases" and args.real_load:
         try:
             data = fanout.measure(args.corner, args.real_load, args.jobs, run_name(args.run))
@@ -333,20 +406,19 @@ def main(argv=None):
         print(f"{args.out}: {len(data['points'])} points")
         return 0
     if args.command == "playback":
-        corner = corners.get(args.corner)
+        corner, names = preflight(args.corner, args.cells or [], "build/extracted")
         cases = args.cases or f"tests/cases/playback_{corner.name}.json"
-        names = [cells.cell(c).name for c in args.cells] if args.cells else None
-        report = playback.run(corner.name, lib_path(corner), cases, args.jobs, run_name(args.run), cell_names=names)
+        report = playback.run(corner.name, lib_path(corner), cases, args.jobs, run_name(args.run),
+                              cell_names=names or None)
         print_playback(report)
         return 0
     if args.command == "reference":
-        corner = corners.get(args.corner)
-        names = [cells.cell(c).name for c in args.cells] if args.cells else None
+        corner, names = preflight(args.corner, args.cells or [], "build/extracted")
         run = run_name(args.run)
-        results = reference.run(corner.name, run, cell_names=names)
+        results = reference.run(corner.name, run, cell_names=names or None)
         out = Path("build/checks") / corner.name / "reference.json"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(json.dumps(results, indent=1))
+        read = provenance.cell_files(corner.name, sorted({e["cell"] for e in results if "cell" in e}))
+        provenance.write_json(out, {**provenance.record(run, [p for p in read if p.exists()]), "decks": results})
         misses = []
         for entry in results:
             if entry["status"] == "failed":
@@ -381,6 +453,7 @@ def main(argv=None):
             print(f"{path}: l of {args.device} doubled")
             return 0
         run = run_name(args.run)
+        preflight(args.corner, [cell.name], args.netlists)
         judged, results = clockfault.measure(args.corner, cell.name, args.netlists, args.report,
                                              Path("build/runs") / run / "clockfault", args.jobs)
         table = clockfault.tabulate(judged, results)
@@ -398,7 +471,7 @@ def main(argv=None):
         return 0
     if args.command == "gate":
         corner = corners.get(args.corner)
-        problems = gate(corner, [cells.cell(c).name for c in args.cells], args.pending, args.config)
+        problems = gate(corner, [cells.cell(c).name for c in args.cells], args.pending, args.config, run=args.run)
         for problem in problems:
             print(f"GATE FAIL {problem}")
         print("GATE PASS" if not problems else f"GATE FAIL ({len(problems)})")
@@ -536,9 +609,10 @@ def real_load_problems(corner, rows, cases=None):
     return problems
 
 
-def gate(corner, cell_names, pending_path, config, cases=None, real_load=None):
+def gate(corner, cell_names, pending_path, config, cases=None, real_load=None, run=None):
     """Problems that fail CI: a written table that missed playback, a miss not on the list,
-    a missing report, or a pending row that names an accuracy check."""
+    a missing report, a report of another run or of results that changed since, or a
+    pending row that names an accuracy check."""
     problems = []
     try:
         rows = pending.read(pending_path)
@@ -546,17 +620,25 @@ def gate(corner, cell_names, pending_path, config, cases=None, real_load=None):
         return [str(error)]
     for key, reason in pending.accuracy_rows(rows):
         problems.append(f"pending row names an accuracy check: {key}")
+    judged = [name for name in cell_names if name not in pending.left_out_cells(rows, config, corner.name)]
+    files = provenance.cell_files(corner.name, judged)
+    run, stale = results_run(files, run)
+    problems += stale
     report_path = Path("build/checks") / corner.name / "playback.json"
-    if not report_path.exists():
-        return problems + [f"{report_path} is missing"]
-    report = json.loads(report_path.read_text())
+    report = _report(report_path, problems)
+    if report is None:
+        return problems
+    problems += provenance.problems(report_path, report, run, files + [lib_path(corner)])
     for crash in report["crashed"]:
         problems.append(f"playback job crashed: {crash['error']}")
     hand_path = Path("build/checks") / corner.name / "reference.json"
-    if not hand_path.exists():
-        problems.append(f"{hand_path} is missing")
-    else:
-        for entry in json.loads(hand_path.read_text()):
+    hand = _report(hand_path, problems)
+    if hand is not None:
+        decked = {reference.point(deck.read_text())["cell"] for deck in sorted(reference.DECKS.glob("*.sp"))
+                  if reference.point(deck.read_text())["corner"] == corner.name}
+        problems += provenance.problems(hand_path, hand, run,
+                                        [path for name, path in zip(judged, files) if name in decked])
+        for entry in hand["decks"]:
             if entry["status"] != "pass":
                 problems.append(f"reference deck {entry['deck']} {entry['status']}: "
                                 f"{entry.get('reason') or entry.get('rows')}")
@@ -585,6 +667,40 @@ def gate(corner, cell_names, pending_path, config, cases=None, real_load=None):
                 if (name, arc.name, edge) not in seen:
                     problems.append(f"{name} {arc.name} {edge} has no playback points")
     return problems
+
+
+def results_run(files, run=None):
+    """The run of the cell results, which must all come from one run (the one given, if any)."""
+    problems, runs = [], {}
+    for path in files:
+        try:
+            runs[path] = json.loads(path.read_text())["run"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            problems.append(f"cell results {path} can't be read: {error}")
+    if run is None and len(set(runs.values())) == 1:
+        run = next(iter(runs.values()))
+    elif run is None and runs:
+        problems.append("the cell results come from runs " + ", ".join(sorted(set(runs.values()))))
+    for path, found in runs.items():
+        if run is not None and found != run:
+            problems.append(f"cell results {path} are from run {found}, not from run {run}")
+    return run, problems
+
+
+def _report(path, problems):
+    """A check's report, or None with a problem added when it is missing or garbled."""
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        problems.append(f"{path} is missing")
+        return None
+    except (OSError, ValueError) as error:
+        problems.append(f"{path} can't be read: {error}")
+        return None
+    if not isinstance(report, dict):
+        problems.append(f"{path} is not a report of this version")
+        return None
+    return report
 
 
 def budget(run):

@@ -1,4 +1,5 @@
 import json
+import os
 from pathlib import Path
 
 from . import cells
@@ -171,19 +172,42 @@ def cell_group(cell, data, leave_out_soft=()):
     return out
 
 
+class LibertyWriteError(ValueError):
+    pass
+
+
+def _results(cell_file):
+    try:
+        data = json.loads(Path(cell_file).read_text())
+    except FileNotFoundError:
+        raise LibertyWriteError(f"no cell results {cell_file}; characterise writes them") from None
+    except (OSError, ValueError) as error:
+        raise LibertyWriteError(f"cell results {cell_file} can't be read: {error}") from None
+    if not isinstance(data, dict) or "cell" not in data:
+        raise LibertyWriteError(f"cell results {cell_file} name no cell")
+    if "capacitance" not in data:
+        raise LibertyWriteError(f"cell results {cell_file} hold no pin capacitance")
+    return data
+
+
 def write(corner, cell_files, path, leave_out=(), leave_out_soft=()):
     name = f"jeqcrit_sky130_fd_sc_hd__{corner.name}"
     body, written, runs = [], [], []
     for cell_file in cell_files:
-        data = json.loads(Path(cell_file).read_text())
+        data = _results(cell_file)
         cell = cells.cell(data["cell"])
         if cell.name in leave_out:
             continue
-        body += cell_group(cell, data, leave_out_soft)
+        try:
+            body += cell_group(cell, data, leave_out_soft)
+        except (KeyError, TypeError, IndexError) as error:
+            raise LibertyWriteError(f"cell results {cell_file} are incomplete: {error!r}") from None
         written.append(cell.name)
         runs.append(data.get("run", "unnamed"))
     out = header(corner, name, runs) + body
     out.append("}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(out) + "\n")
+    part = Path(path).with_name(Path(path).name + ".part")
+    part.write_text("\n".join(out) + "\n")
+    os.replace(part, path)
     return written

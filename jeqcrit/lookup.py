@@ -84,6 +84,7 @@ def soft_delay_tables(path):
                             raise LibertyError(f"{what}: {error}") from error
                         lines.setdefault(indexes[3][0], []).append(line)
                     if lines:
+                        _rising(lines, what)
                         delays = list(_groups(timing, f"cell_{edge}"))
                         if len(delays) != 1:
                             raise LibertyError(f"{what}: the timing group has {len(delays)} cell_{edge} tables")
@@ -99,6 +100,25 @@ def soft_delay_tables(path):
                         what = f"{cell} {related.group(1)} to {pin} vulnerability_window_{edge}"
                         tables.setdefault((*key, edge), {})["window"] = _table2(group, what)
     return tables
+
+
+def _rising(lines, what):
+    """Soft delay is never negative and never falls with charge at a transition two
+    neighbouring charge lines share."""
+    for load, found in lines.items():
+        found = sorted(found, key=lambda line: line.charge)
+        for line in found:
+            for transition, value in zip(line.transitions, line.values):
+                if value < 0:
+                    raise LibertyError(f"{what}: soft delay {value:g} ns is negative at {transition:g} ns, "
+                                       f"{line.charge:g} fC, load {load:g} pF")
+        for low, high in zip(found, found[1:]):
+            below = dict(zip(low.transitions, low.values))
+            for transition, value in zip(high.transitions, high.values):
+                if transition in below and value < below[transition]:
+                    raise LibertyError(f"{what}: soft delay falls from {below[transition]:g} ns at {low.charge:g} fC "
+                                       f"to {value:g} ns at {high.charge:g} fC, at {transition:g} ns and "
+                                       f"load {load:g} pF")
 
 
 def _table2(body, what):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, corners, grids, kit, lookup, pool, table
+from . import cells, corners, grids, kit, lookup, pool, provenance, table
 from .bench import Bench
 from .points import FAILURES
 from .grids import FC, NS, PF
@@ -179,12 +179,12 @@ def run(corner_name, lib, cases, jobs, run_name, netlists="build/extracted", out
     results = pool.run(work, jobs)
     crashed = [r for r in results if "error" in r]
     verdicts = judge([r for r in results if "error" not in r], tables)
-    report = {"run": run_name, "corner": corner.name, "lib": str(lib), "cases": str(cases),
+    read = [path for path in provenance.cell_files(corner.name, sorted({cell for cell, *_ in groups}))
+            if path.exists()] + ([lib] if lib is not None else [])
+    report = {**provenance.record(run_name, read), "corner": corner.name, "lib": str(lib), "cases": str(cases),
               "bound": {"pct": PCT, "ps": PS}, "wall_seconds": time.perf_counter() - began,
               "crashed": crashed, "verdicts": verdicts}
-    out = Path(out or root / "build" / "checks" / corner.name / "playback.json")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(report, indent=1))
+    provenance.write_json(out or root / "build" / "checks" / corner.name / "playback.json", report)
     return report
 
 

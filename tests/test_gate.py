@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from jeqcrit import cli, corners, pending
+from jeqcrit import cli, corners, pending, provenance
 
 CELL = "sky130_fd_sc_hd__inv_1"
 
@@ -12,20 +12,43 @@ def verdict(edge, table, status):
             "points": []}
 
 
-def setup(tmp_path, monkeypatch, statuses, rows="", hand_status="pass"):
+RUN = "ci"
+
+
+def results(tmp_path, corner, run=RUN):
+    """A cell result and a Liberty file of run, as the gate finds them."""
+    cell_path = tmp_path / "build" / "cells" / corner.name / f"{CELL}.json"
+    cell_path.parent.mkdir(parents=True, exist_ok=True)
+    cell_path.write_text(json.dumps({"cell": CELL, "corner": corner.name, "run": run, "arcs": []}))
+    lib = tmp_path / cli.lib_path(corner)
+    lib.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_text(f"library (made_by_{run}) {{ }}\n")
+    deck = tmp_path / "tests" / "cases" / "reference" / "inv_1_rise.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(f"* jeqcrit: cell={CELL} arc=A_Y edge=rise transition=0.1 load=0.001 charge=1 "
+                    f"corner={corner.name}\n")
+    return provenance.cell_files(corner.name, [CELL])[0], cli.lib_path(corner)
+
+
+def setup(tmp_path, monkeypatch, statuses, rows="", hand_status="pass", report_run=RUN, run=None, after=None):
     monkeypatch.chdir(tmp_path)
     corner = corners.get("tt_025C_1v80")
+    cell_path, lib = results(tmp_path, corner)
     report = tmp_path / "build" / "checks" / corner.name / "playback.json"
     report.parent.mkdir(parents=True, exist_ok=True)
     verdicts = [verdict(edge, table, statuses.get((edge, table), "pass"))
                 for edge in ("rise", "fall") for table in ("soft_delay", "window", "injected_charge")]
-    report.write_text(json.dumps({"crashed": [], "verdicts": verdicts}))
+    report.write_text(json.dumps({**provenance.record(report_run, [cell_path, lib]), "crashed": [],
+                                  "verdicts": verdicts}))
     hand = report.parent / "reference.json"
-    hand.write_text(json.dumps([{"deck": "deck.sp", "status": hand_status}]))
+    hand.write_text(json.dumps({**provenance.record(report_run, [cell_path]),
+                                "decks": [{"deck": "deck.sp", "status": hand_status}]}))
     (tmp_path / "pending").write_text(rows)
     cases = tmp_path / "cases.json"
     cases.write_text('{"points": []}')
-    return cli.gate(corner, [CELL], tmp_path / "pending", "ci", cases, cases)
+    if after:
+        after(cell_path, lib)
+    return cli.gate(corner, [CELL], tmp_path / "pending", "ci", cases, cases, run=run)
 
 
 def test_all_passing_is_no_problem(tmp_path, monkeypatch):
@@ -48,8 +71,81 @@ def test_an_absent_table_must_be_listed(tmp_path, monkeypatch):
     assert listed == []
 
 
+def test_matching_reports_pass_for_the_run_named(tmp_path, monkeypatch):
+    assert setup(tmp_path, monkeypatch, {}, run=RUN) == []
+
+
+def test_a_report_of_another_run_fails_with_both_names(tmp_path, monkeypatch):
+    problems = setup(tmp_path, monkeypatch, {}, report_run="sample")
+
+    assert len(problems) == 2
+    assert all("from run sample, not from run ci" in problem for problem in problems)
+
+
+def test_results_of_another_run_fail(tmp_path, monkeypatch):
+    problems = setup(tmp_path, monkeypatch, {}, run="grids")
+
+    assert any(f"{CELL}.json are from run ci, not from run grids" in problem for problem in problems)
+    assert any("playback.json is from run ci, not from run grids" in problem for problem in problems)
+
+
+def test_a_cell_file_changed_after_playback_fails(tmp_path, monkeypatch):
+    def rewrite(cell_path, lib):
+        data = json.loads(cell_path.read_text())
+        cell_path.write_text(json.dumps({**data, "arcs": [{"name": "A_Y"}]}))
+
+    problems = setup(tmp_path, monkeypatch, {}, after=rewrite)
+
+    assert len(problems) == 2
+    assert all(f"{CELL}.json changed after build/checks/tt_025C_1v80/" in problem for problem in problems)
+
+
+def test_a_liberty_rewritten_after_playback_fails(tmp_path, monkeypatch):
+    def rewrite(cell_path, lib):
+        lib.write_text("library (other) { }\n")
+
+    problems = setup(tmp_path, monkeypatch, {}, after=rewrite)
+
+    assert problems == [f"{cli.lib_path(corners.get('tt_025C_1v80'))} changed after "
+                        "build/checks/tt_025C_1v80/playback.json read it"]
+
+
+def test_a_report_that_did_not_read_a_cell_fails(tmp_path, monkeypatch):
+    def drop(cell_path, lib):
+        path = cell_path.parents[2] / "checks" / "tt_025C_1v80" / "reference.json"
+        data = json.loads(path.read_text())
+        path.write_text(json.dumps({**data, "read": {}}))
+
+    problems = setup(tmp_path, monkeypatch, {}, after=drop)
+
+    assert problems == [f"build/checks/tt_025C_1v80/reference.json did not read "
+                        f"build/cells/tt_025C_1v80/{CELL}.json"]
+
+
+def test_a_report_without_what_it_read_fails(tmp_path, monkeypatch):
+    def old_form(cell_path, lib):
+        path = cell_path.parents[2] / "checks" / "tt_025C_1v80" / "playback.json"
+        data = json.loads(path.read_text())
+        del data["read"]
+        path.write_text(json.dumps(data))
+
+    problems = setup(tmp_path, monkeypatch, {}, after=old_form)
+
+    assert problems == ["build/checks/tt_025C_1v80/playback.json names no files that it read"]
+
+
+def test_a_garbled_report_fails(tmp_path, monkeypatch):
+    def garble(cell_path, lib):
+        (cell_path.parents[2] / "checks" / "tt_025C_1v80" / "reference.json").write_text("[{")
+
+    problems = setup(tmp_path, monkeypatch, {}, after=garble)
+
+    assert len(problems) == 1 and "reference.json can't be read" in problems[0]
+
+
 def test_missing_report_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
+    results(tmp_path, corners.get("tt_025C_1v80"))
     (tmp_path / "pending").write_text("")
     problems = cli.gate(corners.get("tt_025C_1v80"), [CELL], tmp_path / "pending", "ci")
 
@@ -58,9 +154,12 @@ def test_missing_report_fails(tmp_path, monkeypatch):
 
 def test_an_edge_without_points_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
+    read = results(tmp_path, corners.get("tt_025C_1v80"))
     report = tmp_path / "build" / "checks" / "tt_025C_1v80" / "playback.json"
     report.parent.mkdir(parents=True)
-    report.write_text(json.dumps({"crashed": [], "verdicts": [verdict("rise", "soft_delay", "pass")]}))
+    report.write_text(json.dumps({**provenance.record(RUN, read), "crashed": [],
+                                  "verdicts": [verdict("rise", "soft_delay", "pass")]}))
+    (report.parent / "reference.json").write_text(json.dumps({**provenance.record(RUN, read[:1]), "decks": []}))
     (tmp_path / "pending").write_text("")
     problems = cli.gate(corners.get("tt_025C_1v80"), [CELL], tmp_path / "pending", "ci")
 

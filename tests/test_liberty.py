@@ -195,3 +195,67 @@ def test_latch_and_clock_gate_are_read_by_opensta_and_the_lookup(tmp_path):
     tables = lookup.soft_delay_tables(lib)
     assert {key[:3] for key in tables} == {("sky130_fd_sc_hd__dlxtp_1", "D", "Q"), ("sky130_fd_sc_hd__dlxtp_1", "GATE", "Q"),
                                           ("sky130_fd_sc_hd__dlclkp_2", "CLK", "GCLK")}
+
+
+def edited_lib(tmp_path, edit):
+    """A written Liberty with one soft-delay line of the rise edge changed by edit."""
+    corner = corners.get("tt_025C_1v80")
+    path, data = cell_file(tmp_path)
+    edit(data["arcs"][0]["rise"]["soft_delay"]["slices"][1]["lines"])
+    path.write_text(json.dumps(data))
+    lib = tmp_path / "out.lib"
+    liberty.write(corner, [path], lib)
+    return lib
+
+
+def test_negative_soft_delay_is_refused_by_the_reader(tmp_path):
+    def negative(lines):
+        lines[2]["values"][1] = -0.0005
+
+    with pytest.raises(lookup.LibertyError, match=r"A to Y soft_delay_rise: soft delay -0.0005 ns is negative"):
+        lookup.soft_delay_tables(edited_lib(tmp_path, negative))
+
+
+def test_soft_delay_falling_with_charge_is_refused_by_the_reader(tmp_path):
+    # at 0.1 ns the 64 fC line is lowered under the 8 fC line of the same slice
+    def falling(lines):
+        below = lines[2]["values"][1]
+        lines[3]["transitions"] = [0.01, 0.1, 1.0]
+        lines[3]["values"] = [0.07, below * 0.99, 0.2]
+
+    with pytest.raises(lookup.LibertyError, match=r"soft_delay_rise: soft delay falls from .* at 8 fC to .* at 64 fC, "
+                                                  r"at 0.1 ns"):
+        lookup.soft_delay_tables(edited_lib(tmp_path, falling))
+
+
+def test_equal_soft_delay_at_two_charges_is_read(tmp_path):
+    def level(lines):
+        lines[3]["transitions"] = [0.01, 0.1, 1.0]
+        lines[3]["values"] = list(lines[2]["values"])
+
+    assert lookup.soft_delay_tables(edited_lib(tmp_path, level))
+
+
+def test_missing_cell_results_fail_with_their_name(tmp_path):
+    with pytest.raises(liberty.LibertyWriteError, match="no cell results .*nokit_1.json"):
+        liberty.write(corners.get("tt_025C_1v80"), [tmp_path / "sky130_fd_sc_hd__nokit_1.json"], tmp_path / "out.lib")
+
+
+def test_cell_results_without_capacitance_fail_and_keep_the_liberty(tmp_path):
+    lib, _ = write(tmp_path)
+    before = lib.read_text()
+    path, data = cell_file(tmp_path)
+    del data["capacitance"]
+    path.write_text(json.dumps(data))
+
+    with pytest.raises(liberty.LibertyWriteError, match="hold no pin capacitance"):
+        liberty.write(corners.get("tt_025C_1v80"), [path], lib)
+    assert lib.read_text() == before
+
+
+def test_garbled_cell_results_fail(tmp_path):
+    path = tmp_path / "sky130_fd_sc_hd__inv_1.json"
+    path.write_text('{"cell": "sky130_fd_sc_hd__inv_1", "arcs": [')
+
+    with pytest.raises(liberty.LibertyWriteError, match="can't be read"):
+        liberty.write(corners.get("tt_025C_1v80"), [path], tmp_path / "out.lib")

@@ -9,25 +9,34 @@ Wolff), Section IV, Step 1 and Step 2. The reference manual is in doc/.
 
 ## Fresh machine
 
-Set up and characterise the CI sample (sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtp_1,
-sky130_fd_sc_hd__dlclkp_2 and sky130_fd_sc_hd__inv_1 at tt_025C_1v80); the last line printed
-names the Liberty file:
+The tools of the table below must be on PATH (`signoff`, `sta`, `ngspice` with libngspice), and
+PDK_ROOT must name the folder that holds sky130A. Every command is run from the checkout.
 
-    python3 -m venv build/venv && build/venv/bin/pip install numpy pytest && make sample PYTHON=build/venv/bin/python
+1. Set up and characterise the CI sample (sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtp_1,
+   sky130_fd_sc_hd__dlclkp_2 and sky130_fd_sc_hd__inv_1 at tt_025C_1v80); the last line printed
+   names the Liberty file:
 
-The sample is characterised on the grids committed in grids/. They are chosen once for each
-library build by midpoint refinement, in a session for each arc edge; the sample took 91 minutes
-on 7 jobs, an arc edge 20 to 86 minutes on one core (run grids):
+       python3 -m venv build/venv && build/venv/bin/pip install numpy pytest && make sample PYTHON=build/venv/bin/python
 
-    make grids PYTHON=build/venv/bin/python RUN=grids JOBS=7
+2. Choose the grids again (only for a new library build). The sample is characterised on the grids
+   committed in grids/. They are chosen once for each library build by midpoint refinement, in a
+   session for each arc edge; the sample took 91 minutes on 7 jobs, an arc edge 20 to 86 minutes
+   on one core (run grids):
 
-Run the tests: pytest, the sample built afresh on the committed grids, playback of the
-soft-delay tables, the reference decks, the gate, and the whole sign-off of the sample with
-its three planted faults:
+       make grids PYTHON=build/venv/bin/python RUN=grids JOBS=7
 
-    make check PYTHON=build/venv/bin/python JOBS=2
+3. Run the tests: pytest, the sample built afresh on the committed grids, playback of the
+   soft-delay tables, the reference decks, the gate, and the whole sign-off of the sample with
+   its three planted faults:
 
-`.ci/run` installs what these need and then runs the second command.
+       make check PYTHON=build/venv/bin/python JOBS=2
+
+`.ci/run` installs what these need and then runs the third command.
+
+A run stops on the first interrupt (Ctrl-C) with one line and exit status 130. A characterisation
+writes a cell's results only when every job of the cell finished, so a failed or interrupted run
+keeps the results that were there. The gate judges only reports made on the results it judges: a
+report of another run, or of cell results or a Liberty that changed after it was made, fails it.
 
 ## Tools
 
