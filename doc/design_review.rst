@@ -4,7 +4,8 @@ Design review
 
 The table holds the findings of the design review of the first release (DR1
 to DR12), of the review of the committed grids and the table layout (DR13 to
-DR18), of the review of the transition layout (DR19 to DR22), of a second
+DR18), of the review of the transition layout (DR19 to DR22), of the review of the
+paper's bench (DR32 to DR35), of a second
 review of the jeqcrit architecture (R1 to R6), of the characterisation
 runs (M1 to M10), and of a trial with the README's commands and bad input
 (U1 to U7). Each
@@ -298,6 +299,69 @@ rows of signoff/pending, where the parts not built yet are listed.
        whose soft delay jumps with charge still fails with the jump
        recorded, so no table across a jump is written.
      - tests/test_refine.py: a jump fails the arc with the jump recorded.
+   * - DR32
+     - A node that drives two or more gates is looked up in a row with one
+       real input and a lumped rest. On rising edges each lumped input reads
+       about 5 % low near 10 fF, so with four inputs soft delay could be
+       about 15 % low and the charge about 12 % high, on the unsafe side,
+       while playback, bisection and the one-input cases all pass.
+     - high
+     - Accepted in part. Measured at review on dfxtp_1 CLK to Q at 0.1 ns,
+       the paper's bench read 7.6 to 7.9 % low against two real inputs and
+       14.9 to 15.3 % low against four (rising, up to 4 fC, no wire), 1.3 to
+       3.6 % low on the fall. The bench models one real input, as the
+       paper's does. Cases with two and four inv_1 inputs on dfxtp_1 CLK to
+       Q and dlclkp_2 CLK to GCLK, both edges, with no added load and with
+       about 11 fF in all, are scored against the tables, and each that
+       misses stays listed (jeqcrit:real_load rows). The receiver model for
+       nets of several inputs follows the path decks.
+     - The gate, on the cases of tests/cases/real_load_tt_025C_1v80.json
+       with inputs 2 and 4.
+   * - DR33
+     - With the filter on the node no table row is lighter than one inv_1
+       input, so a node into a D pin is in range only through its set_load;
+       a path deck built from the Verilog alone drops that wire, so its node
+       is 1.7 fF against OpenSTA's 2.7 fF and its clamp charge about a third
+       lower.
+     - high
+     - Not built yet: it is built with the path decks
+       (jeqcrit:feature:path_decks), which put each net's wire capacitance
+       from the SDC on that net, with a test of pins plus capacitor against
+       OpenSTA's total within 1 %.
+     - The path-deck test, when the path decks are built.
+   * - DR34
+     - Read from inv_1's written pin, a missing filter capacitance (inv_1
+       left out at a corner, or its run failed) would fail every cell's
+       Liberty at that corner; and grids stored as total loads carry one
+       build's value, so a shift of 0.12 fF (the kit's 2.302 against 2.423)
+       puts a negative capacitor in the first slice or the committed points
+       out of range, about 5 % in charge near the clamp.
+     - medium
+     - One measured value a corner, from the filter's own capacitance run
+       that every characterisation runs, written into each cell's results
+       and as the library attribute filter_capacitance. Grids, points and
+       decks hold the added capacitor, the first slice at exactly zero; the
+       total is formed when the Liberty is written. Results without the
+       value have their soft-delay and window tables left out and named;
+       a garbled value, or results that disagree on it, fail with the name.
+     - tests/test_liberty.py: two filter values shift every load by exactly
+       their difference; a missing value leaves the tables out with a named
+       reason; a garbled value and disagreeing results fail.
+       tests/test_grids.py: a first slice off zero fails.
+   * - DR35
+     - The first load is an exact edge: OpenSTA returns loads in single
+       precision (2.423 fF comes back as 2.4230000025, 1.7 as 1.6999999956),
+       so whether an inv_1 driving one inv_1 with no wire is in range depends
+       on the digits; with per-edge pin capacitances the totals of one net
+       differ between edges.
+     - medium
+     - The first load is written from the same rounded string as the pin
+       value, and a total below it by no more than 1e-4 of it reads as the
+       first load; each edge uses OpenSTA's total for that edge.
+     - tests/test_table.py: a load below the first by 0.99e-4 and 1.01e-4 of
+       it; tests/test_liberty.py: through OpenSTA, a net with exactly one
+       inv_1 input and no wire, whose two edges' totals straddle the first
+       load, is in range on both.
    * - R1
      - Soft delay interpolated linearly in load between two loads whose
        threshold charges differ crosses the jump and shows a stretch that
@@ -478,12 +542,12 @@ rows of signoff/pending, where the parts not built yet are listed.
        and +6.07 % in charge at 0.284 ns, 4.69 fC and 0.74 fF added; dfxtp_1
        CLK to Q rise by -5.25 % in window at 0.087 ns and 0.79 fF added.
      - medium
-     - None yet. The points are committed as cases against a real gate load
-       (tests/cases/real_load_tt_025C_1v80.json), run on the bench with the
-       filter's first inverter on the node, and each miss stands as a
-       jeqcrit:real_load row with its figures until a bench or a lookup that
-       accounts for a real fanout passes it. The path decks will measure the
-       same effect on whole paths.
+     - Soft delay and the window are measured on the paper's bench, with the
+       filter's first inverter on the node, and indexed by the added load
+       plus the filter's input capacitance (DR32 to DR35). The points stay
+       committed as cases against a real gate load
+       (tests/cases/real_load_tt_025C_1v80.json), and a case that still
+       misses stands as a jeqcrit:real_load row with its figures.
      - The gate, which judges the cases on every written Liberty.
    * - M10
      - Proving that a line of a flop does not depend on the transition costs

@@ -244,12 +244,19 @@ written into the run folder.
    * - cload
      - output to vgnd
      - the load capacitor, set to the load point
-   * - ecopy
-     - fin, controlled by the output
-     - unity-gain voltage-controlled source that copies the output
+   * - vfilter or ecopy
+     - fin
+     - on the soft-delay bench, vfilter joins fin to the output, so the
+       filter's first inverter is a real gate input on the struck node; on
+       the timing bench, ecopy is a unity-gain voltage-controlled source that
+       copies the output, so cload is the whole load
    * - xfilter1, xfilter2
      - fin to filter1, filter1 to filter2
      - the filter, two sky130_fd_sc_hd__inv_1 in series
+   * - xinput2 to xinputN
+     - output
+     - further inv_1 inputs on the struck node, only in the cases against
+       several real inputs
    * - istrike_gnd
      - output to vgnd
      - the pulse on a rising output edge
@@ -362,12 +369,41 @@ Soft-delay bench
 ================
 
 The soft-delay bench follows the testbench of Soft Delay Error Analysis in
-Logic Circuits, Section IV, Step 1, applied to the output of each arc. The
-filter is driven through ecopy, which copies the struck output with unity
-gain. The filter therefore adds no capacitance to the node, and the load
-capacitor is the whole load. The load axis is the kit's seven load points of
-the cell's arc, starting at 0.5 fF, and it has the meaning of the total net
-capacitance that OpenSTA reports for a node.
+Logic Circuits, Section IV, Step 1 (Figure 6), applied to the output of each
+arc. The filter's first inverter sits on the struck output itself, with the
+load capacitor beside it, so the struck node drives a real gate input. Soft
+delay and the window of vulnerability are measured on this bench. The delay
+and transition tables keep the timing bench, whose filter is driven through
+ecopy, so that the load capacitor is the whole load and the tables compare
+with the kit's.
+
+A lumped capacitor stands badly for a real gate input on a struck edge.
+Measured at review on dfxtp_1 and inv_1 at 0.1 ns, a filter driven by a copy
+of the node with its input replaced by a lumped 2.423 fF read soft delay on
+rising edges 8.4 to 9.9 % low at 0.5 fF added (charges up to 4 fC), 5 % low
+at 8 fF and 1.3 % at 64 fF, and the window 5.4 % short at 0.5 fF.
+
+Grids, raw points, playback points and decks hold the added capacitor,
+whose first slice is exactly zero. The soft-delay and window tables in the
+Liberty are indexed by total_output_net_capacitance, the added capacitor
+plus the filter's input capacitance. That capacitance is one measured value
+for each corner, the mean of the rise and fall capacitance of inv_1's A pin
+from its own capacitance run, which every characterisation runs. It is
+written into each cell's results as filter_capacitance and into the Liberty
+as the library attribute ``filter_capacitance``, and the first load of every
+soft-delay and window table is that very string. Playback, the charge-lookup
+cases and the cases against real inputs read it from the Liberty.
+
+A net lighter than one inv_1 input reads out of range and is never
+extrapolated. OpenSTA returns loads in single precision (2.423 fF comes back
+as 2.4230000025) and uses the rise or the fall capacitance of a pin on each
+edge, so a total below the first load by no more than 1e-4 of it reads as
+the first load. A corner whose results hold no filter capacitance has its
+soft-delay and window tables left out, and ``jeqcrit liberty`` names them.
+
+A net with two or more gate inputs is still looked up as one real input and
+a lumped rest. The cases against several real inputs measure how far that
+reads low (see Cases against a real gate load).
 
 The pulse is a double exponential that starts at the time t\ :sub:`d`.
 
@@ -478,8 +514,11 @@ interpolated value is within 2 % of the run or 1 ps, whichever is larger. A
 failing midpoint is added to its axis, for three rounds at most, and misses
 left after the last round are recorded with the table.
 
-The timing refinement checks the window of vulnerability beside delay and
-transition, because the window table shares the timing grid.
+The window of vulnerability is refined in the same way on its own grid, on
+the soft-delay bench, starting from the kit's seven transitions and the
+added loads 0 and the kit's seven load points. Each arc edge's refinement
+runs as two tasks, the timing grid on the timing bench and the window and
+soft-delay grids on the soft-delay bench, because a session holds one deck.
 
 Soft-delay layout
 -----------------
@@ -635,8 +674,10 @@ Soft delay must rise with charge. A table in which it falls between two
 neighbouring charge lines at a transition that both lines run is a failed
 arc edge and is not smoothed. A failed grid run also fails the table.
 
-The window of vulnerability is tabulated against input transition and load
-on the grid of the timing tables, from the same clean runs.
+The window of vulnerability is tabulated against input transition and
+added load on its own committed grid, from the clean runs of the soft-delay
+bench, which the first soft-delay task of each arc edge runs together with
+the points of its reference decks.
 
 Pin capacitance is the charge that an input draws during its swing divided
 by the swing, rising and falling, with a ramp at the middle transition of the
@@ -651,14 +692,17 @@ in build/cells/CORNER/CELL.json beside the tables.
    * - entry of an arc edge
      - content
    * - timing
-     - index points, delay, transition and window, and the misses left after
+     - index points, delay and transition, and the misses left after
        refinement
+   * - window
+     - status, transitions, added loads (index_2) and the window
    * - soft_delay
      - status, the slices with their charge lines, each with its
        transitions and values, and on failure the reason with its jumps,
        falls, failed runs or misses
    * - raw
-     - every clean and struck run
+     - every clean run of the timing bench (clean) and of the soft-delay
+       bench (filter_clean), and every struck run
    * - runs
      - for each task of the arc edge, its run count, simulation time,
        session loading time and worker folder
@@ -767,7 +811,9 @@ transition and load, are read as described under Soft-delay layout. The
 window table is interpolated linearly in transition and load.
 
 A transition beyond the delay table, or a charge, load or soft delay beyond
-the soft-delay table, is an error and is never extrapolated. A group with
+the soft-delay table, is an error and is never extrapolated. A load below
+the first one by no more than 1e-4 of it reads as the first load; below
+that, the error names the net's load and the table's first load. A group with
 more than one charge or load, a line of several nodes that does not run
 over the delay table's transitions, two lines at one charge, a table whose
 values are garbled, or one whose count of values does not match its axes,
@@ -778,8 +824,12 @@ error names the table, the charges, the transition and the load.
 Playback
 ========
 
-Playback compares the Liberty with fresh bench runs on build/extracted, at
-points that the tables did not see. The points are drawn once with a seed
+Playback compares the Liberty with fresh runs of the soft-delay bench on
+build/extracted, at points that the tables did not see. A point's load is
+the capacitor added beside the filter, and the tables are read at that load
+plus the Liberty's filter_capacitance. Besides the interior and the first
+and last intervals, each arc edge has points at no added load, the first
+load of its tables. The points are drawn once with a seed
 (``jeqcrit cases``) and committed in tests/cases/, with the seed and the
 command that drew them.
 
@@ -966,8 +1016,8 @@ Charge-lookup cases
 
 tests/cases/charge_lookup_CORNER.json holds fixed points at which a charge
 looked up from a run once missed. Each case gives its arc edge, transition,
-charge and load and the soft delay of a bench run there, measured by
-``jeqcrit cases --measure`` and committed. The gate looks the charge up from
+charge and added load and the soft delay of a soft-delay bench run there,
+measured by ``jeqcrit cases --measure`` and committed. The gate looks the charge up from
 that run value on the written table and compares it with the case's own
 charge. A case passes within 5 %. A case that misses stays in the file as a
 listed miss, with the row jeqcrit:case:CELL/ARC/EDGE/CORNER/NAME in
@@ -977,23 +1027,24 @@ row and on a row whose case passes.
 Cases against a real gate load
 ==============================
 
-The load of a soft-delay table is lumped, as in every NLDM table, while a
-real gate input is not its average capacitance, least of all at the
-lightest loads. tests/cases/real_load_CORNER.json holds points at which
-decks with the filter driven by the struck node itself, as in the bench of
-Soft Delay Error Analysis in Logic Circuits, missed the tables. ``jeqcrit
-cases --real-load FILE`` runs the bench with the filter's first inverter on
-the node in place of ecopy, at each case's transition, charge and added
-load, and writes the soft delay and the window of each run into the file,
-with the filter's input capacitance from the project's own pin-capacitance
-run of inv_1 (the mean of rise and fall). The gate reads the tables at the
-added load plus that capacitance and compares soft delay and window within
-5 % or 2 ps and the charge looked up from the run's soft delay within 5 %.
-A case that misses stays as a listed miss, with the row
+tests/cases/real_load_CORNER.json holds points at which decks with the
+filter on the struck node missed the tables of the lumped bench, and points
+with two and four inv_1 inputs on the struck node (the case's inputs), with
+no added load and with about 11 fF in all, on dfxtp_1 CLK to Q and dlclkp_2
+CLK to GCLK, both edges, at 0.1 ns and 2 fC. ``jeqcrit cases --real-load
+FILE`` runs the soft-delay bench with the case's inputs on the node, at each
+case's transition, charge and added load, and writes the soft delay and the
+window of each run into the file. The gate reads the tables at the added
+load plus the inputs' capacitance, each the filter_capacitance of the
+Liberty, and compares soft delay and window within 5 % or 2 ps and the
+charge looked up from the run's soft delay within 5 %.
+
+The tables model one real input and a lumped rest, so a case with several
+inputs is expected to read low on a rising edge below the clamp. A case that
+misses stays as a listed miss, with the row
 jeqcrit:real_load:CELL/ARC/EDGE/CORNER/NAME in signoff/pending and its
-figures, until a bench or a lookup that accounts for a real fanout passes
-it. The gate fails on a miss without such a row and on a row whose case
-passes.
+figures, until a receiver model for nets of several inputs passes it. The
+gate fails on a miss without such a row and on a row whose case passes.
 
 Gate
 ====

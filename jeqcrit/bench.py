@@ -89,11 +89,48 @@ def write_deck(template, path, **fields):
     return path
 
 
+def deck(cell, arc, edge, corner, netlists, path, real_filter=False, inputs=1):
+    """Writes the bench deck of one output edge of one arc. The soft-delay bench
+    puts the filter's first inverter on the struck node, with inputs - 1
+    further inv_1 inputs beside it; the timing bench drives the filter from a
+    copy of the node, so that the load capacitor is the whole load."""
+    stimulus = arc.stimulus(edge)
+    pin = node(arc.pin)
+    described = cells.check_stimulus(cell, arc, edge)
+    ports, text = port_list(cell, netlists)
+    drivers = []
+    for name in cell.inputs:
+        if name == stimulus.switch:
+            drivers.append(f"vin_{node(name)} {node(name)} vgnd pulse(0 0 0 1p 1p 1u 2u)")
+        else:
+            level = stimulus.levels[name] * corner.vdd
+            drivers.append(f"vin_{node(name)} {node(name)} vgnd dc {level:.6g}")
+    nodesets = ""
+    if cell.stored:
+        gate = cells.output_stage_gate(text, cell.name, arc.pin)
+        level = 0.0 if stimulus.output_before else corner.vdd
+        nodesets = f".nodeset v(xdut.{gate})={level:.6g}"
+    filter_drive = FILTER_DRIVES[real_filter].format(pin=pin)
+    if inputs > 1:
+        if not real_filter:
+            raise ValueError("more than one real input needs the filter on the node")
+        filter_drive += "\n* further inv_1 inputs on the struck node, their outputs open\n" + "\n".join(
+            f"xinput{k} {pin} vgnd vgnd vpwr vpwr input{k} {cells.FILTER}" for k in range(2, inputs + 1))
+    return write_deck(
+        "bench.sp", path,
+        cell=cell.name, related=arc.related, pin=pin, edge=edge, corner=corner.name,
+        stimulus=described, models=corner.models, process=corner.process,
+        includes=includes(netlists, [cell.name, cells.FILTER]),
+        temp=f"{corner.temp:g}", options=OPTIONS, vdd=f"{corner.vdd:g}",
+        drivers="\n".join(drivers), ports=ports, nodesets=nodesets, filter_drive=filter_drive,
+        saves=f"v({pin}) v(filter2) @istrike_gnd[current] @istrike_vdd[current]")
+
+
 class Bench:
     """One output edge of one arc, in its own session."""
 
     def __init__(self, cell, arc, edge, corner, netlists, run_dir, step_limit=40000, log=None,
-                 real_filter=False):
+                 real_filter=False, inputs=1):
         self.cell, self.arc, self.edge, self.corner = cell, arc, edge, corner
         self.stimulus = arc.stimulus(edge)
         self.vdd = corner.vdd
@@ -105,29 +142,8 @@ class Bench:
         self.runs = 0
         self.seconds = 0.0
 
-        described = cells.check_stimulus(cell, arc, edge)
-        ports, text = port_list(cell, netlists)
-        drivers = []
-        for pin in cell.inputs:
-            if pin == self.stimulus.switch:
-                drivers.append(f"vin_{node(pin)} {node(pin)} vgnd pulse(0 0 0 1p 1p 1u 2u)")
-            else:
-                level = self.stimulus.levels[pin] * self.vdd
-                drivers.append(f"vin_{node(pin)} {node(pin)} vgnd dc {level:.6g}")
-        nodesets = ""
-        if cell.stored:
-            gate = cells.output_stage_gate(text, cell.name, arc.pin)
-            level = 0.0 if self.stimulus.output_before else self.vdd
-            nodesets = f".nodeset v(xdut.{gate})={level:.6g}"
-        filter_drive = FILTER_DRIVES[real_filter].format(pin=self.pin)
-        self.deck = write_deck(
-            "bench.sp", self.run_dir / "bench.sp",
-            cell=cell.name, related=arc.related, pin=self.pin, edge=edge, corner=corner.name,
-            stimulus=described, models=corner.models, process=corner.process,
-            includes=includes(netlists, [cell.name, cells.FILTER]),
-            temp=f"{corner.temp:g}", options=OPTIONS, vdd=f"{self.vdd:g}",
-            drivers="\n".join(drivers), ports=ports, nodesets=nodesets, filter_drive=filter_drive,
-            saves=f"v({self.pin}) v(filter2) @istrike_gnd[current] @istrike_vdd[current]")
+        self.real_filter = real_filter
+        self.deck = deck(cell, arc, edge, corner, netlists, self.run_dir / "bench.sp", real_filter, inputs)
         self.log = open(self.run_dir / "ngspice.out", "a")
         self.session = Session(step_limit=step_limit, log=self.log)
         self.session.source(self.deck)

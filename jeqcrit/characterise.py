@@ -7,14 +7,20 @@ from .bench import Bench
 from .points import Points, RunLimit
 
 
+RAW = ("clean", "filter_clean", "strike")
+
+
 def raw(points):
+    """The runs of one session: clean runs of the timing bench under clean,
+    those of the soft-delay bench (the filter on the node, load the added
+    capacitor) under filter_clean, and struck runs under strike."""
     # a clean run's own "transition" is the output's, so it is renamed beside the input's
     clean = [{"transition": t, "load": c,
               **{("output_transition" if name == "transition" else name): value for name, value in run.items()}}
              for (t, c), run in sorted(points.clean_runs.items())]
     strike = [{"transition": t, "load": c, "charge": q, **run}
               for (t, c, q), run in sorted(points.strike_runs.items())]
-    return {"clean": clean, "strike": strike}
+    return {"filter_clean" if points.bench.real_filter else "clean": clean, "strike": strike}
 
 
 def _label(job):
@@ -34,6 +40,10 @@ def _reference_points(points, job):
         points.strike(slew, load, charge)
 
 
+# parts run on the soft-delay bench, with the filter on the struck node
+FILTERED = ("soft_delay", "reference", "refine_soft_delay")
+
+
 def _open(job):
     """The bench of a job's arc edge, with the time it took to load."""
     corner = corners.get(job["corner"])
@@ -41,17 +51,22 @@ def _open(job):
     arc = next(a for a in cell.arcs if a.name == job["arc"])
     began = time.perf_counter()
     job["started"] = time.time()
-    bench = Bench(cell, arc, job["edge"], corner, job["netlists"], job["run_dir"])
+    bench = Bench(cell, arc, job["edge"], corner, job["netlists"], job["run_dir"],
+                  real_filter=job.get("part") in FILTERED)
     return corner, cell, arc, bench, began, time.perf_counter() - began
 
 
 def refine_job(job):
-    """The refinement of one arc edge of one cell at one corner, in one session."""
+    """The refinement of one arc edge of one cell at one corner: its timing
+    grid on the timing bench, or its window and soft-delay grids on the
+    soft-delay bench, each in a session of its own."""
     corner, cell, arc, bench, began, loaded = _open(job)
     points = Points(bench, job.get("run_limit", grids.RUN_LIMIT))
-    result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name, "part": "refine"}
-    result["timing"] = refine.timing(points, job["transitions"], job["loads"])
-    if job.get("soft_delay", True):
+    result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name, "part": job["part"]}
+    if job["part"] == "refine_timing":
+        result["timing"] = refine.timing(points, job["transitions"], job["loads"])
+    else:
+        result["window"] = refine.timing(points, job["transitions"], job["soft_loads"], names=("window",))
         log = open(Path(job["run_dir"]) / "progress.txt", "a")
 
         def progress(entry):
@@ -62,14 +77,14 @@ def refine_job(job):
                   f"{entry['runs']} runs so far", flush=True)
 
         try:
-            result["soft_delay"] = refine.soft_delay(points, job["loads"], job["transitions"], progress=progress,
-                                                     cap=grids.soft_cap(cell.name))
+            result["soft_delay"] = refine.soft_delay(points, job["soft_loads"], job["transitions"],
+                                                     progress=progress, cap=grids.soft_cap(cell.name))
         finally:
             log.close()
-    try:
-        _reference_points(points, job)
-    except RunLimit:
-        pass
+        try:
+            _reference_points(points, job)
+        except RunLimit:
+            pass
     result["raw"] = raw(points)
     result["runs"] = _stats(bench, began, loaded, job)
     bench.close()
@@ -97,21 +112,28 @@ def run_part(points, job):
         _reference_points(points, job)
         return
     if job["part"] == "timing":
-        xs, ys = job["axes"]
-        for x in xs:
-            for y in ys:
-                points.clean(x, y)
-        _reference_points(points, job)
+        _clean_grid(points, job["axes"])
         return
+    if job.get("window"):
+        _clean_grid(points, job["window"])
+    _reference_points(points, job)
     for entry in job["slices"]:
         for line in entry["lines"]:
             for slew in line["transitions"]:
                 points.strike(slew, entry["load"], line["charge"])
 
 
+def _clean_grid(points, axes):
+    xs, ys = axes
+    for x in xs:
+        for y in ys:
+            points.clean(x, y)
+
+
 def parts(grid, jobs):
     """The jobs of one arc edge: its timing grid, and its soft-delay slices
-    dealt into at most jobs groups of about equal size."""
+    dealt into at most jobs groups of about equal size, the first of which
+    runs the window grid too."""
     out = [{"part": "timing", "axes": grid["timing"]}]
     if grid["soft_delay"] is None:
         return out
@@ -123,8 +145,9 @@ def parts(grid, jobs):
         smallest = sizes.index(min(sizes))
         groups[smallest].append(entry)
         sizes[smallest] += grids.slices_size([entry])
-    for group in groups:
-        out.append({"part": "soft_delay", "slices": sorted(group, key=lambda e: e["load"])})
+    for number, group in enumerate(groups):
+        out.append({"part": "soft_delay", "slices": sorted(group, key=lambda e: e["load"]),
+                    "window": grid["window"] if number == 0 else None})
     return out
 
 
@@ -132,7 +155,7 @@ def merge(results):
     """Raw runs of the parts of one arc edge, soft-delay parts first."""
     ordered = sorted(results, key=lambda r: (r["part"] == "timing",
                                              [e["load"] for e in r.get("slices") or []]))
-    return {name: [e for r in ordered for e in r["raw"].get(name, [])] for name in ("clean", "strike")}
+    return {name: [e for r in ordered for e in r["raw"].get(name, [])] for name in RAW}
 
 
 def _first(entries, keys):
@@ -153,8 +176,21 @@ def timing_table(raw_runs, axes):
                 "failed": failed, "missing": missing, "index_1": xs, "index_2": ys}
     return {"status": "ok", "index_1": xs, "index_2": ys,
             "delay": [[clean[x, y]["delay"] for y in ys] for x in xs],
-            "transition": [[clean[x, y]["output_transition"] for y in ys] for x in xs],
-            "window": [[clean[x, y]["window"] for y in ys] for x in xs], "unresolved": []}
+            "transition": [[clean[x, y]["output_transition"] for y in ys] for x in xs], "unresolved": []}
+
+
+def window_table(raw_runs, axes):
+    """The window of vulnerability from the clean runs of the soft-delay bench,
+    over input transition and added load."""
+    xs, ys = axes
+    clean = _first(raw_runs.get("filter_clean", []), ("transition", "load"))
+    missing = [(x, y) for x in xs for y in ys if (x, y) not in clean]
+    failed = [(x, y, clean[x, y]["failed"]) for x in xs for y in ys
+              if (x, y) in clean and "failed" in clean[x, y]]
+    if missing or failed:
+        return {"status": "failed", "reason": f"{len(failed)} window runs failed, {len(missing)} not run",
+                "failed": failed, "missing": missing}
+    return {"status": "ok", "index_1": xs, "index_2": ys, "window": [[clean[x, y]["window"] for y in ys] for x in xs]}
 
 
 def soft_table(raw_runs, slices):
@@ -212,8 +248,11 @@ def edge_entry(grid, results):
         entry["timing"] = timing_table(runs, grid["timing"])
     if grid["soft_delay"] is None:
         entry["soft_delay"] = {"status": "failed", "reason": f"no committed soft-delay grid: {grid['left_out']}"}
+        entry["window"] = dict(entry["soft_delay"])
     elif "soft_delay" in crashed:
         entry["soft_delay"] = {"status": "failed", "reason": f"a job crashed: {crashed['soft_delay']}"}
+        entry["window"] = dict(entry["soft_delay"])
     else:
         entry["soft_delay"] = soft_table(runs, grid["soft_delay"])
+        entry["window"] = window_table(runs, grid["window"])
     return entry

@@ -41,13 +41,22 @@ def _capacitance_task(corner, cell, netlists, run_dir):
                               "run_dir": str(run_dir / f"{cell.short}_capacitance")})
 
 
+def _filter_task(corner, cell_names, netlists, run_dir):
+    """The filter's own capacitance runs, which give the soft-delay tables their
+    first load, unless the filter cell is characterised anyway."""
+    if cells.FILTER in cell_names:
+        return []
+    return [_capacitance_task(corner, cells.cell(cells.FILTER), netlists, run_dir)]
+
+
 def plan(corner, cell_names, netlists, run_dir, soft_delay=True, grid_root=grids.ROOT):
     """Jobs of a characterisation on the committed grids, longest first.
 
     Each arc edge is cut into its timing job and soft-delay jobs of whole
     slices, about SLICE_SECONDS each, so that no single job holds the
-    critical path of the pool."""
-    tasks = []
+    critical path of the pool. The first soft-delay job of an edge runs its
+    window grid and the points of its reference decks too."""
+    tasks = _filter_task(corner, cell_names, netlists, run_dir)
     for name in cell_names:
         cell = cells.cell(name)
         tasks.append(_capacitance_task(corner, cell, netlists, run_dir))
@@ -61,15 +70,19 @@ def plan(corner, cell_names, netlists, run_dir, soft_delay=True, grid_root=grids
                 if grid["soft_delay"] is not None:
                     points = grids.slices_size(grid["soft_delay"])
                     count = max(1, round(points * per_run / SLICE_SECONDS))
-                for number, part in enumerate(characterise_module.parts(grid, count)):
+                found = reference_points(corner.name, cell.name, arc.name, edge)
+                edge_parts = characterise_module.parts(grid, count)
+                if grid["soft_delay"] is None and found and soft_delay:
+                    edge_parts.append({"part": "reference"})
+                for number, part in enumerate(edge_parts):
                     label = f"{cell.short} {arc.name} {edge} {part['part']}"
                     if part["part"] == "soft_delay":
                         label += f" {len(part['slices'])} slices"
+                    first = part["part"] == "reference" or part.get("window") is not None
                     tasks.append((part_job, {
                         "corner": corner.name, "cell": cell.name, "arc": arc.name, "edge": edge,
                         "netlists": str(netlists), "seconds_per_run": per_run, "label": label,
-                        "reference_points": reference_points(corner.name, cell.name, arc.name, edge)
-                        if part["part"] == "timing" else [],
+                        "reference_points": found if first else [],
                         "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}_{number}"), **part}))
     tasks.sort(key=lambda task: -_cost(task[1]))
     return tasks
@@ -105,21 +118,29 @@ def reference_plan(corner, cell_names, netlists, run_dir):
 
 
 def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
-    tasks = []
+    """A timing refinement and a soft-delay refinement for each arc edge, each
+    in a session of its own bench."""
+    tasks = _filter_task(corner, cell_names, netlists, run_dir)
     for name in cell_names:
         cell = cells.cell(name)
         tasks.append(_capacitance_task(corner, cell, netlists, run_dir))
         for arc in cell.arcs:
             transitions, loads = kit.index_points(corner.kit_liberty, cell.name, arc.related, arc.pin)
             for edge in ("rise", "fall"):
-                tasks.append((refine_job, {
-                    "corner": corner.name, "cell": cell.name, "arc": arc.name, "edge": edge,
-                    "netlists": str(netlists), "transitions": transitions, "loads": loads,
-                    "reference_points": reference_points(corner.name, cell.name, arc.name, edge),
-                    "soft_delay": soft_delay, "label": f"{cell.short} {arc.name} {edge} refinement",
-                    "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}")}))
-    # the largest grids first, they take longest
-    tasks.sort(key=lambda task: (task[0] is capacitance_job, -grids.soft_cap(task[1]["cell"])))
+                common = {"corner": corner.name, "cell": cell.name, "arc": arc.name, "edge": edge,
+                          "netlists": str(netlists), "transitions": transitions, "loads": loads}
+                tasks.append((refine_job, {**common, "part": "refine_timing",
+                                           "label": f"{cell.short} {arc.name} {edge} timing refinement",
+                                           "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}_timing")}))
+                if soft_delay:
+                    tasks.append((refine_job, {
+                        **common, "part": "refine_soft_delay", "soft_loads": [0.0] + list(loads),
+                        "reference_points": reference_points(corner.name, cell.name, arc.name, edge),
+                        "label": f"{cell.short} {arc.name} {edge} soft-delay refinement",
+                        "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}")}))
+    # the soft-delay refinements of the largest grids first, they take longest
+    tasks.sort(key=lambda task: (task[0] is capacitance_job, task[1].get("part") != "refine_soft_delay",
+                                 -grids.soft_cap(task[1]["cell"])))
     return tasks
 
 
@@ -145,8 +166,9 @@ def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", 
     for name in cell_names:
         cell = cells.cell(name)
         path = Path(out) / corner.name / f"{cell.name}.json"
-        # a cell whose jobs did not all finish keeps the results it had
-        crashed = [e for e in errors if e["job"].get("cell") == cell.name]
+        # a cell whose jobs did not all finish keeps the results it had; the
+        # filter's capacitance belongs to every cell's soft-delay tables
+        crashed = [e for e in errors if e["job"].get("cell") in (cell.name, cells.FILTER)]
         if crashed:
             kept.append((path, crashed[0]))
             continue
@@ -155,6 +177,8 @@ def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", 
         for result in results:
             if result.get("cell") == cell.name and "capacitance" in result:
                 data["capacitance"] = result["capacitance"]
+            if result.get("cell") == cells.FILTER and "capacitance" in result:
+                data["filter_capacitance"] = fanout.filter_capacitance(result)
         for arc in cell.arcs:
             entry = {"name": arc.name, "related": arc.related, "pin": arc.pin,
                      "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
@@ -201,16 +225,18 @@ def _owner(result):
 
 
 def _refined_entry(results):
-    if not results:
-        return {"timing": {"status": "failed", "reason": "no job ran"},
-                "soft_delay": {"status": "failed", "reason": "no job ran"}}
-    result = results[0]
-    if "error" in result:
-        reason = f"its job crashed: {result['error']}"
-        return {"timing": {"status": "failed", "reason": reason},
-                "soft_delay": {"status": "failed", "reason": reason}}
-    entry = {key: result[key] for key in ("timing", "soft_delay", "raw") if key in result}
-    entry["runs"] = [result["runs"]]
+    """An arc edge of a refinement run, from its timing and its soft-delay refinement."""
+    done = [r for r in results if "error" not in r]
+    entry = {"raw": characterise_module.merge(done), "runs": [r["runs"] for r in done]}
+    for part, names in (("refine_timing", ("timing",)), ("refine_soft_delay", ("window", "soft_delay"))):
+        mine = [r for r in results if r.get("part", r.get("job", {}).get("part")) == part]
+        for name in names:
+            if not mine:
+                entry[name] = {"status": "failed", "reason": "no job ran"}
+            elif "error" in mine[0]:
+                entry[name] = {"status": "failed", "reason": f"its job crashed: {mine[0]['error']}"}
+            else:
+                entry[name] = mine[0][name]
     return entry
 
 
@@ -362,9 +388,11 @@ def dispatch(argv=None):
         corner = corners.get(args.corner)
         files = provenance.cell_files(corner.name, [cells.cell(c).name for c in args.cells])
         rows = pending.read(args.pending)
-        written = liberty.write(corner, files, lib_path(corner),
-                                leave_out=pending.left_out_cells(rows, args.config, corner.name),
-                                leave_out_soft=pending.left_out_soft_delay(rows, corner.name))
+        written, unlisted = liberty.write(corner, files, lib_path(corner),
+                                          leave_out=pending.left_out_cells(rows, args.config, corner.name),
+                                          leave_out_soft=pending.left_out_soft_delay(rows, corner.name))
+        for reason in unlisted:
+            print(f"left out: {reason}", file=sys.stderr)
         print(f"{lib_path(corner)}: {', '.join(written)}")
         return 0
     if args.command == "cases" and (args.real_load or args.measure):
@@ -552,7 +580,8 @@ def case_problems(corner, rows, cases=None):
     try:
         if not json.loads(cases.read_text())["points"]:
             return []
-        verdicts = playback.charge_cases(cases, lookup.soft_delay_tables(lib_path(corner)))
+        verdicts = playback.charge_cases(cases, lookup.soft_delay_tables(lib_path(corner)),
+                                         lookup.filter_capacitance(lib_path(corner)))
     except (lookup.LibertyError, OSError, KeyError, TypeError, json.JSONDecodeError) as error:
         return [f"charge-lookup cases can't be judged: {error}"]
     listed = {key for key, _ in rows}
@@ -588,11 +617,12 @@ def real_load_problems(corner, rows, cases=None):
         if json.loads(cases.read_text()).get("points") == []:
             return []
         tables = lookup.soft_delay_tables(lib_path(corner))
+        capacitance = lookup.filter_capacitance(lib_path(corner))
     except (lookup.LibertyError, OSError, AttributeError, json.JSONDecodeError) as error:
         return [f"real-load cases can't be judged: {error}"]
     listed = {key for key, _ in rows}
     problems = []
-    for verdict in fanout.judge(cases, tables):
+    for verdict in fanout.judge(cases, tables, capacitance):
         if "cell" not in verdict:
             problems.append(f"real-load case {verdict['case']} failed: {verdict['reason']}")
             continue

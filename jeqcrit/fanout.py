@@ -44,6 +44,9 @@ def _case_problem(case, fields):
         return f"the case's {', '.join(wrong)} is not a number"
     if case["charge"] <= 0 or case["transition"] <= 0 or case["added_load"] < 0:
         return "the case's transition and charge must be above zero and its added load not below"
+    inputs = case.get("inputs", 1)
+    if not isinstance(inputs, int) or isinstance(inputs, bool) or inputs < 1:
+        return f"the case's inputs {inputs!r} is not a count of inv_1 inputs"
     return None
 
 
@@ -68,7 +71,8 @@ def job(work):
     corner = corners.get(work["corner"])
     cell = cells.cell(work["cell"])
     arc = next(a for a in cell.arcs if a.related == work["related"] and a.pin == work["pin"])
-    bench = Bench(cell, arc, work["edge"], corner, work["netlists"], work["run_dir"], real_filter=True)
+    bench = Bench(cell, arc, work["edge"], corner, work["netlists"], work["run_dir"], real_filter=True,
+                  inputs=work.get("inputs", 1))
     results = []
     for case in work["cases"]:
         t, q, c = case["transition"] * NS, case["charge"] * FC, case["added_load"] * PF
@@ -105,7 +109,8 @@ def measure(corner_name, cases_path, jobs, run_name, netlists="build/extracted")
                              f"{case['related']} to {case['pin']}")
         if case["edge"] not in ("rise", "fall"):
             raise CasesError(f"case {_name(case, number)}: edge {case['edge']!r} is neither rise nor fall")
-        groups.setdefault((cell.name, case["related"], case["pin"], case["edge"]), []).append(number)
+        groups.setdefault((cell.name, case["related"], case["pin"], case["edge"], case.get("inputs", 1)),
+                          []).append(number)
 
     # filter capacitance and benches
     root = Path.cwd()
@@ -114,11 +119,13 @@ def measure(corner_name, cases_path, jobs, run_name, netlists="build/extracted")
     tasks = [(capacitance_job, {"corner": corner.name, "cell": inverter.name, "netlists": str(root / netlists),
                                 "label": f"{inverter.short} capacitance",
                                 "run_dir": str(run_dir / f"fanout_{inverter.short}_capacitance")})]
-    for (cell, related, pin, edge), numbers in groups.items():
+    for (cell, related, pin, edge, inputs), numbers in groups.items():
+        name = f"fanout_{cells.cell(cell).short}_{related}_{pin}_{edge}_{inputs}"
         tasks.append((job, {"corner": corner.name, "cell": cell, "related": related, "pin": pin, "edge": edge,
-                            "netlists": str(root / netlists), "cases": [data["points"][n] for n in numbers],
-                            "label": f"{cells.cell(cell).short} {related}_{pin} {edge} real filter",
-                            "run_dir": str(run_dir / f"fanout_{cells.cell(cell).short}_{related}_{pin}_{edge}")}))
+                            "inputs": inputs, "netlists": str(root / netlists),
+                            "cases": [data["points"][n] for n in numbers],
+                            "label": f"{cells.cell(cell).short} {related}_{pin} {edge} {inputs} real inputs",
+                            "run_dir": str(run_dir / name)}))
     results = pool.run(tasks, jobs)
 
     # check everything before writing
@@ -143,7 +150,7 @@ def measure(corner_name, cases_path, jobs, run_name, netlists="build/extracted")
 
 def _lookup(case, capacitance, model, window):
     t, q = case["transition"], case["charge"]
-    load = case["added_load"] + capacitance
+    load = case["added_load"] + case.get("inputs", 1) * capacitance
     looked_up = {"soft_delay": model.value(t, q, load), "window": window.value(t, load),
                  "charge": model.charge(t, load, case["soft_delay_run"])}
     runs = {"soft_delay": case["soft_delay_run"], "window": case["window_run"], "charge": q}
@@ -155,14 +162,15 @@ def _lookup(case, capacitance, model, window):
     return load, figures
 
 
-def judge(cases_path, tables):
+def judge(cases_path, tables, capacitance):
     """One verdict per case: the tables looked up at the added load plus the
-    filter's capacitance, against the case's run with the real filter."""
+    input capacitance of the case's inv_1 inputs, each the filter's
+    capacitance that the Liberty was written with, against the case's run
+    with those inputs on the node."""
     try:
         data = read(cases_path)
     except CasesError as error:
         return [{"case": str(cases_path), "status": "failed", "reason": str(error)}]
-    capacitance = data.get("filter_capacitance")
     verdicts = []
     for number, case in enumerate(data["points"]):
         verdict = {"case": _name(case, number)}
@@ -173,7 +181,7 @@ def judge(cases_path, tables):
             continue
         verdict.update({name: case[name] for name in CASE_FIELDS})
         if not _number(capacitance) or capacitance <= 0:
-            verdict.update(status="failed", reason="the cases file has no filter capacitance")
+            verdict.update(status="failed", reason="the Liberty has no filter capacitance")
             continue
         models = tables.get((case["cell"], case["related"], case["pin"], case["edge"]), {})
         if models.get("soft_delay") is None or models.get("window") is None:

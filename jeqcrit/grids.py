@@ -7,7 +7,9 @@ from . import cells
 TRANSITIONS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
 LOADS = (0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.1812843)
 CHARGES = (0.0, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0)
-SOFT_LOADS = LOADS
+# soft delay and the window are indexed by the capacitor added beside the
+# filter's input, from none at all
+SOFT_LOADS = (0.0,) + LOADS
 
 NS = 1e-9
 PF = 1e-12
@@ -121,8 +123,11 @@ def committed(corner, cell, arc, edge, root=ROOT):
         return {"timing": timing, "soft_delay": None, "left_out": soft["left_out"],
                 "seconds_per_run": entry.get("seconds_per_run")}
     span = (timing[0][0], timing[0][-1])
+    window = _axes(entry.get("window"), ("index_1", "index_2"), TIMING_CAP, f"{what}, window")
+    if window[1][0] != 0.0:
+        raise GridError(f"{what}, window: the added load must start at 0, not {window[1][0]:g}")
     return {"timing": timing, "soft_delay": _slices(soft, span, soft_cap(cell), f"{what}, soft delay"),
-            "left_out": None, "seconds_per_run": entry.get("seconds_per_run")}
+            "window": window, "left_out": None, "seconds_per_run": entry.get("seconds_per_run")}
 
 
 def soft_cap(cell):
@@ -145,8 +150,8 @@ def _slices(soft, span, cap, what):
         raise GridError(f"{what} has no slices")
     out = []
     for number, entry in enumerate(slices):
-        if not isinstance(entry, dict) or not _number(entry.get("load"), positive=True):
-            raise GridError(f"{what}: slice {number} has no positive load")
+        if not isinstance(entry, dict) or not _number(entry.get("load")) or entry["load"] < 0:
+            raise GridError(f"{what}: slice {number} has no added load")
         lines = entry.get("lines")
         if not isinstance(lines, list) or not lines:
             raise GridError(f"{what}: slice {number} has no charge lines")
@@ -176,6 +181,8 @@ def _slices(soft, span, cap, what):
             raise GridError(f"{what}: slice {number}: charges are not strictly increasing")
         out.append({"load": float(entry["load"]), "lines": kept})
     loads = [entry["load"] for entry in out]
+    if loads[0] != 0.0:
+        raise GridError(f"{what}: the first slice must be at an added load of exactly 0, not {loads[0]:g}")
     if any(b <= a for a, b in zip(loads, loads[1:])):
         raise GridError(f"{what}: slice loads are not strictly increasing")
     points = slices_size(out)
@@ -230,12 +237,16 @@ def from_refinement(cell_data, verdicts):
             if not found or found.get("timing", {}).get("status") != "ok":
                 reason = (found or {}).get("timing", {}).get("reason", "no result")
                 raise GridError(f"{what}: timing refinement failed ({reason}), so no grid is written")
-            runs = found["runs"][0]
+            count = sum(runs["count"] for runs in found["runs"])
+            seconds = sum(runs["seconds"] for runs in found["runs"])
             timing = found["timing"]
             entry = {"timing": {"index_1": timing["index_1"], "index_2": timing["index_2"]},
-                     "seconds_per_run": round(runs["seconds"] / runs["count"], 4) if runs["count"] else None,
-                     "refinement": {"runs": runs["count"]}}
+                     "seconds_per_run": round(seconds / count, 4) if count else None,
+                     "refinement": {"runs": count}}
             soft = found.get("soft_delay") or {"status": "failed", "reason": "not characterised"}
+            window = found.get("window") or {"status": "failed", "reason": "not characterised"}
+            if soft.get("status") == "ok" and window.get("status") != "ok":
+                soft = {"status": "failed", "reason": f"window refinement failed: {window.get('reason')}"}
             if soft.get("rounds"):
                 entry["refinement"]["rounds"] = len(soft["rounds"])
             if soft.get("status") != "ok":
@@ -256,8 +267,9 @@ def from_refinement(cell_data, verdicts):
                     entry["soft_delay"] = {"left_out": "; ".join(bad)}
                 else:
                     entry["soft_delay"] = {"slices": slices}
+                    entry["window"] = {"index_1": window["index_1"], "index_2": window["index_2"]}
                     entry["refinement"]["points"] = points
-                    entry["refinement"]["runs_per_point"] = round(runs["count"] / points, 2)
+                    entry["refinement"]["runs_per_point"] = round(count / points, 2)
                     entry["playback"] = {table: _verdict_text(v).lstrip(", ") for table, v in judged.items()}
             arcs.setdefault(arc["name"], {})[edge] = entry
     return arcs

@@ -51,6 +51,26 @@ def _table_group(body, what):
     return indexes, _numbers(match.group(1), f"{what} values")
 
 
+def filter_capacitance(path):
+    """The filter's input capacitance (pF) that a Liberty's soft-delay tables
+    were written with, which is the first load of their load axis."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"{path} can't be read: {error}") from error
+    head = text.split("cell (", 1)[0]
+    match = re.search(r"^\s*filter_capacitance\s*:\s*([^;]*);", head, re.MULTILINE)
+    if not match:
+        raise LibertyError(f"{path} has no filter_capacitance, so it holds no soft-delay table")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise LibertyError(f"{path}: filter_capacitance {match.group(1).strip()!r} is not a number") from None
+    if not value > 0:
+        raise LibertyError(f"{path}: filter_capacitance {value:g} is not a capacitance")
+    return value
+
+
 def soft_delay_tables(path):
     """Soft-delay and window tables of every cell, keyed (cell, related, pin, edge).
 

@@ -32,7 +32,7 @@ def worst(points):
 
 
 WHERES = ("first transition", "last transition", "first charge", "last charge", "first load", "last load",
-          "first all", "last all")
+          "first all", "last all", "at first load", "at first load")
 # the fastest transitions, from the first index point to three times it
 FASTEST = 3.0
 
@@ -43,8 +43,11 @@ def draw(corner, cell_names, seed, per_edge=6, fastest=2):
     ones at the fastest transitions.
 
     Transitions span the kit's index (0.01 to 1.5 ns), charges the first
-    charge axis and loads the kit's load index of the arc; transitions,
-    charges and loads are drawn uniformly on a logarithmic scale."""
+    charge axis and loads, the capacitor added beside the filter's input,
+    run from none to the last of the kit's load index of the arc. Transitions,
+    charges and loads are drawn uniformly on a logarithmic scale, except in
+    the first load interval, from no added load to the kit's first, where the
+    load is drawn uniformly; points at the first load have no added load."""
     rng = np.random.default_rng(seed)
     points = []
     charges = grids.CHARGES[1:]
@@ -54,6 +57,10 @@ def draw(corner, cell_names, seed, per_edge=6, fastest=2):
             transitions, loads = kit.index_points(corner.kit_liberty, cell.name, arc.related, arc.pin)
             for edge in ("rise", "fall"):
                 def pick(axis, where, name):
+                    if name == "load" and where == "at first load":
+                        return 0.0
+                    if name == "load" and where in ("first load", "first all"):
+                        return float(rng.uniform(0.0, axis[0]))
                     if where == "fastest transition" and name == "transition":
                         low, high = axis[0], FASTEST * axis[0]
                     elif where in (f"first {name}", "first all"):
@@ -77,7 +84,7 @@ def job(work):
     corner = corners.get(work["corner"])
     cell = cells.cell(work["cell"])
     arc = next(a for a in cell.arcs if a.related == work["related"] and a.pin == work["pin"])
-    bench = Bench(cell, arc, work["edge"], corner, work["netlists"], work["run_dir"])
+    bench = Bench(cell, arc, work["edge"], corner, work["netlists"], work["run_dir"], real_filter=True)
     results = []
     for point in work["points"]:
         t, q, c = point["transition"], point["charge"], point["load"]
@@ -97,8 +104,10 @@ def job(work):
             "points": results, "runs": bench.runs}
 
 
-def judge(results, tables):
-    """Compares fresh runs with the Liberty's tables, one verdict per arc edge and table."""
+def judge(results, tables, filter_capacitance=None):
+    """Compares fresh runs with the Liberty's tables, one verdict per arc edge
+    and table. A point's load is the capacitor added beside the filter, and
+    the tables are read at that load plus the filter's capacitance."""
     verdicts = []
     for result in results:
         key = (result["cell"], result["related"], result["pin"], result["edge"])
@@ -117,11 +126,12 @@ def judge(results, tables):
                     verdict["points"].append(entry)
                     continue
                 run = point[f"{kind}_run"]
+                load = point["load"] + filter_capacitance
                 try:
                     if kind == "soft_delay":
-                        value = model.value(point["transition"], point["charge"], point["load"])
+                        value = model.value(point["transition"], point["charge"], load)
                     else:
-                        value = model.value(point["transition"], point["load"])
+                        value = model.value(point["transition"], load)
                 except table.OutOfRange as error:
                     entry["failed"] = f"out of range: {error}"
                     verdict["points"].append(entry)
@@ -164,6 +174,7 @@ def run(corner_name, lib, cases, jobs, run_name, netlists="build/extracted", out
         raise ValueError(f"{cases} holds points for {data.get('corner')}, not {corner.name}")
     # the injected-charge check alone needs no Liberty, and is run with lib None
     tables = lookup.soft_delay_tables(lib) if lib is not None else {}
+    capacitance = lookup.filter_capacitance(lib) if tables else None
     groups = {}
     for point in data["points"]:
         if cell_names is not None and point["cell"] not in cell_names:
@@ -178,7 +189,7 @@ def run(corner_name, lib, cases, jobs, run_name, netlists="build/extracted", out
     began = time.perf_counter()
     results = pool.run(work, jobs)
     crashed = [r for r in results if "error" in r]
-    verdicts = judge([r for r in results if "error" not in r], tables)
+    verdicts = judge([r for r in results if "error" not in r], tables, capacitance)
     read = [path for path in provenance.cell_files(corner.name, sorted({cell for cell, *_ in groups}))
             if path.exists()] + ([lib] if lib is not None else [])
     report = {**provenance.record(run_name, read), "corner": corner.name, "lib": str(lib), "cases": str(cases),
@@ -218,9 +229,10 @@ def measure_cases(corner_name, cases, jobs, run_name, netlists="build/extracted"
     return data
 
 
-def charge_cases(cases, tables):
+def charge_cases(cases, tables, filter_capacitance):
     """The charge looked up from each case's committed run value on the written
-    table, against the case's own charge, within 5 %."""
+    table at the case's added load plus the filter's capacitance, against the
+    case's own charge, within 5 %."""
     verdicts = []
     for number, point in enumerate(json.loads(Path(cases).read_text())["points"]):
         key = (point["cell"], point["related"], point["pin"], point["edge"])
@@ -233,7 +245,8 @@ def charge_cases(cases, tables):
             entry.update(status="failed", reason="the Liberty holds no soft-delay table for it")
         else:
             try:
-                found = model.charge(point["transition"], point["load"], point["soft_delay_run"])
+                found = model.charge(point["transition"], point["load"] + filter_capacitance,
+                                     point["soft_delay_run"])
             except (table.OutOfRange, ValueError) as error:
                 entry.update(status="failed", reason=f"lookup failed: {error}")
             else:

@@ -55,7 +55,8 @@ def characterised(cells_dir, where):
 
     strike = [p for p in raw["strike"] if same(p["transition"], where["transition"])
               and same(p["load"], where["load"]) and same(p["charge"], where["charge"])]
-    clean = [p for p in raw["clean"] if same(p["transition"], where["transition"])
+    # the window is the clean edge of the soft-delay bench, whose filter is on the node
+    clean = [p for p in raw.get("filter_clean", []) if same(p["transition"], where["transition"])
              and same(p["load"], where["load"])]
     if not strike or not clean:
         raise ReferenceError(f"{path} holds no raw point at {where}")

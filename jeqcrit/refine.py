@@ -12,8 +12,13 @@ def _insert(axis, value):
         bisect.insort(axis, value)
 
 
+TIMING_TABLES = ("delay", "transition")
+
+
 def timing(points, transitions=grids.TRANSITIONS, loads=grids.LOADS, rounds=grids.TIMING_ROUNDS,
-           cap=grids.TIMING_CAP):
+           cap=grids.TIMING_CAP, names=TIMING_TABLES):
+    """Midpoint refinement of the tables named, each a figure of the clean run,
+    over input transition and load."""
     xs, ys = list(transitions), list(loads)
     checked = {}
     for round_ in range(rounds + 1):
@@ -39,7 +44,7 @@ def timing(points, transitions=grids.TRANSITIONS, loads=grids.LOADS, rounds=grid
                         split.add(middle)
                         continue
                     good = True
-                    for name in ("delay", "transition", "window"):
+                    for name in names:
                         guess = 0.5 * (points.clean(*low)[name] + points.clean(*high)[name])
                         if not within(guess, run[name]):
                             good = False
@@ -59,12 +64,9 @@ def timing(points, transitions=grids.TRANSITIONS, loads=grids.LOADS, rounds=grid
         if over:
             return {"status": "failed", "reason": f"round {round_ + 1}: {over}", "misses": misses,
                     "index_1": xs, "index_2": ys}
-    delay = [[points.clean(x, y)["delay"] for y in ys] for x in xs]
-    transition = [[points.clean(x, y)["transition"] for y in ys] for x in xs]
-    window = [[points.clean(x, y)["window"] for y in ys] for x in xs]
     unresolved = [miss for miss in misses] if (split_x or split_y) else []
-    return {"status": "ok", "index_1": xs, "index_2": ys, "delay": delay, "transition": transition,
-            "window": window, "unresolved": unresolved}
+    tables = {name: [[points.clean(x, y)[name] for y in ys] for x in xs] for name in names}
+    return {"status": "ok", "index_1": xs, "index_2": ys, **tables, "unresolved": unresolved}
 
 
 def charge_error(curve, soft_delay, charge):

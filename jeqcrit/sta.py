@@ -1,26 +1,48 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
-SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "read_liberty.tcl"
+SCRIPTS = Path(__file__).resolve().parent.parent / "sta"
+SCRIPT = SCRIPTS / "read_liberty.tcl"
 
 
 class StaError(RuntimeError):
     pass
 
 
-def read_liberty(paths):
-    """Reads Liberty files in OpenSTA; any warning or error fails."""
+def _run(script, paths, **env):
+    """Runs a Tcl script of sta/ in OpenSTA on Liberty files; any warning or error fails."""
     binary = shutil.which("sta")
     if binary is None:
         raise StaError("OpenSTA (sta) is not on PATH")
-    env = dict(os.environ, JEQCRIT_LIBS=" ".join(str(Path(p).resolve()) for p in paths))
-    done = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=env,
+    env = dict(os.environ, JEQCRIT_LIBS=" ".join(str(Path(p).resolve()) for p in paths),
+               **{f"JEQCRIT_{name.upper()}": str(value) for name, value in env.items()})
+    done = subprocess.run([binary, "-no_init", "-no_splash", "-exit", str(script)], env=env,
                           capture_output=True, text=True)
     text = done.stdout + done.stderr
     problems = [line for line in text.splitlines()
                 if line.startswith(("Warning", "Error", "JEQCRIT ERROR")) or " warning " in line.lower()]
     if done.returncode != 0 or problems or "JEQCRIT DONE" not in text:
         raise StaError(f"sta read {paths} with exit {done.returncode}:\n" + "\n".join(problems or text.splitlines()[-20:]))
+    return text
+
+
+def read_liberty(paths):
+    """Reads Liberty files in OpenSTA and names each library with its count of cells."""
+    text = _run(SCRIPT, paths)
     return [line.split()[2:] for line in text.splitlines() if line.startswith("JEQCRIT LIBRARY")]
+
+
+def net_capacitance(paths, verilog, top, net):
+    """OpenSTA's total capacitance of a net (pF): the least and the greatest
+    over the two edges, or the one value where they agree."""
+    text = _run(SCRIPTS / "net_load.tcl", paths, verilog=Path(verilog).resolve(), top=top, net=net)
+    match = re.search(r"^\s*Total capacitance:\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise StaError(f"sta printed no total capacitance for net {net}")
+    try:
+        return [float(value) for value in match.group(1).split("-")]
+    except ValueError:
+        raise StaError(f"sta's total capacitance of net {net} is not a number: {match.group(1)}") from None

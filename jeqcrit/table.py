@@ -226,13 +226,33 @@ class Curve:
         return float(min(axis[lower] + t * width, axis[index]))
 
 
+# OpenSTA returns loads in single precision, so a net's total that falls short
+# of a table's first load by no more than this share of it reads as that load
+FIRST_LOAD_SHARE = 1e-4
+
+
+def net_load(loads, load):
+    """A net's load on a load axis: below the first load it is out of range,
+    except within FIRST_LOAD_SHARE of it."""
+    first = float(loads[0])
+    if load < first:
+        if load >= first * (1 - FIRST_LOAD_SHARE):
+            return first
+        raise OutOfRange(f"the net's load {load * 1e3:.6g} fF is below the table's first load {first * 1e3:.6g} fF")
+    return load
+
+
 class Table2:
+    """A table over input transition and load, bilinear."""
+
     def __init__(self, index_1, index_2, values):
         self.index_1 = _axis(index_1, "index_1")
         self.index_2 = _axis(index_2, "index_2")
         self.values = _data(values, (self.index_1.size, self.index_2.size), "values")
 
     def value(self, x, y):
+        if np.ndim(y) == 0:
+            y = net_load(self.index_2, float(y))
         return _scalar_or_array(_bilinear(self.values, _locate(self.index_1, x, "index_1"),
                                           _locate(self.index_2, y, "index_2")))
 
@@ -325,7 +345,7 @@ class SlicedTable:
 
     def curve(self, transition, load):
         """Soft delay over charge at one transition and load, as a Curve."""
-        key = (float(transition), float(load))
+        key = (float(transition), net_load(self.loads, float(load)))
         found = self._curves.get(key)
         if found is not None:
             return found

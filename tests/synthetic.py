@@ -11,8 +11,9 @@ class Synthetic:
     time is the transition, and the output crosses Vdd/2 one delay after the
     input's midpoint."""
 
-    def __init__(self, soft, delay=None, fail_at=None):
+    def __init__(self, soft, delay=None, fail_at=None, real_filter=False):
         self.soft = soft
+        self.real_filter = real_filter
         self.delay = delay or (lambda t, c: 0.02 + 0.5 * t + 4.0 * c)
         self.fail_at = fail_at
         self.runs = 0

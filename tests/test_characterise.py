@@ -31,7 +31,20 @@ def test_timing_refines_a_curved_delay_and_tabulates_the_window():
     assert result["status"] == "ok"
     assert len(result["index_1"]) > 3
     assert result["index_2"] == [0.0005, 0.005, 0.05]
+    assert set(result) == {"status", "index_1", "index_2", "delay", "transition", "unresolved"}
+
+
+def test_window_refinement_splits_only_where_the_window_misses():
+    def curved(t, c):
+        return 0.02 + 0.3 * math.sqrt(t) + 4.0 * c
+
+    result = refine.timing(Points(Synthetic(smooth, delay=curved, real_filter=True)), transitions=(0.01, 0.1, 1.5),
+                           loads=(0.0, 0.005, 0.05), names=("window",))
+
+    # the synthetic window is linear in transition and load, so no interval is split
+    assert result["index_1"] == [0.01, 0.1, 1.5] and result["index_2"] == [0.0, 0.005, 0.05]
     assert result["window"][0][2] == pytest.approx(0.02 + 0.4 * 0.01 + 7 * 0.05)
+    assert "delay" not in result
 
 
 def test_timing_grid_past_its_cap_fails():
@@ -61,3 +74,11 @@ def test_raw_points_keep_the_input_transition_apart_from_the_output_one():
                                    "td": pytest.approx(0.02 + 0.1 / 1.2 + 0.09), "window": pytest.approx(0.095)}
     assert entries["strike"][1]["transition"] == 0.1 and entries["strike"][1]["charge"] == 4.0
     assert set(entries) == {"clean", "strike"}
+
+
+def test_raw_runs_of_the_soft_delay_bench_are_kept_apart_from_the_timing_bench():
+    points = Points(Synthetic(smooth, real_filter=True))
+    points.strike(0.1, 0.0, 4.0)
+
+    assert set(characterise.raw(points)) == {"filter_clean", "strike"}
+    assert characterise.raw(points)["filter_clean"][0]["load"] == 0.0

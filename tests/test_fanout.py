@@ -95,11 +95,9 @@ def case(**changed):
 def judged(tmp_path, soft_delay=0.1, window=0.07, charge=6.0, points=None, capacitance=0.002423, low=None):
     path = tmp_path / "cases.json"
     data = {"corner": "tt_025C_1v80", "points": [case()] if points is None else points}
-    if capacitance is not None:
-        data["filter_capacitance"] = capacitance
     path.write_text(json.dumps(data))
     tables = {KEY: {"soft_delay": SoftDelay(soft_delay, charge), "window": Window(window, low)}}
-    return fanout.judge(path, tables), tables[KEY]
+    return fanout.judge(path, tables, capacitance), tables[KEY]
 
 
 def test_judge_looks_up_at_the_added_load_plus_the_filter(tmp_path):
@@ -159,7 +157,22 @@ def test_missing_run_value_fails(tmp_path, missing):
 def test_missing_filter_capacitance_fails(tmp_path):
     (verdict,), _ = judged(tmp_path, capacitance=None)
 
-    assert verdict["status"] == "failed"
+    assert verdict["status"] == "failed" and "no filter capacitance" in verdict["reason"]
+
+
+@pytest.mark.parametrize("inputs, hand", [(2, 0.0005312 + 2 * 0.002423), (4, 0.0005312 + 4 * 0.002423)])
+def test_each_real_input_adds_the_filter_capacitance(tmp_path, inputs, hand):
+    (verdict,), models = judged(tmp_path, points=[case(inputs=inputs)])
+
+    assert verdict["load"] == pytest.approx(hand)
+    assert models["window"].loads == pytest.approx([hand])
+
+
+@pytest.mark.parametrize("inputs", [0, 1.5, "two", True])
+def test_a_garbled_count_of_inputs_fails(tmp_path, inputs):
+    (verdict,), _ = judged(tmp_path, points=[case(inputs=inputs)])
+
+    assert verdict["status"] == "failed" and "inputs" in verdict["reason"]
 
 
 def test_out_of_range_and_absent_tables_fail(tmp_path):
@@ -175,7 +188,7 @@ def test_garbled_file_fails(tmp_path, text):
     path = tmp_path / "cases.json"
     path.write_text(text)
 
-    (verdict,) = fanout.judge(path, {})
+    (verdict,) = fanout.judge(path, {}, 0.002423)
     assert verdict["status"] == "failed"
 
 

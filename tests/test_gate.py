@@ -221,8 +221,9 @@ def written_case(tmp_path, monkeypatch, cases, rows):
 
 
 def case_setup(tmp_path, monkeypatch, run_value, rows=""):
+    # 3 fF added beside the filter's 2 fF
     point = {"name": "one", "cell": CELL, "related": "A", "pin": "Y", "edge": "rise",
-             "transition": 0.01, "charge": 8.0, "load": 0.005}
+             "transition": 0.01, "charge": 8.0, "load": 0.003}
     if run_value is not None:
         point["soft_delay_run"] = run_value
     return cli.case_problems(*written_case(tmp_path, monkeypatch, {"points": [point]}, rows))
@@ -261,7 +262,7 @@ def real_load_setup(tmp_path, monkeypatch, window_run, rows=""):
     # at 0.01 ns, 8 fC and 3 + 2 fF the table reads 12.12 ps and a window of 53 ps
     point = {"name": "near", "cell": CELL, "related": "A", "pin": "Y", "edge": "rise", "transition": 0.01,
              "charge": 8.0, "added_load": 0.003, "soft_delay_run": 0.01212, "window_run": window_run}
-    cases = {"corner": "tt_025C_1v80", "filter_capacitance": 0.002, "points": [point]}
+    cases = {"corner": "tt_025C_1v80", "points": [point]}
     return cli.real_load_problems(*written_case(tmp_path, monkeypatch, cases, rows))
 
 

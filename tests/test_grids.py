@@ -16,6 +16,7 @@ def smooth(t, q, c):
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__inv_1"
 TIMING = {"index_1": [0.01, 0.1, 1.5], "index_2": [0.0005, 0.005, 0.05]}
+WINDOW = {"index_1": [0.01, 0.1, 1.5], "index_2": [0.0, 0.005, 0.05]}
 
 
 
@@ -24,7 +25,7 @@ def lines(*pairs):
 
 
 # 9 + 9 + 8 points, on 4, 3 and 4 distinct transitions
-SLICES = [{"load": 0.0005, "lines": lines((0.0, [0.01]), (1.0, [0.01, 0.1, 1.5]), (4.0, [0.01, 0.03, 0.1, 1.5]),
+SLICES = [{"load": 0.0, "lines": lines((0.0, [0.01]), (1.0, [0.01, 0.1, 1.5]), (4.0, [0.01, 0.03, 0.1, 1.5]),
                                           (16.0, [0.01]))},
           {"load": 0.005, "lines": lines((0.0, [0.01]), (1.0, [0.01]), (2.0, [0.01, 1.5]), (4.0, [0.01, 0.1, 1.5]),
                                          (16.0, [0.01, 1.5]))},
@@ -33,7 +34,7 @@ SOFT = {"slices": SLICES}
 
 
 def commit(tmp_path, soft=SOFT, cell=CELL, corner=CORNER):
-    arcs = {"A_Y": {edge: {"timing": TIMING, "soft_delay": soft, "seconds_per_run": 0.1}
+    arcs = {"A_Y": {edge: {"timing": TIMING, "window": WINDOW, "soft_delay": soft, "seconds_per_run": 0.1}
                     for edge in ("rise", "fall")}}
     return grids.write(corner, cell, arcs, "make grids RUN=test", "test", root=tmp_path)
 
@@ -43,6 +44,7 @@ def test_good_grid_is_read(tmp_path):
     grid = grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
     assert grid["timing"] == [TIMING["index_1"], TIMING["index_2"]]
+    assert grid["window"] == [WINDOW["index_1"], WINDOW["index_2"]]
     assert grid["soft_delay"] == SLICES
     assert grid["left_out"] is None
 
@@ -80,12 +82,34 @@ def with_line(number, charge, transitions):
     (with_line(1, 1.0, []), "has no transitions"),
     (with_slice(1, lines=[]), "has no charge lines"),
     (with_slice(2, load=0.004), "loads are not strictly increasing"),
-    (with_slice(2, load="0.05"), "has no positive load"),
+    (with_slice(2, load="0.05"), "has no added load"),
+    (with_slice(2, load=-0.05), "has no added load"),
+    (with_slice(0, load=0.0001), "first slice must be at an added load of exactly 0"),
     (with_slice(2, lines=lines((0.25, [0.01]), (4.0, [0.01]))), "start at 0"),
 ])
 def test_garbled_soft_delay_grid_fails(tmp_path, soft, match):
     commit(tmp_path, soft=soft)
     with pytest.raises(grids.GridError, match=match):
+        grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
+
+
+def test_a_window_grid_that_does_not_start_at_no_added_load_fails(tmp_path):
+    file = commit(tmp_path)
+    data = json.loads(file.read_text())
+    data["arcs"]["A_Y"]["rise"]["window"]["index_2"] = [0.0005, 0.005, 0.05]
+    file.write_text(json.dumps(data))
+
+    with pytest.raises(grids.GridError, match="window: the added load must start at 0"):
+        grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
+
+
+def test_a_soft_delay_grid_without_a_window_grid_fails(tmp_path):
+    file = commit(tmp_path)
+    data = json.loads(file.read_text())
+    del data["arcs"]["A_Y"]["rise"]["window"]
+    file.write_text(json.dumps(data))
+
+    with pytest.raises(grids.GridError, match="window is not a table of axes"):
         grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
 
@@ -134,11 +158,12 @@ def test_a_gate_has_twice_the_cap_of_a_flop():
 
 
 def grid_of(slices):
-    return {"timing": [TIMING["index_1"], TIMING["index_2"]], "soft_delay": slices, "left_out": None}
+    return {"timing": [TIMING["index_1"], TIMING["index_2"]], "window": [WINDOW["index_1"], WINDOW["index_2"]],
+            "soft_delay": slices, "left_out": None}
 
 
 def test_jobs_hold_every_slice_exactly_once():
-    slices = [dict(entry, load=load) for entry, load in zip(SLICES * 3, [0.0005 * 2 ** k for k in range(9)])]
+    slices = [dict(entry, load=load) for entry, load in zip(SLICES * 3, [0.0] + [0.0005 * 2 ** k for k in range(8)])]
     for jobs in (1, 2, 3, 5, 12):
         found = [entry["load"] for part in characterise.parts(grid_of(slices), jobs) if part["part"] == "soft_delay"
                  for entry in part["slices"]]
@@ -146,7 +171,7 @@ def test_jobs_hold_every_slice_exactly_once():
 
 
 def test_jobs_are_dealt_to_about_equal_size():
-    slices = [dict(entry, load=load) for entry, load in zip(SLICES * 3, [0.0005 * 2 ** k for k in range(9)])]
+    slices = [dict(entry, load=load) for entry, load in zip(SLICES * 3, [0.0] + [0.0005 * 2 ** k for k in range(8)])]
     sizes = [grids.slices_size(part["slices"]) for part in characterise.parts(grid_of(slices), 3)[1:]]
 
     assert sum(sizes) == 3 * 26 and max(sizes) - min(sizes) <= 2
@@ -155,7 +180,9 @@ def test_jobs_are_dealt_to_about_equal_size():
 def run_jobs(bench_factory, grid, jobs):
     results = []
     for part in characterise.parts(grid, jobs):
-        points = Points(bench_factory())
+        bench = bench_factory()
+        bench.real_filter = part["part"] in characterise.FILTERED
+        points = Points(bench)
         characterise.run_part(points, part)
         results.append({**part, "raw": characterise.raw(points), "runs": {"count": points.bench.runs}})
     return characterise.edge_entry(grid, results)
@@ -233,7 +260,8 @@ def refined_cell(status="ok"):
                                                 for line in entry["lines"]]} for entry in SLICES]
     soft = {"status": status, "slices": slices, "rounds": [{"round": 0, "worst": []}],
             "reason": "refinement does not converge"}
-    edge = {"timing": {"status": "ok", **TIMING}, "soft_delay": soft, "runs": [{"count": 720, "seconds": 72.0}]}
+    edge = {"timing": {"status": "ok", **TIMING}, "window": {"status": "ok", **WINDOW}, "soft_delay": soft,
+            "runs": [{"count": 20, "seconds": 2.0}, {"count": 700, "seconds": 70.0}]}
     return {"cell": CELL, "refined": True,
             "arcs": [{"name": "A_Y", "related": "A", "pin": "Y", "rise": edge, "fall": edge}]}
 
@@ -248,7 +276,9 @@ def test_grid_is_committed_only_after_playback_passes():
     missed = grids.from_refinement(refined_cell(), verdicts("miss"))
 
     assert passed["A_Y"]["rise"]["soft_delay"]["slices"] == SLICES
+    assert passed["A_Y"]["rise"]["window"] == WINDOW
     assert passed["A_Y"]["rise"]["refinement"]["runs_per_point"] == round(720 / 26, 2)
+    assert passed["A_Y"]["rise"]["seconds_per_run"] == 0.1
     assert "soft_delay playback miss" in missed["A_Y"]["rise"]["soft_delay"]["left_out"]
 
 
@@ -269,14 +299,32 @@ def test_written_grid_names_its_generator(tmp_path):
     assert data["generated_by"].startswith("make grids") and data["run"] == "test"
 
 
-def test_timing_part_runs_the_reference_points():
-    part = {**characterise.parts(grid_of(SLICES), 1)[0], "reference_points": [(0.1224745, 0.00356533, 8.0)]}
-    points = Points(Synthetic(smooth))
-    characterise.run_part(points, part)
-    strike = characterise.raw(points)["strike"]
+def test_the_first_soft_delay_part_runs_the_reference_points_and_the_window_grid():
+    timing, first, second = characterise.parts(grid_of(SLICES), 2)
+    ran = {}
+    for part in (timing, first, second):
+        points = Points(Synthetic(smooth, real_filter=part["part"] != "timing"))
+        reference = [(0.1224745, 0.00356533, 8.0)] if part is first else []
+        characterise.run_part(points, {**part, "reference_points": reference})
+        ran[id(part)] = characterise.raw(points)
+    strike = ran[id(first)]["strike"]
+    window = {(e["transition"], e["load"]) for e in ran[id(first)]["filter_clean"]}
 
-    assert [(e["transition"], e["load"], e["charge"]) for e in strike if e["charge"]] == [(0.1224745, 0.00356533, 8.0)]
-    assert strike[-1]["soft_delay"] == pytest.approx(smooth(0.1224745, 8.0, 0.00356533))
+    assert first["window"] == [WINDOW["index_1"], WINDOW["index_2"]] and second["window"] is None
+    assert [(e["transition"], e["load"], e["charge"]) for e in strike
+            if e["charge"] == 8.0] == [(0.1224745, 0.00356533, 8.0)]
+    assert {(t, c) for t in WINDOW["index_1"] for c in WINDOW["index_2"]} <= window
+    assert set(ran[id(timing)]) == {"clean", "strike"} and not ran[id(timing)]["strike"]
+
+
+def test_window_table_reads_the_soft_delay_bench_and_not_the_timing_bench():
+    entry = run_jobs(lambda: Synthetic(smooth), grid_of(SLICES), 2)
+    soft_bench = {"filter_clean": entry["raw"]["filter_clean"]}
+
+    assert entry["window"]["status"] == "ok"
+    assert entry["window"]["window"] == characterise.window_table(soft_bench, grid_of(SLICES)["window"])["window"]
+    assert characterise.window_table({"clean": entry["raw"]["clean"]}, grid_of(SLICES)["window"])["status"] == "failed"
+    assert entry["window"]["window"][1][2] == pytest.approx(0.02 + 0.4 * 0.1 + 7 * 0.05)
 
 
 def test_reference_points_are_those_of_the_decks_of_the_arc_edge():

@@ -5,25 +5,32 @@ import pytest
 
 from jeqcrit import corners, liberty, lookup, sta, table
 
+FILTER = 0.002
+# capacitors added beside the filter's input; with it the totals are 2, 5 and 50 fF
+ADDED = [0.0, 0.003, 0.048]
+
+
 def edge_data(offset):
     index_1 = [0.01, 0.1, 1.0]
     index_2 = [0.0005, 0.005, 0.05]
     delay = [[0.02 + offset + 0.1 * i + 2.0 * j for j in index_2] for i in index_1]
     transition = [[0.01 + offset + 0.2 * i + 3.0 * j for j in index_2] for i in index_1]
-    window = [[0.03 + offset + 0.3 * t + 4 * c for c in index_2] for t in index_1]
+    window = [[0.03 + offset + 0.3 * t + 4 * (a + FILTER) for a in ADDED] for t in index_1]
     # slices of their own charge lines: the lightest load has a charge more, and
     # each line its own transitions, one node where it ignores the transition
     slices = []
-    for c in index_2:
-        charges = [0.0, 1.0, 4.0, 8.0, 64.0] if c == index_2[0] else [0.0, 1.0, 8.0, 64.0]
+    for a in ADDED:
+        c = a + FILTER
+        charges = [0.0, 1.0, 4.0, 8.0, 64.0] if a == ADDED[0] else [0.0, 1.0, 8.0, 64.0]
         lines = []
         for q in charges:
             transitions = [0.01] if q in (0.0, 1.0) else ([0.01, 0.1, 1.0] if q < 64 else [0.01, 0.03, 0.3, 1.0])
             lines.append({"charge": q, "transitions": transitions,
                           "values": [soft_value(t, q, c, offset) for t in transitions]})
-        slices.append({"load": c, "lines": lines})
+        slices.append({"load": a, "lines": lines})
     return {"timing": {"status": "ok", "index_1": index_1, "index_2": index_2, "delay": delay,
-                       "transition": transition, "window": window},
+                       "transition": transition},
+            "window": {"status": "ok", "index_1": index_1, "index_2": ADDED, "window": window},
             "soft_delay": {"status": "ok", "slices": slices}}
 
 
@@ -32,7 +39,7 @@ def soft_value(t, q, c, offset=0.0):
 
 
 def cell_file(tmp_path, name="sky130_fd_sc_hd__inv_1"):
-    data = {"cell": name, "corner": "tt_025C_1v80",
+    data = {"cell": name, "corner": "tt_025C_1v80", "filter_capacitance": FILTER,
             "capacitance": {"A": {"rise": 0.0024, "fall": 0.0022}},
             "arcs": [{"name": "A_Y", "related": "A", "pin": "Y", "timing_type": "combinational",
                       "timing_sense": "negative_unate", "rise": edge_data(0.0), "fall": edge_data(0.001)}]}
@@ -57,15 +64,14 @@ def test_soft_delay_round_trip(tmp_path):
         soft = data["arcs"][0][edge]["soft_delay"]
         model = tables["sky130_fd_sc_hd__inv_1", "A", "Y", edge]["soft_delay"]
         for written, read in zip(soft["slices"], model.slices):
-            assert read.load == pytest.approx(written["load"], rel=1e-6)
+            assert read.load == pytest.approx(written["load"] + FILTER, rel=1e-6)
             assert np.allclose(read.charges, [line["charge"] for line in written["lines"]])
             for line, found in zip(written["lines"], read.lines):
                 assert np.allclose(found.transitions, line["transitions"])
                 assert np.allclose(found.values, line["values"], rtol=1e-6)
         assert model.value(0.1, 8.0, 0.005) == pytest.approx(soft["slices"][1]["lines"][2]["values"][1], rel=1e-6)
         window = tables["sky130_fd_sc_hd__inv_1", "A", "Y", edge]["window"]
-        timing = data["arcs"][0][edge]["timing"]
-        assert window.value(1.0, 0.05) == pytest.approx(timing["window"][2][2], rel=1e-6)
+        assert window.value(1.0, 0.05) == pytest.approx(data["arcs"][0][edge]["window"]["window"][2][2], rel=1e-6)
 
 
 def test_each_charge_line_is_a_group_of_its_own_transitions(tmp_path):
@@ -167,7 +173,7 @@ def test_opensta_refuses_garbled_table(tmp_path):
 
 
 def stored_cell_file(tmp_path, name, pins, output, arcs):
-    data = {"cell": name, "corner": "tt_025C_1v80", "run": "test",
+    data = {"cell": name, "corner": "tt_025C_1v80", "run": "test", "filter_capacitance": FILTER,
             "capacitance": {pin: {"rise": 0.0018, "fall": 0.0017} for pin in pins},
             "arcs": [{"name": f"{related}_{output}", "related": related, "pin": output, "timing_type": kind,
                       "timing_sense": sense, "rise": edge_data(0.0), "fall": edge_data(0.001)}
@@ -259,3 +265,110 @@ def test_garbled_cell_results_fail(tmp_path):
 
     with pytest.raises(liberty.LibertyWriteError, match="can't be read"):
         liberty.write(corners.get("tt_025C_1v80"), [path], tmp_path / "out.lib")
+
+
+def test_soft_delay_and_window_are_indexed_by_the_total_load(tmp_path):
+    lib, data = write(tmp_path)
+    text = lib.read_text()
+    window = lookup.soft_delay_tables(lib)["sky130_fd_sc_hd__inv_1", "A", "Y", "rise"]["window"]
+    values = data["arcs"][0]["rise"]["window"]["window"]
+
+    assert "  filter_capacitance : 0.002;" in text and 'index_3 ("0.002");' in text and 'index_3 ("0.005");' in text
+    assert lookup.filter_capacitance(lib) == 0.002
+    # off the grid in both axes, in the last interval of each: 0.55 ns and 35 fF in all, by hand
+    u, v = (0.55 - 0.1) / 0.9, (0.035 - 0.005) / 0.045
+    hand = ((1 - u) * ((1 - v) * values[1][1] + v * values[1][2]) + u * ((1 - v) * values[2][1] + v * values[2][2]))
+    assert window.value(0.55, 0.035) == pytest.approx(hand, rel=1e-6)
+    assert len({values[i][j] for i in (1, 2) for j in (1, 2)}) == 4
+
+
+def first_loads(tmp_path, capacitance):
+    path, data = cell_file(tmp_path)
+    data["filter_capacitance"] = capacitance
+    path.write_text(json.dumps(data))
+    lib = tmp_path / f"{capacitance}.lib"
+    liberty.write(corners.get("tt_025C_1v80"), [path], lib)
+    model = lookup.soft_delay_tables(lib)["sky130_fd_sc_hd__inv_1", "A", "Y", "rise"]
+    return model["soft_delay"].loads, model["window"].index_2
+
+
+def test_two_filter_values_shift_every_load_by_exactly_their_difference(tmp_path):
+    kit_like, kit_like_window = first_loads(tmp_path, 0.002302)
+    own, own_window = first_loads(tmp_path, 0.002423)
+
+    assert own[0] == 0.002423 and kit_like[0] == 0.002302
+    assert own - kit_like == pytest.approx([0.000121] * 3, abs=1e-12)
+    assert own_window - kit_like_window == pytest.approx([0.000121] * 3, abs=1e-12)
+
+
+def test_results_without_a_filter_value_leave_out_soft_delay_and_window_and_say_so(tmp_path):
+    path, data = cell_file(tmp_path)
+    del data["filter_capacitance"]
+    path.write_text(json.dumps(data))
+    lib = tmp_path / "out.lib"
+    written, unlisted = liberty.write(corners.get("tt_025C_1v80"), [path], lib)
+
+    assert written == ["sky130_fd_sc_hd__inv_1"]
+    assert unlisted == ["sky130_fd_sc_hd__inv_1 soft-delay and window tables: its results at tt_025C_1v80 hold no "
+                        "filter capacitance"]
+    assert "soft_delay_rise" not in lib.read_text().split("cell (")[1]
+    assert "vulnerability_window" not in lib.read_text().split("cell (")[1]
+    assert "cell_rise" in lib.read_text()
+
+
+@pytest.mark.parametrize("value", ["2.4f", -0.002, 0.0, float("nan"), True])
+def test_a_garbled_filter_value_fails_with_its_name(tmp_path, value):
+    path, data = cell_file(tmp_path)
+    data["filter_capacitance"] = value
+    path.write_text(json.dumps(data))
+
+    with pytest.raises(liberty.LibertyWriteError, match=r"sky130_fd_sc_hd__inv_1.json: filter_capacitance"):
+        liberty.write(corners.get("tt_025C_1v80"), [path], tmp_path / "out.lib")
+
+
+def test_results_that_disagree_on_the_filter_fail(tmp_path):
+    path, data = cell_file(tmp_path)
+    other = stored_cell_file(tmp_path, "sky130_fd_sc_hd__dfxtp_1", ["CLK", "D"], "Q",
+                             [("CLK", "rising_edge", "non_unate")])
+    changed = json.loads(other.read_text())
+    changed["filter_capacitance"] = 0.0021
+    other.write_text(json.dumps(changed))
+
+    with pytest.raises(liberty.LibertyWriteError, match="disagree on the filter's capacitance"):
+        liberty.write(corners.get("tt_025C_1v80"), [path, other], tmp_path / "out.lib")
+
+
+def test_a_liberty_without_a_filter_value_has_no_soft_delay_to_read(tmp_path):
+    lib, _ = write(tmp_path)
+    lib.write_text(lib.read_text().replace("  filter_capacitance : 0.002;\n", ""))
+
+    with pytest.raises(lookup.LibertyError, match="has no filter_capacitance"):
+        lookup.filter_capacitance(lib)
+
+
+NET = """module top (a, y);
+  input a;
+  output y;
+  wire n1;
+  sky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(n1));
+  sky130_fd_sc_hd__inv_1 u2 (.A(n1), .Y(y));
+endmodule
+"""
+
+
+def test_a_net_of_exactly_one_inv_1_input_is_in_range_on_both_edges(tmp_path):
+    # the pin's rise and fall capacitance differ, and the filter value is their mean, so
+    # OpenSTA's total on one edge lies a hair below the first load
+    path, data = cell_file(tmp_path)
+    data["capacitance"]["A"] = {"rise": 0.00242319, "fall": 0.00242316}
+    data["filter_capacitance"] = (0.00242319 + 0.00242316) / 2
+    path.write_text(json.dumps(data))
+    lib = tmp_path / "out.lib"
+    liberty.write(corners.get("tt_025C_1v80"), [path], lib)
+    (tmp_path / "net.v").write_text(NET)
+    totals = sta.net_capacitance([lib], tmp_path / "net.v", "top", "n1")
+    model = lookup.soft_delay_tables(lib)["sky130_fd_sc_hd__inv_1", "A", "Y", "rise"]["soft_delay"]
+
+    assert len(totals) == 2 and min(totals) < model.loads[0] <= max(totals)
+    assert model.value(0.1, 8.0, min(totals)) == model.value(0.1, 8.0, model.loads[0])
+    assert model.value(0.1, 8.0, max(totals)) == pytest.approx(model.value(0.1, 8.0, model.loads[0]), rel=1e-4)

@@ -28,8 +28,12 @@ def test_worst_of_nothing_is_none():
     assert playback.worst([{"failed": "no convergence"}]) is None
 
 
+FILTER = 0.002
+
+
 def tables():
-    index_1, index_2, index_3 = [0.02, 0.1, 0.6], [0.0, 1.0, 8.0, 64.0], [0.0005, 0.005, 0.05]
+    # total loads of 2, 5 and 50 fF: the filter's 2 fF and 0, 3 and 48 fF added
+    index_1, index_2, index_3 = [0.02, 0.1, 0.6], [0.0, 1.0, 8.0, 64.0], [0.002, 0.005, 0.05]
     slices = [table.Slice(c, [table.Line(q, index_1, [0.002 * q * (1 + t) * (1 + 10 * c) for t in index_1])
                               for q in index_2], (index_1[0], index_1[-1])) for c in index_3]
     window = np.array([[0.02 + 0.4 * t + 7 * c for c in index_3] for t in index_1])
@@ -37,15 +41,16 @@ def tables():
                                         "window": table.Table2(index_1, index_3, window)}}
 
 
-def result(soft_delay_run, charge_run=4.0, transition=0.3, charge=4.0, load=0.02):
+def result(soft_delay_run, charge_run=4.0, transition=0.3, charge=4.0, load=0.018):
+    # load is the capacitor added beside the filter
     return {"cell": "cell", "related": "A", "pin": "Y", "edge": "rise",
             "points": [{"where": "interior", "transition": transition, "charge": charge, "load": load,
-                        "soft_delay_run": soft_delay_run, "window_run": 0.02 + 0.4 * transition + 7 * load,
+                        "soft_delay_run": soft_delay_run, "window_run": 0.02 + 0.4 * transition + 7 * (load + FILTER),
                         "charge_run": charge_run}]}
 
 
-def verdicts(run):
-    return {v["table"]: v for v in playback.judge([run], tables())}
+def verdicts(run, capacitance=FILTER):
+    return {v["table"]: v for v in playback.judge([run], tables(), capacitance)}
 
 
 def test_judge_passes_a_run_that_agrees():
@@ -56,6 +61,24 @@ def test_judge_passes_a_run_that_agrees():
     assert found["soft_delay"]["status"] == "pass"
     assert found["window"]["status"] == "pass"
     assert found["injected_charge"]["status"] == "pass"
+
+
+def test_judge_reads_the_tables_at_the_added_load_plus_the_filter():
+    # 18 fF added and 2 fF of filter input: the table at 20 fF; counted twice or not at all, the window misses
+    window = tables()["cell", "A", "Y", "rise"]["window"]
+    run = result(0.0)
+    run["points"][0]["window_run"] = window.value(0.3, 0.018 + 0.002)
+
+    assert verdicts(run)["window"]["status"] == "pass"
+    assert verdicts(run, capacitance=2 * FILTER)["window"]["status"] == "miss"
+    assert verdicts(run, capacitance=0.0)["window"]["status"] == "miss"
+
+
+def test_a_point_at_no_added_load_reads_the_first_load():
+    model = tables()["cell", "A", "Y", "rise"]["soft_delay"]
+    found = verdicts(result(model.value(0.3, 4.0, 0.002), load=0.0))
+
+    assert found["soft_delay"]["status"] == "pass" and found["window"]["status"] == "pass"
 
 
 def test_judge_just_past_the_bound_misses():
@@ -75,7 +98,7 @@ def test_injected_charge_just_past_one_percent_misses():
 
 
 def test_out_of_range_point_fails():
-    found = verdicts(result(0.01, load=0.06))
+    found = verdicts(result(0.01, load=0.049))
 
     assert found["soft_delay"]["status"] == "failed"
     assert "out of range" in found["soft_delay"]["points"][0]["failed"]
@@ -108,8 +131,11 @@ def test_drawn_points_cover_the_first_and_last_intervals_and_stay_off_the_grid()
     first = [p for p in points if p["where"] == "first all"]
     assert last and all(0.650743 < p["transition"] < 1.5 and 64 < p["charge"] < 128 and
                         0.0678883 < p["load"] < 0.181284 for p in last)
+    # the first load interval runs from no added load to the kit's first load
     assert first and all(0.01 < p["transition"] < 0.0230506 and 0.05 < p["charge"] < 0.25 and
-                         0.0005 < p["load"] < 0.00133517 for p in first)
+                         0.0 < p["load"] < 0.0005 for p in first)
     assert all(p["charge"] not in (0.25, 0.5, 1, 2, 4, 8, 16, 32, 64, 128) for p in points)
     fastest = [p for p in points if p["where"] == "fastest transition"]
     assert len(fastest) == 4 and all(0.01 < p["transition"] < 0.03 for p in fastest)
+    at_first = [p for p in points if p["where"] == "at first load"]
+    assert len(at_first) == 4 and all(p["load"] == 0.0 for p in at_first)

@@ -57,11 +57,12 @@ def test_swapped_sign_misses():
     assert rows[0]["status"] == "miss"
 
 
-def write_cell(tmp_path, strike, clean):
+def write_cell(tmp_path, strike, clean, timing=()):
+    # the window is read from the soft-delay bench's clean runs, never from the timing bench's
     path = tmp_path / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.json"
     path.parent.mkdir(parents=True)
-    path.write_text(json.dumps({"arcs": [{"name": "CLK_Q", "rise": {"raw": {"strike": strike,
-                                                                             "clean": clean}}}]}))
+    path.write_text(json.dumps({"arcs": [{"name": "CLK_Q", "rise": {"raw": {
+        "strike": strike, "filter_clean": clean, "clean": list(timing)}}}]}))
 
 
 WHERE = {"cell": "sky130_fd_sc_hd__dfxtp_1", "arc": "CLK_Q", "edge": "rise", "transition": 0.1224745,
@@ -74,6 +75,14 @@ def test_raw_point_is_found(tmp_path):
 
     assert reference.characterised(tmp_path, WHERE) == pytest.approx(
         {"soft_delay_ps": 45.0, "window_ps": 72.0})
+
+
+def test_the_window_of_the_timing_bench_is_not_taken(tmp_path):
+    write_cell(tmp_path, [{"transition": 0.1224745, "load": 0.00343455, "charge": 8.0, "soft_delay": 0.045}],
+               [], timing=[{"transition": 0.1224745, "load": 0.00343455, "window": 0.068}])
+
+    with pytest.raises(reference.ReferenceError, match="no raw point"):
+        reference.characterised(tmp_path, WHERE)
 
 
 def test_missing_or_failed_raw_point_fails(tmp_path):

@@ -243,3 +243,19 @@ def test_slices_over_different_transition_ranges_fail():
     other = table.Slice(0.002, [table.Line(0.0, [0.01], [0.0])], (0.01, 1.0))
     with pytest.raises(ValueError, match="different transition ranges"):
         table.SlicedTable([one, other])
+
+
+@pytest.mark.parametrize("share, inside", [(0.99e-4, True), (1.01e-4, False)])
+def test_a_load_just_below_the_first_reads_as_it_only_within_its_share(share, inside):
+    model = sliced_table()
+    window = Table2([0.01, 1.5], [0.001, 0.003], [[0.05, 0.09], [0.07, 0.12]])
+    load = 0.001 * (1 - share)
+
+    if inside:
+        assert model.value(0.1, 1.0, load) == model.value(0.1, 1.0, 0.001)
+        assert window.value(0.01, load) == 0.05
+    else:
+        with pytest.raises(OutOfRange, match=r"the net's load 0.9998\d* fF is below the table's first load 1 fF"):
+            model.value(0.1, 1.0, load)
+        with pytest.raises(OutOfRange, match="below the table's first load 1 fF"):
+            window.value(0.01, load)

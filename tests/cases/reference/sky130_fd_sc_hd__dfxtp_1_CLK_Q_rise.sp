@@ -1,6 +1,6 @@
 * reference deck: sky130_fd_sc_hd__dfxtp_1 CLK to Q, rising Q, soft delay and window at one point
 * jeqcrit: cell=sky130_fd_sc_hd__dfxtp_1 arc=CLK_Q edge=rise transition=0.1224745 load=0.00343455 charge=8 corner=tt_025C_1v80
-* point: CLK transition 0.1224745 ns (20-80 %), load 3.43455 fF, charge 8 fC, tt_025C_1v80
+* point: CLK transition 0.1224745 ns (20-80 %), load capacitor 3.43455 fF beside the filter's input, charge 8 fC, tt_025C_1v80
 * ramp: 0.1224745 ns / 0.6 = 204.1242 ps from 0 to 1.8 V, starting at 20 ps
 * pulse: I0 = Q / (tf - tr) = 8 fC / (50 ps - 5 ps) = 177.78 uA, from Q to ground on the rising edge
 .lib "{models}" tt
@@ -15,9 +15,8 @@ xdut clk d 0 0 vpwr vpwr q sky130_fd_sc_hd__dfxtp_1
 cload q 0 3.43455f
 * Q starts low: the node that drives the output stage starts high
 .nodeset v(xdut.a_1059_315)=1.8
-* filter through a unity-gain copy of Q
-ecopy fin 0 q 0 1
-xf1 fin 0 0 vpwr vpwr f1 sky130_fd_sc_hd__inv_1
+* filter on Q itself, so its first inverter is a real gate input on the node
+xf1 q 0 0 vpwr vpwr f1 sky130_fd_sc_hd__inv_1
 xf2 f1 0 0 vpwr vpwr f2 sky130_fd_sc_hd__inv_1
 istrike q 0 exp(0 0 1n 5p 1n 50p)
 .control

@@ -1,6 +1,6 @@
 * reference deck: sky130_fd_sc_hd__dlclkp_2 CLK to GCLK, falling GCLK, soft delay and window at one point
 * jeqcrit: cell=sky130_fd_sc_hd__dlclkp_2 arc=CLK_GCLK edge=fall transition=0.1224745 load=0.0121599 charge=8 corner=tt_025C_1v80
-* point: CLK transition 0.1224745 ns (20-80 %), load 12.1599 fF, charge 8 fC, tt_025C_1v80, GATE held at 1.8 V
+* point: CLK transition 0.1224745 ns (20-80 %), load capacitor 12.1599 fF beside the filter's input, charge 8 fC, tt_025C_1v80, GATE held at 1.8 V
 * ramp: 0.1224745 ns / 0.6 = 204.1242 ps from 1.8 to 0 V, starting at 20 ps
 * pulse: I0 = Q / (tf - tr) = 8 fC / (50 ps - 5 ps) = 177.78 uA, from the supply into GCLK on the falling edge
 .lib "{models}" tt
@@ -15,9 +15,8 @@ xdut clk gate 0 0 vpwr vpwr gclk sky130_fd_sc_hd__dlclkp_2
 cload gclk 0 12.1599f
 * GCLK starts high: the latch holds GATE high while CLK is high
 .nodeset v(xdut.a_957_369)=0
-* filter through a unity-gain copy of GCLK
-ecopy fin 0 gclk 0 1
-xf1 fin 0 0 vpwr vpwr f1 sky130_fd_sc_hd__inv_1
+* filter on GCLK itself, so its first inverter is a real gate input on the node
+xf1 gclk 0 0 vpwr vpwr f1 sky130_fd_sc_hd__inv_1
 xf2 f1 0 0 vpwr vpwr f2 sky130_fd_sc_hd__inv_1
 istrike vpwr gclk exp(0 0 1n 5p 1n 50p)
 .control

@@ -1,6 +1,6 @@
 * reference deck: sky130_fd_sc_hd__dlxtp_1 D to Q, falling Q, soft delay and window at one point
 * jeqcrit: cell=sky130_fd_sc_hd__dlxtp_1 arc=D_Q edge=fall transition=0.1224745 load=0.00895062 charge=8 corner=tt_025C_1v80
-* point: D transition 0.1224745 ns (20-80 %), load 8.95062 fF, charge 8 fC, tt_025C_1v80, GATE held at 1.8 V
+* point: D transition 0.1224745 ns (20-80 %), load capacitor 8.95062 fF beside the filter's input, charge 8 fC, tt_025C_1v80, GATE held at 1.8 V
 * ramp: 0.1224745 ns / 0.6 = 204.1242 ps from 1.8 to 0 V, starting at 20 ps
 * pulse: I0 = Q / (tf - tr) = 8 fC / (50 ps - 5 ps) = 177.78 uA, from the supply into Q on the falling edge
 .lib "{models}" tt
@@ -15,9 +15,8 @@ xdut d gate 0 0 vpwr vpwr q sky130_fd_sc_hd__dlxtp_1
 cload q 0 8.95062f
 * Q starts high: the node that drives the output stage starts low
 .nodeset v(xdut.a_713_21)=0
-* filter through a unity-gain copy of Q
-ecopy fin 0 q 0 1
-xf1 fin 0 0 vpwr vpwr f1 sky130_fd_sc_hd__inv_1
+* filter on Q itself, so its first inverter is a real gate input on the node
+xf1 q 0 0 vpwr vpwr f1 sky130_fd_sc_hd__inv_1
 xf2 f1 0 0 vpwr vpwr f2 sky130_fd_sc_hd__inv_1
 istrike vpwr q exp(0 0 1n 5p 1n 50p)
 .control

@@ -1,6 +1,6 @@
 * reference deck: sky130_fd_sc_hd__inv_1 A to Y, rising Y, soft delay and window at one point
 * jeqcrit: cell=sky130_fd_sc_hd__inv_1 arc=A_Y edge=rise transition=0.1224745 load=0.00356533 charge=8 corner=tt_025C_1v80
-* point: A transition 0.1224745 ns (20-80 %), load 3.56533 fF, charge 8 fC, tt_025C_1v80
+* point: A transition 0.1224745 ns (20-80 %), load capacitor 3.56533 fF beside the filter's input, charge 8 fC, tt_025C_1v80
 * ramp: 0.1224745 ns / 0.6 = 204.1242 ps from 1.8 to 0 V, starting at 20 ps
 * pulse: I0 = Q / (tf - tr) = 8 fC / (50 ps - 5 ps) = 177.78 uA, from Y to ground on the rising edge
 .lib "{models}" tt
@@ -11,9 +11,8 @@ vpwr vpwr 0 1.8
 va a 0 pwl(0 1.8 20p 1.8 224.1242p 0)
 xdut a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1
 cload y 0 3.56533f
-* filter through a unity-gain copy of Y
-ecopy fin 0 y 0 1
-xf1 fin 0 0 vpwr vpwr f1 sky130_fd_sc_hd__inv_1
+* filter on Y itself, so its first inverter is a real gate input on the node
+xf1 y 0 0 vpwr vpwr f1 sky130_fd_sc_hd__inv_1
 xf2 f1 0 0 vpwr vpwr f2 sky130_fd_sc_hd__inv_1
 istrike y 0 exp(0 0 1n 5p 1n 50p)
 .control
