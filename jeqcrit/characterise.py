@@ -48,7 +48,7 @@ def _open(job):
 def refine_job(job):
     """The refinement of one arc edge of one cell at one corner, in one session."""
     corner, cell, arc, bench, began, loaded = _open(job)
-    points = Points(bench, job.get("run_limit", grids.RUN_LIMIT))
+    points = Points(bench, job.get("run_limit", grids.run_limit(cell.name)))
     result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name, "part": "refine"}
     result["timing"] = refine.timing(points, job["transitions"], job["loads"])
     if job.get("soft_delay", True):

@@ -17,8 +17,6 @@ MIDPOINT_PCT = 2.0
 MIDPOINT_PS = 1.0
 CHARGE_PCT = 2.0
 TIMING_ROUNDS = 3
-SOFT_ROUNDS = 6
-RUN_LIMIT = 60000
 # a check estimated within a third of its bound is not run, but every
 # CONFIRM_EVERY-th such check is run to confirm the estimate
 ESTIMATE_SHARE = 3.0
@@ -31,8 +29,9 @@ THRESHOLD_STEPS = 20
 # needs about twice a flop's, because its soft delay follows the input ramp
 SOFT_CAPS = {"sequential": 2000, "gate": 4000}
 TIMING_CAP = 400
-# a refinement may pass its cap by this factor before its flat lines are cut
-WORKING_CAP = 3
+# runs of the bench of one arc edge, timing included, before its refinement
+# fails; inv_1 rise took 52,133 to reach six rounds
+RUN_LIMITS = {"sequential": 60000, "gate": 60000}
 
 ROOT = Path(__file__).resolve().parent.parent / "grids"
 
@@ -125,9 +124,18 @@ def committed(corner, cell, arc, edge, root=ROOT):
             "left_out": None, "seconds_per_run": entry.get("seconds_per_run")}
 
 
+def _kind(cell):
+    return "sequential" if cells.cell(cell).stored else "gate"
+
+
 def soft_cap(cell):
     """The cap on the soft-delay grid of one arc edge of a cell."""
-    return SOFT_CAPS["sequential" if cells.cell(cell).stored else "gate"]
+    return SOFT_CAPS[_kind(cell)]
+
+
+def run_limit(cell):
+    """The limit of runs of the refinement of one arc edge of a cell."""
+    return RUN_LIMITS[_kind(cell)]
 
 
 def _number(value, positive=False):
@@ -238,6 +246,8 @@ def from_refinement(cell_data, verdicts):
             soft = found.get("soft_delay") or {"status": "failed", "reason": "not characterised"}
             if soft.get("rounds"):
                 entry["refinement"]["rounds"] = len(soft["rounds"])
+            if soft.get("thinning"):
+                entry["refinement"]["thinning"] = soft["thinning"]
             if soft.get("status") != "ok":
                 entry["soft_delay"] = {"left_out": f"refinement failed: {soft.get('reason')}{_worst_text(soft)}"}
             else:

@@ -2,6 +2,8 @@ import bisect
 import math
 import zlib
 
+import numpy as np
+
 from . import grids, table
 from .grids import midpoint, within
 from .points import RunLimit
@@ -377,16 +379,17 @@ def _bracket(axis, value):
     return [axis[max(k - 1, 0)], axis[min(k, len(axis) - 1)]]
 
 
-def soft_delay(points, loads, transitions, charges=grids.CHARGES, rounds=grids.SOFT_ROUNDS, progress=None,
-               cap=grids.SOFT_CAPS["gate"]):
+def soft_delay(points, loads, transitions, charges=grids.CHARGES, progress=None, cap=grids.SOFT_CAPS["gate"]):
     """Refines the soft-delay slices of one arc edge, starting from a line of
-    the given transitions at every load and charge."""
+    the given transitions at every load and charge, round by round until no
+    check misses or the bench reaches its limit of runs, then thins the grid."""
     state = {}
     try:
-        return _soft_delay(points, loads, transitions, charges, rounds, progress, state, cap)
+        return _soft_delay(points, loads, transitions, charges, progress, state, cap)
     except RunLimit as error:
-        return {"status": "failed", "reason": f"{error} in round {len(state.get('history', []))}",
-                "rounds": state.get("history", []), "misses": state.get("misses", [])}
+        history = state.get("history", [])
+        return {"status": "failed", "reason": f"{error} in round {len(history)}", "rounds": history,
+                "misses": state.get("misses", [])}
 
 
 def _grid_failures(grid):
@@ -420,23 +423,22 @@ def _jumps_and_falls(grid):
     return jumps, falls
 
 
-def _soft_delay(points, loads, transitions, charges, rounds, progress, state, cap):
+def _soft_delay(points, loads, transitions, charges, progress, state, cap):
     grid = Grid(points, loads, charges, transitions)
     history = state["history"] = []
-    misses = []
-    working_cap = grids.WORKING_CAP * cap
-    for round_ in range(rounds + 1):
+    round_ = 0
+    while True:
         failed = _grid_failures(grid)
         if failed:
             return {"status": "failed", "reason": f"{len(failed)} grid runs failed", "failed": failed,
-                    "slices": _layout(grid)}
+                    "slices": _layout(grid), "rounds": history}
         jumps, falls = _jumps_and_falls(grid)
         if jumps:
             return {"status": "failed", "reason": "soft delay jumps with charge; threshold tables "
-                    "are not written yet", "jumps": jumps, "slices": _layout(grid)}
+                    "are not written yet", "jumps": jumps, "slices": _layout(grid), "rounds": history}
         if falls:
             return {"status": "failed", "reason": "soft delay falls with rising charge", "falls": falls,
-                    "slices": _layout(grid)}
+                    "slices": _layout(grid), "rounds": history}
 
         # checks: run where no run exists and no estimate stands in
         model = grid.model()
@@ -464,7 +466,7 @@ def _soft_delay(points, loads, transitions, charges, rounds, progress, state, ca
             group = (check["axis"], *(check.get("between") or (check["at"][2],)))
             (confirm if confirmed(check["at"]) else rest).setdefault(group, []).append(check)
 
-        misses = state["misses"] = []
+        misses = []
         splits = set()
         shares = {}
 
@@ -509,30 +511,29 @@ def _soft_delay(points, loads, transitions, charges, rounds, progress, state, ca
                         "misses": {axis: sum(1 for m in misses if m["axis"] == axis)
                                    for axis in ("charge", "transition", "load", "centre")},
                         "missed": len(misses), "worst": worst_misses(misses), "runs": points.bench.runs})
+        state["misses"] = misses
         if progress:
             progress(history[-1])
-        if not splits or round_ == rounds:
+        if not misses:
             break
-        _apply(grid, splits)
-        if grid.size() > working_cap:
-            return {"status": "failed", "slices": _layout(grid), "misses": misses, "rounds": history,
-                    "reason": f"round {round_ + 1}: grid of {grid.shape()} is over {grids.WORKING_CAP} times "
-                              f"the cap of {cap}"}
 
-    result = {"misses": misses, "rounds": history}
-    if misses:
-        result.update(status="failed", reason=f"{len(misses)} checks still miss after {rounds} rounds")
-    else:
-        result["status"] = "ok"
-        # runs kept from earlier rounds off the current checks may miss the
-        # midpoint rules already; pruning must not add to them
-        before = {_key(miss) for miss in judge_runs(grid, grid.model())}
-        result["pruned"] = prune(grid, before)
-        added = [miss for miss in judge_runs(grid, grid.model()) if _key(miss) not in before]
-        if added:
-            result.update(status="failed", reason=f"{len(added)} runs miss the pruned grid", misses=added)
-        elif grid.size() > cap:
-            result.update(status="failed", reason=f"the pruned grid of {grid.shape()} is over the cap of {cap}")
+        points_before = grid.size()
+        _apply(grid, splits)
+        if grid.size() == points_before:
+            return {"status": "failed", "slices": _layout(grid), "misses": misses, "rounds": history,
+                    "reason": f"round {round_}: its splits add no point to the grid of {grid.shape()}"}
+        round_ += 1
+
+    # runs kept from earlier rounds off the current checks may miss the
+    # midpoint rules already; thinning must not add to them
+    result = {"status": "ok", "misses": [], "rounds": history}
+    before = {_key(miss) for miss in judge_runs(grid, grid.model())}
+    result["thinning"] = thin(grid, before)
+    added = [miss for miss in judge_runs(grid, grid.model()) if _key(miss) not in before]
+    if added:
+        result.update(status="failed", reason=f"{len(added)} runs miss the thinned grid", misses=added)
+    elif grid.size() > cap:
+        result.update(status="failed", reason=f"the thinned grid of {grid.shape()} is over the cap of {cap}")
     result["slices"] = _layout(grid)
     return result
 
@@ -580,74 +581,170 @@ def _layout(grid):
     return out
 
 
-def _runs(grid, loads=None, charges=None):
-    """Struck runs of the cache with a soft delay, inside the given load and
-    charge ranges (inclusive) and the grid's transition range."""
-    low, high = (grid.loads[0], grid.loads[-1]) if loads is None else loads
-    for (t, c, q), run in grid.points.strike_runs.items():
-        if q <= 0 or "soft_delay" not in run or not (low <= c <= high):
-            continue
-        if charges is not None and not charges[0] <= q <= charges[1]:
-            continue
-        if grid.span[0] <= t <= grid.span[1]:
-            yield t, q, c, run["soft_delay"]
+def kept_runs(points):
+    """The struck runs of a Points cache with a charge and a soft delay, each
+    as (transition, charge, load, soft delay)."""
+    return [(t, q, c, run["soft_delay"]) for (t, c, q), run in points.strike_runs.items()
+            if q > 0 and "soft_delay" in run]
 
 
-def judge_runs(grid, model, loads=None, charges=None):
-    """Every struck run of the cache inside the ranges, judged on model: its
-    misses of the midpoint rules."""
-    misses = []
-    for t, q, c, value in _runs(grid, loads, charges):
+def judge_run(model, t, q, c, value):
+    """The miss of one run on model, or None. A run beyond the table's load,
+    charge or transition range is a miss."""
+    try:
         curve = model.curve(t, c)
-        if q > curve.axis[-1]:
-            continue
-        good, miss = verdict(value, float(curve.value(q)), curve, q)
-        if not good:
-            misses.append({"transition": t, "charge": q, "load": c, **miss})
-    return misses
+        guess = float(curve.value(q, "charge"))
+    except table.OutOfRange as error:
+        return {"transition": t, "charge": q, "load": c, "run": value, "outside": str(error)}
+    good, miss = verdict(value, guess, curve, q)
+    if good:
+        return None
+    return {"transition": t, "charge": q, "load": c, **miss}
+
+
+def judge_runs(grid, model):
+    """Every kept run of the grid's cache judged on model: its misses of the
+    midpoint rules."""
+    return [miss for miss in (judge_run(model, *run) for run in kept_runs(grid.points)) if miss]
 
 
 def _key(miss):
     return miss["transition"], miss["charge"], miss["load"]
 
 
-def prune(grid, before=frozenset()):
-    """Cuts each charge line to one node, at the fastest transition, where its
-    soft delay does not depend on the transition, and otherwise drops the
-    interior nodes that the line can do without, as long as no run around
-    the line, checks included, misses the rules that did not miss them
-    before (those of before, keyed by transition, charge and load). Returns
-    the nodes cut from each line."""
-    cut = []
-    loads = grid.loads
-    built = {load: grid.slice(load) for load in loads}
-    for j, load in enumerate(loads):
-        around = (loads[max(j - 1, 0)], loads[min(j + 1, len(loads) - 1)])
-        charges = grid.charges(load)
-        for k, q in enumerate(charges):
-            if len(grid.lines[load][q]) < 2:
-                continue
-            # the cubic's slopes carry a line's values two intervals along charge
-            span = (charges[max(k - 2, 0)], charges[min(k + 2, len(charges) - 1)])
+def _counts(grid):
+    return {"slices": len(grid.lines), "lines": sum(len(lines) for lines in grid.lines.values()),
+            "points": grid.size()}
 
-            def holds(trial):
-                kept = grid.lines[load][q]
-                grid.lines[load][q] = trial
-                trial_slice = grid.slice(load)
-                model = grid.model({**built, load: trial_slice})
-                # the line's own runs first, where most trials fail
-                if any(_key(miss) not in before for miss in judge_runs(grid, model, (load, load), (q, q)) +
-                       judge_runs(grid, model, around, span)):
-                    grid.lines[load][q] = kept
-                    return False
-                built[load] = trial_slice
-                return True
 
-            first = grid.lines[load][q]
-            if holds(first[:1]):
-                cut.append({"load": load, "charge": q, "transitions": first[1:]})
-                continue
-            dropped = [t for t in first[1:-1] if holds([x for x in grid.lines[load][q] if x != t])]
-            if dropped:
-                cut.append({"load": load, "charge": q, "transitions": dropped})
-    return cut
+def thin(grid, before=frozenset()):
+    """Drops the slices, then the charge lines, then the transition nodes that
+    the grid can do without, each greedily. An element goes when every kept
+    run that its interpolation reaches still meets both rules without it, or
+    missed them already (keys of before: transition, charge, load). The first
+    and last slice, the zero and top charge lines and the ends of the
+    transition range stay, and a line that can do with one node keeps the
+    fastest transition. Returns the grid's counts before and after.
+
+    The runs judged for a slice are those between its two neighbours in load.
+    For a charge line they are those between the neighbours of its slice and
+    within three lines of it along charge, and 2 % beyond for the charge
+    rule: the cubic's slopes carry a line two lines along, and between slices
+    the blend puts the other slice's charges on the curve too. For a
+    transition node they are the same runs within two nodes of it along
+    transition."""
+    record = {"before": _counts(grid)}
+    thinning = _Thinning(grid, before)
+    thinning.slices()
+    thinning.lines()
+    thinning.nodes()
+    record["after"] = _counts(grid)
+    return record
+
+
+class _Line(table.Line):
+    """A charge line that keeps its values, for the many trials that share it."""
+
+    def __init__(self, charge, transitions, values):
+        super().__init__(charge, transitions, values)
+        self.known = {}
+
+    def value(self, transition):
+        found = self.known.get(transition)
+        if found is None:
+            found = self.known[transition] = super().value(transition)
+        return found
+
+
+class _Thinning:
+    def __init__(self, grid, before):
+        self.grid = grid
+        self.before = before
+        self.runs = sorted(kept_runs(grid.points), key=lambda run: (run[2], run[1], run[0]))
+        self.transitions = np.array([run[0] for run in self.runs])
+        self.charges = np.array([run[1] for run in self.runs])
+        self.loads = np.array([run[2] for run in self.runs])
+        self.built, self.models = {}, {}
+        for load in grid.loads:
+            self.keep(load, self.slice(load, grid.lines[load]))
+
+    def line(self, load, q, nodes):
+        found = self.built.get((load, q))
+        if found and found[0] == tuple(nodes):
+            return found[1]
+        return _Line(q, nodes, [self.grid.run(t, q, load)["soft_delay"] for t in nodes])
+
+    def slice(self, load, lines):
+        return table.Slice(load, [self.line(load, q, nodes) for q, nodes in sorted(lines.items())], self.grid.span)
+
+    def keep(self, load, model):
+        self.models[load] = model
+        for line in model.lines:
+            self.built[load, line.charge] = (tuple(line.transitions), line)
+
+    def reached(self, load, charges=(-math.inf, math.inf), transitions=(-math.inf, math.inf), charge=None):
+        """Kept runs between the neighbours of the slice at load and within the
+        closed ranges, those at the slice's load (and charge) first."""
+        loads = self.grid.loads
+        j = loads.index(load)
+        low = loads[j - 1] if j else -math.inf
+        high = loads[j + 1] if j + 1 < len(loads) else math.inf
+        first, last = np.searchsorted(self.loads, low, "right"), np.searchsorted(self.loads, high, "left")
+        index = np.arange(first, last)
+        q, t = self.charges[first:last], self.transitions[first:last]
+        index = index[(charges[0] <= q) & (q <= charges[1]) & (transitions[0] <= t) & (t <= transitions[1])]
+        own = self.loads[index] == load
+        if charge is not None:
+            own &= self.charges[index] == charge
+        return index[np.argsort(~own, kind="stable")]
+
+    def holds(self, load, model, index):
+        """Whether the runs of index meet the rules, or missed them before, with
+        the slice at load replaced by model, or dropped where model is None."""
+        trial = table.SlicedTable([found for found in {**self.models, load: model}.values() if found is not None])
+        for i in index:
+            miss = judge_run(trial, *self.runs[i])
+            if miss and _key(miss) not in self.before:
+                return False
+        return True
+
+    def charge_span(self, load, q):
+        charges = self.grid.charges(load)
+        k = charges.index(q)
+        share = grids.CHARGE_PCT / 100
+        return charges[max(k - 3, 0)] / (1 + share), charges[min(k + 3, len(charges) - 1)] / (1 - share)
+
+    def slices(self):
+        for load in self.grid.loads[1:-1]:
+            if self.holds(load, None, self.reached(load)):
+                del self.grid.lines[load]
+                del self.models[load]
+
+    def lines(self):
+        for load in self.grid.loads:
+            for q in self.grid.charges(load)[1:-1]:
+                lines = {other: nodes for other, nodes in self.grid.lines[load].items() if other != q}
+                model = self.slice(load, lines)
+                if self.holds(load, model, self.reached(load, self.charge_span(load, q), charge=q)):
+                    del self.grid.lines[load][q]
+                    self.keep(load, model)
+
+    def nodes(self):
+        for load in self.grid.loads:
+            for q in self.grid.charges(load):
+                nodes = self.grid.lines[load][q]
+                if len(nodes) < 2 or self.trial(load, q, nodes[:1]):
+                    continue
+                for t in nodes[1:-1]:
+                    present = self.grid.lines[load][q]
+                    i = present.index(t)
+                    reach = (present[max(i - 2, 0)], present[min(i + 2, len(present) - 1)])
+                    self.trial(load, q, present[:i] + present[i + 1:], reach)
+
+    def trial(self, load, q, nodes, transitions=(-math.inf, math.inf)):
+        model = self.slice(load, {**self.grid.lines[load], q: nodes})
+        if not self.holds(load, model, self.reached(load, self.charge_span(load, q), transitions, q)):
+            return False
+        self.grid.lines[load][q] = nodes
+        self.keep(load, model)
+        return True

@@ -1,4 +1,5 @@
 import json
+import re
 
 import numpy as np
 import pytest
@@ -52,10 +53,17 @@ def test_missing_grid_fails(tmp_path):
         grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
 
-def test_garbled_grid_fails(tmp_path):
+def test_truncated_grid_fails_with_its_name(tmp_path):
     file = commit(tmp_path)
     file.write_text(file.read_text()[:-40])
-    with pytest.raises(grids.GridError, match="garbled"):
+    with pytest.raises(grids.GridError, match=f"{re.escape(str(file))} is garbled"):
+        grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
+
+
+def test_garbled_grid_fails_with_its_name(tmp_path):
+    file = commit(tmp_path)
+    file.write_text(file.read_text().replace('"arcs":', '"arcs";', 1))
+    with pytest.raises(grids.GridError, match=f"{re.escape(str(file))} is garbled"):
         grids.committed(CORNER, CELL, "A_Y", "rise", tmp_path)
 
 
@@ -131,6 +139,12 @@ def test_grid_at_the_cap_passes_and_one_over_fails(tmp_path, monkeypatch):
 def test_a_gate_has_twice_the_cap_of_a_flop():
     assert grids.soft_cap("sky130_fd_sc_hd__inv_1") == 4000
     assert grids.soft_cap("sky130_fd_sc_hd__dfxtp_1") == grids.soft_cap("sky130_fd_sc_hd__dlclkp_2") == 2000
+
+
+def test_each_kind_of_cell_has_its_run_limit():
+    assert grids.run_limit("sky130_fd_sc_hd__inv_1") == grids.RUN_LIMITS["gate"]
+    assert grids.run_limit("sky130_fd_sc_hd__dfxtp_1") == grids.RUN_LIMITS["sequential"]
+    assert min(grids.RUN_LIMITS.values()) >= 52133
 
 
 def grid_of(slices):
@@ -228,11 +242,16 @@ def test_crashed_slice_fails_the_table():
     assert entry["soft_delay"]["status"] == "failed" and "crashed" in entry["soft_delay"]["reason"]
 
 
+THINNING = {"before": {"slices": 5, "lines": 40, "points": 120}, "after": {"slices": 3, "lines": 12, "points": 26}}
+
+
 def refined_cell(status="ok"):
     slices = [{"load": entry["load"], "lines": [dict(line, values=[0.001] * len(line["transitions"]))
                                                 for line in entry["lines"]]} for entry in SLICES]
     soft = {"status": status, "slices": slices, "rounds": [{"round": 0, "worst": []}],
             "reason": "refinement does not converge"}
+    if status == "ok":
+        soft["thinning"] = THINNING
     edge = {"timing": {"status": "ok", **TIMING}, "soft_delay": soft, "runs": [{"count": 720, "seconds": 72.0}]}
     return {"cell": CELL, "refined": True,
             "arcs": [{"name": "A_Y", "related": "A", "pin": "Y", "rise": edge, "fall": edge}]}
@@ -249,6 +268,7 @@ def test_grid_is_committed_only_after_playback_passes():
 
     assert passed["A_Y"]["rise"]["soft_delay"]["slices"] == SLICES
     assert passed["A_Y"]["rise"]["refinement"]["runs_per_point"] == round(720 / 26, 2)
+    assert passed["A_Y"]["rise"]["refinement"]["thinning"] == THINNING
     assert "soft_delay playback miss" in missed["A_Y"]["rise"]["soft_delay"]["left_out"]
 
 

@@ -28,8 +28,8 @@ def moving(t, q, c):
     return 0.002 * q * (1 + 10 * c) * (1 + 0.8 * max(0.0, math.log(t / knee_at(q))) ** 1.5)
 
 
-def refined(soft, loads=LOADS, charges=CHARGES, **options):
-    points = Points(Synthetic(soft))
+def refined(soft, loads=LOADS, charges=CHARGES, limit=None, **options):
+    points = Points(Synthetic(soft), limit)
     return refine.soft_delay(points, loads, TRANSITIONS, charges, **options), points
 
 
@@ -82,15 +82,17 @@ def worst_share(result, soft):
     return worst
 
 
-def test_smooth_table_passes_on_the_first_grid_and_every_line_is_cut_to_one_node():
+def test_smooth_table_passes_on_the_first_grid_and_thins_to_one_node_at_each_corner():
+    # linear in charge and load and flat in transition
     result, _ = refined_once("smooth")
 
     assert result["status"] == "ok" and len(result["rounds"]) == 1
-    assert [entry["load"] for entry in result["slices"]] == list(LOADS)
+    assert [entry["load"] for entry in result["slices"]] == [LOADS[0], LOADS[-1]]
     for entry in result["slices"]:
-        assert [found["charge"] for found in entry["lines"]] == list(CHARGES)
+        assert [found["charge"] for found in entry["lines"]] == [CHARGES[0], CHARGES[-1]]
         assert all(found["transitions"] == [TRANSITIONS[0]] for found in entry["lines"])
-    assert line(result, 0.005, 4.0)["values"][0] == pytest.approx(smooth(0.01, 4.0, 0.005))
+    assert line(result, 0.05, 64.0)["values"][0] == pytest.approx(smooth(0.01, 64.0, 0.05))
+    assert model(result).value(0.3, 4.0, 0.005) == pytest.approx(smooth(0.3, 4.0, 0.005))
 
 
 def test_knee_that_moves_with_charge_converges_off_the_grid():
@@ -110,7 +112,10 @@ def test_own_transitions_on_each_line_need_fewer_nodes_than_one_shared_axis():
 
 def test_knee_nodes_follow_the_charge():
     result, _ = refined_once("moving")
-    small, large = line(result, 0.005, 1.0), line(result, 0.005, 64.0)
+    lines = result["slices"][0]["lines"]
+    small, large = lines[1], lines[-1]
+
+    assert small["charge"] < 1.0 and large["charge"] == 64.0
 
     # each line has nodes around its own knee and none needed below it
     assert len(small["transitions"]) > 1 and len(large["transitions"]) > 1
@@ -134,7 +139,7 @@ def test_line_flat_except_near_the_fastest_transition_keeps_more_than_one_node()
     result, _ = refined_once("flat_then_fast")
 
     assert result["status"] == "ok"
-    kept = line(result, 0.005, 16.0)["transitions"]
+    kept = line(result, LOADS[0], 64.0)["transitions"]
     assert len(kept) > 1 and kept[0] == TRANSITIONS[0] and kept[-1] == TRANSITIONS[-1]
     assert any(t < 0.06 for t in kept[1:])
     assert worst_share(result, flat_then_fast) < 1.0
@@ -147,11 +152,11 @@ def test_zero_charge_line_keeps_its_one_node():
                    for entry in result["slices"])
 
 
-def test_pruned_grid_still_meets_the_rules_at_every_run():
+def test_thinned_grid_still_meets_the_rules_at_every_run():
     result, points = refined_once("moving")
     looked_up = model(result)
 
-    assert result["pruned"]
+    assert result["thinning"]["after"]["points"] < result["thinning"]["before"]["points"]
     for (t, c, q), run in points.strike_runs.items():
         if q and "soft_delay" in run:
             curve = looked_up.curve(t, c)
@@ -165,10 +170,10 @@ def test_centre_checks_split_a_knee_that_leaves_every_edge_midpoint_exact():
     def hidden(t, q, c):
         return 0.001 * q + 0.004 * max(0.0, math.log(t / 0.1)) * max(0.0, q - 4.0) * (q < 16.0)
 
-    result, _ = refined(hidden, charges=(0.0, 4.0, 16.0), rounds=0)
+    result, _ = refined(hidden, charges=(0.0, 4.0, 16.0))
+    first = result["rounds"][0]
 
-    assert result["status"] == "failed"
-    assert {miss["axis"] for miss in result["misses"]} >= {"centre"}
+    assert first["misses"]["centre"] > 0
 
 
 def test_confirmation_that_misses_runs_every_estimated_check():
@@ -179,7 +184,7 @@ def test_confirmation_that_misses_runs_every_estimated_check():
     def rippled(t, q, c):
         return 0.002 * q * (1 + 10 * c) + 0.0004 * q * math.sin(math.pi * (c - 0.0005) / 0.005) ** 2
 
-    result, _ = refined(rippled, loads=loads, rounds=0)
+    result, _ = refined(rippled, loads=loads)
     first = result["rounds"][0]
 
     assert first["distrusted"] == ["load"]
@@ -230,17 +235,17 @@ def test_falling_soft_delay_fails_the_arc():
     assert result["status"] == "failed" and "falls" in result
 
 
-def test_refinement_stops_after_its_rounds_with_the_misses_listed():
+def test_refinement_stops_at_its_run_limit_with_the_misses_listed():
     def kinked(t, q, c):
         # a kink at 3.3 fC that no split of this grid lands on
         return 0.001 * q + (0.2 * (q - 3.3) if q > 3.3 else 0.0)
 
-    result, _ = refined(kinked, rounds=2)
+    result, points = refined(kinked, limit=1500)
 
-    assert result["status"] == "failed"
-    assert "after 2 rounds" in result["reason"]
-    assert result["misses"] and all(2.0 < miss["charge"] < 5.0 for miss in result["misses"]
-                                    if miss["axis"] == "charge")
+    assert result["status"] == "failed" and points.bench.runs == 1500
+    assert f"limit of 1500 runs in round {len(result['rounds'])}" in result["reason"]
+    assert len(result["misses"]) == result["rounds"][-1]["missed"] > 0
+    assert all(2.0 < miss["charge"] < 5.0 for miss in result["misses"] if miss["axis"] == "charge")
 
 
 def test_curved_charge_axis_is_split():
@@ -271,24 +276,176 @@ def test_run_limit_fails_the_table_with_its_reason():
     assert synthetic.runs == 150
 
 
-def test_refinement_that_does_not_converge_stops_at_its_working_cap():
+def test_grid_past_its_cap_in_the_rounds_goes_on_and_thins_under_it():
     def rippled(t, q, c):
-        # a ripple in load finer than any split, so every round misses more
+        # a ripple in load finer than the first slices, so the rounds grow
+        # the grid past the cap before the slices resolve it
         return 0.002 * q * (1 + 0.3 * math.sin(2 * math.pi * c / 0.0007) ** 2)
 
-    result, _ = refined(rippled, cap=100)
+    result, _ = refined(rippled, charges=(0.0, 16.0), cap=100)
 
-    assert result["status"] == "failed"
-    assert f"over {grids.WORKING_CAP} times the cap of 100" in result["reason"]
+    assert result["status"] == "ok"
+    assert max(entry["points"] for entry in result["rounds"]) > 2 * 100
+    assert size(result) <= 100
 
 
-def test_pruned_grid_one_point_over_the_cap_fails_and_at_it_passes():
+def test_thinned_grid_one_point_over_the_cap_fails_and_at_it_passes():
     free, _ = refined_once("flat_then_fast")
     at_cap, _ = refined(flat_then_fast, cap=size(free))
     below, _ = refined(flat_then_fast, cap=size(free) - 1)
 
     assert at_cap["status"] == "ok"
     assert below["status"] == "failed" and f"over the cap of {size(free) - 1}" in below["reason"]
+
+
+def grid_of(soft, loads, charges):
+    grid = refine.Grid(Points(Synthetic(soft)), list(loads), list(charges), list(TRANSITIONS))
+    for load in grid.loads:
+        for q in grid.charges(load):
+            for t in grid.lines[load][q]:
+                grid.run(t, q, load)
+    return grid
+
+
+def missed(grid):
+    return {(miss["transition"], miss["charge"], miss["load"]) for miss in refine.judge_runs(grid, grid.model())}
+
+
+def thinned(grid):
+    before = missed(grid)
+    return refine.thin(grid, before), before
+
+
+def bent_in_charge(t, q, c):
+    # straight up to 8 fC, curved past it
+    return 0.01 * q + (0.0025 * (q - 8.0) ** 2 if q > 8.0 else 0.0)
+
+
+def test_thinning_keeps_a_charge_line_a_kept_run_needs_and_drops_one_it_does_not():
+    grid = grid_of(bent_in_charge, (0.001, 0.01), (0.0, 1.0, 2.0, 4.0, 8.0, 12.0, 16.0))
+    for load in grid.loads:
+        for q in (0.5, 1.5, 3.0, 6.0, 10.0, 14.0):
+            grid.run(0.01, q, load)
+    thinned(grid)
+
+    for load in grid.loads:
+        assert 12.0 in grid.charges(load) and 2.0 not in grid.charges(load)
+
+
+def bent_in_load(t, q, c):
+    # straight in load up to 4 fF, curved past it
+    return 0.01 * q * (1 + 100 * c + (2e4 * (c - 0.004) ** 2 if c > 0.004 else 0.0))
+
+
+def test_thinning_keeps_a_slice_a_kept_run_needs_and_drops_one_it_does_not():
+    grid = grid_of(bent_in_load, (0.001, 0.002, 0.004, 0.006, 0.008), (0.0, 4.0))
+    for c in (0.0015, 0.003, 0.005, 0.007):
+        grid.run(0.01, 4.0, c)
+    thinned(grid)
+
+    assert 0.006 in grid.loads and 0.002 not in grid.loads
+
+
+def kinked_in_transition(t, q, c):
+    # flat up to 0.1224745 ns, straight in the log of transition past it
+    return 0.01 * q * (1 + 0.5 * max(0.0, math.log(t / 0.1224745)))
+
+
+def test_thinning_keeps_a_transition_node_a_kept_run_needs_and_drops_one_it_does_not():
+    grid = grid_of(kinked_in_transition, (0.001, 0.01), (0.0, 4.0, 16.0))
+    for load in grid.loads:
+        for a, b in zip(TRANSITIONS, TRANSITIONS[1:]):
+            grid.run(refine.log_midpoint(a, b), 16.0, load)
+    thinned(grid)
+
+    for load in grid.loads:
+        nodes = grid.lines[load][16.0]
+        assert 0.1224745 in nodes and 0.0230506 not in nodes
+        assert nodes[0] == TRANSITIONS[0] and nodes[-1] == TRANSITIONS[-1]
+
+
+def peaked_in_load(t, q, c):
+    # a tent in load, its top at 4 fF
+    return 0.01 * q * (1.5 - 50.0 * abs(c - 0.004))
+
+
+def test_slice_beside_a_maximum_in_load_stays():
+    # the run at the top misses once a slice beside it goes, though the grid
+    # points of that slice alone would let it go
+    loads = (0.0025, 0.0035, 0.0045, 0.0055, 0.0065)
+    kept, bare = grid_of(peaked_in_load, loads, (0.0, 4.0)), grid_of(peaked_in_load, loads, (0.0, 4.0))
+    for c in (0.003, 0.004, 0.005, 0.006):
+        kept.run(0.01, 4.0, c)
+    _, before = thinned(kept)
+    thinned(bare)
+
+    assert not before
+    assert kept.loads == [0.0025, 0.0035, 0.0045, 0.0065]
+    assert 0.0035 not in bare.loads
+
+
+def test_every_axis_end_stays_and_a_flat_line_keeps_its_fastest_node():
+    grid = grid_of(smooth, (0.0005, 0.005, 0.05), (0.0, 1.0, 4.0, 16.0, 64.0))
+    record, _ = thinned(grid)
+
+    assert grid.loads == [0.0005, 0.05]
+    assert all(grid.lines[load] == {0.0: [0.01], 64.0: [0.01]} for load in grid.loads)
+    assert record == {"before": {"slices": 3, "lines": 15, "points": 87},
+                      "after": {"slices": 2, "lines": 4, "points": 4}}
+
+
+def test_kept_run_outside_the_thinned_table_is_a_miss():
+    grid = grid_of(smooth, (0.0005, 0.005, 0.05), (0.0, 4.0, 64.0))
+    thinned(grid)
+    for t, q, c in ((0.01, 100.0, 0.005), (0.01, 4.0, 0.1), (2.0, 4.0, 0.005)):
+        grid.run(t, q, c)
+
+    assert missed(grid) == {(0.01, 4.0, 0.1), (0.01, 100.0, 0.005), (2.0, 4.0, 0.005)}
+    assert all("outside" in miss for miss in refine.judge_runs(grid, grid.model()))
+
+
+def test_thinning_never_adds_a_miss():
+    # the first grid of a knee that moves with charge, unrefined, with runs
+    # off the grid that miss it
+    grid = grid_of(moving, (0.0005, 0.005, 0.05), (0.0, 1.0, 4.0, 16.0, 64.0))
+    for t in (0.015, 0.09, 0.4, 1.1):
+        for q in (0.6, 3.0, 11.0, 40.0):
+            for c in (0.0005, 0.002, 0.005, 0.02, 0.05):
+                grid.run(t, q, c)
+    record, before = thinned(grid)
+
+    assert before and missed(grid) <= before
+    assert record["after"]["points"] < record["before"]["points"]
+
+
+def rippled_in_load(t, q, c):
+    # each split of the first rounds finds more of the ripple
+    return 0.002 * q * (1 + 0.25 * math.sin(2 * math.pi * c / 0.006) ** 2)
+
+
+@lru_cache(maxsize=None)
+def rippled_once():
+    return refined(rippled_in_load, charges=(0.0, 4.0, 16.0))
+
+
+def test_misses_that_rise_for_two_rounds_and_then_fall_converge():
+    result, _ = rippled_once()
+    counts = [entry["missed"] for entry in result["rounds"]]
+
+    assert result["status"] == "ok"
+    assert counts[0] < counts[1] < counts[2]
+    assert all(later < earlier for earlier, later in zip(counts[2:], counts[3:])) and counts[-1] == 0
+
+
+def test_refinement_one_run_short_fails_with_its_misses_and_at_its_runs_converges():
+    _, first = rippled_once()
+    count = first.bench.runs
+    short, _ = refined(rippled_in_load, charges=(0.0, 4.0, 16.0), limit=count - 1)
+    enough, points = refined(rippled_in_load, charges=(0.0, 4.0, 16.0), limit=count)
+
+    assert short["status"] == "failed" and f"limit of {count - 1} runs" in short["reason"]
+    assert len(short["misses"]) == short["rounds"][-1]["missed"] > 0 and short["rounds"][-1]["worst"]
+    assert enough["status"] == "ok" and points.bench.runs == count
 
 
 def test_lagrange_estimate_is_exact_on_a_cubic_and_absent_on_two_nodes():
@@ -339,5 +496,5 @@ def test_miss_along_transition_at_small_charges_splits_transition_not_charge():
     result, _ = refined(small, loads=(0.0005, 0.005), charges=(0.0, 0.25, 1.0))
 
     assert result["status"] == "ok"
-    assert all([line["charge"] for line in entry["lines"]] == [0.0, 0.25, 1.0] for entry in result["slices"])
+    assert all({line["charge"] for line in entry["lines"]} <= {0.0, 0.25, 1.0} for entry in result["slices"])
     assert max(len(line["transitions"]) for entry in result["slices"] for line in entry["lines"]) > 7
