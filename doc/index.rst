@@ -436,8 +436,9 @@ playback points back against it and then writes grids/CORNER/CELL.json with
 ``jeqcrit grids``. The file names the command and the run that made it.
 For each arc edge it holds the timing axes, the soft-delay slices with the
 charge lines of each and the transitions of each line, the mean run time of
-the refinement's bench and the refinement's run count. A
-soft-delay grid is written only when the refinement converged and the
+the refinement's bench, the refinement's run count and rounds, and the
+counts of slices, charge lines and points of the soft-delay grid before and
+after thinning. A soft-delay grid is written only when the refinement converged and the
 soft-delay, window and injected-charge playback of that arc edge passed.
 Otherwise the entry holds the reason with its figures in place of the axes,
 and characterisation writes no soft-delay table for that arc edge.
@@ -457,10 +458,9 @@ and characterisation writes no soft-delay table for that arc edge.
 
 A gate's soft delay follows the input ramp, so its grid needs about twice
 the points of a flop's, whose struck node is driven by a stage that the CLK
-ramp does not reach. A refinement may grow its grid to three times the cap
-before its flat lines are cut, and fails past that with the grid's shape. A
-refined grid over its cap after the cut is not written, and a committed grid
-over its cap is refused. A committed grid that is missing or cannot be
+ramp does not reach. The cap applies to the thinned grid that a refinement
+commits, not to its grid during the rounds. A thinned grid over its cap is
+not written, and a committed grid over its cap is refused. A committed grid that is missing or cannot be
 parsed, whose slice loads, charges or transitions are not strictly
 increasing or not positive numbers, whose charges do not start at 0, whose
 line of several nodes does not run over the transition range of the timing
@@ -610,22 +610,47 @@ interval is checked again at charges added later.
        across the cell and every axis along which the cell changes by more
        than the midpoint bound is split, charge where none does
 
-The refinement runs six rounds at most. A check that still misses after the
-last round fails the arc edge, and so does a grid that grows past three
-times its cap or a bench that reaches 60,000 runs, timing included. The
-rounds of each arc edge, with their checks, estimates, confirmations and
-worst misses, stay in its entry.
+Rounds go on until no check misses. The count of missing checks is no
+stopping rule, because every split adds checks, and a count that rises for
+some rounds before it falls is the normal way to convergence. What bounds
+the rounds is a limit of runs on the bench of each arc edge, timing
+included, the same for every arc edge of a kind of cell.
 
-When the refinement has converged, the grid is cut. Each charge line is cut
-to its one node at the fastest transition if no run around it then misses
-the rules, and otherwise each interior node that the line can do without is
-dropped on the same terms. The runs judged are every run kept from the
-rounds, grid points and checks alike, in the line's slice and its two
-neighbours and within two lines along charge, because the cubic's slopes
-carry a line's values that far. A run that already missed a rule before the
-cut, which can happen at a point that was checked in an earlier round and
-lies off the checks of the last one, does not hold the cut back, and the
-cut must not add a miss anywhere. A cut grid over its cap fails the arc edge.
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - limit of runs of one arc edge
+   * - flop, latch or clock gate
+     - 60,000
+   * - gate
+     - 60,000
+
+Both limits lie above the 52,133 runs that inv_1 rise took for six rounds
+in run ``grids``. A bench that reaches its limit fails the arc edge with the
+misses and the worst misses of its last whole round, and so does a round
+whose splits add no point to the grid. The rounds of each arc edge, with
+their checks, estimates, confirmations and worst misses, stay in its entry.
+
+When no check misses, the grid is thinned, slices first, then charge lines,
+then the transition nodes of each line. An element is dropped when every
+run kept from the rounds, grid points and checks alike, that its
+interpolation reaches still meets both midpoint rules without it. For a
+slice these are the runs between its two neighbours in load. For a charge
+line they are the runs between the neighbours of its slice and within three
+lines of it along charge, and 2 % further for the charge rule, because the
+cubic's slopes carry a line's values two lines along and the blend between
+slices puts the other slice's charges on the curve. For a transition node
+they are the same runs within two nodes of it along transition. The first
+and last slice, the zero and top charge lines, and the first and last
+transition of a line of several nodes stay. A line that can do with one
+node keeps the one at the fastest transition. A run outside the thinned
+table in load, charge or transition counts as a miss. A run that already
+missed a rule before thinning, which can happen at a point that was checked
+in an earlier round and lies off the checks of the last one, does not hold
+the thinning back. Every run is judged again on the thinned grid, and one
+that misses there and did not before fails the arc edge. So does a thinned
+grid over its cap.
 
 On a committed grid the same tables are assembled from the runs of the
 tasks of each arc edge. A grid run that failed, or a grid point that no
