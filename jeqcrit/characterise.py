@@ -61,7 +61,7 @@ def refine_job(job):
     grid on the timing bench, or its window and soft-delay grids on the
     soft-delay bench, each in a session of its own."""
     corner, cell, arc, bench, began, loaded = _open(job)
-    points = Points(bench, job.get("run_limit", grids.RUN_LIMIT))
+    points = Points(bench, job.get("run_limit", grids.run_limit(cell.name)))
     result = {"cell": cell.name, "arc": arc.name, "edge": job["edge"], "corner": corner.name, "part": job["part"]}
     if job["part"] == "refine_timing":
         result["timing"] = refine.timing(points, job["transitions"], job["loads"])
