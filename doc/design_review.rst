@@ -4,7 +4,8 @@ Design review
 
 The table holds the findings of the design review of the first release (DR1
 to DR12), of the review of the committed grids and the table layout (DR13 to
-DR18), of the review of the transition layout (DR19 to DR22), of the review of the
+DR18), of the review of the transition layout (DR19 to DR22), of the review of grid
+thinning and the refinement's stop (DR27 to DR31), of the review of the
 paper's bench (DR32 to DR35), of a second
 review of the jeqcrit architecture (R1 to R6), of the characterisation
 runs (M1 to M10), and of a trial with the README's commands and bad input
@@ -299,6 +300,64 @@ rows of signoff/pending, where the parts not built yet are listed.
        whose soft delay jumps with charge still fails with the jump
        recorded, so no table across a jump is written.
      - tests/test_refine.py: a jump fails the arc with the jump recorded.
+   * - DR27
+     - A refinement that stops when a round leaves more checks missing than
+       the one before leaves out an edge on its way to converge: every split
+       adds checks and a new slice takes the union of its neighbours' lines,
+       so along a diagonal ridge the misses rise before they fall (M6).
+     - high
+     - The rounds are bounded by a limit of runs alone, the same for every
+       edge of a kind of cell (60,000 for a sequential cell and for a gate,
+       no less than the 52,133 runs of inv_1 rise); a count of misses is no
+       stopping rule. A round whose splits add no point fails the edge,
+       because it would repeat without end.
+     - tests/test_refine.py: misses that rise for two rounds (52, 104, 130)
+       and then fall converge; a refinement one run short of what it needs
+       fails with its misses, and at the runs it needs converges.
+   * - DR28
+     - Read during the rounds, the gate cap of 4,000 would stop inv_1 rise
+       near 17 slices, below the 30 that even the oracle needs; and 3,007
+       points is an oracle figure, not what thinning has been shown to
+       reach.
+     - high
+     - The cap applies to the thinned grid that is committed, never during
+       the rounds; the caps are not raised. What thinning reaches is
+       measured on the refinement's own runs and recorded in each grid
+       entry (slices, lines and points before and after thinning).
+     - tests/test_refine.py: a grid past its cap in the rounds goes on and
+       thins under it; ``make grids`` (run grids), whose grids record their
+       thinning.
+   * - DR29
+     - With one arc edge left out, a lookup that fails only a cell with no
+       table at all takes the node's charge from the one edge left, which is
+       too high when the missing edge has the lower critical charge.
+     - high
+     - Not built yet: it is built and tested with the critical-charge
+       analysis (jeqcrit:feature:critical_charge), where a node fails when
+       any arc into either of its output edges has no soft-delay table.
+     - A critical-charge test on a cell with one edge left out, when the
+       analysis is built.
+   * - DR30
+     - A thinning that accepts any drop that passes leaves on a flat line
+       whichever node it tried last, while the budget costs flat lines at
+       the fastest transition's run time.
+     - medium
+     - A line that can do with one node keeps the one at the fastest
+       transition.
+     - tests/test_refine.py: every axis end stays and a flat line keeps its
+       fastest node.
+   * - DR31
+     - A drop judged on kept runs inside the remaining table puts the runs
+       beyond a dropped end node out of range, where no rule sees them.
+     - high
+     - The ends of every axis stay (the first and last slice, the zero and
+       top charge lines, the 0.01 and 1.5 ns nodes of a line that keeps more
+       than one), and a kept run outside the thinned table counts as a miss.
+       Threshold lines are not built yet; an edge whose soft delay jumps
+       fails before thinning.
+     - tests/test_refine.py: every axis end stays; a kept run outside the
+       thinned table is a miss; thinning never adds a miss. Playback points
+       lie in the first and last interval of each axis.
    * - DR32
      - A node that drives two or more gates is looked up in a row with one
        real input and a lumped rest. On rising edges each lumped input reads
@@ -487,12 +546,12 @@ rows of signoff/pending, where the parts not built yet are listed.
        charge line and every cell centre, because the count of checks grows
        faster than the misses shrink.
      - medium
-     - Built differently. A refinement stops after six rounds, or when its
-       grid grows past three times the cap, and fails the arc edge with its
-       misses. A rule on the share of missing checks from round to round,
-       which this row named before, is not in the code.
-     - tests/test_refine.py: a ripple finer than any split stops at the
-       working cap, and a kink no split lands on stops after its rounds.
+     - Built differently, and revised by DR27 and DR28. A refinement goes on
+       round after round until no check misses or its arc edge reaches the
+       limit of runs of its kind of cell, which fails the edge with its
+       misses. The count of missing checks is no stopping rule.
+     - tests/test_refine.py: misses that rise for two rounds and then fall
+       converge; a kink no split lands on stops at its run limit.
    * - M7
      - A session kept the plot of every transient it ran. Each further run
        then took about 30 us longer for every plot held: on inv_1 the mean
