@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV ?= build/venv
+JEQCRIT ?= $(VENV)/bin/jeqcrit
 JOBS ?= $(shell nproc)
 CORNER ?= tt_025C_1v80
 SAMPLE = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__inv_1
@@ -9,7 +10,12 @@ RUN ?= sample
 FAULT_CELLS = sky130_fd_sc_hd__dfxtp_1
 DEVICE ?=
 
-.PHONY: netlists grids sample playback reference gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
+.PHONY: install netlists grids sample playback reference gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
+
+# in a copy of the project the venv's scripts still name the venv they were
+# copied from, so pip is run by the copy's own python
+install:
+	$(VENV)/bin/python -m pip install -q ".[test]"
 
 netlists:
 	rm -rf build/extracted build/netlists
@@ -18,29 +24,29 @@ netlists:
 	cp build/extracted/*.spice build/netlists/
 
 grids: netlists
-	$(PYTHON) -m jeqcrit characterise --refine --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
-	$(PYTHON) -m jeqcrit liberty --corner $(CORNER) --cells $(SAMPLE)
-	$(PYTHON) -m jeqcrit playback --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
-	$(PYTHON) -m jeqcrit grids --corner $(CORNER) --cells $(SAMPLE) --run $(RUN)
+	$(JEQCRIT) characterise --refine --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
+	$(JEQCRIT) liberty --corner $(CORNER) --cells $(SAMPLE)
+	$(JEQCRIT) playback --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
+	$(JEQCRIT) grids --corner $(CORNER) --cells $(SAMPLE) --run $(RUN)
 
 sample: netlists
-	$(PYTHON) -m jeqcrit characterise --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
-	$(PYTHON) -m jeqcrit liberty --corner $(CORNER) --cells $(SAMPLE)
+	$(JEQCRIT) characterise --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
+	$(JEQCRIT) liberty --corner $(CORNER) --cells $(SAMPLE)
 
 playback:
-	$(PYTHON) -m jeqcrit playback --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
+	$(JEQCRIT) playback --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
 
 reference:
-	$(PYTHON) -m jeqcrit reference --corner $(CORNER) --run $(RUN)
+	$(JEQCRIT) reference --corner $(CORNER) --run $(RUN)
 
 gate:
-	$(PYTHON) -m jeqcrit gate --corner $(CORNER) --cells $(SAMPLE) --run $(RUN)
+	$(JEQCRIT) gate --corner $(CORNER) --cells $(SAMPLE) --run $(RUN)
 
 signoff:
 	signoff run signoff/ci.toml
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(VENV)/bin/pytest -q tests
 
 check:
 	@for step in test sample playback reference gate signoff; do \
@@ -52,19 +58,21 @@ check:
 clean:
 	rm -rf build
 
-fault-points:
-	$(PYTHON) -m jeqcrit characterise --reference-only --corner $(CORNER) --cells $(FAULT_CELLS) --jobs $(JOBS) --run fault
+# a planted fault is built in a copy of the project, whose venv still holds the
+# package as it was, so its build installs the patched package first
+fault-points: install
+	$(JEQCRIT) characterise --reference-only --corner $(CORNER) --cells $(FAULT_CELLS) --jobs $(JOBS) --run fault
 
 reference-check:
-	$(PYTHON) -m jeqcrit reference --strict --corner $(CORNER) --cells $(FAULT_CELLS) --run fault
+	$(JEQCRIT) reference --strict --corner $(CORNER) --cells $(FAULT_CELLS) --run fault
 
 charge-check:
-	$(PYTHON) -m jeqcrit reference --strict --injected --corner $(CORNER) --cells $(FAULT_CELLS) --jobs $(JOBS) --run fault
+	$(JEQCRIT) reference --strict --injected --corner $(CORNER) --cells $(FAULT_CELLS) --jobs $(JOBS) --run fault
 
 clock-fault:
-	$(PYTHON) -m jeqcrit clockfault double --cell sky130_fd_sc_hd__dfxtp_1 --device $(DEVICE)
-	$(PYTHON) -m jeqcrit characterise --no-soft-delay --corner $(CORNER) --cells sky130_fd_sc_hd__dfxtp_1 --jobs $(JOBS) --run fault
-	$(PYTHON) -m jeqcrit liberty --corner $(CORNER) --cells $(SAMPLE)
+	$(JEQCRIT) clockfault double --cell sky130_fd_sc_hd__dfxtp_1 --device $(DEVICE)
+	$(JEQCRIT) characterise --no-soft-delay --corner $(CORNER) --cells sky130_fd_sc_hd__dfxtp_1 --jobs $(JOBS) --run fault
+	$(JEQCRIT) liberty --corner $(CORNER) --cells $(SAMPLE)
 
 clock-shifts:
-	$(PYTHON) -m jeqcrit clockfault measure --corner $(CORNER) --jobs $(JOBS) --run $(RUN)
+	$(JEQCRIT) clockfault measure --corner $(CORNER) --jobs $(JOBS) --run $(RUN)

@@ -961,7 +961,9 @@ into one that fails on the fault's own arc with a value mismatch.
 
 Each patch says in its first lines that it is a deliberate test bug. The
 first two faults rebuild only the points that the reference decks compare,
-because those are what their checks read, and take seconds.
+because those are what their checks read, and take seconds. Their rebuild
+installs the patched package into the copy's venv first, because the copy's
+``jeqcrit`` command would otherwise run the package as it was installed.
 
 The clock-buffer devices of dfxtp_1 are the inverter on CLK and the inverter
 that its output drives, four devices whose source or drain lies on a rail;
@@ -1087,9 +1089,21 @@ in either case.
 Command line
 ============
 
-The package runs as ``python3 -m jeqcrit COMMAND``. CORNER defaults to
-tt_025C_1v80 and CELLS to the CI sample. A cell may be named in full or by
-its short name (dfxtp_1).
+The package is installed with ``pip install ".[test]"`` into a virtual
+environment, build/venv for the make targets, and runs as the ``jeqcrit``
+command, ``jeqcrit COMMAND [OPTIONS]``. ``jeqcrit --help`` lists the commands
+with a line on each, ``jeqcrit COMMAND --help`` lists the options of one, and
+``jeqcrit --version`` prints the version of the package. Each command is a
+module of jeqcrit/commands that holds its parser and its handler.
+
+The command is run from the project's root. The corner limits
+(signoff/jeqcrit.limits.toml), the committed grids (grids/), the fixed cases
+(tests/cases/) and everything under build/ are found relative to the working
+directory, while the deck templates and the Tcl scripts for OpenSTA are
+installed with the package. CORNER defaults to tt_025C_1v80 and CELLS to the CI
+sample. A cell may be named in full or by its short name (dfxtp_1). A mistake
+in the command line or in its input ends the command with one line and exit
+status 2.
 
 .. list-table::
    :header-rows: 1
@@ -1151,6 +1165,9 @@ its short name (dfxtp_1).
 
    * - make target
      - action
+   * - install
+     - installs the checkout into build/venv again, after a change to the
+       package and before the build of a planted fault
    * - netlists
      - extracts the sample cells into build/extracted and copies them to
        build/netlists
@@ -1169,13 +1186,13 @@ its short name (dfxtp_1).
    * - signoff
      - ``signoff run signoff/ci.toml``
    * - test
-     - the unit tests with pytest
+     - the unit tests, with the pytest of build/venv on the installed package
    * - check
      - test, sample, playback, reference, gate and signoff in this order,
        printing the time of each step
    * - fault-points
-     - characterises only the points of the reference decks of dfxtp_1, the
-       rebuild of the polarity and charge faults
+     - install, then characterises only the points of the reference decks of
+       dfxtp_1, the rebuild of the polarity and charge faults
    * - reference-check, charge-check
      - the reference decks of dfxtp_1, and with charge-check the
        injected-charge check at its playback points, exiting with 1 and one
@@ -1189,5 +1206,6 @@ its short name (dfxtp_1).
    * - clean
      - removes build
 
-The variables PYTHON, JOBS (the number of cores by default), CORNER and RUN
-(sample by default) are passed to these commands.
+The variables VENV (build/venv), JEQCRIT (the command in VENV), JOBS (the
+number of cores by default), CORNER and RUN (sample by default) are passed to
+these commands.

@@ -3,8 +3,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "jeqcrit.limits.toml"
+LIMITS = Path("signoff/jeqcrit.limits.toml")
 KITS = {"sky130hd": ("sky130A", "sky130_fd_sc_hd")}
 
 

@@ -36,7 +36,7 @@ TIMING_CAP = 400
 # a refinement may pass its cap by this factor before its flat lines are cut
 WORKING_CAP = 3
 
-ROOT = Path(__file__).resolve().parent.parent / "grids"
+ROOT = Path("grids")
 
 
 class GridError(ValueError):

@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-SCRIPTS = Path(__file__).resolve().parent.parent / "sta"
+SCRIPTS = Path(__file__).resolve().parent / "sta"
 SCRIPT = SCRIPTS / "read_liberty.tcl"
 
 

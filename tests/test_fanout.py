@@ -5,6 +5,8 @@ import pytest
 
 from jeqcrit import bench, cells, corners, fanout, table
 
+import project
+
 COPY = "* filter, driven by a copy of the struck node so that cload is the whole load\necopy fin vgnd ${pin} vgnd 1"
 SUBCKT = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
 
@@ -25,7 +27,7 @@ def deck(tmp_path, monkeypatch, real_filter):
         fields.update(given)
         return write(template, path, **given)
 
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setattr(bench, "Session", Quiet)
     monkeypatch.setattr(bench, "write_deck", keep)
@@ -211,7 +213,7 @@ def measured(tmp_path, monkeypatch, entry):
     path = tmp_path / "cases.json"
     path.write_text(json.dumps({"corner": "tt_025C_1v80", "points": [case()]}))
     before = path.read_text()
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     monkeypatch.setattr(fanout.pool, "run", lambda tasks, jobs: [
         {"capacitance": {"A": {"rise": 0.0023, "fall": 0.0025}}}, {"cases": [entry], "runs": 3}])
     return path, before

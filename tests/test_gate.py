@@ -2,7 +2,11 @@ import json
 
 import pytest
 
-from jeqcrit import cli, corners, pending, provenance
+from jeqcrit import corners, pending, provenance
+from jeqcrit.commands.common import lib_path
+from jeqcrit.commands.gate import case_problems, gate, real_load_problems
+
+import project
 
 CELL = "sky130_fd_sc_hd__inv_1"
 
@@ -20,18 +24,18 @@ def results(tmp_path, corner, run=RUN):
     cell_path = tmp_path / "build" / "cells" / corner.name / f"{CELL}.json"
     cell_path.parent.mkdir(parents=True, exist_ok=True)
     cell_path.write_text(json.dumps({"cell": CELL, "corner": corner.name, "run": run, "arcs": []}))
-    lib = tmp_path / cli.lib_path(corner)
+    lib = tmp_path / lib_path(corner)
     lib.parent.mkdir(parents=True, exist_ok=True)
     lib.write_text(f"library (made_by_{run}) {{ }}\n")
     deck = tmp_path / "tests" / "cases" / "reference" / "inv_1_rise.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(f"* jeqcrit: cell={CELL} arc=A_Y edge=rise transition=0.1 load=0.001 charge=1 "
                     f"corner={corner.name}\n")
-    return provenance.cell_files(corner.name, [CELL])[0], cli.lib_path(corner)
+    return provenance.cell_files(corner.name, [CELL])[0], lib_path(corner)
 
 
 def setup(tmp_path, monkeypatch, statuses, rows="", hand_status="pass", report_run=RUN, run=None, after=None):
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     corner = corners.get("tt_025C_1v80")
     cell_path, lib = results(tmp_path, corner)
     report = tmp_path / "build" / "checks" / corner.name / "playback.json"
@@ -48,7 +52,7 @@ def setup(tmp_path, monkeypatch, statuses, rows="", hand_status="pass", report_r
     cases.write_text('{"points": []}')
     if after:
         after(cell_path, lib)
-    return cli.gate(corner, [CELL], tmp_path / "pending", "ci", cases, cases, run=run)
+    return gate(corner, [CELL], tmp_path / "pending", "ci", cases, cases, run=run)
 
 
 def test_all_passing_is_no_problem(tmp_path, monkeypatch):
@@ -106,7 +110,7 @@ def test_a_liberty_rewritten_after_playback_fails(tmp_path, monkeypatch):
 
     problems = setup(tmp_path, monkeypatch, {}, after=rewrite)
 
-    assert problems == [f"{cli.lib_path(corners.get('tt_025C_1v80'))} changed after "
+    assert problems == [f"{lib_path(corners.get('tt_025C_1v80'))} changed after "
                         "build/checks/tt_025C_1v80/playback.json read it"]
 
 
@@ -144,16 +148,16 @@ def test_a_garbled_report_fails(tmp_path, monkeypatch):
 
 
 def test_missing_report_fails(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     results(tmp_path, corners.get("tt_025C_1v80"))
     (tmp_path / "pending").write_text("")
-    problems = cli.gate(corners.get("tt_025C_1v80"), [CELL], tmp_path / "pending", "ci")
+    problems = gate(corners.get("tt_025C_1v80"), [CELL], tmp_path / "pending", "ci")
 
     assert problems and "missing" in problems[0]
 
 
 def test_an_edge_without_points_fails(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     read = results(tmp_path, corners.get("tt_025C_1v80"))
     report = tmp_path / "build" / "checks" / "tt_025C_1v80" / "playback.json"
     report.parent.mkdir(parents=True)
@@ -161,7 +165,7 @@ def test_an_edge_without_points_fails(tmp_path, monkeypatch):
                                   "verdicts": [verdict("rise", "soft_delay", "pass")]}))
     (report.parent / "reference.json").write_text(json.dumps({**provenance.record(RUN, read[:1]), "decks": []}))
     (tmp_path / "pending").write_text("")
-    problems = cli.gate(corners.get("tt_025C_1v80"), [CELL], tmp_path / "pending", "ci")
+    problems = gate(corners.get("tt_025C_1v80"), [CELL], tmp_path / "pending", "ci")
 
     assert any("A_Y fall has no playback points" in p for p in problems)
 
@@ -210,10 +214,10 @@ def written_case(tmp_path, monkeypatch, cases, rows):
     """A small Liberty, a cases file and a pending list in tmp_path."""
     from test_liberty import cell_file
     from jeqcrit import liberty
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     corner = corners.get("tt_025C_1v80")
     path, _ = cell_file(tmp_path)
-    liberty.write(corner, [path], cli.lib_path(corner))
+    liberty.write(corner, [path], lib_path(corner))
     found = tmp_path / "cases.json"
     found.write_text(json.dumps(cases))
     (tmp_path / "pending").write_text(rows)
@@ -226,7 +230,7 @@ def case_setup(tmp_path, monkeypatch, run_value, rows=""):
              "transition": 0.01, "charge": 8.0, "load": 0.003}
     if run_value is not None:
         point["soft_delay_run"] = run_value
-    return cli.case_problems(*written_case(tmp_path, monkeypatch, {"points": [point]}, rows))
+    return case_problems(*written_case(tmp_path, monkeypatch, {"points": [point]}, rows))
 
 
 KEY = f"jeqcrit:case:{CELL}/A_Y/rise/tt_025C_1v80/one"
@@ -263,7 +267,7 @@ def real_load_setup(tmp_path, monkeypatch, window_run, rows=""):
     point = {"name": "near", "cell": CELL, "related": "A", "pin": "Y", "edge": "rise", "transition": 0.01,
              "charge": 8.0, "added_load": 0.003, "soft_delay_run": 0.01212, "window_run": window_run}
     cases = {"corner": "tt_025C_1v80", "points": [point]}
-    return cli.real_load_problems(*written_case(tmp_path, monkeypatch, cases, rows))
+    return real_load_problems(*written_case(tmp_path, monkeypatch, cases, rows))
 
 
 REAL_KEY = f"jeqcrit:real_load:{CELL}/A_Y/rise/tt_025C_1v80/near"

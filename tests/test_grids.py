@@ -328,10 +328,10 @@ def test_window_table_reads_the_soft_delay_bench_and_not_the_timing_bench():
 
 
 def test_reference_points_are_those_of_the_decks_of_the_arc_edge():
-    from jeqcrit import cli
+    from jeqcrit.commands.characterise import reference_points
 
-    assert cli.reference_points(CORNER, CELL, "A_Y", "rise") == [(0.1224745, 0.00356533, 8.0)]
-    assert cli.reference_points(CORNER, CELL, "B_Y", "rise") == []
+    assert reference_points(CORNER, CELL, "A_Y", "rise") == [(0.1224745, 0.00356533, 8.0)]
+    assert reference_points(CORNER, CELL, "B_Y", "rise") == []
 
 
 def test_reference_only_run_keeps_the_raw_points_and_writes_no_table():
@@ -348,9 +348,10 @@ def test_reference_only_run_keeps_the_raw_points_and_writes_no_table():
 
 def test_reference_plan_has_a_job_for_each_edge_with_a_deck():
     from pathlib import Path
-    from jeqcrit import cli, corners
+    from jeqcrit import corners
+    from jeqcrit.commands.characterise import reference_plan
 
-    tasks = cli.reference_plan(corners.get(CORNER), ["sky130_fd_sc_hd__dfxtp_1"], Path("nets"), Path("runs"))
+    tasks = reference_plan(corners.get(CORNER), ["sky130_fd_sc_hd__dfxtp_1"], Path("nets"), Path("runs"))
 
     assert sorted(task[1]["edge"] for task in tasks) == ["fall", "rise"]
     assert all(task[1]["part"] == "reference" and len(task[1]["reference_points"]) == 1 for task in tasks)

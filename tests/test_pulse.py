@@ -1,14 +1,10 @@
 import json
-import os
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
 from jeqcrit import bench
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def run_pulse(tmp_path, charge, at):
@@ -29,9 +25,7 @@ def run_pulse(tmp_path, charge, at):
             "current = session.vector('@istrike[current]')\n"
             "print(json.dumps({'charge': measure.integral(time, current), 'peak': float(current.max()),\n"
             "                  'peak_at': float(time[current.argmax()])}))\n")
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    done = subprocess.run([sys.executable, "-c", code], cwd=tmp_path, env=environment,
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-c", code], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return json.loads(done.stdout.strip().splitlines()[-1])
 

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from jeqcrit import cells, cli, reference
+from jeqcrit import cells, reference
+from jeqcrit.commands.common import SAMPLE
 
 DECKS = Path(__file__).resolve().parent / "cases" / "reference"
 
@@ -11,7 +12,7 @@ DECKS = Path(__file__).resolve().parent / "cases" / "reference"
 def test_every_arc_edge_of_the_sample_has_one_deck_naming_its_point():
     decks = sorted(DECKS.glob("*.sp"))
     points = [reference.point(deck.read_text()) for deck in decks]
-    wanted = {(cell, arc.name, edge) for cell in cli.SAMPLE for arc in cells.cell(cell).arcs
+    wanted = {(cell, arc.name, edge) for cell in SAMPLE for arc in cells.cell(cell).arcs
               for edge in ("rise", "fall")}
 
     assert sorted((p["cell"], p["arc"], p["edge"]) for p in points) == sorted(wanted)

@@ -9,20 +9,22 @@ from pathlib import Path
 import pytest
 
 from jeqcrit import cli, corners, pool
+from jeqcrit.commands import characterise, common
 
 import jobs
+import project
 
 CELL = "sky130_fd_sc_hd__inv_1"
 TESTS = Path(__file__).resolve().parent
-ROOT = TESTS.parent
 
 INTERRUPTED = """
 import sys
-sys.path[:0] = [{root!r}, {tests!r}]
-from jeqcrit import cli, corners, pool
+sys.path[:0] = [{tests!r}]
+from jeqcrit import pool
+from jeqcrit.commands.common import guarded
 import jobs
 tasks = [(jobs.sleeper, {{"marker": f"{{sys.argv[1]}}/started_{{n}}", "label": f"sleeper {{n}}"}}) for n in range(6)]
-sys.exit(cli.guarded(lambda: pool.run(tasks, 2) and 0))
+sys.exit(guarded(lambda: pool.run(tasks, 2) and 0))
 """
 
 
@@ -36,8 +38,8 @@ def wait_for(condition, polls=1200):
 
 
 def test_an_interrupt_ends_the_run_and_starts_no_job(tmp_path):
-    script = INTERRUPTED.format(root=str(ROOT), tests=str(TESTS))
-    process = subprocess.Popen([sys.executable, "-c", script, str(tmp_path)], stdout=subprocess.PIPE,
+    script = INTERRUPTED.format(tests=str(TESTS))
+    process = subprocess.Popen([sys.executable, "-c", script, str(tmp_path)], cwd=tmp_path, stdout=subprocess.PIPE,
                                stderr=subprocess.PIPE, text=True, start_new_session=True)
     assert wait_for(lambda: len(list(tmp_path.glob("started_*"))) == 2)
 
@@ -61,15 +63,15 @@ def test_a_killed_worker_fails_its_job_with_the_signal():
 
 
 def test_a_failed_job_keeps_the_cell_file_of_the_run_before(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     path = tmp_path / "build" / "cells" / "tt_025C_1v80" / f"{CELL}.json"
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"cell": CELL, "run": "sample", "arcs": ["good"]}))
     before = path.read_text()
-    monkeypatch.setattr(cli, "plan", lambda *args: [(jobs.killed, {"cell": CELL, "arc": "A_Y", "edge": "rise",
-                                                                 "label": "inv_1 A_Y rise timing"})])
+    killed = {"cell": CELL, "arc": "A_Y", "edge": "rise", "label": "inv_1 A_Y rise timing"}
+    monkeypatch.setattr(characterise, "plan", lambda *args: [(jobs.killed, killed)])
 
-    written, errors = cli.characterise("tt_025C_1v80", [CELL], 1, "broken")
+    written, errors = characterise.characterise("tt_025C_1v80", [CELL], 1, "broken")
 
     assert written == [] and errors[0]["error"] == "its worker was ended by SIGKILL"
     assert path.read_text() == before
@@ -100,9 +102,12 @@ def netlists(tmp_path, where="build/netlists", names=(CELL,)):
     (["characterise", "--cells", CELL], "jeqcrit: no netlist of sky130_fd_sc_hd__inv_1 in build/netlists"),
     (["playback", "--cells", CELL], "jeqcrit: no netlist of sky130_fd_sc_hd__inv_1 in build/extracted"),
     (["reference", "--cells", CELL], "jeqcrit: no netlist of sky130_fd_sc_hd__inv_1 in build/extracted"),
+    (["cases"], "jeqcrit: cases needs --seed and --out, or --measure"),
+    (["clockfault", "double"], "jeqcrit: double needs --device"),
+    (["nokit"], "jeqcrit: argument command: invalid choice: 'nokit'"),
 ])
 def test_a_mistake_is_one_line_and_writes_nothing(tmp_path, monkeypatch, capsys, argv, says):
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     code, lines = main(capsys, *argv)
 
     assert code == 2 and len(lines) == 1 and lines[0].startswith(says)
@@ -110,7 +115,7 @@ def test_a_mistake_is_one_line_and_writes_nothing(tmp_path, monkeypatch, capsys,
 
 
 def test_unset_pdk_root_is_one_line(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     monkeypatch.delenv("PDK_ROOT", raising=False)
     netlists(tmp_path)
     code, lines = main(capsys, "characterise", "--cells", CELL)
@@ -120,7 +125,7 @@ def test_unset_pdk_root_is_one_line(tmp_path, monkeypatch, capsys):
 
 
 def test_models_missing_under_pdk_root_is_one_line(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     netlists(tmp_path)
     code, lines = main(capsys, "characterise", "--cells", CELL)
@@ -129,7 +134,7 @@ def test_models_missing_under_pdk_root_is_one_line(tmp_path, monkeypatch, capsys
 
 
 def test_the_filter_netlist_is_checked_too(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     netlists(tmp_path, names=("sky130_fd_sc_hd__dfxtp_1",))
     code, lines = main(capsys, "characterise", "--cells", "sky130_fd_sc_hd__dfxtp_1")
 
@@ -139,15 +144,15 @@ def test_the_filter_netlist_is_checked_too(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit")
 def test_good_input_passes_the_checks(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     netlists(tmp_path, names=(CELL, "sky130_fd_sc_hd__dfxtp_1"))
-    corner, names = cli.preflight("tt_025C_1v80", ["dfxtp_1"], "build/netlists")
+    corner, names = common.preflight("tt_025C_1v80", ["dfxtp_1"], "build/netlists")
 
     assert corner.name == "tt_025C_1v80" and names == ["sky130_fd_sc_hd__dfxtp_1"]
 
 
 def test_a_bad_pending_row_is_one_line(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     (tmp_path / "pending").write_text("this row has no key\n")
     code, lines = main(capsys, "liberty", "--cells", CELL, "--pending", "pending")
 
@@ -155,7 +160,7 @@ def test_a_bad_pending_row_is_one_line(tmp_path, monkeypatch, capsys):
 
 
 def test_missing_cell_results_are_one_line(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     (tmp_path / "pending").write_text("")
     code, lines = main(capsys, "liberty", "--cells", CELL, "--pending", "pending")
 
@@ -167,8 +172,8 @@ def test_missing_cell_results_are_one_line(tmp_path, monkeypatch, capsys):
 def test_jobs_default_to_the_cores_the_process_may_use(monkeypatch, capsys):
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
     seen = {}
-    monkeypatch.setattr(cli, "preflight", lambda corner, names, netlists: (corners.get(corner), names))
-    monkeypatch.setattr(cli, "characterise", lambda corner, names, jobs, run, **options: (
+    monkeypatch.setattr(characterise, "preflight", lambda corner, names, netlists: (corners.get(corner), names))
+    monkeypatch.setattr(characterise, "characterise", lambda corner, names, jobs, run, **options: (
         seen.setdefault("jobs", jobs), ([], []))[1])
 
     assert cli.main(["characterise", "--corner", "tt_025C_1v80", "--cells", CELL]) == 0

@@ -1,14 +1,11 @@
 import json
 import math
-import os
 import subprocess
 import sys
 import textwrap
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
 DECK = """\
 * rc
 v1 in 0 pulse(0 1 10p 10p 10p 1n 2n)
@@ -26,10 +23,8 @@ from jeqcrit.ngspice import NgspiceError, RunFailed, Session, Watch
 def run(tmp_path, body):
     """Runs body in a fresh process beside the rc deck and returns what it printed as json."""
     (tmp_path / "rc.cir").write_text(DECK)
-    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(
-        filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
     result = subprocess.run([sys.executable, "-c", PRELUDE + textwrap.dedent(body)],
-                            cwd=tmp_path, env=environment, capture_output=True, text=True)
+                            cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return json.loads(result.stdout.strip().splitlines()[-1])
 

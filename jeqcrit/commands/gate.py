@@ -1,0 +1,186 @@
+import json
+from pathlib import Path
+
+from .. import cells, corners, fanout, lookup, pending, playback, provenance, reference
+from .common import DEFAULT_CORNER, SAMPLE, lib_path
+
+
+def add_parser(subparsers):
+    step = subparsers.add_parser("gate", help="fail unless every written soft-delay table passed playback")
+    step.add_argument("--corner", default=DEFAULT_CORNER)
+    step.add_argument("--cells", nargs="+", default=list(SAMPLE))
+    step.add_argument("--pending", default="signoff/pending")
+    step.add_argument("--config", default="ci")
+    step.add_argument("--run", help="the run whose results are judged; by default the run of the cell results")
+    step.set_defaults(handler=handle)
+
+
+def handle(args):
+    corner = corners.get(args.corner)
+    problems = gate(corner, [cells.cell(c).name for c in args.cells], args.pending, args.config, run=args.run)
+    for problem in problems:
+        print(f"GATE FAIL {problem}")
+    print("GATE PASS" if not problems else f"GATE FAIL ({len(problems)})")
+    return 1 if problems else 0
+
+
+def gate(corner, cell_names, pending_path, config, cases=None, real_load=None, run=None):
+    """Problems that fail CI: a written table that missed playback, a miss not on the list,
+    a missing report, a report of another run or of results that changed since, or a
+    pending row that names an accuracy check."""
+    problems = []
+    try:
+        rows = pending.read(pending_path)
+    except pending.PendingError as error:
+        return [str(error)]
+    for key, reason in pending.accuracy_rows(rows):
+        problems.append(f"pending row names an accuracy check: {key}")
+    judged = [name for name in cell_names if name not in pending.left_out_cells(rows, config, corner.name)]
+    files = provenance.cell_files(corner.name, judged)
+    run, stale = results_run(files, run)
+    problems += stale
+    report_path = Path("build/checks") / corner.name / "playback.json"
+    report = _report(report_path, problems)
+    if report is None:
+        return problems
+    problems += provenance.problems(report_path, report, run, files + [lib_path(corner)])
+    for crash in report["crashed"]:
+        problems.append(f"playback job crashed: {crash['error']}")
+    hand_path = Path("build/checks") / corner.name / "reference.json"
+    hand = _report(hand_path, problems)
+    if hand is not None:
+        decked = {reference.point(deck.read_text())["cell"] for deck in sorted(reference.DECKS.glob("*.sp"))
+                  if reference.point(deck.read_text())["corner"] == corner.name}
+        problems += provenance.problems(hand_path, hand, run,
+                                        [path for name, path in zip(judged, files) if name in decked])
+        for entry in hand["decks"]:
+            if entry["status"] != "pass":
+                problems.append(f"reference deck {entry['deck']} {entry['status']}: "
+                                f"{entry.get('reason') or entry.get('rows')}")
+    listed = pending.left_out_soft_delay(rows, corner.name)
+    cells_out = pending.left_out_cells(rows, config, corner.name)
+    problems += case_problems(corner, rows, cases)
+    problems += real_load_problems(corner, rows, real_load)
+    seen = set()
+    for verdict in report["verdicts"]:
+        if verdict["table"] == "window" and verdict["status"] == "absent":
+            continue
+        arc = f"{verdict['related']}_{verdict['pin']}"
+        key = (verdict["cell"], arc, verdict["edge"])
+        seen.add(key)
+        name = f"{verdict['cell']} {arc} {verdict['table']}_{verdict['edge']}"
+        if verdict["status"] == "absent":
+            if key not in listed and verdict["cell"] not in cells_out:
+                problems.append(f"{name} is not in the library and not on the pending list")
+        elif verdict["status"] != "pass":
+            problems.append(f"{name} is in the library but {verdict['status']} playback")
+    for name in cell_names:
+        if name in cells_out:
+            continue
+        for arc in cells.cell(name).arcs:
+            for edge in ("rise", "fall"):
+                if (name, arc.name, edge) not in seen:
+                    problems.append(f"{name} {arc.name} {edge} has no playback points")
+    return problems
+
+
+def results_run(files, run=None):
+    """The run of the cell results, which must all come from one run (the one given, if any)."""
+    problems, runs = [], {}
+    for path in files:
+        try:
+            runs[path] = json.loads(path.read_text())["run"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            problems.append(f"cell results {path} can't be read: {error}")
+    if run is None and len(set(runs.values())) == 1:
+        run = next(iter(runs.values()))
+    elif run is None and runs:
+        problems.append("the cell results come from runs " + ", ".join(sorted(set(runs.values()))))
+    for path, found in runs.items():
+        if run is not None and found != run:
+            problems.append(f"cell results {path} are from run {found}, not from run {run}")
+    return run, problems
+
+
+def _report(path, problems):
+    """A check's report, or None with a problem added when it is missing or garbled."""
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        problems.append(f"{path} is missing")
+        return None
+    except (OSError, ValueError) as error:
+        problems.append(f"{path} can't be read: {error}")
+        return None
+    if not isinstance(report, dict):
+        problems.append(f"{path} is not a report of this version")
+        return None
+    return report
+
+
+def case_problems(corner, rows, cases=None):
+    """Charge-lookup cases: a miss fails unless its row lists it, and a listed
+    case that passes fails too, because its row must then go."""
+    cases = Path(cases or f"tests/cases/charge_lookup_{corner.name}.json")
+    if not cases.exists():
+        return [f"{cases} is missing"]
+    try:
+        if not json.loads(cases.read_text())["points"]:
+            return []
+        verdicts = playback.charge_cases(cases, lookup.soft_delay_tables(lib_path(corner)),
+                                         lookup.filter_capacitance(lib_path(corner)))
+    except (lookup.LibertyError, OSError, KeyError, TypeError, json.JSONDecodeError) as error:
+        return [f"charge-lookup cases can't be judged: {error}"]
+    listed = {key for key, _ in rows}
+    problems = []
+    for verdict in verdicts:
+        key = (f"jeqcrit:case:{verdict['cell']}/{verdict['related']}_{verdict['pin']}/{verdict['edge']}/"
+               f"{corner.name}/{verdict['case']}")
+        figure = (f"{verdict['found']:.3f} fC for {verdict['charge']:g} fC ({verdict['error_pct']:+.1f}%)"
+                  if "found" in verdict else verdict.get("reason", ""))
+        print(f"CASE {verdict['status']} {key}: {figure}")
+        problems += _listed_case(key, verdict["status"], figure, listed)
+    return problems
+
+
+def _listed_case(key, status, figure, listed):
+    """A case fails unless it passes unlisted or misses listed."""
+    if status == "failed":
+        return [f"{key} failed: {figure}"]
+    if status == "miss" and key not in listed:
+        return [f"{key} misses and is not on the pending list: {figure}"]
+    if status == "pass" and key in listed:
+        return [f"{key} passes, so its pending row must be removed: {figure}"]
+    return []
+
+
+def real_load_problems(corner, rows, cases=None):
+    """Cases run with a real inverter on the node: a miss fails unless its row
+    lists it, and a listed case that passes fails too."""
+    cases = Path(cases or f"tests/cases/real_load_{corner.name}.json")
+    if not cases.exists():
+        return [f"{cases} is missing"]
+    try:
+        if json.loads(cases.read_text()).get("points") == []:
+            return []
+        tables = lookup.soft_delay_tables(lib_path(corner))
+        capacitance = lookup.filter_capacitance(lib_path(corner))
+    except (lookup.LibertyError, OSError, AttributeError, json.JSONDecodeError) as error:
+        return [f"real-load cases can't be judged: {error}"]
+    listed = {key for key, _ in rows}
+    problems = []
+    for verdict in fanout.judge(cases, tables, capacitance):
+        if "cell" not in verdict:
+            problems.append(f"real-load case {verdict['case']} failed: {verdict['reason']}")
+            continue
+        key = (f"jeqcrit:real_load:{verdict['cell']}/{verdict['related']}_{verdict['pin']}/{verdict['edge']}/"
+               f"{corner.name}/{verdict['case']}")
+        figure = verdict.get("reason", "")
+        if "figures" in verdict:
+            figure = ", ".join(f"{f['figure']} {100 * f['error'] / f['run']:+.2f}%"
+                               + (f" ({f['error'] * 1e3:+.2f} ps)" if f["figure"] != "charge" else "")
+                               + (" over its bound" if abs(f["error"]) > f["allowed"] else "")
+                               for f in verdict["figures"])
+        print(f"REAL LOAD {verdict['status']} {key}: {figure}")
+        problems += _listed_case(key, verdict["status"], figure, listed)
+    return problems

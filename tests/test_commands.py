@@ -1,0 +1,92 @@
+import re
+
+import pytest
+
+import jeqcrit
+from jeqcrit import cli
+from jeqcrit.commands import budget, cases, characterise, clockfault, gate, grids, liberty, playback, reference
+
+NAMES = ["characterise", "grids", "liberty", "cases", "playback", "reference", "clockfault", "budget", "gate"]
+CORNER = ["--corner", "tt_025C_1v80"]
+CELLS = ["--cells", "dfxtp_1", "inv_1"]
+
+# every documented option of each command, and what the parser makes of it
+OPTIONS = {
+    characterise: ([*CORNER, *CELLS, "--jobs", "3", "--run", "r1", "--no-soft-delay", "--reference-only",
+                    "--refine"],
+                   {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "jobs": 3, "run": "r1",
+                    "no_soft_delay": True, "reference_only": True, "refine": True}),
+    grids: ([*CORNER, *CELLS, "--run", "grids"],
+            {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "run": "grids"}),
+    liberty: ([*CORNER, *CELLS, "--pending", "rows", "--config", "ci"],
+              {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "pending": "rows", "config": "ci"}),
+    cases: ([*CORNER, *CELLS, "--seed", "7", "--out", "out.json", "--measure", "charge.json", "--real-load",
+             "load.json", "--append", "--jobs", "2", "--run", "c1"],
+            {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "seed": 7, "out": "out.json",
+             "measure": "charge.json", "real_load": "load.json", "append": True, "jobs": 2, "run": "c1"}),
+    playback: ([*CORNER, "--cases", "points.json", *CELLS, "--jobs", "2", "--run", "p1"],
+               {"corner": "tt_025C_1v80", "cases": "points.json", "cells": ["dfxtp_1", "inv_1"], "jobs": 2,
+                "run": "p1"}),
+    reference: ([*CORNER, *CELLS, "--run", "h1", "--strict", "--injected", "--jobs", "2"],
+                {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "run": "h1", "strict": True,
+                 "injected": True, "jobs": 2}),
+    clockfault: (["double", *CORNER, "--cell", "dfxtp_1", "--device", "X19", "--report", "report.json",
+                  "--netlists", "nets", "--jobs", "2", "--run", "f1"],
+                 {"action": "double", "corner": "tt_025C_1v80", "cell": "dfxtp_1", "device": "X19",
+                  "report": "report.json", "netlists": "nets", "jobs": 2, "run": "f1"}),
+    budget: (["--run", "ci"], {"run": "ci"}),
+    gate: ([*CORNER, *CELLS, "--pending", "rows", "--config", "ci", "--run", "ci"],
+           {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "pending": "rows", "config": "ci",
+            "run": "ci"}),
+}
+# the least each command needs before an unknown option is the only mistake
+REQUIRED = {grids: ["--run", "r1"], budget: ["--run", "r1"], clockfault: ["measure"]}
+
+
+def name(command):
+    return command.__name__.rsplit(".", 1)[1]
+
+
+def test_the_commands_are_those_of_main():
+    assert [name(command) for command in cli.COMMANDS] == NAMES
+    assert set(OPTIONS) == set(cli.COMMANDS)
+
+
+@pytest.mark.parametrize("command", cli.COMMANDS, ids=name)
+def test_a_command_accepts_its_documented_options(monkeypatch, command):
+    argv, wanted = OPTIONS[command]
+    seen = {}
+    monkeypatch.setattr(command, "handle", lambda args: seen.update(vars(args)) or 0)
+
+    assert cli.main([name(command), *argv]) == 0
+    assert seen["command"] == name(command)
+    assert {key: seen[key] for key in wanted} == wanted
+
+
+@pytest.mark.parametrize("command", cli.COMMANDS, ids=name)
+def test_a_command_refuses_an_unknown_option_with_one_line(monkeypatch, capsys, command):
+    monkeypatch.setattr(command, "handle", lambda args: pytest.fail("the command ran"))
+
+    with pytest.raises(SystemExit) as stop:
+        cli.main([name(command), *REQUIRED.get(command, []), "--nokit"])
+    captured = capsys.readouterr()
+
+    assert stop.value.code == 2 and captured.out == ""
+    assert captured.err.splitlines() == ["jeqcrit: unrecognized arguments: --nokit"]
+
+
+def test_help_lists_every_command_with_its_line(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["--help"])
+    text = capsys.readouterr().out
+
+    assert stop.value.code == 0
+    for command in NAMES:
+        assert re.search(rf"^ {{4}}{command} +\S", text, re.MULTILINE), command
+
+
+def test_version_is_the_package_version(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["--version"])
+
+    assert stop.value.code == 0 and capsys.readouterr().out == f"jeqcrit {jeqcrit.__version__}\n"

@@ -10,28 +10,33 @@ Wolff), Section IV, Step 1 and Step 2. The reference manual is in doc/.
 ## Fresh machine
 
 The tools of the table below must be on PATH (`signoff`, `sta`, `ngspice` with libngspice), and
-PDK_ROOT must name the folder that holds sky130A. Every command is run from the checkout.
+PDK_ROOT must name the folder that holds sky130A. Every command is run from the checkout, because
+jeqcrit reads the corner limits, the committed grids and the fixed cases from the working
+directory.
 
-1. Set up and characterise the CI sample (sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtp_1,
-   sky130_fd_sc_hd__dlclkp_2 and sky130_fd_sc_hd__inv_1 at tt_025C_1v80); the last line printed
-   names the Liberty file:
+1. Install the package with its test extra into build/venv and characterise the CI sample
+   (sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__dlclkp_2 and
+   sky130_fd_sc_hd__inv_1 at tt_025C_1v80) with the installed `jeqcrit` command; the last line
+   printed names the Liberty file:
 
-       python3 -m venv build/venv && build/venv/bin/pip install numpy pytest && make sample PYTHON=build/venv/bin/python
+       python3 -m venv build/venv && build/venv/bin/pip install ".[test]" && make sample
 
-2. Choose the grids again (only for a new library build). The sample is characterised on the grids
+2. Run the tests: pytest, the sample built afresh on the committed grids, playback of the
+   soft-delay tables, the reference decks, the gate, and the whole sign-off of the sample with
+   its three planted faults:
+
+       make check JOBS=2
+
+3. Choose the grids again (only for a new library build). The sample is characterised on the grids
    committed in grids/. They are chosen once for each library build by midpoint refinement, in a
    session for each arc edge; the sample took 91 minutes on 7 jobs, an arc edge 20 to 86 minutes
    on one core (run grids):
 
-       make grids PYTHON=build/venv/bin/python RUN=grids JOBS=7
+       make grids RUN=grids JOBS=7
 
-3. Run the tests: pytest, the sample built afresh on the committed grids, playback of the
-   soft-delay tables, the reference decks, the gate, and the whole sign-off of the sample with
-   its three planted faults:
-
-       make check PYTHON=build/venv/bin/python JOBS=2
-
-`.ci/run` installs what these need and then runs the third command.
+`.ci/run` installs the package in the same way and then runs the second command. The make
+targets run build/venv/bin/jeqcrit, and the tests import the installed package, so a change to
+the package is installed again with `make install` before it is run or tested.
 
 A run stops on the first interrupt (Ctrl-C) with one line and exit status 130. A characterisation
 writes a cell's results only when every job of the cell finished, so a failed or interrupted run
@@ -46,7 +51,7 @@ report of another run, or of cell results or a Liberty that changed after it was
 | the sky130A PDK in $PDK_ROOT | device models (libs.tech/combined) and the cells' layout |
 | `signoff` | extraction of the cell netlists (`signoff extract`) and the project's sign-off (`signoff run`) |
 | OpenSTA (`sta`) | reading the written Liberty |
-| Python 3.11 with numpy, pytest | the package and its tests |
+| Python 3.11 with venv and pip | the package, installed with numpy, and its tests with pytest |
 
 `signoff` is a tool the project needs and does not contain. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
@@ -56,9 +61,10 @@ signoff/pending, which is printed by every CI run.
 
 | path | content |
 | --- | --- |
-| jeqcrit/ | the package: ngspice binding, pool, measurement, benches, characterisation, Liberty, lookup, playback, command line |
+| jeqcrit/ | the package: ngspice binding, pool, measurement, benches, characterisation, Liberty, lookup, playback |
+| jeqcrit/commands/ | the command line, a module for each command |
 | jeqcrit/decks/ | SPICE deck templates |
-| sta/ | Tcl for OpenSTA |
+| jeqcrit/sta/ | Tcl for OpenSTA |
 | grids/ | the committed grid of each arc edge, written by `make grids` |
 | lib/ | the committed Liberty sample of the CI sample, which signoff compares with the one built |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
