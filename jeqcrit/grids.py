@@ -35,7 +35,7 @@ TIMING_CAP = 400
 # fails; inv_1 rise took 52,133 to reach six rounds
 RUN_LIMITS = {"sequential": 60000, "gate": 60000}
 
-ROOT = Path(__file__).resolve().parent.parent / "grids"
+ROOT = Path("grids")
 
 
 class GridError(ValueError):
