@@ -652,8 +652,9 @@ interval is checked again at charges added later.
 Rounds go on until no check misses. The count of missing checks is no
 stopping rule, because every split adds checks, and a count that rises for
 some rounds before it falls is the normal way to convergence. What bounds
-the rounds is a limit of runs on the bench of each arc edge, timing
-included, the same for every arc edge of a kind of cell.
+the rounds is a limit of runs on the soft-delay bench of each arc edge,
+the window grid's runs included, the same for every arc edge of a kind of
+cell.
 
 .. list-table::
    :header-rows: 1

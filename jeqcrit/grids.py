@@ -31,8 +31,8 @@ THRESHOLD_STEPS = 20
 # needs about twice a flop's, because its soft delay follows the input ramp
 SOFT_CAPS = {"sequential": 2000, "gate": 4000}
 TIMING_CAP = 400
-# runs of the bench of one arc edge, timing included, before its refinement
-# fails; inv_1 rise took 52,133 to reach six rounds
+# runs of the soft-delay bench of one arc edge before its refinement fails;
+# inv_1 rise took 52,133 to reach six rounds
 RUN_LIMITS = {"sequential": 60000, "gate": 60000}
 
 ROOT = Path(__file__).resolve().parent.parent / "grids"
