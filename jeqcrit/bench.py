@@ -114,8 +114,11 @@ def deck(cell, arc, edge, corner, netlists, path, real_filter=False, inputs=1):
     if inputs > 1:
         if not real_filter:
             raise ValueError("more than one real input needs the filter on the node")
-        filter_drive += "\n* further inv_1 inputs on the struck node, their outputs open\n" + "\n".join(
-            f"xinput{k} {pin} vgnd vgnd vpwr vpwr input{k} {cells.FILTER}" for k in range(2, inputs + 1))
+        # each further input drives an inv_1 of its own, as the filter's first inverter does
+        filter_drive += "\n* further inv_1 inputs on the struck node, each loaded like the filter's first\n" + \
+            "\n".join(f"xinput{k} {pin} vgnd vgnd vpwr vpwr input{k} {cells.FILTER}\n"
+                      f"xinputload{k} input{k} vgnd vgnd vpwr vpwr inputload{k} {cells.FILTER}"
+                      for k in range(2, inputs + 1))
     return write_deck(
         "bench.sp", path,
         cell=cell.name, related=arc.related, pin=pin, edge=edge, corner=corner.name,

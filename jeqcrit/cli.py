@@ -592,14 +592,21 @@ def case_problems(corner, rows, cases=None):
         figure = (f"{verdict['found']:.3f} fC for {verdict['charge']:g} fC ({verdict['error_pct']:+.1f}%)"
                   if "found" in verdict else verdict.get("reason", ""))
         print(f"CASE {verdict['status']} {key}: {figure}")
-        problems += _listed_case(key, verdict["status"], figure, listed)
+        left_out = (verdict["cell"], f"{verdict['related']}_{verdict['pin']}", verdict["edge"]) in \
+            pending.left_out_soft_delay(rows, corner.name)
+        problems += _listed_case(key, verdict["status"], figure, listed, left_out)
     return problems
 
 
-def _listed_case(key, status, figure, listed):
-    """A case fails unless it passes unlisted or misses listed."""
+def _listed_case(key, status, figure, listed, left_out=False):
+    """A case fails unless it passes unlisted, or misses listed, or is listed
+    while the table it needs is left out by a row of its own."""
     if status == "failed":
         return [f"{key} failed: {figure}"]
+    if status == "absent" and not left_out:
+        return [f"{key} can't be judged and its arc edge is not left out: {figure}"]
+    if status == "absent" and key not in listed:
+        return [f"{key} can't be judged, its table being left out, and is not on the pending list: {figure}"]
     if status == "miss" and key not in listed:
         return [f"{key} misses and is not on the pending list: {figure}"]
     if status == "pass" and key in listed:
@@ -635,7 +642,9 @@ def real_load_problems(corner, rows, cases=None):
                                + (" over its bound" if abs(f["error"]) > f["allowed"] else "")
                                for f in verdict["figures"])
         print(f"REAL LOAD {verdict['status']} {key}: {figure}")
-        problems += _listed_case(key, verdict["status"], figure, listed)
+        left_out = (verdict["cell"], f"{verdict['related']}_{verdict['pin']}", verdict["edge"]) in \
+            pending.left_out_soft_delay(rows, corner.name)
+        problems += _listed_case(key, verdict["status"], figure, listed, left_out)
     return problems
 
 

@@ -185,7 +185,7 @@ def judge(cases_path, tables, capacitance):
             continue
         models = tables.get((case["cell"], case["related"], case["pin"], case["edge"]), {})
         if models.get("soft_delay") is None or models.get("window") is None:
-            verdict.update(status="failed", reason="the Liberty holds no soft-delay or window table for it")
+            verdict.update(status="absent", reason="the Liberty holds no soft-delay or window table for it")
             continue
         try:
             load, figures = _lookup(case, capacitance, models["soft_delay"], models["window"])

@@ -242,7 +242,7 @@ def charge_cases(cases, tables, filter_capacitance):
         if "soft_delay_run" not in point:
             entry.update(status="failed", reason="the case has no run value")
         elif model is None:
-            entry.update(status="failed", reason="the Liberty holds no soft-delay table for it")
+            entry.update(status="absent", reason="the Liberty holds no soft-delay table for it")
         else:
             try:
                 found = model.charge(point["transition"], point["load"] + filter_capacitance,

@@ -38,10 +38,12 @@ def test_the_timing_deck_drives_the_filter_from_a_copy_of_the_node(tmp_path):
 
 def test_further_real_inputs_sit_on_the_struck_node(tmp_path):
     lines = deck(tmp_path, real_filter=True, inputs=4)
-    inputs = [line for line in lines if line and line[0].startswith("xinput")]
+    inputs = [line for line in lines if line and line[0].startswith("xinput") and "load" not in line[0]]
+    loads = [line for line in lines if line and line[0].startswith("xinputload")]
 
     assert [line[0] for line in inputs] == ["xinput2", "xinput3", "xinput4"]
     assert all(line[1] == "y" and line[-1] == CELL for line in inputs)
+    assert [line[1] for line in loads] == ["input2", "input3", "input4"]
 
 
 def test_further_real_inputs_need_the_filter_on_the_node(tmp_path):

@@ -180,7 +180,7 @@ def test_out_of_range_and_absent_tables_fail(tmp_path):
     (absent,), _ = judged(tmp_path, points=[case(edge="fall")])
 
     assert low["status"] == "failed" and low["reason"].startswith("out of range")
-    assert absent["status"] == "failed"
+    assert absent["status"] == "absent"
 
 
 @pytest.mark.parametrize("text", ['{"points": [', '{"corner": "tt_025C_1v80"}', '{"points": []}', "[1, 2]"])

@@ -291,3 +291,38 @@ def test_real_load_case_without_a_run_value_fails(tmp_path, monkeypatch):
     problems = real_load_setup(tmp_path, monkeypatch, None)
 
     assert len(problems) == 1 and "failed" in problems[0]
+
+
+def absent_setup(tmp_path, monkeypatch, rows):
+    # the case is on the fall edge, whose table the small Liberty holds but a row may leave out
+    point = {"name": "near", "cell": CELL, "related": "A", "pin": "Y", "edge": "rise", "transition": 0.01,
+             "charge": 8.0, "added_load": 0.003, "soft_delay_run": 0.01212, "window_run": 0.0530}
+    monkeypatch.chdir(tmp_path)
+    from test_liberty import cell_file
+    from jeqcrit import liberty
+    corner = corners.get("tt_025C_1v80")
+    path, _ = cell_file(tmp_path)
+    liberty.write(corner, [path], cli.lib_path(corner), leave_out_soft={("A_Y", "rise")})
+    found = tmp_path / "cases.json"
+    found.write_text(json.dumps({"corner": corner.name, "points": [point]}))
+    (tmp_path / "pending").write_text(rows)
+    return cli.real_load_problems(corner, pending.read(tmp_path / "pending"), found)
+
+
+EDGE_ROW = f"jeqcrit:soft_delay:{CELL}/A_Y/rise/tt_025C_1v80 left out: 7 checks missing\n"
+
+
+def test_a_listed_case_on_a_left_out_edge_passes_the_gate(tmp_path, monkeypatch):
+    assert absent_setup(tmp_path, monkeypatch, EDGE_ROW + f"{REAL_KEY} window 5.4% off\n") == []
+
+
+def test_an_unlisted_case_on_a_left_out_edge_fails(tmp_path, monkeypatch):
+    problems = absent_setup(tmp_path, monkeypatch, EDGE_ROW)
+
+    assert len(problems) == 1 and "is not on the pending list" in problems[0]
+
+
+def test_a_case_whose_table_is_missing_without_a_row_fails(tmp_path, monkeypatch):
+    problems = absent_setup(tmp_path, monkeypatch, f"{REAL_KEY} window 5.4% off\n")
+
+    assert len(problems) == 1 and "its arc edge is not left out" in problems[0]

@@ -372,3 +372,18 @@ def test_a_net_of_exactly_one_inv_1_input_is_in_range_on_both_edges(tmp_path):
     assert len(totals) == 2 and min(totals) < model.loads[0] <= max(totals)
     assert model.value(0.1, 8.0, min(totals)) == model.value(0.1, 8.0, model.loads[0])
     assert model.value(0.1, 8.0, max(totals)) == pytest.approx(model.value(0.1, 8.0, model.loads[0]), rel=1e-4)
+
+
+def test_a_bench_run_at_an_added_load_agrees_with_the_table_at_that_load_plus_the_filter():
+    # the committed sample and one committed run of the soft-delay bench (case clk_rise_1fc of the
+    # cases against a real gate load): 0.787 fF added beside the filter's 2.423176 fF is 3.210176 fF
+    lib = "lib/jeqcrit_sky130_fd_sc_hd__tt_025C_1v80.lib"
+    window = lookup.soft_delay_tables(lib)["sky130_fd_sc_hd__dfxtp_1", "CLK", "Q", "rise"]["window"]
+    run = 0.073362
+
+    assert lookup.filter_capacitance(lib) == 0.002423176
+    assert window.value(0.087, 0.003210176) == pytest.approx(run, rel=0.01)
+    # the filter counted twice, or not at all
+    assert abs(window.value(0.087, 0.005633352) / run - 1) > 0.05
+    with pytest.raises(table.OutOfRange):
+        window.value(0.087, 0.000787)

@@ -19,9 +19,11 @@ PDK_ROOT must name the folder that holds sky130A. Every command is run from the 
        python3 -m venv build/venv && build/venv/bin/pip install numpy pytest && make sample PYTHON=build/venv/bin/python
 
 2. Choose the grids again (only for a new library build). The sample is characterised on the grids
-   committed in grids/. They are chosen once for each library build by midpoint refinement, in a
-   session for each arc edge; the sample took 91 minutes on 7 jobs, an arc edge 20 to 86 minutes
-   on one core (run grids):
+   committed in grids/. They are chosen once for each library build by midpoint refinement, in
+   sessions of their own for each arc edge's timing grid and its soft-delay and window grids. On
+   the paper's bench the refinement of dfxtp_1, dlxtp_1 and dlclkp_2 took 100 minutes on 6 jobs,
+   beside other work on the same 8 cores, an arc edge's soft-delay grid 24 to 99 minutes (run
+   grids):
 
        make grids PYTHON=build/venv/bin/python RUN=grids JOBS=7
 
