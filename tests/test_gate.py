@@ -298,19 +298,19 @@ def test_real_load_case_without_a_run_value_fails(tmp_path, monkeypatch):
 
 
 def absent_setup(tmp_path, monkeypatch, rows):
-    # the case is on the fall edge, whose table the small Liberty holds but a row may leave out
+    # the rise edge's tables are left out of the small Liberty, as a row of the list would leave them out
     point = {"name": "near", "cell": CELL, "related": "A", "pin": "Y", "edge": "rise", "transition": 0.01,
              "charge": 8.0, "added_load": 0.003, "soft_delay_run": 0.01212, "window_run": 0.0530}
-    monkeypatch.chdir(tmp_path)
+    project.enter(tmp_path, monkeypatch)
     from test_liberty import cell_file
     from jeqcrit import liberty
     corner = corners.get("tt_025C_1v80")
     path, _ = cell_file(tmp_path)
-    liberty.write(corner, [path], cli.lib_path(corner), leave_out_soft={("A_Y", "rise")})
+    liberty.write(corner, [path], lib_path(corner), leave_out_soft={("A_Y", "rise")})
     found = tmp_path / "cases.json"
     found.write_text(json.dumps({"corner": corner.name, "points": [point]}))
     (tmp_path / "pending").write_text(rows)
-    return cli.real_load_problems(corner, pending.read(tmp_path / "pending"), found)
+    return real_load_problems(corner, pending.read(tmp_path / "pending"), found)
 
 
 EDGE_ROW = f"jeqcrit:soft_delay:{CELL}/A_Y/rise/tt_025C_1v80 left out: 7 checks missing\n"
