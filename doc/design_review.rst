@@ -582,14 +582,18 @@ rows of signoff/pending, where the parts not built yet are listed.
        size comes from the count of slices and charge lines, not from the
        transition axis.
      - high
-     - None yet. Both inv_1 soft-delay tables are left out and listed with
-       these figures, and nand2_1 and nor2_1 wait on the same cause. The
-       transition layout fixed the earlier divergence along the ramp ratio
-       (DR20), and the refinement now reaches its last round with a handful
-       of checks missing; what is left is the size of the grid against the
-       cap of 4,000 points and the CI time that goes with it.
-     - ``make grids`` on inv_1, whose committed grid gives the reason and
-       figures.
+     - Fixed by DR27 and DR28: the rounds are bounded by a limit of runs
+       alone, and the cap applies to the thinned grid. In run ``grids`` on
+       the paper's bench the rise edge converged after eight rounds and
+       43,397 runs at 40 slices and 8,743 points, and thinning left 38
+       slices, 510 charge lines and 2,308 points; the fall edge converged
+       after 31,465 runs at 37 slices and 6,476 points, thinned to 32
+       slices, 348 lines and 1,877 points. Both are under the cap of 4,000
+       and both passed playback, so inv_1's soft-delay and window tables
+       are written. The oracle on the lumped bench's cube needed 30 slices
+       and 3,007 points for the rise edge.
+     - ``make grids`` (run grids); the committed grid of inv_1 records its
+       runs and its thinning.
    * - M9
      - The load of a soft-delay table is lumped, while a real inverter input
        is not its average capacitance. Decks with the filter on the struck
@@ -605,8 +609,9 @@ rows of signoff/pending, where the parts not built yet are listed.
        filter's first inverter on the node, and indexed by the added load
        plus the filter's input capacitance (DR32 to DR35). The points stay
        committed as cases against a real gate load
-       (tests/cases/real_load_tt_025C_1v80.json), and a case that still
-       misses stands as a jeqcrit:real_load row with its figures.
+       (tests/cases/real_load_tt_025C_1v80.json), and all four pass on the
+       tables of run ci: the worst figure is a looked-up charge of +0.96 %
+       (dlxtp_1 GATE to Q rise at 0.022 ns and 0.30 fC).
      - The gate, which judges the cases on every written Liberty.
    * - M10
      - Proving that a line of a flop does not depend on the transition costs

@@ -29,10 +29,11 @@ directory.
 
 3. Choose the grids again (only for a new library build). The sample is characterised on the grids
    committed in grids/. They are chosen once for each library build by midpoint refinement, in
-   sessions of their own for each arc edge's timing grid and its soft-delay and window grids. On
-   the paper's bench the refinement of dfxtp_1, dlxtp_1 and dlclkp_2 took 100 minutes on 6 jobs,
-   beside other work on the same 8 cores, an arc edge's soft-delay grid 24 to 99 minutes (run
-   grids):
+   sessions of their own for each arc edge's timing grid and its soft-delay and window grids, and
+   each soft-delay grid is thinned after its last round. In run grids the refinement of dfxtp_1,
+   dlxtp_1 and dlclkp_2 took 93 minutes on 6 jobs and that of inv_1 88 minutes on 4 jobs, the two
+   beside each other and beside other work on the same 8 cores; an arc edge's soft-delay grid took
+   23 to 91 minutes:
 
        make grids RUN=grids JOBS=7
 
