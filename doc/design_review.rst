@@ -647,8 +647,12 @@ rows of signoff/pending, where the parts not built yet are listed.
        with failed statuses, and ``jeqcrit liberty`` then died with
        ``KeyError: 'capacitance'``.
      - high
-     - A cell's results are written only when every task of the cell
-       finished, by rename; the run says which file kept which run. The
+     - The pool starts a process for each task itself, in place of
+       concurrent.futures.ProcessPoolExecutor, in which one dead worker
+       failed every job with BrokenProcessPool; a task whose worker dies
+       fails alone with the signal that ended it. A cell's results are
+       written only when every task of the cell finished, by rename; the run
+       says which file kept which run. The
        Liberty writer refuses missing, garbled or incomplete results in one
        line and writes by rename.
      - ``test_a_failed_job_keeps_the_cell_file_of_the_run_before``,

@@ -132,6 +132,7 @@ def case_problems(corner, rows, cases=None):
     except (lookup.LibertyError, OSError, KeyError, TypeError, json.JSONDecodeError) as error:
         return [f"charge-lookup cases can't be judged: {error}"]
     listed = {key for key, _ in rows}
+    edges_out = pending.left_out_soft_delay(rows, corner.name)
     problems = []
     for verdict in verdicts:
         key = (f"jeqcrit:case:{verdict['cell']}/{verdict['related']}_{verdict['pin']}/{verdict['edge']}/"
@@ -139,10 +140,12 @@ def case_problems(corner, rows, cases=None):
         figure = (f"{verdict['found']:.3f} fC for {verdict['charge']:g} fC ({verdict['error_pct']:+.1f}%)"
                   if "found" in verdict else verdict.get("reason", ""))
         print(f"CASE {verdict['status']} {key}: {figure}")
-        left_out = (verdict["cell"], f"{verdict['related']}_{verdict['pin']}", verdict["edge"]) in \
-            pending.left_out_soft_delay(rows, corner.name)
-        problems += _listed_case(key, verdict["status"], figure, listed, left_out)
+        problems += _listed_case(key, verdict["status"], figure, listed, _edge(verdict) in edges_out)
     return problems
+
+
+def _edge(verdict):
+    return verdict["cell"], f"{verdict['related']}_{verdict['pin']}", verdict["edge"]
 
 
 def _listed_case(key, status, figure, listed, left_out=False):
@@ -175,6 +178,7 @@ def real_load_problems(corner, rows, cases=None):
     except (lookup.LibertyError, OSError, AttributeError, json.JSONDecodeError) as error:
         return [f"real-load cases can't be judged: {error}"]
     listed = {key for key, _ in rows}
+    edges_out = pending.left_out_soft_delay(rows, corner.name)
     problems = []
     for verdict in fanout.judge(cases, tables, capacitance):
         if "cell" not in verdict:
@@ -189,7 +193,5 @@ def real_load_problems(corner, rows, cases=None):
                                + (" over its bound" if abs(f["error"]) > f["allowed"] else "")
                                for f in verdict["figures"])
         print(f"REAL LOAD {verdict['status']} {key}: {figure}")
-        left_out = (verdict["cell"], f"{verdict['related']}_{verdict['pin']}", verdict["edge"]) in \
-            pending.left_out_soft_delay(rows, corner.name)
-        problems += _listed_case(key, verdict["status"], figure, listed, left_out)
+        problems += _listed_case(key, verdict["status"], figure, listed, _edge(verdict) in edges_out)
     return problems
