@@ -3,6 +3,10 @@ JEQCRIT ?= $(VENV)/bin/jeqcrit
 JOBS ?= $(shell nproc)
 CORNER ?= tt_025C_1v80
 SAMPLE = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__inv_1
+# every cell of the first release built so far, the library of make library
+LIBRARY = $(SAMPLE) sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1
+# the cells of make grids, sample, playback and gate
+CELLS ?= $(SAMPLE)
 # the bench's filter is built of this cell, so its netlist is always extracted
 FILTER = sky130_fd_sc_hd__inv_1
 RUN ?= sample
@@ -19,28 +23,28 @@ install:
 
 netlists:
 	rm -rf build/extracted build/netlists
-	signoff extract signoff/ci.toml $(sort $(SAMPLE) $(FILTER)) -j $(JOBS) --to build/extracted
+	signoff extract signoff/ci.toml $(sort $(CELLS) $(FILTER)) -j $(JOBS) --to build/extracted
 	mkdir -p build/netlists
 	cp build/extracted/*.spice build/netlists/
 
 grids: netlists
-	$(JEQCRIT) characterise --refine --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
-	$(JEQCRIT) liberty --corner $(CORNER) --cells $(SAMPLE)
-	$(JEQCRIT) playback --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
-	$(JEQCRIT) grids --corner $(CORNER) --cells $(SAMPLE) --run $(RUN)
+	$(JEQCRIT) characterise --refine --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
+	$(JEQCRIT) liberty --corner $(CORNER) --cells $(CELLS)
+	$(JEQCRIT) playback --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
+	$(JEQCRIT) grids --corner $(CORNER) --cells $(CELLS) --run $(RUN)
 
 sample: netlists
-	$(JEQCRIT) characterise --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
-	$(JEQCRIT) liberty --corner $(CORNER) --cells $(SAMPLE)
+	$(JEQCRIT) characterise --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
+	$(JEQCRIT) liberty --corner $(CORNER) --cells $(CELLS)
 
 playback:
-	$(JEQCRIT) playback --corner $(CORNER) --cells $(SAMPLE) --jobs $(JOBS) --run $(RUN)
+	$(JEQCRIT) playback --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
 
 reference:
 	$(JEQCRIT) reference --corner $(CORNER) --run $(RUN)
 
 gate:
-	$(JEQCRIT) gate --corner $(CORNER) --cells $(SAMPLE) --run $(RUN)
+	$(JEQCRIT) gate --corner $(CORNER) --cells $(CELLS) --run $(RUN)
 
 signoff:
 	signoff run signoff/ci.toml

@@ -1,6 +1,14 @@
 import re
 from dataclasses import dataclass, field
 
+class CellError(ValueError):
+    pass
+
+
+class StimulusError(CellError):
+    pass
+
+
 SUPPLIES = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
 FILTER = "sky130_fd_sc_hd__inv_1"
 
@@ -15,8 +23,13 @@ class Stimulus:
     output_before: int
 
 
+EDGES = ("rise", "fall")
+
+
 @dataclass(frozen=True)
 class Arc:
+    """One timing arc. An edge that the arc does not have, such as the rise of
+    a clear arc, has no stimulus (None)."""
     related: str
     pin: str
     timing_type: str
@@ -25,7 +38,15 @@ class Arc:
     fall: Stimulus
 
     def stimulus(self, edge):
-        return self.rise if edge == "rise" else self.fall
+        found = self.rise if edge == "rise" else self.fall
+        if found is None:
+            raise StimulusError(f"{self.name} has no {edge} edge")
+        return found
+
+    @property
+    def edges(self):
+        """The output edges the arc has, rise first."""
+        return tuple(edge for edge in EDGES if (self.rise if edge == "rise" else self.fall) is not None)
 
     @property
     def name(self):
@@ -75,6 +96,22 @@ def _latch(before, after, state):
     # transparent while GATE is high; a falling GATE keeps the D it saw
     level = before["D"] if before["GATE"] else state
     return level, (after["D"] if after["GATE"] else level)
+
+
+def _flop_reset(before, after, state):
+    # RESET_B low clears Q at once and holds it; otherwise a rising CLK takes D
+    now = 0 if before["RESET_B"] == 0 else state
+    if after["RESET_B"] == 0:
+        return now, 0
+    rose = before["CLK"] == 0 and after["CLK"] == 1
+    return now, (before["D"] if rose else now)
+
+
+def _flop_enable(before, after, state):
+    # a rising CLK takes D while DE is high and keeps Q while DE is low
+    rose = before["CLK"] == 0 and after["CLK"] == 1
+    taken = before["D"] if before["DE"] else state
+    return state, (taken if rose else state)
 
 
 def _clock_gate(before, after, state):
@@ -138,11 +175,41 @@ CELLS = {
         capacitance_levels={"CLK": 0, "GATE": 0},
         area=18.768,
     ),
+    # the clear arc's side state is CLK low and D low, the slowest of the four
+    # at the points of the design review's row DR36
+    "sky130_fd_sc_hd__dfrtp_4": Cell(
+        name="sky130_fd_sc_hd__dfrtp_4",
+        inputs=("CLK", "D", "RESET_B"),
+        outputs={"Q": "IQ"},
+        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate",
+                  rise=Stimulus("CLK", True, {"D": 1, "RESET_B": 1}, 0),
+                  fall=Stimulus("CLK", True, {"D": 0, "RESET_B": 1}, 1)),
+              Arc("RESET_B", "Q", "clear", "positive_unate",
+                  rise=None,
+                  fall=Stimulus("RESET_B", False, {"CLK": 0, "D": 0}, 1))),
+        logic=_flop_reset,
+        clocks=("CLK",),
+        ff={"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+        capacitance_levels={"CLK": 0, "D": 0, "RESET_B": 1},
+        area=28.7776,
+    ),
+    # DE high is the only side state under which CLK moves Q
+    "sky130_fd_sc_hd__edfxtp_1": Cell(
+        name="sky130_fd_sc_hd__edfxtp_1",
+        inputs=("CLK", "D", "DE"),
+        outputs={"Q": "IQ"},
+        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate",
+                  rise=Stimulus("CLK", True, {"D": 1, "DE": 1}, 0),
+                  fall=Stimulus("CLK", True, {"D": 0, "DE": 1}, 1)),),
+        logic=_flop_enable,
+        clocks=("CLK",),
+        ff={"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"},
+        capacitance_levels={"CLK": 0, "D": 0, "DE": 0},
+        area=30.0288,
+    ),
 }
 
 
-class CellError(ValueError):
-    pass
 
 
 def cell(name):
@@ -152,10 +219,6 @@ def cell(name):
             return short[name]
         raise CellError(f"no cell {name!r}; jeqcrit knows {', '.join(CELLS)}")
     return CELLS[name]
-
-
-class StimulusError(CellError):
-    pass
 
 
 def stimulus_text(cell, arc, edge):

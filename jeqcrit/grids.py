@@ -239,7 +239,7 @@ def from_refinement(cell_data, verdicts):
         raise GridError(f"{cell_data.get('cell')}: the cell results are not from a refinement run")
     arcs = {}
     for arc in cell_data["arcs"]:
-        for edge in ("rise", "fall"):
+        for edge in [edge for edge in ("rise", "fall") if edge in arc]:
             what = f"{cell_data['cell']} {arc['name']} {edge}"
             found = arc.get(edge)
             if not found or found.get("timing", {}).get("status") != "ok":

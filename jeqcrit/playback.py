@@ -55,7 +55,7 @@ def draw(corner, cell_names, seed, per_edge=6, fastest=2):
         cell = cells.cell(name)
         for arc in cell.arcs:
             transitions, loads = kit.index_points(corner.kit_liberty, cell.name, arc.related, arc.pin)
-            for edge in ("rise", "fall"):
+            for edge in arc.edges:
                 def pick(axis, where, name):
                     if name == "load" and where == "at first load":
                         return 0.0

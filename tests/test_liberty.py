@@ -1,4 +1,5 @@
 import json
+import re
 
 import numpy as np
 import pytest
@@ -80,8 +81,49 @@ def test_each_charge_line_is_a_group_of_its_own_transitions(tmp_path):
 
     assert "variable_1 : input_net_transition;" in text
     # five lines at the lightest load and four at each of the others, on both edges
-    assert text.count("soft_delay_rise (soft_delay_3d)") == 13
+    assert len(re.findall(r"soft_delay_rise \(soft_delay_template_\dx1x1\)", text)) == 13
     assert 'index_1 ("0.01, 0.03, 0.3, 1");' in text and 'index_2 ("64");' in text
+
+
+def declared_and_used(text):
+    """The index sizes of each declared template, and those of each table that names it."""
+    declared = {}
+    for name, body in re.findall(r"^  (?:lu_table_template|soft_delay_template) \((\w+)\) \{(.*?)^  \}", text,
+                                 re.MULTILINE | re.DOTALL):
+        assert name not in declared, f"{name} is declared twice"
+        declared[name] = tuple(len(index.split(",")) for index in re.findall(r'index_\d \("([^"]*)"\)', body))
+    used = []
+    for name, body in re.findall(r"^ {8}\w+ \((\w+)\) \{(.*?)^ {8}\}", text, re.MULTILINE | re.DOTALL):
+        used.append((name, tuple(len(index.split(",")) for index in re.findall(r'index_\d \("([^"]*)"\)', body))))
+    return declared, used
+
+
+def test_every_table_names_a_template_of_its_own_shape(tmp_path):
+    lib, _ = write(tmp_path)
+    declared, used = declared_and_used(lib.read_text())
+
+    # delay, transition and window tables are 3 x 3; charge lines hold 1, 3 or 4 transitions
+    assert declared == {"delay_template_3x3": (3, 3), "soft_delay_template_1x1x1": (1, 1, 1),
+                        "soft_delay_template_3x1x1": (3, 1, 1), "soft_delay_template_4x1x1": (4, 1, 1)}
+    assert used and all(declared[name] == sizes for name, sizes in used)
+    assert {name for name, _ in used} == set(declared)
+
+
+def test_tables_of_three_shapes_declare_three_templates():
+    templates, out = {}, []
+    for indexes in (([0.1, 0.2], [1.0, 2.0, 3.0]), ([0.1, 0.2, 0.3], [1.0, 2.0]), ([0.5, 0.6], [4.0, 5.0, 6.0])):
+        liberty._table(out, 8, "cell_rise", liberty.TEMPLATE_2D, indexes, [[0.0] * len(indexes[1])] * len(indexes[0]),
+                       templates)
+    liberty._table(out, 8, "soft_delay_rise", liberty.SOFT_TEMPLATE, ([0.1, 0.2, 0.3, 0.4], [8.0], ["0.002"]),
+                   [[1.0]] * 4, templates)
+    text = "\n".join(liberty.template_groups(templates) + out)
+    declared, used = declared_and_used(text)
+
+    assert declared == {"delay_template_2x3": (2, 3), "delay_template_3x2": (3, 2),
+                        "soft_delay_template_4x1x1": (4, 1, 1)}
+    assert [name for name, _ in used] == ["delay_template_2x3", "delay_template_3x2", "delay_template_2x3",
+                                          "soft_delay_template_4x1x1"]
+    assert all(declared[name] == sizes for name, sizes in used)
 
 
 def test_one_node_line_holds_over_the_delay_table_range(tmp_path):

@@ -4,16 +4,15 @@ from pathlib import Path
 import pytest
 
 from jeqcrit import cells, reference
-from jeqcrit.commands.common import SAMPLE
 
 DECKS = Path(__file__).resolve().parent / "cases" / "reference"
 
 
-def test_every_arc_edge_of_the_sample_has_one_deck_naming_its_point():
+def test_every_arc_edge_of_every_cell_has_one_deck_naming_its_point():
     decks = sorted(DECKS.glob("*.sp"))
     points = [reference.point(deck.read_text()) for deck in decks]
-    wanted = {(cell, arc.name, edge) for cell in SAMPLE for arc in cells.cell(cell).arcs
-              for edge in ("rise", "fall")}
+    wanted = {(cell, arc.name, edge) for cell in cells.CELLS for arc in cells.cell(cell).arcs
+              for edge in arc.edges}
 
     assert sorted((p["cell"], p["arc"], p["edge"]) for p in points) == sorted(wanted)
     assert all(p["charge"] == 8 and p["corner"] == "tt_025C_1v80" for p in points)

@@ -50,7 +50,7 @@ def plan(corner, cell_names, netlists, run_dir, soft_delay=True, grid_root=grids
         cell = cells.cell(name)
         tasks.append(_capacitance_task(corner, cell, netlists, run_dir))
         for arc in cell.arcs:
-            for edge in ("rise", "fall"):
+            for edge in arc.edges:
                 grid = grids.committed(corner.name, cell.name, arc.name, edge, grid_root)
                 if not soft_delay:
                     grid = {**grid, "soft_delay": None, "left_out": "--no-soft-delay"}
@@ -93,7 +93,7 @@ def reference_plan(corner, cell_names, netlists, run_dir):
     for name in cell_names:
         cell = cells.cell(name)
         for arc in cell.arcs:
-            for edge in ("rise", "fall"):
+            for edge in arc.edges:
                 found = reference_points(corner.name, cell.name, arc.name, edge)
                 if found:
                     tasks.append((part_job, {
@@ -115,7 +115,7 @@ def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
         tasks.append(_capacitance_task(corner, cell, netlists, run_dir))
         for arc in cell.arcs:
             transitions, loads = kit.index_points(corner.kit_liberty, cell.name, arc.related, arc.pin)
-            for edge in ("rise", "fall"):
+            for edge in arc.edges:
                 common = {"corner": corner.name, "cell": cell.name, "arc": arc.name, "edge": edge,
                           "netlists": str(netlists), "transitions": transitions, "loads": loads}
                 tasks.append((refine_job, {**common, "part": "refine_timing",
@@ -171,7 +171,7 @@ def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", 
         for arc in cell.arcs:
             entry = {"name": arc.name, "related": arc.related, "pin": arc.pin,
                      "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
-            for edge in ("rise", "fall"):
+            for edge in arc.edges:
                 mine = [r for r in results if _owner(r) == (cell.name, arc.name, edge)]
                 if refine:
                     entry[edge] = _refined_entry(mine)

@@ -78,7 +78,7 @@ def gate(corner, cell_names, pending_path, config, cases=None, real_load=None, r
         if name in cells_out:
             continue
         for arc in cells.cell(name).arcs:
-            for edge in ("rise", "fall"):
+            for edge in arc.edges:
                 if (name, arc.name, edge) not in seen:
                     problems.append(f"{name} {arc.name} {edge} has no playback points")
     return problems
