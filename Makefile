@@ -10,11 +10,14 @@ CELLS ?= $(SAMPLE)
 # the bench's filter is built of this cell, so its netlist is always extracted
 FILTER = sky130_fd_sc_hd__inv_1
 RUN ?= sample
+# the signoff configuration whose pending rows leave cells out of the Liberty
+CONFIG ?= ci
+LIBRARY_RUN ?= library
 # the cells and device of the planted faults
 FAULT_CELLS = sky130_fd_sc_hd__dfxtp_1
 DEVICE ?=
 
-.PHONY: install netlists grids sample playback reference gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
+.PHONY: library install netlists grids sample playback reference gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
 
 # in a copy of the project the venv's scripts still name the venv they were
 # copied from, so pip is run by the copy's own python
@@ -29,22 +32,22 @@ netlists:
 
 grids: netlists
 	$(JEQCRIT) characterise --refine --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
-	$(JEQCRIT) liberty --corner $(CORNER) --cells $(CELLS)
+	$(JEQCRIT) liberty --corner $(CORNER) --cells $(CELLS) --config $(CONFIG)
 	$(JEQCRIT) playback --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
 	$(JEQCRIT) grids --corner $(CORNER) --cells $(CELLS) --run $(RUN)
 
 sample: netlists
 	$(JEQCRIT) characterise --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
-	$(JEQCRIT) liberty --corner $(CORNER) --cells $(CELLS)
+	$(JEQCRIT) liberty --corner $(CORNER) --cells $(CELLS) --config $(CONFIG)
 
 playback:
 	$(JEQCRIT) playback --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
 
 reference:
-	$(JEQCRIT) reference --corner $(CORNER) --run $(RUN)
+	$(JEQCRIT) reference --corner $(CORNER) --cells $(CELLS) --run $(RUN)
 
 gate:
-	$(JEQCRIT) gate --corner $(CORNER) --cells $(CELLS) --run $(RUN)
+	$(JEQCRIT) gate --corner $(CORNER) --cells $(CELLS) --config $(CONFIG) --run $(RUN)
 
 signoff:
 	signoff run signoff/ci.toml
@@ -58,6 +61,16 @@ check:
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "== step $$step took $$(( $$(date +%s) - start )) s"; \
 	done
+
+# every built cell of the first release at one corner on the committed grids,
+# judged by the project's checks and by signoff against the whole library
+library:
+	@for step in sample playback reference gate; do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$step CELLS="$(LIBRARY)" RUN=$(LIBRARY_RUN) CONFIG=jeqcrit || exit 1; \
+	  echo "== step $$step took $$(( $$(date +%s) - start )) s"; \
+	done
+	signoff run signoff/jeqcrit.toml
 
 clean:
 	rm -rf build

@@ -4,9 +4,10 @@ Design review
 
 The table holds the findings of the design review of the first release (DR1
 to DR12), of the review of the committed grids and the table layout (DR13 to
-DR18), of the review of the transition layout (DR19 to DR22), of the review of grid
-thinning and the refinement's stop (DR27 to DR31), of the review of the
-paper's bench (DR32 to DR35), of a second
+DR18), of the review of the transition layout and the template (DR19 to DR26), of
+the review of grid thinning and the refinement's stop (DR27 to DR31), of the
+review of the paper's bench (DR32 to DR35), of the flop with reset (DR36),
+of a second
 review of the jeqcrit architecture (R1 to R6), of the characterisation
 runs (M1 to M10), and of a trial with the README's commands and bad input
 (U1 to U7). Each
@@ -59,7 +60,7 @@ rows of signoff/pending, where the parts not built yet are listed.
      - high
      - The threshold charge is found by bisection, but its tables and the
        tables on each side of it are not written yet
-       (jeqcrit:feature:threshold_charge_tables). An arc edge with a jump
+       (project:feature:threshold_charge_tables). An arc edge with a jump
        fails with the jump recorded, and no table across a jump is written.
      - ``make sample`` for the bisection, ``make playback`` in the last load
        interval, and ``make gate``, which fails on a missing table that is
@@ -74,7 +75,7 @@ rows of signoff/pending, where the parts not built yet are listed.
      - In the plan each kind of check has its own criterion, and the
        hold-type checks pass when the output moves less than 10 % of Vdd and
        keeps its level. Constraints are not characterised yet (the
-       jeqcrit:arc and jeqcrit:cell rows), so no criterion is built.
+       project:arc and project:cell rows), so no criterion is built.
      - Not built yet. Unit tests of each criterion just past its limit and
        ``signoff run signoff/ci.toml`` on those constraints come with the
        constraints.
@@ -83,7 +84,7 @@ rows of signoff/pending, where the parts not built yet are listed.
        of a path through gates could not be looked up.
      - medium
      - Gates get soft-delay tables, and inv_1 has them in the CI sample.
-       nand2_1 and nor2_1 are not characterised yet (jeqcrit:cell rows). The
+       nand2_1 and nor2_1 are not characterised yet (project:cell rows). The
        rule that a node of a cell without a table fails the analysis comes
        with critical charge, which is not built yet.
      - ``make playback`` on inv_1. The path check that strikes a gate output
@@ -109,8 +110,8 @@ rows of signoff/pending, where the parts not built yet are listed.
      - In the plan the critical soft delay is the largest added delay with
        all setup checks met, found by bisecting an annotated increment in
        OpenSTA, and path decks run through the latch to the first flop. Not
-       built yet (jeqcrit:feature:critical_charge,
-       jeqcrit:feature:path_decks).
+       built yet (project:feature:critical_charge,
+       project:feature:path_decks).
      - A latch path case in ngspice, later work (critical charge, path
        decks), not built yet.
    * - DR8
@@ -123,7 +124,7 @@ rows of signoff/pending, where the parts not built yet are listed.
        only the launch edge moves. dlclkp_2 is characterised, with its
        CLK to GCLK arcs and the kit's clock-gate form in Liberty; the
        critical-charge analysis is not built yet
-       (jeqcrit:feature:critical_charge).
+       (project:feature:critical_charge).
      - A clock-gate path case in ngspice, later work (critical charge, path
        decks), not built yet.
    * - DR9
@@ -170,7 +171,7 @@ rows of signoff/pending, where the parts not built yet are listed.
      - low
      - In the plan that property is a unit test of the SDF writer, and the
        baseline is written with four digits. Not built yet
-       (jeqcrit:feature:stretched_sdf).
+       (project:feature:stretched_sdf).
      - A unit test of the SDF writer, later work, not built yet.
    * - DR13
      - The budget assumed soft-delay grids of 3 x 11 x 7 points, but the
@@ -184,7 +185,7 @@ rows of signoff/pending, where the parts not built yet are listed.
        tasks of whole transitions and started longest first. A soft-delay
        grid has a cap of 2,000 points and a timing grid one of 400. That the
        soft-delay faults rebuild only the points the reference decks compare
-       comes with the faults (the jeqcrit:fault rows).
+       comes with the faults (the project:fault rows).
      - tests/test_grids.py (reader, cap, slices) and the budget report of
        the run named there, which gives each arc edge's committed grid, runs
        and run time and projects the six-cell sample.
@@ -296,10 +297,62 @@ rows of signoff/pending, where the parts not built yet are listed.
        169 ps at the next, and a query between them would read a value the
        cell never shows.
      - medium
-     - Not built yet (jeqcrit:feature:threshold_charge_tables). An arc edge
+     - Not built yet (project:feature:threshold_charge_tables). An arc edge
        whose soft delay jumps with charge still fails with the jump
        recorded, so no table across a jump is written.
      - tests/test_refine.py: a jump fails the arc with the jump recorded.
+   * - DR23
+     - Bisecting every node in OpenSTA costs two bisections of 20 timing
+       updates a node, about 9 ms a node and 3.6 minutes for 24,000 gate
+       outputs, while reading every pin's slack took 0.6 s.
+     - medium
+     - Not built yet (project:feature:critical_charge). A data node between
+       flops is to take its critical soft delay from its pin's setup slack
+       for that edge, with bisection only for nodes that reach a
+       transparent latch or the clock network.
+     - Not covered yet. The flop-to-flop case where bisection equals the
+       pin's slack comes with the critical-charge analysis.
+   * - DR24
+     - The budget lines assumed run times below the measured ones
+       (constraints at 0.24 s a run against 0.25 to 0.37 s measured on the
+       sequential cells), so at the top measured rates they added up to 44
+       to 51 minutes. The other point of the same finding, that the pulse
+       faults rebuild the whole dfxtp_1 table, does not hold, because they
+       rebuild only the points of the reference decks.
+     - high
+     - Built for what CI runs. Each line of the budget report is the
+       measured time of its step on the run it names, and a cell or check
+       added to CI comes with its measured cost. Constraints are not built
+       yet, so they have no line.
+     - reports/budget.rst, written from each CI run's summary.
+   * - DR25
+     - A nand2_1 output has two arcs into each edge. If the worst path
+       enters through B with 80 ps slack while only A to Y is stretched,
+       bisection returns 400 ps, beyond the table, so the node reads out of
+       range or its charge too high.
+     - high
+     - Not built yet (project:feature:critical_charge,
+       project:cell:sky130_fd_sc_hd__nand2_1). The critical soft delay of a
+       data node is to be its pin's slack, added to every arc into the
+       struck edge, with each arc looked up at its own input transition and
+       the least charge kept.
+     - Not covered yet. A path case whose worst path enters the second
+       input comes with nand2_1 and the critical-charge analysis.
+   * - DR26
+     - The committed Liberty declared one two-point template for delay
+       tables of 7 x 7 to 12 x 12 points. OpenSTA and Yosys's
+       ``read_liberty`` accepted it, but ``abc -liberty`` stopped with an
+       assertion in ABC's table scanner, so no design could be mapped onto
+       the written library.
+     - high
+     - Built. The writer declares a template for each table shape
+       (``delay_template_7x7``, ``soft_delay_template_4x1x1``), so every
+       index has as many points as its template's. ABC still can't map
+       while inv_1 is the only logic cell, so dfflibmap and a techmap of
+       ``$_NOT_`` onto inv_1 stand in (project:check:abc_mapping).
+     - tests/test_liberty.py: every table of a written library names a
+       template of its own shape, and tables of three shapes declare three
+       templates. The mapping check in ``make check`` and ``make library``.
    * - DR27
      - A refinement that stops when a round leaves more checks missing than
        the one before leaves out an edge on its way to converge: every split
@@ -333,7 +386,7 @@ rows of signoff/pending, where the parts not built yet are listed.
        too high when the missing edge has the lower critical charge.
      - high
      - Not built yet: it is built and tested with the critical-charge
-       analysis (jeqcrit:feature:critical_charge), where a node fails when
+       analysis (project:feature:critical_charge), where a node fails when
        any arc into either of its output edges has no soft-delay table.
      - A critical-charge test on a cell with one edge left out, when the
        analysis is built.
@@ -372,7 +425,7 @@ rows of signoff/pending, where the parts not built yet are listed.
        paper's does. Cases with two and four inv_1 inputs on dfxtp_1 CLK to
        Q and dlclkp_2 CLK to GCLK, both edges, with no added load and with
        about 11 fF in all, are scored against the tables, and each that
-       misses stays listed (jeqcrit:real_load rows). The receiver model for
+       misses stays listed (project:real_load rows). The receiver model for
        nets of several inputs follows the path decks.
      - The gate, on the cases of tests/cases/real_load_tt_025C_1v80.json
        with inputs 2 and 4.
@@ -384,7 +437,7 @@ rows of signoff/pending, where the parts not built yet are listed.
        lower.
      - high
      - Not built yet: it is built with the path decks
-       (jeqcrit:feature:path_decks), which put each net's wire capacitance
+       (project:feature:path_decks), which put each net's wire capacitance
        from the SDC on that net, with a test of pins plus capacitor against
        OpenSTA's total within 1 %.
      - The path-deck test, when the path decks are built.
@@ -421,12 +474,27 @@ rows of signoff/pending, where the parts not built yet are listed.
        it; tests/test_liberty.py: through OpenSTA, a net with exactly one
        inv_1 input and no wire, whose two edges' totals straddle the first
        load, is in range on both.
+   * - DR36
+     - The clear arc of dfrtp_4 (RESET_B to Q) has no ``when``, so its delay
+       must be that of the slowest of its four side states (CLK and D high
+       or low). The bench sets a stored level by a nodeset on the node that
+       drives the output stage, which does not hold with CLK high, where the
+       master latch keeps the level.
+     - medium
+     - The side state is CLK low and D low. A one-off ngspice deck that
+       first clocks Q high measured all four at five points of the kit's
+       grid. D made no difference. CLK high was slower by 0.2 to 1.05 %
+       (at most 9.6 ps, at 1.5 ns and 0.5 fF) at four points and faster by
+       3.3 % at 1.5 ns and 551 fF, all inside the 5 % of signoff's arcs
+       check. The bench's CLK-low delays agreed with the deck within
+       0.04 ps.
+     - signoff's arcs check of the clear arc in ``make library``.
    * - R1
      - Soft delay interpolated linearly in load between two loads whose
        threshold charges differ crosses the jump and shows a stretch that
        neither load has.
      - high
-     - Open and listed (jeqcrit:feature:threshold_charge_tables). The
+     - Open and listed (project:feature:threshold_charge_tables). The
        sample runs the bench with the copying filter, and an arc edge whose
        soft delay jumps fails with its jump recorded, so no table that
        crosses a jump is written. For the part not built, tables on each
@@ -439,7 +507,7 @@ rows of signoff/pending, where the parts not built yet are listed.
      - The critical charge of a gate was taken from the input with the least
        slack instead of the weakest input.
      - high
-     - Not built yet (jeqcrit:feature:critical_charge). For each input arc
+     - Not built yet (project:feature:critical_charge). For each input arc
        and output edge, the critical soft delay of the paths through that
        arc is looked up in that arc's table at the arc's input transition,
        and the smallest charge is reported.
@@ -448,7 +516,7 @@ rows of signoff/pending, where the parts not built yet are listed.
      - One failing path elsewhere in the design gave every node a critical
        charge of zero.
      - high
-     - Not built yet (jeqcrit:feature:critical_charge). The bisection uses
+     - Not built yet (project:feature:critical_charge). The bisection uses
        the worst setup slack of the paths through the struck edge, followed
        through transparent latches to the next flop, and ignores unrelated
        failing paths.
@@ -470,7 +538,7 @@ rows of signoff/pending, where the parts not built yet are listed.
      - Pin capacitance is simulated again by the arcs check of signoff,
        within a factor of 1.35, which catches a factor of 2. Constraints,
        power and leakage are not built yet, and their one-point hand-deck
-       check is listed (jeqcrit:check:hand_decks_other_figures).
+       check is listed (project:check:hand_decks_other_figures).
      - ``signoff run signoff/ci.toml`` for pin capacitance. The hand decks
        are not built yet.
    * - R6

@@ -56,13 +56,32 @@ unmet figures, which CI prints.
      - combinational
      - positive_unate
      - integrated clock gate, latch_posedge
+   * - sky130_fd_sc_hd__dfrtp_4
+     - CLK to Q
+     - rising_edge
+     - non_unate
+     - flop with clear, positive edge, RESET_B high
+   * - sky130_fd_sc_hd__dfrtp_4
+     - RESET_B to Q
+     - clear
+     - positive_unate
+     - flop with clear, Q falls as RESET_B falls
+   * - sky130_fd_sc_hd__edfxtp_1
+     - CLK to Q
+     - rising_edge
+     - non_unate
+     - flop with enable, positive edge, DE high
    * - sky130_fd_sc_hd__inv_1
      - A to Y
      - combinational
      - negative_unate
      - gate of a path, and the filter of the bench
 
-These four cells at tt_025C_1v80 are the CI sample.
+dfxtp_1, dlxtp_1, dlclkp_2 and inv_1 at tt_025C_1v80 are the CI sample. All
+six are the library of ``make library``, which judges them with
+``signoff run signoff/jeqcrit.toml`` against the whole first-release library.
+The clear arc has a falling edge only, so it has a ``cell_fall`` and a
+``fall_transition`` and soft-delay and window tables for the fall alone.
 
 Data flow
 =========
@@ -335,6 +354,36 @@ kit's Liberty.
      - CLK falls
      - GATE high
      - high
+   * - sky130_fd_sc_hd__dfrtp_4
+     - CLK to Q
+     - rise
+     - CLK rises
+     - D high, RESET_B high
+     - low
+   * - sky130_fd_sc_hd__dfrtp_4
+     - CLK to Q
+     - fall
+     - CLK rises
+     - D low, RESET_B high
+     - high
+   * - sky130_fd_sc_hd__dfrtp_4
+     - RESET_B to Q
+     - fall
+     - RESET_B falls
+     - CLK low, D low
+     - high
+   * - sky130_fd_sc_hd__edfxtp_1
+     - CLK to Q
+     - rise
+     - CLK rises
+     - D high, DE high
+     - low
+   * - sky130_fd_sc_hd__edfxtp_1
+     - CLK to Q
+     - fall
+     - CLK rises
+     - D low, DE high
+     - high
    * - sky130_fd_sc_hd__inv_1
      - A to Y
      - rise
@@ -349,12 +398,19 @@ kit's Liberty.
      - high
 
 Before a bench is built its stimulus is played through the cell's own logic
-model: the inverter, the flop that takes D on a rising CLK, the latch that is
-transparent while GATE is high, and the clock gate whose latch follows GATE
-while CLK is low and whose GCLK is CLK and the latched GATE. A stimulus is
-refused, with its reason, when no stored level gives the stated output
-level before the edge or when the switching input does not move the output
-to the other level, for example D to Q with GATE low. The filled-in deck
+model: the inverter, the flop that takes D on a rising CLK, the flop whose
+Q is cleared while RESET_B is low, the flop that takes D only while DE is
+high, the latch that is transparent while GATE is high, and the clock gate
+whose latch follows GATE while CLK is low and whose GCLK is CLK and the
+latched GATE. A stimulus is refused, with its reason, when no stored level
+gives the stated output level before the edge or when the switching input
+does not move the output to the other level, for example D to Q with GATE
+low, CLK to Q with RESET_B low or DE low, or a rising RESET_B on the clear
+arc.
+
+DE high is the only side state under which CLK moves the Q of edfxtp_1. The
+clear arc of dfrtp_4 has four side states (CLK and D high or low), and its
+delay is that of CLK low and D low (design review DR36). The filled-in deck
 names the stimulus in a comment (D rises, GATE high, Q starts low).
 
 The stored level of a flop, a latch or a clock gate is set by ``.nodeset``
@@ -748,7 +804,7 @@ steps at most.
 A threshold, or a step that bisection does not resolve, fails the arc edge,
 and the jump is recorded in the arc edge's entry. The threshold charge
 tables, and the soft-delay tables on each side of a threshold, are not
-written yet (jeqcrit:feature:threshold_charge_tables).
+written yet (project:feature:threshold_charge_tables).
 
 What is left out
 ================
@@ -765,7 +821,7 @@ signoff/pending also leave parts out of the Liberty.
    * - NAME:liberty:CELL/CORNER/present
      - the cell is left out of the Liberty of that corner, NAME being the
        sign-off configuration (``--config``, ci by default)
-   * - jeqcrit:soft_delay:CELL/ARC/EDGE/CORNER
+   * - project:soft_delay:CELL/ARC/EDGE/CORNER
      - the soft-delay and window tables of that arc edge are left out, ARC
        being the related pin and the output pin (CLK_Q) and EDGE rise or fall
 
@@ -1048,7 +1104,7 @@ charge and added load and the soft delay of a soft-delay bench run there,
 measured by ``jeqcrit cases --measure`` and committed. The gate looks the charge up from
 that run value on the written table and compares it with the case's own
 charge. A case passes within 5 %. A case that misses stays in the file as a
-listed miss, with the row jeqcrit:case:CELL/ARC/EDGE/CORNER/NAME in
+listed miss, with the row project:case:CELL/ARC/EDGE/CORNER/NAME in
 signoff/pending and its figure, and the gate fails on a miss without such a
 row and on a row whose case passes.
 
@@ -1070,7 +1126,7 @@ charge looked up from the run's soft delay within 5 %.
 The tables model one real input and a lumped rest, so a case with several
 inputs is expected to read low on a rising edge below the clamp. A case that
 misses stays as a listed miss, with the row
-jeqcrit:real_load:CELL/ARC/EDGE/CORNER/NAME in signoff/pending and its
+project:real_load:CELL/ARC/EDGE/CORNER/NAME in signoff/pending and its
 figures, until a receiver model for nets of several inputs passes it. The
 gate fails on a miss without such a row and on a row whose case passes.
 
@@ -1081,7 +1137,7 @@ Gate
 
 * signoff/pending cannot be read.
 * A row of signoff/pending names an accuracy check. These are the rows
-  NAME:reference of signoff's kit median and the rows jeqcrit:check for
+  NAME:reference of signoff's kit median and the rows project:check for
   kit_median, playback, window_playback, bisection and timed_paths.
 * The playback report is missing, or a playback job crashed.
 * The cell results of the sample come from more than one run, or from

@@ -37,10 +37,10 @@ def left_out_cells(rows, config, corner):
 
 
 def left_out_soft_delay(rows, corner):
-    """Arc edges whose soft-delay tables a jeqcrit:soft_delay row leaves out."""
+    """Arc edges whose soft-delay tables a project:soft_delay row leaves out."""
     edges = set()
     for key, _ in rows:
-        match = re.fullmatch(rf"jeqcrit:soft_delay:(\w+)/(\w+)/(rise|fall)/{re.escape(corner)}", key)
+        match = re.fullmatch(rf"project:soft_delay:(\w+)/(\w+)/(rise|fall)/{re.escape(corner)}", key)
         if match:
             edges.add(match.groups())
     return edges
@@ -48,12 +48,12 @@ def left_out_soft_delay(rows, corner):
 
 def accuracy_rows(rows):
     """Rows that would stand an accuracy gate on the list, which is never allowed: signoff's
-    kit median (NAME:reference) and the project's own jeqcrit:check rows for playback,
+    kit median (NAME:reference) and the project's own project:check rows for playback,
     bisection and timed paths."""
     found = []
     for key, reason in rows:
         parts = key.split(":")
-        if parts[0] == "jeqcrit":
+        if parts[0] == "project":
             if len(parts) > 2 and parts[1] == "check" and parts[2].split("/")[0] in OWN_ACCURACY:
                 found.append((key, reason))
         elif len(parts) > 1 and parts[1] in SIGNOFF_ACCURACY:

@@ -69,7 +69,7 @@ def test_an_absent_table_must_be_listed(tmp_path, monkeypatch):
     statuses = {("fall", "soft_delay"): "absent", ("fall", "window"): "absent"}
     unlisted = setup(tmp_path, monkeypatch, statuses)
     listed = setup(tmp_path, monkeypatch, statuses,
-                   f"jeqcrit:soft_delay:{CELL}/A_Y/fall/tt_025C_1v80 left out: worst error 7.1%\n")
+                   f"project:soft_delay:{CELL}/A_Y/fall/tt_025C_1v80 left out: worst error 7.1%\n")
 
     assert len(unlisted) == 1 and "not on the pending list" in unlisted[0]
     assert listed == []
@@ -171,8 +171,8 @@ def test_an_edge_without_points_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("key", ["ci:reference", "ci:reference:tt_025C_1v80/extracted",
-                                 "jeqcrit:check:playback", "jeqcrit:check:timed_paths",
-                                 "jeqcrit:check:bisection/inv_1"])
+                                 "project:check:playback", "project:check:timed_paths",
+                                 "project:check:bisection/inv_1"])
 def test_accuracy_rows_fail(tmp_path, monkeypatch, key):
     problems = setup(tmp_path, monkeypatch, {}, f"{key} missed by 3%\n")
 
@@ -180,9 +180,9 @@ def test_accuracy_rows_fail(tmp_path, monkeypatch, key):
 
 
 def test_rows_that_are_not_accuracy_checks_pass(tmp_path, monkeypatch):
-    rows = ("jeqcrit:feature:critical_charge not built yet\n"
+    rows = ("project:feature:critical_charge not built yet\n"
             "ci:liberty:ss_100C_1v60/present not characterised yet\n"
-            "jeqcrit:check:reference_decks not written yet\n")
+            "project:check:reference_decks not written yet\n")
 
     assert setup(tmp_path, monkeypatch, {}, rows) == []
 
@@ -198,7 +198,7 @@ def test_garbled_pending_row_fails(tmp_path):
 def test_left_out_cells_and_edges_are_read():
     rows = [("ci:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present", "kit median 31%"),
             ("ci:liberty:sky130_fd_sc_hd__inv_1/ss_100C_1v60/present", "other corner"),
-            (f"jeqcrit:soft_delay:{CELL}/A_Y/rise/tt_025C_1v80", "worst 7%")]
+            (f"project:soft_delay:{CELL}/A_Y/rise/tt_025C_1v80", "worst 7%")]
 
     assert pending.left_out_cells(rows, "ci", "tt_025C_1v80") == {"sky130_fd_sc_hd__inv_1"}
     assert pending.left_out_soft_delay(rows, "tt_025C_1v80") == {(CELL, "A_Y", "rise")}
@@ -233,7 +233,7 @@ def case_setup(tmp_path, monkeypatch, run_value, rows=""):
     return case_problems(*written_case(tmp_path, monkeypatch, {"points": [point]}, rows))
 
 
-KEY = f"jeqcrit:case:{CELL}/A_Y/rise/tt_025C_1v80/one"
+KEY = f"project:case:{CELL}/A_Y/rise/tt_025C_1v80/one"
 # at 0.01 ns and 5 fF the lines hold 1.5, 12.12 and 96.96 ps at 1, 8 and 64 fC, nearly
 # 1.517 ps for each fC past 1 fC: 12.5 ps is 8.25 fC (+3.1 %) and 12.8 ps is 8.45 fC (+5.6 %)
 
@@ -270,7 +270,7 @@ def real_load_setup(tmp_path, monkeypatch, window_run, rows=""):
     return real_load_problems(*written_case(tmp_path, monkeypatch, cases, rows))
 
 
-REAL_KEY = f"jeqcrit:real_load:{CELL}/A_Y/rise/tt_025C_1v80/near"
+REAL_KEY = f"project:real_load:{CELL}/A_Y/rise/tt_025C_1v80/near"
 
 
 def test_real_load_case_that_agrees_passes(tmp_path, monkeypatch):
@@ -313,7 +313,7 @@ def absent_setup(tmp_path, monkeypatch, rows):
     return real_load_problems(corner, pending.read(tmp_path / "pending"), found)
 
 
-EDGE_ROW = f"jeqcrit:soft_delay:{CELL}/A_Y/rise/tt_025C_1v80 left out: 7 checks missing\n"
+EDGE_ROW = f"project:soft_delay:{CELL}/A_Y/rise/tt_025C_1v80 left out: 7 checks missing\n"
 
 
 def test_a_listed_case_on_a_left_out_edge_passes_the_gate(tmp_path, monkeypatch):

@@ -135,7 +135,7 @@ def case_problems(corner, rows, cases=None):
     edges_out = pending.left_out_soft_delay(rows, corner.name)
     problems = []
     for verdict in verdicts:
-        key = (f"jeqcrit:case:{verdict['cell']}/{verdict['related']}_{verdict['pin']}/{verdict['edge']}/"
+        key = (f"project:case:{verdict['cell']}/{verdict['related']}_{verdict['pin']}/{verdict['edge']}/"
                f"{corner.name}/{verdict['case']}")
         figure = (f"{verdict['found']:.3f} fC for {verdict['charge']:g} fC ({verdict['error_pct']:+.1f}%)"
                   if "found" in verdict else verdict.get("reason", ""))
@@ -184,7 +184,7 @@ def real_load_problems(corner, rows, cases=None):
         if "cell" not in verdict:
             problems.append(f"real-load case {verdict['case']} failed: {verdict['reason']}")
             continue
-        key = (f"jeqcrit:real_load:{verdict['cell']}/{verdict['related']}_{verdict['pin']}/{verdict['edge']}/"
+        key = (f"project:real_load:{verdict['cell']}/{verdict['related']}_{verdict['pin']}/{verdict['edge']}/"
                f"{corner.name}/{verdict['case']}")
         figure = verdict.get("reason", "")
         if "figures" in verdict:
