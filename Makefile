@@ -7,6 +7,10 @@ SAMPLE = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlcl
 LIBRARY = $(SAMPLE) sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1
 # the cells of make grids, sample, playback and gate
 CELLS ?= $(SAMPLE)
+# the designs of the mapping check, each tests/cases/mapping/NAME.v with its top module NAME; the
+# second needs the flops with reset and enable of the library
+MAPPING_DESIGNS ?= johnson
+LIBRARY_MAPPING_DESIGNS = johnson johnson_reset_enable
 # the bench's filter is built of this cell, so its netlist is always extracted
 FILTER = sky130_fd_sc_hd__inv_1
 RUN ?= sample
@@ -14,7 +18,7 @@ RUN ?= sample
 FAULT_CELLS = sky130_fd_sc_hd__dfxtp_1
 DEVICE ?=
 
-.PHONY: install netlists grids sample playback reference gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
+.PHONY: install netlists grids sample mapping playback reference gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
 
 # in a copy of the project the venv's scripts still name the venv they were
 # copied from, so pip is run by the copy's own python
@@ -37,6 +41,11 @@ sample: netlists
 	$(JEQCRIT) characterise --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
 	$(JEQCRIT) liberty --corner $(CORNER) --cells $(CELLS)
 
+mapping:
+	for design in $(MAPPING_DESIGNS); do \
+	  $(JEQCRIT) mapping --corner $(CORNER) --design tests/cases/mapping/$$design.v --top $$design --run $(RUN) || exit 1; \
+	done
+
 playback:
 	$(JEQCRIT) playback --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
 
@@ -53,7 +62,7 @@ test:
 	$(VENV)/bin/pytest -q tests
 
 check:
-	@for step in test sample playback reference gate signoff; do \
+	@for step in test sample mapping playback reference gate signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "== step $$step took $$(( $$(date +%s) - start )) s"; \

@@ -847,6 +847,76 @@ is an error too. So is a negative soft delay, and a soft delay that falls
 from one charge line to the next at a transition that both lines hold; the
 error names the table, the charges, the transition and the load.
 
+Mapping check
+=============
+
+The mapping check shows that a synthesis flow can use the written Liberty
+by itself. ``jeqcrit mapping`` maps a small design of the project's own,
+from tests/cases/mapping, onto the Liberty of the corner with Yosys, and
+links the mapped netlist against the same Liberty in OpenSTA. The run
+folder is build/runs/RUN/mapping_DESIGN, and Yosys runs there with HOME and
+TMPDIR pointing into it, so that its caches and ABC's files stay in the
+folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - content
+     - cells it needs
+   * - johnson.v
+     - a 4-bit Johnson counter with no reset
+     - dfxtp_1 and inv_1, both in the CI sample
+   * - johnson_reset_enable.v
+     - the same counter with an asynchronous active-low reset, and a
+       4-bit register with a load enable
+     - dfrtp_4, edfxtp_1 and inv_1, in the library of ``make library``
+
+Yosys reads the design, runs ``synth -top TOP -flatten`` and maps the flops
+with ``dfflibmap -liberty``. Both flops of the second design are mapped by
+dfflibmap, the enabled register onto edfxtp_1, whose next_state holds the
+enable. The logic is mapped in one of two modes, and the check prints one
+line naming the mode and the reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - used when
+     - logic mapping
+   * - abc
+     - the Liberty holds combinational cells (an output function and no
+       ff, latch or statetable group) of at least three distinct functions
+     - ``abc -liberty``
+   * - techmap
+     - otherwise
+     - ``techmap`` of ``$_NOT_`` onto inv_1 (jeqcrit/yosys/inverter.v)
+
+ABC refuses a Liberty whose combinational cells make fewer than three cell
+classes, a class being the cells of one function. With inv_1 as the only
+logic cell it stops with "Library with only 1 cell classes cannot be used",
+so the CI sample is mapped in the techmap mode. The row
+jeqcrit:check:abc_mapping of signoff/pending stands until nand2_1 and
+nor2_1 are written.
+
+The check fails when any of the following holds.
+
+* Yosys prints a line that starts with Warning or ERROR into its log, exits
+  with an error, or its log does not reach the end of the script.
+* The mapped netlist holds no module or no cell, a Yosys internal cell
+  (``$_NOT_``, ``$_DFF_P_``) or a cell that the Liberty does not hold.
+* OpenSTA prints a warning or an error as it reads the Liberty, reads the
+  netlist and links the top module, or does not reach the end of its script.
+
+A missing design, Liberty or tool, a top module that the design does not
+hold, or a Liberty in which no library group with cells can be found is a
+mistake that ends the command with one line and exit status 2. Otherwise
+the command prints the count of each cell in the mapped netlist, one
+MAPPING FAIL line for each problem and MAPPING PASS or MAPPING FAIL, and
+exits with 1 on a failure. The report goes to
+build/checks/CORNER/mapping_TOP.json with the run, the SHA-256 digests of
+the Liberty and the design, the mode, the counts and the problems.
+
 Playback
 ========
 
@@ -1107,10 +1177,9 @@ The gate prints one GATE FAIL line for each problem and ends with GATE PASS
 or GATE FAIL. An accuracy miss cannot be excused by a pending row.
 
 CI runs ``make check`` with two jobs. It runs the unit tests, the sample,
-playback, the reference decks, the gate and ``signoff run signoff/ci.toml``
-in this order and
-stops at the first step that fails, which fails CI. CI prints signoff/pending
-in either case.
+the mapping check, playback, the reference decks, the gate and ``signoff run
+signoff/ci.toml`` in this order and stops at the first step that fails, which
+fails CI. CI prints signoff/pending in either case.
 
 Command line
 ============
@@ -1153,6 +1222,11 @@ status 2.
        ``--config`` (ci)
      - writes build/lib/CORNER from build/cells/CORNER and prints the cells
        written
+   * - mapping
+     - ``--corner``, ``--design`` (required), ``--top`` (the design's file
+       name without .v by default), ``--run``
+     - maps the design onto the corner's Liberty with Yosys, links it in
+       OpenSTA and exits with 1 if the mapping check fails
    * - cases
      - ``--corner``, ``--cells``, ``--seed`` and ``--out``, or ``--measure``
        FILE or ``--real-load`` FILE with ``--jobs`` and ``--run``
@@ -1203,6 +1277,9 @@ status 2.
    * - sample
      - netlists, then characterise on the committed grids and liberty for the
        sample
+   * - mapping
+     - the mapping check of each design of MAPPING_DESIGNS (johnson by
+       default) on the Liberty of CORNER
    * - playback
      - playback of the sample's Liberty
    * - reference
@@ -1214,8 +1291,8 @@ status 2.
    * - test
      - the unit tests, with the pytest of build/venv on the installed package
    * - check
-     - test, sample, playback, reference, gate and signoff in this order,
-       printing the time of each step
+     - test, sample, mapping, playback, reference, gate and signoff in this
+       order, printing the time of each step
    * - fault-points
      - install, then characterises only the points of the reference decks of
        dfxtp_1, the rebuild of the polarity and charge faults

@@ -71,6 +71,24 @@ def filter_capacitance(path):
     return value
 
 
+def cell_groups(path):
+    """The body of each cell group of a Liberty file, by cell name."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path} can't be read: {error}") from error
+    try:
+        libraries = list(_groups(text, "library"))
+        if len(libraries) != 1:
+            raise LibertyError(f"it holds {len(libraries)} library groups, not one")
+        found = dict(_groups(libraries[0][1], "cell"))
+    except LibertyError as error:
+        raise LibertyError(f"{path} is not a Liberty library: {error}") from None
+    if not found:
+        raise LibertyError(f"{path} holds no cell")
+    return found
+
+
 def soft_delay_tables(path):
     """Soft-delay and window tables of every cell, keyed (cell, related, pin, edge).
 

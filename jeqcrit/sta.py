@@ -46,3 +46,14 @@ def net_capacitance(paths, verilog, top, net):
         return [float(value) for value in match.group(1).split("-")]
     except ValueError:
         raise StaError(f"sta's total capacitance of net {net} is not a number: {match.group(1)}") from None
+
+
+def link_problems(paths, verilog, top):
+    """Each warning or error line of OpenSTA as it reads Liberty files and links
+    a netlist against them, or the one line that says why it could not."""
+    try:
+        _run(SCRIPTS / "link_design.tcl", paths, verilog=Path(verilog).resolve(), top=top)
+    except StaError as error:
+        head, *lines = str(error).splitlines()
+        return lines or [head]
+    return []

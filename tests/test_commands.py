@@ -4,9 +4,11 @@ import pytest
 
 import jeqcrit
 from jeqcrit import cli
-from jeqcrit.commands import budget, cases, characterise, clockfault, gate, grids, liberty, playback, reference
+from jeqcrit.commands import (budget, cases, characterise, clockfault, gate, grids, liberty, mapping, playback,
+                              reference)
 
-NAMES = ["characterise", "grids", "liberty", "cases", "playback", "reference", "clockfault", "budget", "gate"]
+NAMES = ["characterise", "grids", "liberty", "mapping", "cases", "playback", "reference", "clockfault", "budget",
+         "gate"]
 CORNER = ["--corner", "tt_025C_1v80"]
 CELLS = ["--cells", "dfxtp_1", "inv_1"]
 
@@ -20,6 +22,8 @@ OPTIONS = {
             {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "run": "grids"}),
     liberty: ([*CORNER, *CELLS, "--pending", "rows", "--config", "ci"],
               {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "pending": "rows", "config": "ci"}),
+    mapping: ([*CORNER, "--design", "tests/cases/mapping/johnson.v", "--top", "johnson", "--run", "m1"],
+              {"corner": "tt_025C_1v80", "design": "tests/cases/mapping/johnson.v", "top": "johnson", "run": "m1"}),
     cases: ([*CORNER, *CELLS, "--seed", "7", "--out", "out.json", "--measure", "charge.json", "--real-load",
              "load.json", "--append", "--jobs", "2", "--run", "c1"],
             {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "seed": 7, "out": "out.json",
@@ -40,7 +44,7 @@ OPTIONS = {
             "run": "ci"}),
 }
 # the least each command needs before an unknown option is the only mistake
-REQUIRED = {grids: ["--run", "r1"], budget: ["--run", "r1"], clockfault: ["measure"]}
+REQUIRED = {grids: ["--run", "r1"], budget: ["--run", "r1"], clockfault: ["measure"], mapping: ["--design", "d.v"]}
 
 
 def name(command):

@@ -10,7 +10,8 @@ import pytest
 import jeqcrit
 
 CHECKOUT = Path(__file__).resolve().parent.parent
-NAMES = ["characterise", "grids", "liberty", "cases", "playback", "reference", "clockfault", "budget", "gate"]
+NAMES = ["characterise", "grids", "liberty", "mapping", "cases", "playback", "reference", "clockfault", "budget",
+         "gate"]
 # nothing of the checkout may reach the installed command by path
 ENVIRONMENT = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
 
@@ -62,16 +63,18 @@ def test_version_is_that_of_the_package(installed):
     assert metadata.stdout == f"{jeqcrit.__version__}\n"
 
 
-def test_the_decks_and_scripts_are_installed_with_the_package(installed):
-    done = run(installed, "python", "-c", "from jeqcrit import bench, sta\n"
+def test_the_decks_scripts_and_techmap_are_installed_with_the_package(installed):
+    done = run(installed, "python", "-c", "from jeqcrit import bench, mapping, sta\n"
                "print(bench.DECKS.parent)\n"
-               "print(' '.join(sorted(p.name for p in [*bench.DECKS.glob('*.sp'), *sta.SCRIPTS.glob('*.tcl')])))")
+               "print(' '.join(sorted(p.name for p in [*bench.DECKS.glob('*.sp'), *sta.SCRIPTS.glob('*.tcl'),\n"
+               "                                       *mapping.INVERTER.parent.glob('*.v')])))")
     package, files = done.stdout.splitlines()
 
     assert done.returncode == 0, done.stderr
     assert "site-packages" in package and not package.startswith(str(CHECKOUT))
     wanted = sorted(p.name for p in [*(CHECKOUT / "jeqcrit" / "decks").glob("*.sp"),
-                                     *(CHECKOUT / "jeqcrit" / "sta").glob("*.tcl")])
+                                     *(CHECKOUT / "jeqcrit" / "sta").glob("*.tcl"),
+                                     *(CHECKOUT / "jeqcrit" / "yosys").glob("*.v")])
     assert files.split() == wanted
 
 

@@ -9,10 +9,10 @@ Wolff), Section IV, Step 1 and Step 2. The reference manual is in doc/.
 
 ## Fresh machine
 
-The tools of the table below must be on PATH (`signoff`, `sta`, `ngspice` with libngspice), and
-PDK_ROOT must name the folder that holds sky130A. Every command is run from the checkout, because
-jeqcrit reads the corner limits, the committed grids and the fixed cases from the working
-directory.
+The tools of the table below must be on PATH (`signoff`, `sta`, `yosys`, `ngspice` with
+libngspice), and PDK_ROOT must name the folder that holds sky130A. Every command is run from the
+checkout, because jeqcrit reads the corner limits, the committed grids and the fixed cases from the
+working directory.
 
 1. Install the package with its test extra into build/venv and characterise the CI sample
    (sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dlxtp_1, sky130_fd_sc_hd__dlclkp_2 and
@@ -21,9 +21,9 @@ directory.
 
        python3 -m venv build/venv && build/venv/bin/pip install ".[test]" && make sample
 
-2. Run the tests: pytest, the sample built afresh on the committed grids, playback of the
-   soft-delay tables, the reference decks, the gate, and the whole sign-off of the sample with
-   its three planted faults:
+2. Run the tests: pytest, the sample built afresh on the committed grids, the mapping check of
+   its Liberty, playback of the soft-delay tables, the reference decks, the gate, and the whole
+   sign-off of the sample with its three planted faults:
 
        make check JOBS=2
 
@@ -53,7 +53,8 @@ report of another run, or of cell results or a Liberty that changed after it was
 | libngspice (ngspice 45) | every simulation, through ctypes |
 | the sky130A PDK in $PDK_ROOT | device models (libs.tech/combined) and the cells' layout |
 | `signoff` | extraction of the cell netlists (`signoff extract`) and the project's sign-off (`signoff run`) |
-| OpenSTA (`sta`) | reading the written Liberty |
+| OpenSTA (`sta`) | reading the written Liberty, and linking the mapped netlist against it |
+| Yosys (`yosys`, with its ABC) | mapping a small design onto the written Liberty |
 | Python 3.11 with venv and pip | the package, installed with numpy, and its tests with pytest |
 
 `signoff` is a tool the project needs and does not contain. Only a run whose last line is
@@ -68,6 +69,7 @@ signoff/pending, which is printed by every CI run.
 | jeqcrit/commands/ | the command line, a module for each command |
 | jeqcrit/decks/ | SPICE deck templates |
 | jeqcrit/sta/ | Tcl for OpenSTA |
+| jeqcrit/yosys/ | techmap Verilog for Yosys |
 | grids/ | the committed grid of each arc edge, written by `make grids` |
 | lib/ | the committed Liberty sample of the CI sample, which signoff compares with the one built |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
