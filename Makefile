@@ -7,6 +7,8 @@ SAMPLE = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlcl
 LIBRARY = $(SAMPLE) sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1
 # the cells of make grids, sample, playback and gate
 CELLS ?= $(SAMPLE)
+# make grids refines the soft delay of these arc edges only (CELL/ARC/EDGE), where given
+SOFT_EDGES ?=
 # the designs of the mapping check, each tests/cases/mapping/NAME.v with its top module NAME; the
 # second needs the flops with reset and enable of the library
 MAPPING_DESIGNS ?= johnson
@@ -35,7 +37,8 @@ netlists:
 	cp build/extracted/*.spice build/netlists/
 
 grids: netlists
-	$(JEQCRIT) characterise --refine --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
+	$(JEQCRIT) characterise --refine --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN) \
+	  $(if $(SOFT_EDGES),--soft-edges $(SOFT_EDGES))
 	$(JEQCRIT) liberty --corner $(CORNER) --cells $(CELLS) --config $(CONFIG)
 	$(JEQCRIT) playback --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
 	$(JEQCRIT) grids --corner $(CORNER) --cells $(CELLS) --run $(RUN)

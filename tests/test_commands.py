@@ -15,9 +15,10 @@ CELLS = ["--cells", "dfxtp_1", "inv_1"]
 # every documented option of each command, and what the parser makes of it
 OPTIONS = {
     characterise: ([*CORNER, *CELLS, "--jobs", "3", "--run", "r1", "--no-soft-delay", "--reference-only",
-                    "--refine"],
+                    "--refine", "--soft-edges", "dfxtp_1/CLK_Q/rise"],
                    {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "jobs": 3, "run": "r1",
-                    "no_soft_delay": True, "reference_only": True, "refine": True}),
+                    "no_soft_delay": True, "reference_only": True, "refine": True,
+                    "soft_edges": ["dfxtp_1/CLK_Q/rise"]}),
     grids: ([*CORNER, *CELLS, "--run", "grids"],
             {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "run": "grids"}),
     liberty: ([*CORNER, *CELLS, "--pending", "rows", "--config", "ci"],
@@ -94,3 +95,35 @@ def test_version_is_the_package_version(capsys):
         cli.main(["--version"])
 
     assert stop.value.code == 0 and capsys.readouterr().out == f"jeqcrit {jeqcrit.__version__}\n"
+
+
+NAMES_ASKED = ["sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__inv_1"]
+
+
+def test_soft_edges_are_read_as_cell_arc_and_edge():
+    found = characterise.soft_edges(["dfrtp_4/RESET_B_Q/fall", "sky130_fd_sc_hd__dfrtp_4/CLK_Q/rise"], NAMES_ASKED)
+
+    assert found == {("sky130_fd_sc_hd__dfrtp_4", "RESET_B_Q", "fall"), ("sky130_fd_sc_hd__dfrtp_4", "CLK_Q", "rise")}
+
+
+@pytest.mark.parametrize("text, says", [
+    ("dfrtp_4/RESET_B_Q/rise", "has no arc edge RESET_B_Q rise"),
+    ("dfrtp_4/D_Q/fall", "has no arc edge D_Q fall"),
+    ("dfxtp_1/CLK_Q/rise", "which --cells does not"),
+    ("dfrtp_4/CLK_Q", "is not CELL/ARC/EDGE"),
+    ("nokit_1/A_Y/rise", "no cell"),
+])
+def test_a_wrong_soft_edge_is_one_error_naming_it(text, says):
+    with pytest.raises(ValueError, match=says):
+        characterise.soft_edges([text], NAMES_ASKED)
+
+
+def test_refine_plan_runs_the_soft_delay_of_the_chosen_edges_only(tmp_path):
+    from jeqcrit import corners
+    corner = corners.get("tt_025C_1v80")
+    tasks = characterise.refine_plan(corner, ["sky130_fd_sc_hd__dfrtp_4"], tmp_path, tmp_path,
+                                     soft_edges={("sky130_fd_sc_hd__dfrtp_4", "CLK_Q", "rise")})
+    parts = sorted((job.get("arc"), job.get("edge"), job.get("part")) for _, job in tasks if job.get("arc"))
+
+    assert parts == [("CLK_Q", "fall", "refine_timing"), ("CLK_Q", "rise", "refine_soft_delay"),
+                     ("CLK_Q", "rise", "refine_timing"), ("RESET_B_Q", "fall", "refine_timing")]

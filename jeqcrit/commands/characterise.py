@@ -7,7 +7,7 @@ from .. import cells, corners, fanout, grids, kit, pool, provenance, reference
 from .. import characterise as characterise_module
 from ..capacitance import capacitance_job
 from ..characterise import part_job, refine_job
-from .common import DEFAULT_CORNER, SAMPLE, jobs_count, preflight, run_name
+from .common import DEFAULT_CORNER, SAMPLE, UsageError, jobs_count, preflight, run_name
 
 SLICE_SECONDS = 150.0
 DEFAULT_SECONDS_PER_RUN = 0.3
@@ -106,9 +106,11 @@ def reference_plan(corner, cell_names, netlists, run_dir):
     return tasks
 
 
-def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
+def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True, soft_edges=None):
     """A timing refinement and a soft-delay refinement for each arc edge, each
-    in a session of its own bench."""
+    in a session of its own bench. soft_edges, where given, names the
+    (cell, arc, edge) whose soft delay is refined; the others get their
+    timing grid alone."""
     tasks = _filter_task(corner, cell_names, netlists, run_dir)
     for name in cell_names:
         cell = cells.cell(name)
@@ -121,7 +123,7 @@ def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
                 tasks.append((refine_job, {**common, "part": "refine_timing",
                                            "label": f"{cell.short} {arc.name} {edge} timing refinement",
                                            "run_dir": str(run_dir / f"{cell.short}_{arc.name}_{edge}_timing")}))
-                if soft_delay:
+                if soft_delay and (soft_edges is None or (cell.name, arc.name, edge) in soft_edges):
                     tasks.append((refine_job, {
                         **common, "part": "refine_soft_delay", "soft_loads": [0.0] + list(loads),
                         "reference_points": reference_points(corner.name, cell.name, arc.name, edge),
@@ -134,12 +136,12 @@ def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True):
 
 
 def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", out="build/cells",
-                 soft_delay=True, refine=False, grid_root=grids.ROOT, reference_only=False):
+                 soft_delay=True, refine=False, grid_root=grids.ROOT, reference_only=False, soft_edges=None):
     corner = corners.get(corner_name)
     root = Path.cwd()
     run_dir = root / "build" / "runs" / run
     if refine:
-        tasks = refine_plan(corner, cell_names, root / netlists, run_dir, soft_delay)
+        tasks = refine_plan(corner, cell_names, root / netlists, run_dir, soft_delay, soft_edges)
     elif reference_only:
         tasks = reference_plan(corner, cell_names, root / netlists, run_dir)
     else:
@@ -221,7 +223,7 @@ def _refined_entry(results):
         mine = [r for r in results if r.get("part", r.get("job", {}).get("part")) == part]
         for name in names:
             if not mine:
-                entry[name] = {"status": "failed", "reason": "no job ran"}
+                entry[name] = {"status": "failed", "reason": "no job of this part ran, so it was not refined in this run"}
             elif "error" in mine[0]:
                 entry[name] = {"status": "failed", "reason": f"its job crashed: {mine[0]['error']}"}
             else:
@@ -240,13 +242,35 @@ def add_parser(subparsers):
                       help="run only the points of the reference decks, for a planted fault's rebuild")
     step.add_argument("--refine", action="store_true",
                       help="choose the grids by midpoint refinement instead of reading the committed ones")
+    step.add_argument("--soft-edges", nargs="+", metavar="CELL/ARC/EDGE",
+                      help="with --refine, refine the soft delay of these arc edges only (dfxtp_1/CLK_Q/rise)")
     step.set_defaults(handler=handle)
+
+
+def soft_edges(texts, names):
+    """(cell, arc, edge) of each CELL/ARC/EDGE given, each an edge of a cell asked for."""
+    found = set()
+    for text in texts:
+        parts = text.split("/")
+        if len(parts) != 3:
+            raise UsageError(f"--soft-edges {text!r} is not CELL/ARC/EDGE")
+        cell = cells.cell(parts[0])
+        if cell.name not in names:
+            raise UsageError(f"--soft-edges {text!r} names {cell.name}, which --cells does not")
+        arc = next((a for a in cell.arcs if a.name == parts[1]), None)
+        if arc is None or parts[2] not in arc.edges:
+            raise UsageError(f"--soft-edges {text!r}: {cell.name} has no arc edge {parts[1]} {parts[2]}")
+        found.add((cell.name, arc.name, parts[2]))
+    return found
 
 
 def handle(args):
     run = run_name(args.run)
     corner, names = preflight(args.corner, args.cells, "build/netlists")
+    if args.soft_edges and not args.refine:
+        raise UsageError("--soft-edges needs --refine")
+    chosen = soft_edges(args.soft_edges, names) if args.soft_edges else None
     written, errors = characterise(corner.name, names, args.jobs, run, soft_delay=not args.no_soft_delay,
-                                   refine=args.refine, reference_only=args.reference_only)
+                                   refine=args.refine, reference_only=args.reference_only, soft_edges=chosen)
     print(f"run {run}: " + (", ".join(written) or "no cell results written"))
     return 1 if errors else 0
