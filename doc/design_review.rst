@@ -9,7 +9,7 @@ the review of grid thinning and the refinement's stop (DR27 to DR31), of the
 review of the paper's bench (DR32 to DR35), of the flop with reset (DR36),
 of a second
 review of the jeqcrit architecture (R1 to R6), of the characterisation
-runs (M1 to M10), and of a trial with the README's commands and bad input
+runs (M1 to M11), and of a trial with the README's commands and bad input
 (U1 to U7). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
@@ -695,6 +695,27 @@ rows of signoff/pending, where the parts not built yet are listed.
        ``grids``); CI runs the cut grids, which hold half the points of the
        ratio-axis grids.
      - The refinement's run counts in the committed grids.
+   * - M11
+     - In run ``grids18`` (``make grids`` on dfrtp_4 and edfxtp_1, 6 jobs)
+       three soft-delay refinements did not converge. dfrtp_4 CLK to Q fall
+       fell to 5 missing checks in round 10 and then rose to 257 by round
+       15 (3,064 points, 14,419 runs). dfrtp_4 RESET_B to Q fall fell to 5
+       in round 9 and rose to 84 by round 21 (3,196 points, 14,740 runs).
+       edfxtp_1 CLK to Q rise was at 146 in round 3 (2,403 points, 11,645
+       runs). The run was ended by SIGINT after 107 minutes, because at its
+       rate the limit of 60,000 runs an edge was about five hours away.
+       dfrtp_4 CLK to Q rise (1,543 points, 6,751 runs) and edfxtp_1 CLK to
+       Q fall (2,081 points, 9,495 runs) converged in the same run.
+     - medium
+     - None yet. The three edges have their soft-delay and window tables
+       left out and listed with these figures, and their delay and
+       transition tables are written. The refinement of dfrtp_4 and
+       edfxtp_1 was run again on the two converged edges alone
+       (``--soft-edges``, run ``grids18c``). Where the misses of the three
+       edges lie, and whether a run to the limit converges, is not known
+       yet.
+     - The rows of signoff/pending (project:soft_delay) and the refinement
+       progress of run ``grids18``.
    * - U1
      - One SIGINT to make, jeqcrit and both workers during ``make sample``
        did not stop the run at once, and the stop that came ended in a
