@@ -72,13 +72,16 @@ rows of signoff/pending, where the parts not built yet are listed.
        checks, where the output must not move. Those tables came out
        incomplete and the constraints would have been left out.
      - high
-     - In the plan each kind of check has its own criterion, and the
-       hold-type checks pass when the output moves less than 10 % of Vdd and
-       keeps its level. Constraints are not characterised yet (the
-       project:arc and project:cell rows), so no criterion is built.
-     - Not built yet. Unit tests of each criterion just past its limit and
-       ``signoff run signoff/ci.toml`` on those constraints come with the
-       constraints.
+     - Built in jeqcrit.constraint. The cell's own logic model chooses the
+       criterion of each table: push-out where the output moves once, a
+       disturbance under 10 % of Vdd over the whole run where it keeps its
+       level, and GCLK's width within 10 % where it pulses (jeqcrit
+       reference manual, Constraint bench). The tables are not written into
+       the Liberty yet (the project:arc rows).
+     - tests/test_constraint.py, each criterion just past its limit and the
+       criterion that the logic gives each table. ``signoff run
+       signoff/ci.toml`` on those constraints comes with their Liberty
+       tables.
    * - DR5
      - In CI only the sequential cells had soft-delay tables, so most nodes
        of a path through gates could not be looked up.

@@ -510,6 +510,239 @@ a straight line, soft delay at 0.25 fC on dfxtp_1 scattered by a few percent
 from one load point to the next, and the charge rule of the refinement then
 split load intervals without end.
 
+Constraint bench
+================
+
+The setup, hold, recovery, removal and pulse-width checks of the sequential
+cells are measured by jeqcrit.constraint on a bench of their own, the deck
+template jeqcrit/decks/constraint.sp. A task is one check of one pin of one
+cell at one corner, with every point of its rise_constraint and
+fall_constraint tables, in one session. The checks of each cell are the
+``constraints`` of its Cell in jeqcrit.cells, and only their index points
+are read from the kit's Liberty, where each check must have exactly the
+tables that jeqcrit defines for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - constrained pin
+     - related pin
+     - timing type
+     - tables
+   * - sky130_fd_sc_hd__dfxtp_1
+     - D
+     - CLK
+     - setup_rising, hold_rising
+     - rise, fall
+   * - sky130_fd_sc_hd__dfxtp_1
+     - CLK
+     - CLK
+     - min_pulse_width
+     - rise (high pulse), fall (low pulse)
+   * - sky130_fd_sc_hd__dfrtp_4
+     - D
+     - CLK
+     - setup_rising, hold_rising
+     - rise, fall
+   * - sky130_fd_sc_hd__dfrtp_4
+     - RESET_B
+     - CLK
+     - recovery_rising, removal_rising
+     - rise
+   * - sky130_fd_sc_hd__dfrtp_4
+     - CLK
+     - CLK
+     - min_pulse_width
+     - rise, fall
+   * - sky130_fd_sc_hd__dfrtp_4
+     - RESET_B
+     - RESET_B
+     - min_pulse_width
+     - fall
+   * - sky130_fd_sc_hd__edfxtp_1
+     - D, DE
+     - CLK
+     - setup_rising, hold_rising
+     - rise, fall
+   * - sky130_fd_sc_hd__dlxtp_1
+     - D
+     - GATE
+     - setup_falling, hold_falling
+     - rise, fall
+   * - sky130_fd_sc_hd__dlxtp_1
+     - GATE
+     - GATE
+     - min_pulse_width
+     - rise
+   * - sky130_fd_sc_hd__dlclkp_2
+     - GATE
+     - CLK
+     - setup_rising, hold_rising
+     - rise, fall
+   * - sky130_fd_sc_hd__dlclkp_2
+     - CLK
+     - CLK
+     - min_pulse_width
+     - fall
+
+The setup and hold tables are indexed by related_pin_transition and
+constrained_pin_transition (the kit's template vio_3_3_1), and the
+pulse-width tables by related_pin_transition alone (constraint_3_0_1). A
+rise_constraint table belongs to a rising constrained pin, and for
+min_pulse_width to a high pulse. The held inputs and the starting output
+level of each table are given in jeqcrit.cells. DE of edfxtp_1 is checked
+with D high and Q low, so that taking D moves Q, and the pulse on RESET_B of
+dfrtp_4 with CLK and D low, as its clear arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - nodes
+     - purpose
+   * - vpwr, vgnd
+     - vpwr, vgnd
+     - supply at the corner's voltage, and ground
+   * - vin_PIN
+     - each input pin
+     - a PULSE source on every input, altered before each run
+   * - xdut
+     - the cell's ports
+     - the extracted cell
+   * - cload
+     - output to vgnd
+     - the kit's first load point of the output's first delay arc (0.0005 pF
+       on each of the five cells)
+   * - .param stored, .nodeset
+     - the gate of the output stage
+     - the stored level, set as on the bench through
+       ``cells.output_stage_gate``
+
+The bench has no filter and no strike sources. The stored level is a
+parameter of the nodeset, so a table that starts from the other level
+changes it with ``alterparam`` and ``reset``. Reset drops every ``alter``,
+so each source is set again after it.
+
+Every input is a PULSE source. One source makes a single edge, a pulse, or
+three edges through its period, the first and third with the same ramp.
+PWL sources stopped with "timestep too small" on 4 of 172 runs of the
+dlclkp_2 setup bench, where two corners of a source lay a whole number of
+maximum time steps apart. ngspice reads a zero pulse width as its default,
+the stop time, so a pulse as narrow as its own ramp keeps a flat top of
+1 fs. A run is ended by the watch at the first accepted time point 1 ns
+after the last input ramp ends, not at the analysis' stop time, because
+ngspice sometimes reached its stop time with a last step of about 1e-23 s
+and aborted. The maximum time step is 10 ps, with which three setup and
+hold points of dfxtp_1 came out as with 2 ps, to the resolution of 0.5 ps.
+
+Stimulus
+--------
+
+The ramps are straight, and their 20-80 % time is the index transition, as
+on the bench. The offset is measured between the 50 % points of the two
+edges and signed as Liberty signs each check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - offset
+     - relaxed offset
+     - bracket, passing end first
+   * - setup, recovery
+     - related time less constrained time
+     - both half ramps and 1 ns
+     - 1.024 ns, -1.024 ns
+   * - hold
+     - constrained time less related time
+     - both half ramps and 1 ns, after the clock gate's CLK pulse
+     - 1.024 ns, -1.024 ns
+   * - removal
+     - constrained time less related time
+     - both half ramps and 1 ns
+     - 1.536 ns, -0.512 ns
+   * - min_pulse_width
+     - the width at 50 %
+     - the passing end
+     - the full ramp and 2.048 ns, the full ramp
+
+The bracket of removal sits later, because the removal of dfrtp_4 reaches
+0.9 ns at the slowest transitions. A pulse is never narrower than its own full ramp (the
+transition divided by 0.6), so that width is the failing end of every
+pulse width. If the cell passes there, the value is that width and the
+point is marked ``"bound": "ramp"``.
+
+A condition gives the held inputs and the starting output level of a table.
+Its stimulus is judged by the cell's own logic model, as the stimulus of an
+arc is, in two orders: relaxed, with the constrained edge on its own side of
+the related edge, and violating, with the two swapped. A condition is
+refused when the output cannot start at its level, when the starting level
+leaves the stored level open, or when the output does the same in both
+orders, so that a held level blocks the check and it could never fail. The
+relaxed order also chooses the criterion: an output that moves once is
+judged by its push-out, one that keeps its level by its disturbance, and one
+that pulses by its width. The input change that moves the output first is
+the launching edge of the push-out.
+
+A flop with its clock high at the operating point holds whatever level the
+DC solution gives its master latch, and the nodeset on the output stage
+does not reach it. The low clock pulses therefore start from a DC state
+with the clock low and the data at the stored level, followed by a prelude
+in which the clock rises and the data takes its new level, each 1 ns after
+the last. The logic model checks the prelude too, which must not move the
+output. The clock gate's CLK rises and returns after a flat top of 0.5 ns,
+so that GCLK can pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - criterion
+     - tables
+     - passes when
+   * - push-out
+     - setup and hold of the flops' D, recovery, edfxtp_1 DE setup rise
+       and hold fall, dlxtp_1 setup
+     - the output ends at its new level and its last Vdd/2 crossing after
+       the launching edge is no more than 10 % later than the relaxed run's
+   * - held level
+     - removal, dlxtp_1 hold, edfxtp_1 DE setup fall and hold rise,
+       dlclkp_2 setup fall and hold rise
+     - the output stays less than 10 % of Vdd away from its level over the
+       whole run, which reaches 1 ns past the last input ramp
+   * - pulse width
+     - dlclkp_2 setup rise and hold fall
+     - GCLK makes one pulse, whose width at Vdd/2 is within 10 % of the
+       relaxed run's
+   * - capture
+     - min_pulse_width
+     - the output crosses Vdd/2 once, toward its new level, ends there, and
+       is no more than 10 % later than with the relaxed pulse
+
+A relaxed run without its edge, pulse or level fails the point.
+
+Bisection
+---------
+
+The bisection first runs the passing end, which must pass, and then the
+failing end, which must fail. It then halves the bracket until it is no
+wider than 0.5 ps, which from 2.048 ns takes exactly 12 steps, and the value
+is the passing end. A bracket that needs more than 12 steps, an end that
+does not do as it should, or a run inside the bisection that fails gives no
+value, and the point fails with the reason. Each point takes the relaxed run,
+the two ends and 12 steps, 15 runs, and a pulse width 14, because its
+relaxed run is its passing end. A table with two conditions, such as a
+clock pulse with the output rising and falling, takes the greater value at
+each point, and fails at a point where either condition fails.
+
+The task returns the cell, pin, related pin and timing type, the corner and
+the load, one entry for each table and the run counts. A table holds its
+index points in ns, its values in ns, each point with the value of each
+condition, its criterion, the relaxed run's delay or width, the steps and
+the runs, and the table's own runs and simulated seconds. A table with a
+failed point has status ``failed``, the reason of its first failed point,
+and no values.
+
 Tables
 ======
 

@@ -54,12 +54,78 @@ class Arc:
 
 
 @dataclass(frozen=True)
+class Condition:
+    """The held inputs and the starting output level of one constraint table.
+    A prelude is a series of input changes, (pin, level) pairs, that leads
+    from a DC state to the starting levels, for a start whose stored level a
+    DC solution would leave open, such as a flop with its clock high."""
+    levels: dict
+    output_before: int
+    prelude: tuple = ()
+
+
+CHECKS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "setup_falling", "hold_falling",
+          "min_pulse_width")
+
+
+@dataclass(frozen=True)
+class Check:
+    """One timing check of a constrained pin against its related pin, named by
+    its Liberty timing_type. rise and fall hold the conditions of the
+    rise_constraint and fall_constraint tables; a table's value is the
+    greatest over its conditions, and a table that the kit does not have is
+    left empty. For min_pulse_width the pin is its own related pin, and rise
+    is the high pulse. With related_pulse the related pin returns after its
+    edge, so that a clock gate's output can pulse."""
+    pin: str
+    related: str
+    timing_type: str
+    rise: tuple = ()
+    fall: tuple = ()
+    related_pulse: bool = False
+
+    def __post_init__(self):
+        if self.timing_type not in CHECKS:
+            raise CellError(f"{self.timing_type!r} is not one of the checks {', '.join(CHECKS)}")
+        if (self.timing_type == "min_pulse_width") != (self.pin == self.related):
+            raise CellError(f"{self.name}: only a min_pulse_width has its own pin as related pin")
+
+    def conditions(self, edge):
+        found = self.rise if edge == "rise" else self.fall
+        if not found:
+            raise StimulusError(f"{self.name} has no {edge}_constraint table")
+        return found
+
+    @property
+    def edges(self):
+        return tuple(edge for edge in EDGES if (self.rise if edge == "rise" else self.fall))
+
+    @property
+    def kind(self):
+        return "min_pulse_width" if self.timing_type == "min_pulse_width" else self.timing_type.split("_")[0]
+
+    @property
+    def before(self):
+        """Whether the constrained edge comes before the related one when relaxed."""
+        return self.kind in ("setup", "recovery")
+
+    @property
+    def related_rises(self):
+        return self.timing_type.endswith("_rising")
+
+    @property
+    def name(self):
+        return f"{self.pin}_{self.timing_type}"
+
+
+@dataclass(frozen=True)
 class Cell:
     """A cell as jeqcrit characterises it. outputs maps each output pin to its
     Liberty function, or to ("state_function", text) for a clock gate's
     output. logic gives the output of one pin for input levels and a stored
     level (None for a combinational cell), before and after the inputs
-    change, as the cell's own model for checking a stimulus."""
+    change, and the stored level after them, as the cell's own model for
+    checking a stimulus. constraints holds the cell's timing checks."""
     name: str
     inputs: tuple
     outputs: dict
@@ -71,6 +137,7 @@ class Cell:
     gating: dict = field(default_factory=dict)
     capacitance_levels: dict = field(default_factory=dict)
     area: float = 0.0
+    constraints: tuple = ()
 
     @property
     def short(self):
@@ -83,42 +150,46 @@ class Cell:
 
 
 def _inverter(before, after, state):
-    return 1 - before["A"], 1 - after["A"]
+    return 1 - before["A"], 1 - after["A"], None
 
 
 def _flop(before, after, state):
     # Q changes only on a rising CLK, to the D it had there
     rose = before["CLK"] == 0 and after["CLK"] == 1
-    return state, (before["D"] if rose else state)
+    later = before["D"] if rose else state
+    return state, later, later
 
 
 def _latch(before, after, state):
     # transparent while GATE is high; a falling GATE keeps the D it saw
     level = before["D"] if before["GATE"] else state
-    return level, (after["D"] if after["GATE"] else level)
+    later = after["D"] if after["GATE"] else level
+    return level, later, later
 
 
 def _flop_reset(before, after, state):
     # RESET_B low clears Q at once and holds it; otherwise a rising CLK takes D
     now = 0 if before["RESET_B"] == 0 else state
     if after["RESET_B"] == 0:
-        return now, 0
+        return now, 0, 0
     rose = before["CLK"] == 0 and after["CLK"] == 1
-    return now, (before["D"] if rose else now)
+    later = before["D"] if rose else now
+    return now, later, later
 
 
 def _flop_enable(before, after, state):
     # a rising CLK takes D while DE is high and keeps Q while DE is low
     rose = before["CLK"] == 0 and after["CLK"] == 1
     taken = before["D"] if before["DE"] else state
-    return state, (taken if rose else state)
+    later = taken if rose else state
+    return state, later, later
 
 
 def _clock_gate(before, after, state):
     # M0 follows GATE while CLK is low; GCLK is CLK and M0
     stored = before["GATE"] if before["CLK"] == 0 else state
     later = after["GATE"] if after["CLK"] == 0 else stored
-    return before["CLK"] & stored, after["CLK"] & later
+    return before["CLK"] & stored, after["CLK"] & later, later
 
 
 CELLS = {
@@ -144,6 +215,14 @@ CELLS = {
         ff={"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D"},
         capacitance_levels={"CLK": 0, "D": 0},
         area=20.0192,
+        constraints=(
+            Check("D", "CLK", "setup_rising", rise=(Condition({}, 0),), fall=(Condition({}, 1),)),
+            Check("D", "CLK", "hold_rising", rise=(Condition({}, 1),), fall=(Condition({}, 0),)),
+            Check("CLK", "CLK", "min_pulse_width",
+                  rise=(Condition({"D": 1}, 0), Condition({"D": 0}, 1)),
+                  fall=(Condition({"D": 1}, 0, (("CLK", 1), ("D", 1))),
+                        Condition({"D": 0}, 1, (("CLK", 1), ("D", 0))))),
+        ),
     ),
     "sky130_fd_sc_hd__dlxtp_1": Cell(
         name="sky130_fd_sc_hd__dlxtp_1",
@@ -160,6 +239,11 @@ CELLS = {
         latch={"names": ("IQ", "IQ_N"), "enable": "GATE", "data_in": "D"},
         capacitance_levels={"D": 0, "GATE": 0},
         area=15.0144,
+        constraints=(
+            Check("D", "GATE", "setup_falling", rise=(Condition({}, 0),), fall=(Condition({}, 1),)),
+            Check("D", "GATE", "hold_falling", rise=(Condition({}, 0),), fall=(Condition({}, 1),)),
+            Check("GATE", "GATE", "min_pulse_width", rise=(Condition({"D": 1}, 0), Condition({"D": 0}, 1))),
+        ),
     ),
     "sky130_fd_sc_hd__dlclkp_2": Cell(
         name="sky130_fd_sc_hd__dlclkp_2",
@@ -174,6 +258,13 @@ CELLS = {
                 "statetable": ("CLK GATE", "M0", "L L : - : L, L H : - : H, H - : - : N")},
         capacitance_levels={"CLK": 0, "GATE": 0},
         area=18.768,
+        constraints=(
+            Check("GATE", "CLK", "setup_rising", rise=(Condition({}, 0),), fall=(Condition({}, 0),),
+                  related_pulse=True),
+            Check("GATE", "CLK", "hold_rising", rise=(Condition({}, 0),), fall=(Condition({}, 0),),
+                  related_pulse=True),
+            Check("CLK", "CLK", "min_pulse_width", fall=(Condition({"GATE": 1}, 0, (("CLK", 1), ("GATE", 1))),)),
+        ),
     ),
     # the clear arc's side state is CLK low and D low, the slowest of the four
     # at the points of the design review's row DR36
@@ -192,6 +283,19 @@ CELLS = {
         ff={"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
         capacitance_levels={"CLK": 0, "D": 0, "RESET_B": 1},
         area=28.7776,
+        constraints=(
+            Check("D", "CLK", "setup_rising", rise=(Condition({"RESET_B": 1}, 0),),
+                  fall=(Condition({"RESET_B": 1}, 1),)),
+            Check("D", "CLK", "hold_rising", rise=(Condition({"RESET_B": 1}, 1),),
+                  fall=(Condition({"RESET_B": 1}, 0),)),
+            Check("RESET_B", "CLK", "recovery_rising", rise=(Condition({"D": 1}, 0),)),
+            Check("RESET_B", "CLK", "removal_rising", rise=(Condition({"D": 1}, 0),)),
+            Check("CLK", "CLK", "min_pulse_width",
+                  rise=(Condition({"D": 1, "RESET_B": 1}, 0), Condition({"D": 0, "RESET_B": 1}, 1)),
+                  fall=(Condition({"D": 1, "RESET_B": 1}, 0, (("CLK", 1), ("D", 1))),
+                        Condition({"D": 0, "RESET_B": 1}, 1, (("CLK", 1), ("D", 0))))),
+            Check("RESET_B", "RESET_B", "min_pulse_width", fall=(Condition({"CLK": 0, "D": 0}, 1),)),
+        ),
     ),
     # DE high is the only side state under which CLK moves Q
     "sky130_fd_sc_hd__edfxtp_1": Cell(
@@ -206,6 +310,13 @@ CELLS = {
         ff={"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"},
         capacitance_levels={"CLK": 0, "D": 0, "DE": 0},
         area=30.0288,
+        # DE is checked with D high and Q low, so that taking D moves Q
+        constraints=(
+            Check("D", "CLK", "setup_rising", rise=(Condition({"DE": 1}, 0),), fall=(Condition({"DE": 1}, 1),)),
+            Check("D", "CLK", "hold_rising", rise=(Condition({"DE": 1}, 1),), fall=(Condition({"DE": 1}, 0),)),
+            Check("DE", "CLK", "setup_rising", rise=(Condition({"D": 1}, 0),), fall=(Condition({"D": 1}, 0),)),
+            Check("DE", "CLK", "hold_rising", rise=(Condition({"D": 1}, 0),), fall=(Condition({"D": 1}, 0),)),
+        ),
     ),
 }
 
@@ -250,6 +361,128 @@ def check_stimulus(cell, arc, edge):
             raise StimulusError(f"{cell.name} {arc.name} {edge}: {stimulus_text(cell, arc, edge)} is refused, "
                                 f"because {arc.pin} does not switch")
     return stimulus_text(cell, arc, edge)
+
+
+@dataclass(frozen=True)
+class Plan:
+    """How one constraint table is judged. kind is "edge" when the relaxed
+    order moves the output once ("capture" for a pulse width), "level" when
+    it leaves the output where it was and "pulse" when the output pulses;
+    launch is the input change, a (pin, level) pair, that moves the output
+    first. levels are the input levels of the DC state, from which the
+    prelude and then the changes, in relaxed order, are made."""
+    kind: str
+    output: str
+    start: int
+    launch: tuple
+    levels: dict
+    prelude: tuple
+    changes: tuple
+    text: str
+
+
+def _moves(level, pin):
+    return f"{pin} {'rises' if level else 'falls'}"
+
+
+def constraint_text(cell, check, edge, condition):
+    """The stimulus of one constraint table in words."""
+    output = next(iter(cell.outputs))
+    if check.kind == "min_pulse_width":
+        parts = [f"{check.pin} pulses {'high' if edge == 'rise' else 'low'}"]
+    else:
+        order = "before" if check.before else "after"
+        clock = _moves(check.related_rises, check.related) + (" and returns" if check.related_pulse else "")
+        parts = [f"{_moves(edge == 'rise', check.pin)} {order} {clock}"]
+    parts += [f"{pin} {'high' if level else 'low'}" for pin, level in sorted(condition.levels.items())]
+    parts.append(f"{output} starts {'high' if condition.output_before else 'low'}")
+    if condition.prelude:
+        parts.append("after " + " and ".join(_moves(level, pin) for pin, level in condition.prelude))
+    return ", ".join(parts)
+
+
+def constraint_changes(check, edge, condition):
+    """Starting input levels of one constraint table, and its input changes
+    in relaxed and in violating order, each change a (pin, level) pair. A
+    pulse too narrow to count is no change at all."""
+    if check.kind == "min_pulse_width":
+        start = 0 if edge == "rise" else 1
+        levels = dict(condition.levels, **{check.pin: start})
+        return levels, ((check.pin, 1 - start), (check.pin, start)), ()
+    related = 0 if check.related_rises else 1
+    constrained = 0 if edge == "rise" else 1
+    levels = dict(condition.levels, **{check.related: related, check.pin: constrained})
+    clock = ((check.related, 1 - related),)
+    back = ((check.related, related),) if check.related_pulse else ()
+    data = ((check.pin, 1 - constrained),)
+    if check.before:
+        return levels, data + clock + back, clock + data + back
+    return levels, clock + back + data, data + clock + back
+
+
+def _trace(cell, levels, state, changes):
+    outputs = [cell.logic(levels, levels, state)[0]]
+    now = dict(levels)
+    for pin, level in changes:
+        after = dict(now, **{pin: level})
+        _, out, state = cell.logic(now, after, state)
+        outputs.append(out)
+        now = after
+    return tuple(outputs)
+
+
+def check_constraint(cell, check, edge, condition):
+    """Judges one constraint table's stimulus by the cell's own logic and
+    returns its Plan. Refuses a condition under which the output cannot
+    start at its level, or under which the output does the same when the
+    constrained pin changes on the wrong side of the related edge, so that
+    the check could never fail."""
+    output = next(iter(cell.outputs))
+    text = constraint_text(cell, check, edge, condition)
+    named = f"{cell.name} {check.name} {edge}"
+    driven = {check.pin, check.related}
+    if set(condition.levels) | driven != set(cell.inputs) or driven & set(condition.levels):
+        raise StimulusError(f"{named}: the stimulus must drive {sorted(driven)} and hold the other inputs, "
+                            f"not {sorted(condition.levels)}")
+    start, relaxed, violating = constraint_changes(check, edge, condition)
+    prelude = tuple(condition.prelude)
+    levels = dict(start)
+    for pin, level in reversed(prelude):
+        levels[pin] = 1 - level
+    now = dict(levels)
+    for pin, level in prelude:
+        if pin not in now or now[pin] == level:
+            raise StimulusError(f"{named}: {text} is refused, because its prelude does not change {pin}")
+        now[pin] = level
+    states = (0, 1) if cell.stored else (None,)
+    starts = [state for state in states if cell.logic(levels, levels, state)[0] == condition.output_before]
+    if not starts:
+        raise StimulusError(f"{named}: {text} is refused, because {output} cannot start "
+                            f"{'high' if condition.output_before else 'low'}")
+    traces = {_trace(cell, levels, state, prelude + relaxed) for state in starts}
+    if len(traces) > 1:
+        raise StimulusError(f"{named}: {text} is refused, because the starting level of {output} "
+                            "leaves the stored level open")
+    trace = traces.pop()
+    if any(level != condition.output_before for level in trace[:len(prelude) + 1]):
+        raise StimulusError(f"{named}: {text} is refused, because its prelude moves {output}")
+    if any(_trace(cell, levels, state, prelude + violating) == trace for state in starts):
+        raise StimulusError(f"{named}: {text} is refused, because a held level blocks the check: "
+                            f"{output} does the same in the violating order")
+    trace = trace[len(prelude):]
+    moves = [k for k in range(1, len(trace)) if trace[k] != trace[k - 1]]
+    if not moves:
+        kind = "level"
+    elif len(moves) == 1:
+        kind = "capture" if check.kind == "min_pulse_width" else "edge"
+    elif len(moves) == 2 and trace[-1] == trace[0]:
+        kind = "pulse"
+    else:
+        raise StimulusError(f"{named}: {text} is refused, because {output} moves {len(moves)} times")
+    if check.kind == "min_pulse_width" and kind != "capture":
+        raise StimulusError(f"{named}: {text} is refused, because the pulse does not move {output}")
+    launch = relaxed[moves[0] - 1] if moves else None
+    return Plan(kind, output, condition.output_before, launch, levels, prelude, relaxed, text)
 
 
 def subckt_ports(text, name):
