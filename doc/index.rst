@@ -1076,6 +1076,67 @@ negative and a wrong charge scale changes it many times over, and either
 shows up here as a value mismatch. The report goes to
 build/checks/CORNER/reference.json.
 
+Constraint reference decks
+==========================
+
+A second set of hand-written decks finds one constraint of each kind of
+check by itself, so that a bench that constrains the wrong edge or gives the
+offset the wrong sign is caught. The decks are in
+tests/cases/reference_constraints, at tt_025C_1v80, with 0.5 ns transitions
+on the related and the constrained pin and the kit's first load point of the
+output (0.5 fF for all three cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - check
+     - stimulus
+     - passes when
+   * - dfxtp_1
+     - setup of rising D
+     - D rises before CLK rises, Q starts low
+     - Q rises no more than 10 % later than with a 1 ns setup
+   * - dfxtp_1
+     - hold of rising D
+     - D rises after CLK rises, Q starts high with D low
+     - Q falls no more than 10 % later than with an 800 ps hold
+   * - dfrtp_4
+     - recovery of RESET_B
+     - RESET_B rises before CLK rises, D high
+     - Q rises no more than 10 % later than with a 1 ns recovery
+   * - dfrtp_4
+     - removal of RESET_B
+     - RESET_B rises after CLK rises, D high, CLK stays high
+     - Q stays below 10 % of Vdd
+   * - dfxtp_1
+     - width of a high CLK pulse
+     - D high, Q starts low
+     - Q rises no more than 10 % later than with a 2 ns pulse
+   * - dlclkp_2
+     - clock-gating setup of rising GATE
+     - GATE rises before CLK rises, CLK high for 1 ns
+     - GCLK's pulse width is within 10 % of its width with a 1 ns setup
+
+An output that must move must also stay within 10 % of Vdd of its new level
+once it gets there. Every deck starts the cell from a known level and stops
+with an error if the output is not at it before the test edge. dfxtp_1 is
+clocked into its level by a fast CLK pulse at 0.1 ns, dfrtp_4 starts in
+reset, and the clock gate starts with CLK and GATE low, which opens its
+latch. The offsets have Liberty's signs, and a pulse narrower than the ramp
+is a triangle that peaks below Vdd. A deck runs the relaxed offset, then
+the failing end of its bracket, and then bisects to 0.5 ps in at most 12
+steps, with ``alter`` on a PWL source between runs. It prints
+``constraint_ps``, the passing end, and takes about 15 s.
+
+``jeqcrit.constraint_reference`` reads a deck's point, runs the deck and
+compares a characterised constraint with the deck's. A constraint passes
+within 10 ps either way. Two correct searches of one point agree to about
+1 ps, while the nearest swap at these points, the setup of rising D against
+its hold given in the setup's sign, is 34.5 ps away. The clock gate's setup
+depends on the width of the CLK pulse, so its bench must use the deck's
+1 ns.
+
 Planted faults
 ==============
 

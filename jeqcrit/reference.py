@@ -65,12 +65,12 @@ def characterised(cells_dir, where):
     return {"soft_delay_ps": strike[0]["soft_delay"] * 1e3, "window_ps": clean[0]["window"] * 1e3}
 
 
-def run_deck(deck, run_dir, netlists):
+def simulate(deck, run_dir, netlists, corner_name):
+    """ngspice's standard output for the deck, filled with the corner's models and the netlists."""
     binary = shutil.which("ngspice")
     if binary is None:
         raise ReferenceError("ngspice is not on PATH")
-    where = point(deck.read_text())
-    corner = corners.get(where["corner"])
+    corner = corners.get(corner_name)
     run_dir.mkdir(parents=True, exist_ok=True)
     text = deck.read_text().replace("{models}", str(corner.models)).replace(
         "{netlists}", str(Path(netlists).resolve()))
@@ -80,8 +80,15 @@ def run_deck(deck, run_dir, netlists):
     done = subprocess.run([binary, "-b", filled.name], cwd=run_dir, env=env, capture_output=True, text=True)
     (run_dir / "ngspice.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise ReferenceError(f"ngspice exited with {done.returncode} on {deck.name}")
-    return where, figures(done.stdout)
+        said = re.findall(r"^error: (.*)$", done.stdout, re.MULTILINE)
+        raise ReferenceError(f"ngspice exited with {done.returncode} on {deck.name}"
+                             + (f": {said[-1]}" if said else ""))
+    return done.stdout
+
+
+def run_deck(deck, run_dir, netlists):
+    where = point(deck.read_text())
+    return where, figures(simulate(deck, run_dir, netlists, where["corner"]))
 
 
 def compare(deck_figures, table_figures):
