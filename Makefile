@@ -94,10 +94,10 @@ fault-points: install
 	$(JEQCRIT) characterise --reference-only --corner $(CORNER) --cells $(FAULT_CELLS) --jobs $(JOBS) --run fault
 
 reference-check:
-	$(JEQCRIT) reference --strict --corner $(CORNER) --cells $(FAULT_CELLS) --run fault
+	$(JEQCRIT) reference --strict --soft-delay-only --corner $(CORNER) --cells $(FAULT_CELLS) --run fault
 
 charge-check:
-	$(JEQCRIT) reference --strict --injected --corner $(CORNER) --cells $(FAULT_CELLS) --jobs $(JOBS) --run fault
+	$(JEQCRIT) reference --strict --injected --soft-delay-only --corner $(CORNER) --cells $(FAULT_CELLS) --jobs $(JOBS) --run fault
 
 clock-fault:
 	$(JEQCRIT) clockfault double --cell sky130_fd_sc_hd__dfxtp_1 --device $(DEVICE)

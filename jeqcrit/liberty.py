@@ -9,13 +9,14 @@ PROCESS = {"tt": 1.0, "ss": 1.0, "ff": 1.0}
 TEMPLATE_2D = "delay_template"
 SOFT_TEMPLATE = "soft_delay_template"
 THRESHOLD_TEMPLATE = "threshold_charge_template"
+CONSTRAINT_TEMPLATE = "constraint_template"
 
 
 def template_name(kind, indexes):
-    """The template of a table's shape: a delay template for two indexes, a
-    soft-delay template for three, named by the index sizes."""
+    """The template of a table's shape, of its kind (delay, soft delay or
+    constraint), named by the index sizes."""
     sizes = "x".join(str(len(index)) for index in indexes)
-    return f"{TEMPLATE_2D if kind == TEMPLATE_2D else SOFT_TEMPLATE}_{sizes}"
+    return f"{kind}_{sizes}"
 
 
 def _table(out, indent, group, kind, indexes, rows, templates):
@@ -34,7 +35,8 @@ def _table(out, indent, group, kind, indexes, rows, templates):
 
 
 VARIABLES = {TEMPLATE_2D: ("input_net_transition", "total_output_net_capacitance"),
-             SOFT_TEMPLATE: ("input_net_transition", "injected_charge", "total_output_net_capacitance")}
+             SOFT_TEMPLATE: ("input_net_transition", "injected_charge", "total_output_net_capacitance"),
+             CONSTRAINT_TEMPLATE: ("related_pin_transition", "constrained_pin_transition")}
 
 
 def template_groups(templates):
@@ -43,9 +45,10 @@ def template_groups(templates):
     carries its own indexes."""
     out = []
     for name, (kind, sizes) in sorted(templates.items()):
-        group = "lu_table_template" if kind == TEMPLATE_2D else SOFT_TEMPLATE
+        group = SOFT_TEMPLATE if kind == SOFT_TEMPLATE else "lu_table_template"
         out.append(f"  {group} ({name}) {{")
-        out += [f"    variable_{number} : {variable};" for number, variable in enumerate(VARIABLES[kind], start=1)]
+        out += [f"    variable_{number} : {variable};"
+                for number, variable in enumerate(VARIABLES[kind][:len(sizes)], start=1)]
         out += [f'    index_{number} ("{", ".join(str(k) for k in range(1, size + 1))}");'
                 for number, size in enumerate(sizes, start=1)]
         out.append("  }")
@@ -137,7 +140,45 @@ def _edges(arc):
     return found
 
 
-def cell_group(cell, data, leave_out_soft=(), filter_capacitance=None, templates=None):
+def constraint_groups(cell, data, pin, leave_out=(), templates=None):
+    """The timing groups of the checks on one input pin: each table whose every
+    point was found, unless a row leaves it out."""
+    out = []
+    for entry in data.get("constraints", []):
+        if entry["pin"] != pin:
+            continue
+        tables = [edge for edge in ("rise", "fall") if edge in entry and entry[edge].get("status") == "ok"
+                  and (cell.name, pin, entry["timing_type"], edge) not in leave_out]
+        if not tables:
+            continue
+        out += ["      timing () {", f'        related_pin : "{entry["related"]}";',
+                f"        timing_type : {entry['timing_type']};"]
+        for edge in tables:
+            found = entry[edge]
+            indexes = [found["index_1"]] + ([found["index_2"]] if "index_2" in found else [])
+            rows = found["values"] if "index_2" in found else [found["values"]]
+            _table(out, 8, f"{edge}_constraint", CONSTRAINT_TEMPLATE, indexes, rows, templates)
+        out.append("      }")
+    return out
+
+
+def constraints_left_out(cell, data, leave_out=()):
+    """Words for each constraint table that is not written: its points not all
+    found, or a row of signoff/pending leaving it out."""
+    found = []
+    for entry in data.get("constraints", []):
+        for edge in ("rise", "fall"):
+            if edge not in entry:
+                continue
+            name = f"{cell.name} {entry['timing_type']} of {entry['pin']} {edge}_constraint"
+            if entry[edge].get("status") != "ok":
+                found.append(f"{name}: {entry[edge].get('reason', 'no status')}")
+            elif (cell.name, entry["pin"], entry["timing_type"], edge) in leave_out:
+                found.append(f"{name}: left out by signoff/pending")
+    return found
+
+
+def cell_group(cell, data, leave_out_soft=(), filter_capacitance=None, templates=None, leave_out_constraints=()):
     templates = {} if templates is None else templates
     out = [f"  cell ({cell.name}) {{", f"    area : {cell.area:g};"]
     for name, kind, extra in PG_PINS:
@@ -173,6 +214,7 @@ def cell_group(cell, data, leave_out_soft=(), filter_capacitance=None, templates
             out.append("      clock_gate_clock_pin : true;")
         if cell.gating and pin == cell.gating["enable"]:
             out.append("      clock_gate_enable_pin : true;")
+        out += constraint_groups(cell, data, pin, leave_out_constraints, templates)
         out.append("    }")
     for pin, function in cell.outputs.items():
         kind, text = function if isinstance(function, tuple) else ("function", function)
@@ -250,7 +292,7 @@ def filter_value(results):
     return next(iter(found), None)
 
 
-def write(corner, cell_files, path, leave_out=(), leave_out_soft=()):
+def write(corner, cell_files, path, leave_out=(), leave_out_soft=(), leave_out_constraints=()):
     """Writes the Liberty of the cells and returns the cells written and the
     soft-delay and window tables left out for want of the filter's capacitance."""
     name = f"jeqcrit_sky130_fd_sc_hd__{corner.name}"
@@ -266,7 +308,9 @@ def write(corner, cell_files, path, leave_out=(), leave_out_soft=()):
                             "filter capacitance")
         try:
             body += cell_group(cell, data, leave_out_soft,
-                               capacitance if data.get("filter_capacitance") is not None else None, templates)
+                               capacitance if data.get("filter_capacitance") is not None else None, templates,
+                               leave_out_constraints)
+            unlisted += constraints_left_out(cell, data, leave_out_constraints)
         except (KeyError, TypeError, IndexError) as error:
             raise LibertyWriteError(f"cell results {cell_file} are incomplete: {error!r}") from None
         written.append(cell.name)

@@ -46,6 +46,17 @@ def left_out_soft_delay(rows, corner):
     return edges
 
 
+def left_out_constraints(rows, corner):
+    """Constraint tables that a project:constraint:CELL/PIN/TIMING_TYPE/EDGE/CORNER row
+    leaves out, as (cell, pin, timing_type, edge)."""
+    tables = set()
+    for key, _ in rows:
+        match = re.fullmatch(rf"project:constraint:(\w+)/(\w+)/(\w+)/(rise|fall)/{re.escape(corner)}", key)
+        if match:
+            tables.add(match.groups())
+    return tables
+
+
 def accuracy_rows(rows):
     """Rows that would stand an accuracy gate on the list, which is never allowed: signoff's
     kit median (NAME:reference) and the project's own project:check rows for playback,

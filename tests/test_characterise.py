@@ -82,3 +82,16 @@ def test_raw_runs_of_the_soft_delay_bench_are_kept_apart_from_the_timing_bench()
 
     assert set(characterise.raw(points)) == {"filter_clean", "strike"}
     assert characterise.raw(points)["filter_clean"][0]["load"] == 0.0
+
+
+def test_the_plan_has_one_constraint_job_for_each_check_of_a_cell(tmp_path):
+    from jeqcrit import cells, corners
+    from jeqcrit.commands import characterise as command
+    corner = corners.get("tt_025C_1v80")
+    jobs = [job for _, job in command.plan(corner, ["sky130_fd_sc_hd__dfxtp_1"], tmp_path, tmp_path)
+            if job.get("part") == "constraint"]
+    wanted = [(c.pin, c.timing_type) for c in cells.cell("sky130_fd_sc_hd__dfxtp_1").constraints]
+
+    assert sorted((job["pin"], job["timing_type"]) for job in jobs) == sorted(wanted)
+    assert not [job for _, job in command.plan(corner, ["sky130_fd_sc_hd__dfxtp_1"], tmp_path, tmp_path,
+                                               constraints=False) if job.get("part") == "constraint"]

@@ -1,5 +1,4 @@
-import os
-import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -8,7 +7,7 @@ from jeqcrit import constraint_reference
 from jeqcrit.reference import ReferenceError
 
 DECKS = Path(__file__).resolve().parent / "cases" / "reference_constraints"
-NETLISTS = Path(__file__).resolve().parents[1] / "build" / "netlists"
+ROOT = Path(__file__).resolve().parents[1]
 LINE = ("* jeqcrit: cell=sky130_fd_sc_hd__dfxtp_1 pin=D related=CLK timing_type=setup_rising "
         "table=rise_constraint related_transition=0.5 constrained_transition=0.5 load=0.0005 "
         "corner=tt_025C_1v80\n")
@@ -66,7 +65,6 @@ def small_deck(tmp_path, control):
     return deck
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_deck_printing_no_constraint_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     deck = small_deck(tmp_path, 'echo "relaxed_delay_ps = 411.1"\n')
@@ -75,7 +73,6 @@ def test_deck_printing_no_constraint_fails(tmp_path, monkeypatch):
         constraint_reference.run_deck(deck, tmp_path / "run", tmp_path)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_deck_stopping_on_its_own_check_fails_with_its_reason(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     deck = small_deck(tmp_path, 'echo "error: the relaxed setup fails"\nquit 1\n')
@@ -97,12 +94,14 @@ def test_swapped_edge_or_sense_misses():
     assert constraint_reference.compare(98.6, 64.1)["status"] == "miss"
 
 
-@pytest.mark.skipif(not (os.environ.get("PDK_ROOT") and shutil.which("ngspice")
-                         and (NETLISTS / "sky130_fd_sc_hd__dlclkp_2.spice").exists()),
-                    reason="needs the kit, ngspice and the extracted netlists")
 def test_clock_gate_deck_finds_its_setup(tmp_path):
+    # the netlist is extracted here, because the tests run before make netlists
+    extracted = tmp_path / "extracted"
+    done = subprocess.run(["signoff", "extract", str(ROOT / "signoff" / "ci.toml"), "sky130_fd_sc_hd__dlclkp_2",
+                           "--to", str(extracted)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
     deck = DECKS / "sky130_fd_sc_hd__dlclkp_2_GATE_setup_rising_rise.sp"
-    where, found = constraint_reference.run_deck(deck, tmp_path, NETLISTS)
+    where, found = constraint_reference.run_deck(deck, tmp_path / "run", extracted)
 
     assert where["timing_type"] == "setup_rising"
     assert constraint_reference.compare(123.0, found)["status"] == "pass"

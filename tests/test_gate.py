@@ -330,3 +330,12 @@ def test_a_case_whose_table_is_missing_without_a_row_fails(tmp_path, monkeypatch
     problems = absent_setup(tmp_path, monkeypatch, f"{REAL_KEY} window 5.4% off\n")
 
     assert len(problems) == 1 and "its arc edge is not left out" in problems[0]
+
+
+def test_a_constraint_row_leaves_out_its_table_only():
+    rows = [("project:constraint:sky130_fd_sc_hd__dfxtp_1/D/setup_rising/fall/tt_025C_1v80", "misses 12%"),
+            ("project:constraint:sky130_fd_sc_hd__dfxtp_1/D/hold_rising/rise/ss_100C_1v60", "other corner"),
+            ("project:constraint:sky130_fd_sc_hd__dfxtp_1/D/setup_rising", "no edge")]
+
+    assert pending.left_out_constraints(rows, "tt_025C_1v80") == {
+        ("sky130_fd_sc_hd__dfxtp_1", "D", "setup_rising", "fall")}

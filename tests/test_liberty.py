@@ -429,3 +429,57 @@ def test_a_bench_run_at_an_added_load_agrees_with_the_table_at_that_load_plus_th
     assert abs(window.value(0.087, 0.005633352) / run - 1) > 0.05
     with pytest.raises(table.OutOfRange):
         window.value(0.087, 0.000787)
+
+
+def constraint_entry(offset=0.0):
+    # corners of each table differ, so a swapped index or edge shows
+    setup = {"status": "ok", "index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5],
+             "values": [[0.07 + offset, 0.18, 0.25], [0.0, 0.1, 0.15], [-0.01, 0.09, 0.14]]}
+    fall = {**setup, "values": [[0.11, 0.33, 0.66], [0.002, 0.22, 0.54], [-0.07, 0.15, 0.47]]}
+    return {"pin": "D", "related": "CLK", "timing_type": "setup_rising", "rise": setup, "fall": fall}
+
+
+def flop_file(tmp_path, constraints):
+    path, data = cell_file(tmp_path)
+    flop = {**data, "cell": "sky130_fd_sc_hd__dfxtp_1",
+            "capacitance": {"CLK": {"rise": 0.0018, "fall": 0.0017}, "D": {"rise": 0.0017, "fall": 0.0016}},
+            "arcs": [{**data["arcs"][0], "name": "CLK_Q", "related": "CLK", "pin": "Q", "timing_type": "rising_edge",
+                      "timing_sense": "non_unate"}], "constraints": constraints}
+    out = tmp_path / "sky130_fd_sc_hd__dfxtp_1.json"
+    out.write_text(json.dumps(flop))
+    return out
+
+
+def test_constraint_tables_are_written_on_the_constrained_pin_with_their_own_template(tmp_path):
+    pulse = {"pin": "CLK", "related": "CLK", "timing_type": "min_pulse_width",
+             "rise": {"status": "ok", "index_1": [0.01, 0.5, 1.5], "values": [0.3, 0.83, 2.5]}}
+    lib = tmp_path / "out.lib"
+    liberty.write(corners.get("tt_025C_1v80"), [flop_file(tmp_path, [constraint_entry(), pulse])], lib)
+    text = lib.read_text()
+    declared, used = declared_and_used(text)
+
+    assert declared["constraint_template_3x3"] == (3, 3) and declared["constraint_template_3"] == (3,)
+    assert all(declared[name] == sizes for name, sizes in used)
+    d_pin = text.split("pin (D) {")[1].split("\n    }")[0]
+    assert "timing_type : setup_rising;" in d_pin and 'related_pin : "CLK";' in d_pin
+    assert '"0.07, 0.18, 0.25",' in d_pin
+    assert d_pin.index("rise_constraint") < d_pin.index("fall_constraint")
+    clk_pin = text.split("pin (CLK) {")[1].split("\n    }")[0]
+    assert "timing_type : min_pulse_width;" in clk_pin and "fall_constraint" not in clk_pin
+    assert sta.read_liberty([lib])
+
+
+def test_a_failed_or_listed_constraint_table_is_left_out_and_named(tmp_path):
+    entry = constraint_entry()
+    entry["fall"] = {"status": "failed", "reason": "1 of 9 points failed, the first: no bracket"}
+    lib = tmp_path / "out.lib"
+    _, left_out = liberty.write(corners.get("tt_025C_1v80"), [flop_file(tmp_path, [entry])], lib)
+    text = lib.read_text()
+
+    assert "rise_constraint" in text and "fall_constraint" not in text
+    assert left_out == ["sky130_fd_sc_hd__dfxtp_1 setup_rising of D fall_constraint: 1 of 9 points failed, "
+                        "the first: no bracket"]
+    _, left_out = liberty.write(corners.get("tt_025C_1v80"), [flop_file(tmp_path, [constraint_entry()])], lib,
+                                leave_out_constraints={("sky130_fd_sc_hd__dfxtp_1", "D", "setup_rising", "rise")})
+    assert "rise_constraint" not in lib.read_text() and "fall_constraint" in lib.read_text()
+    assert left_out == ["sky130_fd_sc_hd__dfxtp_1 setup_rising of D rise_constraint: left out by signoff/pending"]

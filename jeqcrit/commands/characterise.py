@@ -6,12 +6,15 @@ from pathlib import Path
 from .. import cells, corners, fanout, grids, kit, pool, provenance, reference
 from .. import characterise as characterise_module
 from ..capacitance import capacitance_job
+from ..constraint import constraint_job
 from ..characterise import part_job, refine_job
 from .common import DEFAULT_CORNER, SAMPLE, UsageError, jobs_count, preflight, run_name
 
 SLICE_SECONDS = 150.0
 DEFAULT_SECONDS_PER_RUN = 0.3
 LOAD_SECONDS = 8.0
+# a 3 x 3 check took 28 to 81 s of simulation
+CONSTRAINT_SECONDS = 60.0
 
 
 def _cost(job):
@@ -21,6 +24,8 @@ def _cost(job):
         return LOAD_SECONDS + per_run * len(job["axes"][0]) * len(job["axes"][1])
     if job.get("part") == "soft_delay":
         return LOAD_SECONDS + per_run * grids.slices_size(job["slices"])
+    if job.get("part") == "constraint":
+        return LOAD_SECONDS + CONSTRAINT_SECONDS
     return LOAD_SECONDS
 
 
@@ -38,7 +43,16 @@ def _filter_task(corner, cell_names, netlists, run_dir):
     return [_capacitance_task(corner, cells.cell(cells.FILTER), netlists, run_dir)]
 
 
-def plan(corner, cell_names, netlists, run_dir, soft_delay=True, grid_root=grids.ROOT):
+def _constraint_tasks(corner, cell, netlists, run_dir):
+    """One job for each timing check of the cell, all its table points in one session."""
+    return [(constraint_job, {"corner": corner.name, "cell": cell.name, "pin": check.pin, "related": check.related,
+                              "timing_type": check.timing_type, "part": "constraint", "netlists": str(netlists),
+                              "label": f"{cell.short} {check.timing_type} of {check.pin}",
+                              "run_dir": str(run_dir / f"{cell.short}_{check.pin}_{check.timing_type}")})
+            for check in cell.constraints]
+
+
+def plan(corner, cell_names, netlists, run_dir, soft_delay=True, grid_root=grids.ROOT, constraints=True):
     """Jobs of a characterisation on the committed grids, longest first.
 
     Each arc edge is cut into its timing job and soft-delay jobs of whole
@@ -49,6 +63,8 @@ def plan(corner, cell_names, netlists, run_dir, soft_delay=True, grid_root=grids
     for name in cell_names:
         cell = cells.cell(name)
         tasks.append(_capacitance_task(corner, cell, netlists, run_dir))
+        if constraints:
+            tasks += _constraint_tasks(corner, cell, netlists, run_dir)
         for arc in cell.arcs:
             for edge in arc.edges:
                 grid = grids.committed(corner.name, cell.name, arc.name, edge, grid_root)
@@ -136,7 +152,8 @@ def refine_plan(corner, cell_names, netlists, run_dir, soft_delay=True, soft_edg
 
 
 def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", out="build/cells",
-                 soft_delay=True, refine=False, grid_root=grids.ROOT, reference_only=False, soft_edges=None):
+                 soft_delay=True, refine=False, grid_root=grids.ROOT, reference_only=False, soft_edges=None,
+                 constraints=True):
     corner = corners.get(corner_name)
     root = Path.cwd()
     run_dir = root / "build" / "runs" / run
@@ -145,7 +162,7 @@ def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", 
     elif reference_only:
         tasks = reference_plan(corner, cell_names, root / netlists, run_dir)
     else:
-        tasks = plan(corner, cell_names, root / netlists, run_dir, soft_delay, grid_root)
+        tasks = plan(corner, cell_names, root / netlists, run_dir, soft_delay, grid_root, constraints)
 
     began = time.perf_counter()
     started = time.time()
@@ -170,6 +187,11 @@ def characterise(corner_name, cell_names, jobs, run, netlists="build/netlists", 
                 data["capacitance"] = result["capacitance"]
             if result.get("cell") == cells.FILTER and "capacitance" in result:
                 data["filter_capacitance"] = fanout.filter_capacitance(result)
+        checks = {(r["pin"], r["related"], r["timing_type"]): r for r in results
+                  if r.get("cell") == cell.name and {"pin", "related", "timing_type"} <= set(r) and "error" not in r}
+        found = [checks[key] for key in ((c.pin, c.related, c.timing_type) for c in cell.constraints) if key in checks]
+        if found:
+            data["constraints"] = [{k: v for k, v in entry.items() if k != "job"} for entry in found]
         for arc in cell.arcs:
             entry = {"name": arc.name, "related": arc.related, "pin": arc.pin,
                      "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
@@ -238,6 +260,8 @@ def add_parser(subparsers):
     step.add_argument("--jobs", type=jobs_count, default=pool.cores())
     step.add_argument("--run")
     step.add_argument("--no-soft-delay", action="store_true")
+    step.add_argument("--no-constraints", action="store_true",
+                      help="leave out setup, hold, recovery, removal and pulse width")
     step.add_argument("--reference-only", action="store_true",
                       help="run only the points of the reference decks, for a planted fault's rebuild")
     step.add_argument("--refine", action="store_true",
@@ -271,6 +295,7 @@ def handle(args):
         raise UsageError("--soft-edges needs --refine")
     chosen = soft_edges(args.soft_edges, names) if args.soft_edges else None
     written, errors = characterise(corner.name, names, args.jobs, run, soft_delay=not args.no_soft_delay,
-                                   refine=args.refine, reference_only=args.reference_only, soft_edges=chosen)
+                                   refine=args.refine, reference_only=args.reference_only, soft_edges=chosen,
+                                   constraints=not args.no_constraints)
     print(f"run {run}: " + (", ".join(written) or "no cell results written"))
     return 1 if errors else 0

@@ -19,7 +19,8 @@ def handle(args):
     rows = pending.read(args.pending)
     written, unlisted = liberty.write(corner, files, lib_path(corner),
                                       leave_out=pending.left_out_cells(rows, args.config, corner.name),
-                                      leave_out_soft=pending.left_out_soft_delay(rows, corner.name))
+                                      leave_out_soft=pending.left_out_soft_delay(rows, corner.name),
+                                      leave_out_constraints=pending.left_out_constraints(rows, corner.name))
     for reason in unlisted:
         print(f"left out: {reason}", file=sys.stderr)
     print(f"{lib_path(corner)}: {', '.join(written)}")

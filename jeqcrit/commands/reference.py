@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from .. import playback, pool, provenance, reference
+from .. import constraint_reference, playback, pool, provenance, reference
 from .common import DEFAULT_CORNER, jobs_count, preflight, run_name
 from .playback import print_playback
 
@@ -15,13 +15,16 @@ def add_parser(subparsers):
     step.add_argument("--injected", action="store_true",
                       help="also run the injected-charge check at the playback points of the cells")
     step.add_argument("--jobs", type=jobs_count, default=pool.cores())
+    step.add_argument("--soft-delay-only", action="store_true",
+                      help="leave out the constraint decks, for a rebuild that has no constraint tables")
     step.set_defaults(handler=handle)
 
 
 def handle(args):
     corner, names = preflight(args.corner, args.cells or [], "build/extracted")
     run = run_name(args.run)
-    results = reference.run(corner.name, run, cell_names=names or None)
+    results = reference.run(corner.name, run, cell_names=names or None,
+                            constraint_decks=None if args.soft_delay_only else constraint_reference.DECKS)
     out = Path("build/checks") / corner.name / "reference.json"
     read = provenance.cell_files(corner.name, sorted({e["cell"] for e in results if "cell" in e}))
     provenance.write_json(out, {**provenance.record(run, [p for p in read if p.exists()]), "decks": results})
@@ -35,7 +38,9 @@ def handle(args):
             print(f"  {row['status']:6} {entry['deck']} {row['figure']}: deck {row['deck']:.3f}, "
                   f"characterised {row['characterised']:.3f} ({row['error']:+.3f}, bound {row['allowed']:.3f})")
             if row["status"] != "pass":
-                misses.append(f"reference {entry['cell']} {entry['arc']} {entry['edge']} {row['figure']}")
+                where = (f"{entry['pin']} {entry['timing_type']}" if entry.get("kind") == "constraint"
+                         else f"{entry['arc']} {entry['edge']}")
+                misses.append(f"reference {entry['cell']} {where} {row['figure']}")
     if args.injected:
         cases = f"tests/cases/playback_{corner.name}.json"
         report = playback.run(corner.name, None, cases, args.jobs, run, cell_names=names,
