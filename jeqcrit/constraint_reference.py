@@ -72,12 +72,14 @@ def compare(deck_ps, characterised_ps):
     ============================  =========  =========
     dfxtp_1 setup of D            98.6       224.6
     dfxtp_1 hold of D             -64.1      -140.2
-    dfxtp_1 pulse width of CLK    315.4      491.7
     dlclkp_2 setup of GATE        123.0      223.6
     ============================  =========  =========
 
-    Here the fall column of the pulse width is the low pulse. No value lies
-    nearer zero than 64 ps, so a reversed sign moves it by 128 ps at least.
+    No value lies nearer zero than 64 ps, so a reversed sign moves it by
+    128 ps at least. The pulse-width deck lies at a CLK transition of
+    0.01 ns, because at 0.5 ns the narrowest pulse that reaches both rails
+    (the ramp's 833 ps) already passes and is the table's value; its high
+    pulse is 161.6 ps there.
     The setup and the hold of D's rise are 98.6 and -64.1 ps, and still
     34.5 ps apart when the hold is given in the setup's sign. The recovery
     and the removal of dfrtp_4's RESET_B are -210.9 and 545.4 ps. The

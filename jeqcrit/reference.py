@@ -161,8 +161,6 @@ def run_constraints(corner, run_name, netlists, cells_dir, decks, cell_names):
         except ReferenceError as error:
             entry.update(status="failed", reason=str(error))
         results.append(entry)
-    if constraint_decks is not None:
-        results += run_constraints(corner, run_name, netlists, cells_dir, constraint_decks, cell_names)
     return results
 
 

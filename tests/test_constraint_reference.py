@@ -23,8 +23,9 @@ def test_one_deck_for_each_kind_of_check():
         ("sky130_fd_sc_hd__dfxtp_1", "D", "hold_rising", "rise_constraint"),
         ("sky130_fd_sc_hd__dfxtp_1", "D", "setup_rising", "rise_constraint"),
         ("sky130_fd_sc_hd__dlclkp_2", "GATE", "setup_rising", "rise_constraint")]
-    assert all(p["corner"] == "tt_025C_1v80" and p["related_transition"] == 0.5 and p["load"] == 0.0005
-               for p in points)
+    # the pulse width at 0.01 ns, where the narrowest pulse is not the ramp itself
+    assert all(p["corner"] == "tt_025C_1v80" and p["load"] == 0.0005 for p in points)
+    assert all(p["related_transition"] == (0.01 if p["timing_type"] == "min_pulse_width" else 0.5) for p in points)
     assert all(p["constrained_transition"] == (None if p["timing_type"] == "min_pulse_width" else 0.5)
                for p in points)
 

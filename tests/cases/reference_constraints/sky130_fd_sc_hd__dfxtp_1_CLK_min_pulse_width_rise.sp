@@ -1,9 +1,9 @@
 * reference deck: sky130_fd_sc_hd__dfxtp_1 minimum width of a high CLK pulse at one point
-* jeqcrit: cell=sky130_fd_sc_hd__dfxtp_1 pin=CLK related=CLK timing_type=min_pulse_width table=rise_constraint related_transition=0.5 load=0.0005 corner=tt_025C_1v80
-* point: CLK transition 0.5 ns (20-80 %), load capacitor 0.5 fF on Q, tt_025C_1v80
-* ramp: 0.5 ns / 0.6 = 833.3333 ps from rail to rail at 2.16 V/ns, so an edge crosses 50 % 416.6667 ps after it starts
+* jeqcrit: cell=sky130_fd_sc_hd__dfxtp_1 pin=CLK related=CLK timing_type=min_pulse_width table=rise_constraint related_transition=0.01 load=0.0005 corner=tt_025C_1v80
+* point: CLK transition 0.01 ns (20-80 %), load capacitor 0.5 fF on Q, tt_025C_1v80
+* ramp: 0.01 ns / 0.6 = 16.66667 ps from rail to rail at 108 V/ns, so an edge crosses 50 % 8.33333 ps after it starts
 * start: a fast CLK pulse at 0.1 ns while D is low clocks Q low, then D rises at 0.5 ns, and the deck stops if Q is not low before the test pulse
-* offset: the pulse width at 50 %, with the pulse's rising edge at 50 % at 1.6 ns; a pulse narrower than 833.3333 ps is a triangle of the same slopes that peaks below Vdd
+* offset: the pulse width at 50 %, with the pulse's rising edge at 50 % at 1.6 ns; a pulse narrower than 16.66667 ps is a triangle of the same slopes that peaks below Vdd
 * pass: Q rises no more than 10 % later (CLK 50 % to Q 50 %) than with the relaxed width of 2000 ps, and stays above 90 % of Vdd once it gets there
 * search: 0 ps fails and 2000 ps passes; bisection to 0.5 ps in at most 12 steps
 .lib "{models}" tt
@@ -11,7 +11,7 @@
 .temp 25
 .option reltol=1e-4
 vpwr vpwr 0 1.8
-vclk clk 0 pwl(0 0 100p 0 150p 1.8 400p 1.8 450p 0 1.183333n 0 2.016667n 1.8 3.6n 1.8 4.433333n 0)
+vclk clk 0 pwl(0 0 100p 0 150p 1.8 400p 1.8 450p 0 1.591667n 0 1.608333n 1.8 3.6n 1.8 3.616667n 0)
 vd d 0 pwl(0 0 500p 0 550p 1.8)
 xdut clk d 0 0 vpwr vpwr q sky130_fd_sc_hd__dfxtp_1
 cload q 0 0.5f
@@ -32,16 +32,16 @@ while k lt 14
     let offset = (lo + hi) / 2
   end
   let width = offset * 1e-12
-  let cstart = tclk - 416.6667e-12
-  let cend = tclk + width + 416.6667e-12
+  let cstart = tclk - 8.33333e-12
+  let cend = tclk + width + 8.33333e-12
   let tstop = cend + 800e-12
-  if width ge 833.3333e-12
-    let ctop = cstart + 833.3333e-12
-    let cfall = tclk + width - 416.6667e-12
+  if width ge 16.66667e-12
+    let ctop = cstart + 16.66667e-12
+    let cfall = tclk + width - 8.33333e-12
     alter @vclk[pwl] = [ 0 0 100p 0 150p 1.8 400p 1.8 450p 0 $&cstart 0 $&ctop 1.8 $&cfall 1.8 $&cend 0 ]
   else
     let cpeak = tclk + width / 2
-    let vpeak = 0.9 + 2.16e9 * width / 2
+    let vpeak = 0.9 + 1.08e11 * width / 2
     alter @vclk[pwl] = [ 0 0 100p 0 150p 1.8 400p 1.8 450p 0 $&cstart 0 $&cpeak $&vpeak $&cend 0 ]
   end
   tran 1p $&tstop 0 2p
