@@ -591,9 +591,32 @@ constrained_pin_transition (the kit's template vio_3_3_1), and the
 pulse-width tables by related_pin_transition alone (constraint_3_0_1). A
 rise_constraint table belongs to a rising constrained pin, and for
 min_pulse_width to a high pulse. The held inputs and the starting output
-level of each table are given in jeqcrit.cells. DE of edfxtp_1 is checked
-with D high and Q low, so that taking D moves Q, and the pulse on RESET_B of
-dfrtp_4 with CLK and D low, as its clear arc.
+level of each table are given in jeqcrit.cells. A table has a condition for
+every side state in which the two orders of its edges store different
+levels, and its value is the greatest over them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - side states
+     - slowest at tt_025C_1v80
+   * - edfxtp_1 DE setup and hold
+     - D high and Q low, D low and Q high
+     - D low and Q high at 8 of the 9 points of the setup rise (342.5
+       against 119.0 ps at transitions of 0.01 ns), and each at some points
+       of the setup fall and of the hold
+   * - dfrtp_4 RESET_B pulse
+     - CLK and D high or low, Q high
+     - CLK low (345.2 ps with D low or high, 320.7 and 319.7 ps with CLK
+       high and D low or high, at 0.01 ns)
+   * - dlclkp_2 low CLK pulse
+     - GATE high and M0 low, GATE low and M0 high
+     - GATE low and M0 high (258.7 against 227.7 ps at 0.01 ns)
+
+Where two side states store the same level, the one in which the output
+moves stands for the one in which it stays, such as D rising before CLK
+with Q already high.
 
 .. list-table::
    :header-rows: 1
@@ -690,9 +713,14 @@ DC solution gives its master latch, and the nodeset on the output stage
 does not reach it. The low clock pulses therefore start from a DC state
 with the clock low and the data at the stored level, followed by a prelude
 in which the clock rises and the data takes its new level, each 1 ns after
-the last. The logic model checks the prelude too, which must not move the
-output. The clock gate's CLK rises and returns after a flat top of 0.5 ns,
-so that GCLK can pulse.
+the last. The clock gate stores a high M0 with CLK high in the same way,
+from CLK low and GATE high, so its prelude moves GCLK. The starting output
+level of a condition is the one after its prelude, and the logic model
+checks that the prelude leads there from a DC state, one that the prelude
+does not move where there is one. A run must be at its DC level at its
+start and at its starting level where the check's first edge begins, and
+the criteria judge the run from there on. The clock gate's CLK rises and
+returns after a flat top of 0.5 ns, so that GCLK can pulse.
 
 .. list-table::
    :header-rows: 1
@@ -708,16 +736,18 @@ so that GCLK can pulse.
    * - held level
      - removal, dlxtp_1 hold, edfxtp_1 DE setup fall and hold rise,
        dlclkp_2 setup fall and hold rise
-     - the output stays less than 10 % of Vdd away from its level over the
-       whole run, which reaches 1 ns past the last input ramp
+     - the output stays less than 10 % of Vdd away from its level from the
+       check's first edge to the end of the run, 1 ns past the last input
+       ramp
    * - pulse width
      - dlclkp_2 setup rise and hold fall
      - GCLK makes one pulse, whose width at Vdd/2 is within 10 % of the
        relaxed run's
    * - capture
      - min_pulse_width
-     - the output crosses Vdd/2 once, toward its new level, ends there, and
-       is no more than 10 % later than with the relaxed pulse
+     - the output crosses Vdd/2 once, toward its new level, stays less than
+       10 % of Vdd away from that level once it gets there, and is no more
+       than 10 % later than with the relaxed pulse
 
 A relaxed run without its edge, pulse or level fails the point.
 
@@ -731,9 +761,9 @@ is the passing end. A bracket that needs more than 12 steps, an end that
 does not do as it should, or a run inside the bisection that fails gives no
 value, and the point fails with the reason. Each point takes the relaxed run,
 the two ends and 12 steps, 15 runs, and a pulse width 14, because its
-relaxed run is its passing end. A table with two conditions, such as a
-clock pulse with the output rising and falling, takes the greater value at
-each point, and fails at a point where either condition fails.
+relaxed run is its passing end. A table with several conditions, such as a
+clock pulse with the output rising and falling, takes the greatest value at
+each point, and fails at a point where any condition fails.
 
 The task returns the cell, pin, related pin and timing type, the corner and
 the load, one entry for each table and the run counts. A table holds its

@@ -58,7 +58,9 @@ class Condition:
     """The held inputs and the starting output level of one constraint table.
     A prelude is a series of input changes, (pin, level) pairs, that leads
     from a DC state to the starting levels, for a start whose stored level a
-    DC solution would leave open, such as a flop with its clock high."""
+    DC solution would leave open, such as a flop with its clock high. The
+    starting output level is the one after the prelude, which may move the
+    output on its way there."""
     levels: dict
     output_before: int
     prelude: tuple = ()
@@ -263,7 +265,10 @@ CELLS = {
                   related_pulse=True),
             Check("GATE", "CLK", "hold_rising", rise=(Condition({}, 0),), fall=(Condition({}, 0),),
                   related_pulse=True),
-            Check("CLK", "CLK", "min_pulse_width", fall=(Condition({"GATE": 1}, 0, (("CLK", 1), ("GATE", 1))),)),
+            # M0 can only be stored high with CLK high by clocking it in, which moves GCLK
+            Check("CLK", "CLK", "min_pulse_width",
+                  fall=(Condition({"GATE": 1}, 0, (("CLK", 1), ("GATE", 1))),
+                        Condition({"GATE": 0}, 1, (("CLK", 1), ("GATE", 0))))),
         ),
     ),
     # the clear arc's side state is CLK low and D low, the slowest of the four
@@ -294,7 +299,10 @@ CELLS = {
                   rise=(Condition({"D": 1, "RESET_B": 1}, 0), Condition({"D": 0, "RESET_B": 1}, 1)),
                   fall=(Condition({"D": 1, "RESET_B": 1}, 0, (("CLK", 1), ("D", 1))),
                         Condition({"D": 0, "RESET_B": 1}, 1, (("CLK", 1), ("D", 0))))),
-            Check("RESET_B", "RESET_B", "min_pulse_width", fall=(Condition({"CLK": 0, "D": 0}, 1),)),
+            Check("RESET_B", "RESET_B", "min_pulse_width",
+                  fall=(Condition({"CLK": 0, "D": 0}, 1), Condition({"CLK": 0, "D": 1}, 1),
+                        Condition({"CLK": 1, "D": 0}, 1, (("CLK", 1), ("D", 0))),
+                        Condition({"CLK": 1, "D": 1}, 1, (("CLK", 1),)))),
         ),
     ),
     # DE high is the only side state under which CLK moves Q
@@ -310,12 +318,14 @@ CELLS = {
         ff={"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"},
         capacitance_levels={"CLK": 0, "D": 0, "DE": 0},
         area=30.0288,
-        # DE is checked with D high and Q low, so that taking D moves Q
+        # DE is checked with Q away from D, so that taking D moves Q, and with D high and low
         constraints=(
             Check("D", "CLK", "setup_rising", rise=(Condition({"DE": 1}, 0),), fall=(Condition({"DE": 1}, 1),)),
             Check("D", "CLK", "hold_rising", rise=(Condition({"DE": 1}, 1),), fall=(Condition({"DE": 1}, 0),)),
-            Check("DE", "CLK", "setup_rising", rise=(Condition({"D": 1}, 0),), fall=(Condition({"D": 1}, 0),)),
-            Check("DE", "CLK", "hold_rising", rise=(Condition({"D": 1}, 0),), fall=(Condition({"D": 1}, 0),)),
+            Check("DE", "CLK", "setup_rising", rise=(Condition({"D": 1}, 0), Condition({"D": 0}, 1)),
+                  fall=(Condition({"D": 1}, 0), Condition({"D": 0}, 1))),
+            Check("DE", "CLK", "hold_rising", rise=(Condition({"D": 1}, 0), Condition({"D": 0}, 1)),
+                  fall=(Condition({"D": 1}, 0), Condition({"D": 0}, 1))),
         ),
     ),
 }
@@ -370,10 +380,12 @@ class Plan:
     it leaves the output where it was and "pulse" when the output pulses;
     launch is the input change, a (pin, level) pair, that moves the output
     first. levels are the input levels of the DC state, from which the
-    prelude and then the changes, in relaxed order, are made."""
+    prelude and then the changes, in relaxed order, are made. start is the
+    output level when the changes begin, dc its level in the DC state."""
     kind: str
     output: str
     start: int
+    dc: int
     launch: tuple
     levels: dict
     prelude: tuple
@@ -455,20 +467,23 @@ def check_constraint(cell, check, edge, condition):
             raise StimulusError(f"{named}: {text} is refused, because its prelude does not change {pin}")
         now[pin] = level
     states = (0, 1) if cell.stored else (None,)
-    starts = [state for state in states if cell.logic(levels, levels, state)[0] == condition.output_before]
+    traces = {state: _trace(cell, levels, state, prelude + relaxed) for state in states}
+    starts = [state for state in states if traces[state][len(prelude)] == condition.output_before]
     if not starts:
         raise StimulusError(f"{named}: {text} is refused, because {output} cannot start "
-                            f"{'high' if condition.output_before else 'low'}")
-    traces = {_trace(cell, levels, state, prelude + relaxed) for state in starts}
-    if len(traces) > 1:
+                            f"{'high' if condition.output_before else 'low'}" + " after its prelude" * bool(prelude))
+    # a DC state that the prelude does not move is taken where there is one
+    kept = [state for state in starts if traces[state][0] == condition.output_before]
+    starts = kept or starts
+    if len({traces[state] for state in starts}) > 1:
         raise StimulusError(f"{named}: {text} is refused, because the starting level of {output} "
                             "leaves the stored level open")
-    trace = traces.pop()
-    if any(level != condition.output_before for level in trace[:len(prelude) + 1]):
-        raise StimulusError(f"{named}: {text} is refused, because its prelude moves {output}")
-    if any(_trace(cell, levels, state, prelude + violating) == trace for state in starts):
+    trace = traces[starts[0]]
+    if any(_trace(cell, levels, state, prelude + violating)[len(prelude):] == trace[len(prelude):]
+           for state in starts):
         raise StimulusError(f"{named}: {text} is refused, because a held level blocks the check: "
                             f"{output} does the same in the violating order")
+    dc = trace[0]
     trace = trace[len(prelude):]
     moves = [k for k in range(1, len(trace)) if trace[k] != trace[k - 1]]
     if not moves:
@@ -482,7 +497,7 @@ def check_constraint(cell, check, edge, condition):
     if check.kind == "min_pulse_width" and kind != "capture":
         raise StimulusError(f"{named}: {text} is refused, because the pulse does not move {output}")
     launch = relaxed[moves[0] - 1] if moves else None
-    return Plan(kind, output, condition.output_before, launch, levels, prelude, relaxed, text)
+    return Plan(kind, output, condition.output_before, dc, launch, levels, prelude, relaxed, text)
 
 
 def subckt_ports(text, name):

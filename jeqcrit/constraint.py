@@ -79,24 +79,35 @@ def pushed_out(time, out, vdd, rising, reference, relaxed):
     return {"pass": delay <= (1 + PUSH_OUT) * relaxed, "delay": delay}
 
 
+def _settled(out, vdd, level):
+    """Whether the output, once less than 10% of Vdd away from level, stays
+    there to the end."""
+    near = np.abs(out - level * vdd) < DISTURBANCE * vdd
+    return bool(near.any() and near[np.argmax(near):].all())
+
+
 def captured(time, out, vdd, rising, reference, relaxed):
     """min_pulse_width: passes when the output crosses Vdd/2 exactly once,
-    toward its new level, ends there, and is no more than 10% later than
-    with the relaxed pulse. A second crossing is a glitch."""
+    toward its new level, stays less than 10% of Vdd away from that level
+    once it gets there, and is no more than 10% later than with the relaxed
+    pulse. A second crossing or a later return of 10% of Vdd is a glitch."""
     relaxed = _relaxed(relaxed)
     time, out = waveform(time, out)
     at, _ = measure.crossings(time, out, 0.5 * vdd)
     found = _edge(time, out, vdd, rising)
+    settled = _settled(out, vdd, 1 if rising else 0)
     if found is None or at.size != 1:
-        return {"pass": False, "delay": None, "crossings": int(at.size)}
+        return {"pass": False, "delay": None, "crossings": int(at.size), "settled": settled}
     delay = found - reference
-    return {"pass": delay <= (1 + PUSH_OUT) * relaxed, "delay": delay, "crossings": 1}
+    return {"pass": settled and delay <= (1 + PUSH_OUT) * relaxed, "delay": delay, "crossings": 1,
+            "settled": settled}
 
 
 def held(time, out, vdd, level, after):
     """Removal, latch hold and the clock gate's held output: passes when the
-    output stays less than 10% of Vdd away from level over the whole run,
-    which must reach past after (the end of the last input ramp)."""
+    output stays less than 10% of Vdd away from level over the whole run
+    from the check's first change, which must reach past after (the end of
+    the last input ramp)."""
     time, out = waveform(time, out)
     disturbance = float(np.max(np.abs(out - level * vdd)))
     if disturbance >= DISTURBANCE * vdd:
@@ -144,7 +155,8 @@ def reference_figure(plan, vdd, time, out, times, end):
     at = _edge(time, out, vdd, rising)
     if at is None:
         raise MeasureError(f"{plan.output} has no edge to its new level even when relaxed")
-    if plan.kind == "capture" and measure.crossings(time, out, 0.5 * vdd)[0].size != 1:
+    if plan.kind == "capture" and (measure.crossings(time, out, 0.5 * vdd)[0].size != 1
+                                   or not _settled(out, vdd, 1 - plan.start)):
         raise MeasureError(f"{plan.output} glitches even with the relaxed pulse")
     return at - times[plan.launch]
 
@@ -234,7 +246,8 @@ def layout(check, edge, related_slew, constrained_slew, offset, prelude=()):
     related edge's, both at 50%, and for min_pulse_width the pulse's width at
     50%. The prelude's changes come first, SETTLE apart. Returns {pin:
     [(start, ramp, level), ...]}, {(pin, level): time} of the check's own
-    changes, and the time at which the last ramp ends."""
+    changes, the time at which the first of them begins and the time at
+    which the last ramp ends."""
     related = ramp(related_slew)
     if check.kind == "min_pulse_width":
         if offset < related * (1 - 1e-9):
@@ -268,7 +281,7 @@ def layout(check, edge, related_slew, constrained_slew, offset, prelude=()):
             if later < start + width - 1e-15:
                 raise ConstraintError(f"two edges of {pin} overlap at {later * 1e9:.4g} ns")
     end = max(start + width for found in edges.values() for start, width, _ in found)
-    return edges, times, end
+    return edges, times, at, end
 
 
 def pulse(level, edges, vdd, until):
@@ -320,6 +333,23 @@ def deck(cell, check, corner, netlists, path, load):
         load=f"{load * 1e-12:.6g}", nodesets=nodesets, saves=f"v({node(output)})")
 
 
+def window(plan, vdd, time, out, begin):
+    """The run from begin, the check's first change, on. The output must
+    start at its DC level and be at its starting level at begin, so that a
+    prelude that did not lead where the logic says fails the run."""
+    time, out = waveform(time, out)
+    if abs(out[0] - plan.dc * vdd) > DISTURBANCE * vdd:
+        raise RunFailed(f"{plan.output} starts at {out[0]:.3g} V, not at {plan.dc * vdd:.3g} V")
+    keep = time >= begin
+    if keep.sum() < 2:
+        raise RunFailed(f"the run holds no time after {begin * 1e9:.4g} ns, where the check begins")
+    time, out = time[keep], out[keep]
+    if abs(out[0] - plan.start * vdd) > DISTURBANCE * vdd:
+        raise RunFailed(f"{plan.output} is at {out[0]:.3g} V when the check begins, "
+                        f"not at {plan.start * vdd:.3g} V")
+    return time, out
+
+
 class ConstraintBench:
     """One timing check of one cell in its own session. Its PULSE sources are
     altered between runs; the stored level is a parameter of the nodeset,
@@ -349,15 +379,16 @@ class ConstraintBench:
             self._sources[pin] = values
 
     def run(self, plan, edge, related_slew, constrained_slew, offset):
-        """One transient; returns time, output, the 50% times of the check's
-        changes and the end of the last ramp."""
-        if plan.start != self._stored:
-            self.session.command(f"alterparam stored={plan.start}")
+        """One transient; returns time and output from the check's first
+        change on, the 50% times of the check's changes and the end of the
+        last ramp."""
+        if plan.dc != self._stored:
+            self.session.command(f"alterparam stored={plan.dc}")
             self.session.command("reset")
-            self._stored = plan.start
+            self._stored = plan.dc
             self._sources = {}
             self.resets += 1
-        edges, times, end = layout(self.check, edge, related_slew, constrained_slew, offset, plan.prelude)
+        edges, times, begin, end = layout(self.check, edge, related_slew, constrained_slew, offset, plan.prelude)
         stop = end + SETTLE
         for pin, level in plan.levels.items():
             self._pulse(pin, pulse(level, edges.get(pin, ()), self.vdd, stop + SETTLE))
@@ -371,11 +402,8 @@ class ConstraintBench:
         finally:
             self.seconds += clock.perf_counter() - began
             self.runs += 1
-        time = self.session.vector("time")
-        out = self.session.vector(self.output)
-        if abs(out[0] - plan.start * self.vdd) > DISTURBANCE * self.vdd:
-            raise RunFailed(f"{plan.output} starts at {out[0]:.3g} V, not at {plan.start * self.vdd:.3g} V")
-        return time, out, times, end
+        return window(plan, self.vdd, self.session.vector("time"), self.session.vector(self.output), begin) + \
+            (times, end)
 
     def close(self):
         self.log.close()

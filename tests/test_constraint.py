@@ -73,6 +73,21 @@ def test_capture_without_an_edge_fails():
     assert constraint.captured(TIME, np.full_like(TIME, VDD), VDD, False, REFERENCE, DELAY)["pass"] is False
 
 
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("height, passes", [(0.099, True), (0.101, False)])
+def test_a_captured_output_must_stay_within_ten_percent_of_vdd_once_there(rising, height, passes):
+    level = 1 if rising else 0
+    out = step(REFERENCE + DELAY, rising) + bump(level, height) - level * VDD
+    result = constraint.captured(TIME, out, VDD, rising, REFERENCE, DELAY)
+    assert result["pass"] is passes and result["settled"] is passes and result["crossings"] == 1
+
+
+def test_the_slope_before_a_captured_output_gets_there_is_no_glitch():
+    out = step(REFERENCE + DELAY, False) + 0.3 * VDD * np.exp(-((TIME - REFERENCE - DELAY) / 50e-12) ** 2)
+    result = constraint.captured(TIME, np.minimum(out, VDD), VDD, False, REFERENCE, DELAY)
+    assert result["pass"] is True and result["settled"] is True
+
+
 # held level
 @pytest.mark.parametrize("level", [0, 1])
 @pytest.mark.parametrize("height, passes", [(0.099, True), (0.101, False)])
@@ -208,7 +223,7 @@ def synthetic(boundary_at, fail_at=None):
     return simulate
 
 
-PLAN = cells.Plan("edge", "Q", 0, ("CLK", 1), {}, (), (), "synthetic")
+PLAN = cells.Plan("edge", "Q", 0, 0, ("CLK", 1), {}, (), (), "synthetic")
 
 
 def test_a_point_stops_where_the_delay_is_ten_percent_late():
@@ -229,6 +244,57 @@ def test_a_failed_relaxed_run_fails_the_point():
 def test_a_pulse_that_passes_at_its_own_ramp_takes_the_ramp():
     found = constraint.point(synthetic(-1e-9), PLAN, VDD, 2e-9, 2e-9, 0.3e-9, floor=True)
     assert found["status"] == "ok" and found["value"] == 0.3e-9 and found["bound"] == "ramp"
+
+
+# the check's window of a run
+WINDOW = cells.Plan("capture", "GCLK", 1, 0, ("CLK", 0), {}, (), (), "synthetic")
+
+
+def test_the_window_starts_at_the_check_after_a_prelude_that_moved_the_output():
+    time, out = constraint.window(WINDOW, VDD, TIME, step(0.5e-9, True), 1e-9)
+    assert time[0] == pytest.approx(1e-9) and time[-1] == TIME[-1] and out[0] == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("share, passes", [(0.099, True), (0.101, False)])
+def test_the_output_must_start_within_ten_percent_of_vdd_of_its_dc_level(share, passes):
+    out = step(0.5e-9, True) + share * VDD * (TIME < 0.3e-9)
+    if passes:
+        constraint.window(WINDOW, VDD, TIME, out, 1e-9)
+    else:
+        with pytest.raises(RunFailed, match="starts at"):
+            constraint.window(WINDOW, VDD, TIME, out, 1e-9)
+
+
+@pytest.mark.parametrize("share, passes", [(0.099, True), (0.101, False)])
+def test_the_output_must_be_within_ten_percent_of_vdd_of_its_starting_level_when_the_check_begins(share, passes):
+    out = step(0.5e-9, True) - share * VDD * (TIME >= 1e-9)
+    if passes:
+        constraint.window(WINDOW, VDD, TIME, out, 1e-9)
+    else:
+        with pytest.raises(RunFailed, match="when the check begins"):
+            constraint.window(WINDOW, VDD, TIME, out, 1e-9)
+
+
+def test_a_run_that_ends_before_the_check_begins_fails():
+    with pytest.raises(RunFailed, match="no time after"):
+        constraint.window(WINDOW, VDD, TIME, step(0.5e-9, True), TIME[-1])
+
+
+@pytest.mark.parametrize("time, wave", GARBLED)
+def test_a_garbled_or_missing_run_has_no_window(time, wave):
+    with pytest.raises(MeasureError):
+        constraint.window(WINDOW, VDD, time, wave, 1e-9)
+
+
+@pytest.mark.parametrize("height, passes", [(0.099, True), (0.101, False)])
+def test_a_relaxed_pulse_whose_output_returns_ten_percent_of_vdd_fails(height, passes):
+    out = step(REFERENCE + DELAY, False) + bump(0, height)
+    args = (WINDOW, VDD, TIME, out, {("CLK", 0): REFERENCE}, 1e-9)
+    if passes:
+        assert constraint.reference_figure(*args) == pytest.approx(DELAY, abs=1e-12)
+    else:
+        with pytest.raises(MeasureError, match="glitches even with the relaxed pulse"):
+            constraint.reference_figure(*args)
 
 
 # a whole table on a synthetic bench
@@ -255,17 +321,18 @@ class Synthetic:
         return TIME, step(REFERENCE + DELAY, rising), times, 1e-9
 
 
-def pulse_plans(order):
-    check = flop_check("min_pulse_width")
-    plans = [cells.check_constraint(FLOP, check, "rise", condition) for condition in check.rise]
+def pulse_plans(order, cell=FLOP, edge="rise"):
+    check = constraint.find_check(cell, "CLK", "min_pulse_width")
+    plans = [cells.check_constraint(cell, check, edge, condition) for condition in check.conditions(edge)]
     return check, plans[::order]
 
 
+@pytest.mark.parametrize("cell, edge", [(FLOP, "rise"), (GATE, "fall")])
 @pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("boundaries", [{0: 0.2e-9, 1: 0.3e-9}, {0: 0.3e-9, 1: 0.2e-9}])
-def test_a_table_takes_the_worse_condition_in_either_order(order, boundaries):
-    check, plans = pulse_plans(order)
-    found = constraint.table(Synthetic(lambda start, *_: boundaries[start]), check, "rise", plans, (0.01,), None)
+def test_a_table_takes_the_worse_condition_in_either_order(cell, edge, order, boundaries):
+    check, plans = pulse_plans(order, cell, edge)
+    found = constraint.table(Synthetic(lambda start, *_: boundaries[start]), check, edge, plans, (0.01,), None)
     values = [c["value"] for c in found["points"][0]["conditions"]]
 
     assert found["status"] == "ok" and found["values"] == [max(values)]
@@ -306,15 +373,15 @@ def starts(edges):
 @pytest.mark.parametrize("name, sign", [("setup_rising", 1), ("hold_rising", -1)])
 @pytest.mark.parametrize("offset", [0.3e-9, -0.3e-9])
 def test_the_offset_is_signed_as_liberty_defines_the_check(name, sign, offset):
-    edges, times, end = constraint.layout(flop_check(name), "rise", 0.5e-9, 0.01e-9, offset)
+    edges, times, begin, end = constraint.layout(flop_check(name), "rise", 0.5e-9, 0.01e-9, offset)
 
     assert times[("CLK", 1)] - times[("D", 1)] == pytest.approx(sign * offset)
-    assert min(starts(edges)) == pytest.approx(START)
+    assert min(starts(edges)) == pytest.approx(START) == pytest.approx(begin)
     assert end == pytest.approx(max(start + width for found in edges.values() for start, width, _ in found))
 
 
 def test_a_pulse_width_is_its_width_at_half_vdd():
-    edges, times, end = constraint.layout(flop_check("min_pulse_width"), "fall", 0.5e-9, None, 1.2e-9)
+    edges, times, _, end = constraint.layout(flop_check("min_pulse_width"), "fall", 0.5e-9, None, 1.2e-9)
 
     assert [level for _, _, level in edges["CLK"]] == [0, 1]
     assert times[("CLK", 1)] - times[("CLK", 0)] == pytest.approx(1.2e-9)
@@ -326,7 +393,7 @@ def test_a_pulse_narrower_than_its_ramp_is_refused():
 
 
 def test_the_narrowest_pulse_keeps_a_flat_top_that_ngspice_does_not_read_as_its_default():
-    edges, _, end = constraint.layout(flop_check("min_pulse_width"), "rise", 0.5e-9, None, ramp(0.5e-9))
+    edges, _, _, end = constraint.layout(flop_check("min_pulse_width"), "rise", 0.5e-9, None, ramp(0.5e-9))
     low, high, start, rise, fall, flat, period = constraint.pulse(0, edges["CLK"], VDD, end)
 
     assert (low, high) == (0.0, VDD) and start == pytest.approx(START)
@@ -337,7 +404,7 @@ def test_the_narrowest_pulse_keeps_a_flat_top_that_ngspice_does_not_read_as_its_
 def test_the_prelude_and_the_low_pulse_make_one_source():
     check = flop_check("min_pulse_width")
     plan = cells.check_constraint(FLOP, check, "fall", check.fall[0])
-    edges, times, end = constraint.layout(check, "fall", 0.5e-9, None, 1e-9, plan.prelude)
+    edges, times, _, end = constraint.layout(check, "fall", 0.5e-9, None, 1e-9, plan.prelude)
     low, high, start, rise, fall, flat, period = constraint.pulse(0, edges["CLK"], VDD, end + 1e-9)
 
     assert rise == fall == ramp(0.5e-9)
@@ -358,17 +425,18 @@ def test_a_source_that_a_pulse_cannot_make_is_refused(edges, until, reason):
 def test_the_prelude_comes_first_and_the_check_after_it():
     check = flop_check("min_pulse_width")
     plan = cells.check_constraint(FLOP, check, "fall", check.fall[0])
-    edges, times, _ = constraint.layout(check, "fall", 0.5e-9, None, 1e-9, plan.prelude)
+    edges, times, begin, _ = constraint.layout(check, "fall", 0.5e-9, None, 1e-9, plan.prelude)
     prelude_end = max(start + width for start, width, _ in edges["D"])
 
     assert [level for _, _, level in edges["CLK"]] == [1, 0, 1]
     assert edges["D"][0][0] > edges["CLK"][0][0]
     assert min(times.values()) - 0.5 * ramp(0.5e-9) == pytest.approx(prelude_end + constraint.SETTLE)
+    assert begin == pytest.approx(prelude_end + constraint.SETTLE) == pytest.approx(edges["CLK"][1][0])
 
 
 def test_the_clock_gate_clock_returns_after_its_pulse():
     check = constraint.find_check(GATE, "GATE", "hold_rising")
-    edges, times, end = constraint.layout(check, "rise", 0.1e-9, 0.1e-9, 0.2e-9)
+    edges, times, _, end = constraint.layout(check, "rise", 0.1e-9, 0.1e-9, 0.2e-9)
 
     assert times[("CLK", 0)] - times[("CLK", 1)] == pytest.approx(ramp(0.1e-9) + constraint.CLOCK_FLAT)
     assert [level for _, _, level in edges["CLK"]] == [1, 0]
@@ -377,7 +445,7 @@ def test_the_clock_gate_clock_returns_after_its_pulse():
 def test_the_relaxed_hold_of_the_clock_gate_comes_after_its_clock_pulse():
     check = constraint.find_check(GATE, "GATE", "hold_rising")
     offset = constraint.relaxed_offset(check, 0.1e-9, 0.1e-9)
-    _, times, _ = constraint.layout(check, "rise", 0.1e-9, 0.1e-9, offset)
+    _, times, _, _ = constraint.layout(check, "rise", 0.1e-9, 0.1e-9, offset)
     assert times[("GATE", 1)] - 0.5 * ramp(0.1e-9) > times[("CLK", 0)] + 0.5 * ramp(0.1e-9)
 
 
@@ -430,6 +498,23 @@ def test_the_latch_setup_is_launched_by_its_data_edge():
     assert cells.check_constraint(LATCH, check, "fall", check.fall[0]).launch == ("D", 0)
 
 
+def test_the_clock_gate_stores_a_high_m0_by_a_prelude_that_moves_gclk():
+    check = constraint.find_check(GATE, "CLK", "min_pulse_width")
+    plan = cells.check_constraint(GATE, check, "fall", Condition({"GATE": 0}, 1, (("CLK", 1), ("GATE", 0))))
+
+    assert (plan.kind, plan.start, plan.dc, plan.launch) == ("capture", 1, 0, ("CLK", 0))
+    assert plan.levels == {"CLK": 0, "GATE": 1}
+    assert plan.text.endswith("GCLK starts high, after CLK rises and GATE falls")
+
+
+@pytest.mark.parametrize("condition, level", [(Condition({"D": 1}, 0, (("CLK", 1), ("D", 1))), 0),
+                                              (Condition({"D": 0}, 1, (("CLK", 1), ("D", 0))), 1)])
+def test_a_prelude_starts_from_a_dc_state_that_it_does_not_move(condition, level):
+    check = flop_check("min_pulse_width")
+    plan = cells.check_constraint(FLOP, check, "fall", condition)
+    assert plan.dc == plan.start == level
+
+
 def test_the_low_clock_pulse_is_launched_by_its_rising_end():
     check = constraint.find_check(FLOP, "CLK", "min_pulse_width")
     assert cells.check_constraint(FLOP, check, "fall", check.fall[0]).launch == ("CLK", 1)
@@ -442,7 +527,10 @@ def test_the_low_clock_pulse_is_launched_by_its_rising_end():
     (RESET, "RESET_B", "recovery_rising", "rise", Condition({"D": 1}, 1), "cannot start high"),
     (RESET, "D", "setup_rising", "rise", Condition({}, 0), "hold the other inputs"),
     (FLOP, "D", "setup_rising", "rise", Condition({"CLK": 0}, 0), "hold the other inputs"),
-    (FLOP, "CLK", "min_pulse_width", "fall", Condition({"D": 1}, 0, (("D", 1), ("CLK", 1))), "prelude moves Q"),
+    (FLOP, "CLK", "min_pulse_width", "fall", Condition({"D": 1}, 0, (("D", 1), ("CLK", 1))),
+     "cannot start low after its prelude"),
+    (GATE, "CLK", "min_pulse_width", "fall", Condition({"GATE": 0}, 1, (("GATE", 0), ("CLK", 1))),
+     "cannot start high after its prelude"),
     (FLOP, "CLK", "min_pulse_width", "fall", Condition({"D": 1}, 0, (("CLK", 1), ("CLK", 1))),
      "does not change CLK"),
 ])
