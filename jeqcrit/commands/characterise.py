@@ -13,7 +13,7 @@ from .common import DEFAULT_CORNER, SAMPLE, UsageError, jobs_count, preflight, r
 SLICE_SECONDS = 150.0
 DEFAULT_SECONDS_PER_RUN = 0.3
 LOAD_SECONDS = 8.0
-# a 3 x 3 check took 28 to 81 s of simulation
+# a 3 x 3 check took 28 to 105 s of simulation
 CONSTRAINT_SECONDS = 60.0
 
 
