@@ -711,9 +711,11 @@ rows of signoff/pending, where the parts not built yet are listed.
        left out and listed with these figures, and their delay and
        transition tables are written. The refinement of dfrtp_4 and
        edfxtp_1 was run again on the two converged edges alone
-       (``--soft-edges``, run ``grids18c``). Where the misses of the three
-       edges lie, and whether a run to the limit converges, is not known
-       yet.
+       (``--soft-edges``, run ``grids18c``, 56 minutes on 4 jobs). Both
+       went through the same rounds to the same points as in run
+       ``grids18``, and thinning cut them to 138 and 156 points. Where the
+       misses of the three edges lie, and whether a run to the limit
+       converges, is not known yet.
      - The rows of signoff/pending (project:soft_delay) and the refinement
        progress of run ``grids18``.
    * - U1

@@ -27,15 +27,26 @@ working directory.
 
        make check JOBS=2
 
-3. Choose the grids again (only for a new library build). The sample is characterised on the grids
+3. Build and judge the whole library of what exists at one corner: every built cell of the first
+   release (the CI sample, sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1) on the committed
+   grids, with the mapping check, playback, the reference decks, the gate, and
+   `signoff run signoff/jeqcrit.toml`, which judges the Liberty against the whole first-release
+   library and lists what is not written yet as open:
+
+       make library CORNER=tt_025C_1v80 JOBS=8
+
+4. Choose the grids again (only for a new library build). The sample is characterised on the grids
    committed in grids/. They are chosen once for each library build by midpoint refinement, in
    sessions of their own for each arc edge's timing grid and its soft-delay and window grids, and
    each soft-delay grid is thinned after its last round. In run grids the refinement of dfxtp_1,
    dlxtp_1 and dlclkp_2 took 93 minutes on 6 jobs and that of inv_1 88 minutes on 4 jobs, the two
    beside each other and beside other work on the same 8 cores; an arc edge's soft-delay grid took
-   23 to 91 minutes:
+   23 to 91 minutes. `SOFT_EDGES` limits the soft-delay refinement to some arc edges, as in run
+   grids18c of dfrtp_4 and edfxtp_1 (44 and 56 minutes for its two edges, 56 minutes in all on 4 jobs):
 
        make grids RUN=grids JOBS=7
+       make grids CELLS="sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1" \
+         SOFT_EDGES="sky130_fd_sc_hd__dfrtp_4/CLK_Q/rise sky130_fd_sc_hd__edfxtp_1/CLK_Q/fall" RUN=grids18c JOBS=4
 
 `.ci/run` installs the package in the same way and then runs the second command. The make
 targets run build/venv/bin/jeqcrit, and the tests import the installed package, so a change to
@@ -72,7 +83,7 @@ signoff/pending, which is printed by every CI run.
 | jeqcrit/yosys/ | techmap Verilog for Yosys |
 | grids/ | the committed grid of each arc edge, written by `make grids` |
 | lib/ | the committed Liberty sample of the CI sample, which signoff compares with the one built |
-| signoff/ | sign-off configurations, the locked limits and the pending list |
+| signoff/ | sign-off configurations (ci.toml for the CI sample, jeqcrit.toml for `make library`), the locked limits and the pending list |
 | tests/ | pytest tests; cases/ holds the fixed points written by the project |
 | doc/ | reference manual, with the design review |
 | reports/ | short reports, each naming the run that made its figures |
