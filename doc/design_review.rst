@@ -76,11 +76,14 @@ rows of signoff/pending, where the parts not built yet are listed.
        criterion of each table: push-out where the output moves once, a
        disturbance under 10 % of Vdd over the whole run where it keeps its
        level, and GCLK's width within 10 % where it pulses (jeqcrit
-       reference manual, Constraint bench). The tables are not written into
-       the Liberty yet (the project:arc rows).
+       reference manual, Constraint bench). The tables are written into the
+       Liberty as rise_constraint and fall_constraint on the kit's index
+       points, and a table with a failed point is left out and named.
      - tests/test_constraint.py, each criterion just past its limit and the
-       criterion that the logic gives each table. ``signoff run
-       signoff/ci.toml`` on those constraints comes with their Liberty
+       criterion that the logic gives each table. signoff's arcs check on
+       the CI sample's constraints in run ci (63 of 63 items, with the
+       pulse width of dlclkp_2's CLK after its second side state was
+       added), the constraint reference decks against the characterised
        tables.
    * - DR5
      - In CI only the sequential cells had soft-delay tables, so most nodes

@@ -1140,8 +1140,18 @@ clock_gating_integrated_cell ("latch_posedge"), the pin attributes
 clock_gate_clock_pin (CLK), clock_gate_enable_pin (GATE) and
 clock_gate_out_pin (GCLK), the state_function (CLK*M0) of GCLK on the
 internal pin M0, and a statetable in which M0 follows GATE while CLK is low
-and holds while it is high. Constraints, internal power and leakage are not
+and holds while it is high. Internal power and leakage are not
 characterised yet.
+
+Each check of a cell is a timing group on its constrained pin (on the pin
+itself for min_pulse_width), with related_pin, timing_type, and a
+rise_constraint and a fall_constraint table where the check has them. The
+tables use a template of their own shape (``constraint_template_3x3`` with
+related_pin_transition and constrained_pin_transition, and
+``constraint_template_3`` for the pulse widths). A table with a point whose
+search failed is left out and named by ``jeqcrit liberty``, and so is one
+that a row project:constraint:CELL/PIN/TIMING_TYPE/EDGE/CORNER of
+signoff/pending leaves out.
 
 Lookup
 ======
