@@ -1557,7 +1557,11 @@ Gate
 * A soft-delay table is absent from the Liberty, and neither its arc edge nor
   its cell is left out by a row of signoff/pending.
 * An arc edge of a sample cell that is not left out has no playback points.
+* A constraint table of a judged cell is not in its results with every
+  point found (a failed search, or a check that did not run), and no row
+  project:constraint:CELL/PIN/TIMING_TYPE/EDGE/CORNER lists it.
 * The reference report is missing, or a reference deck missed or failed.
+  The constraint decks are part of that report.
 * A charge-lookup case misses and is not listed, a listed case passes, or a
   case cannot be judged (see Charge-lookup cases).
 * A case against a real gate load misses and is not listed, a listed one

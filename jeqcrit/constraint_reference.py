@@ -1,3 +1,4 @@
+import json
 import re
 from pathlib import Path
 
@@ -88,3 +89,53 @@ def compare(deck_ps, characterised_ps):
     error = characterised_ps - deck_ps
     return {"deck": deck_ps, "characterised": characterised_ps, "error": error, "allowed": BOUND_PS,
             "status": "pass" if abs(error) <= BOUND_PS else "miss"}
+
+
+def characterised(cells_dir, where):
+    """The characterised constraint (ps) at a constraint deck's point, which
+    lies on the kit's index of the check."""
+    path = Path(cells_dir) / where["corner"] / f"{where['cell']}.json"
+    if not path.exists():
+        raise ReferenceError(f"{path} is missing")
+    data = json.loads(path.read_text())
+    what = f"{where['cell']} {where['timing_type']} of {where['pin']} {where['table']}"
+    entry = next((c for c in data.get("constraints", []) if (c["pin"], c["related"], c["timing_type"]) ==
+                  (where["pin"], where["related"], where["timing_type"])), None)
+    edge = where["table"].split("_")[0]
+    if entry is None or edge not in entry:
+        raise ReferenceError(f"{path} has no {what}")
+    found = entry[edge]
+    if found.get("status") != "ok":
+        raise ReferenceError(f"{what} failed: {found.get('reason')}")
+
+    def position(axis, value, name):
+        for number, point_value in enumerate(axis):
+            if abs(point_value - value) <= 1e-9 * max(abs(value), 1e-12):
+                return number
+        raise ReferenceError(f"{what} has no {name} {value:g} ns on its index {axis}")
+
+    row = position(found["index_1"], where["related_transition"], "related transition")
+    if "index_2" not in found:
+        return found["values"][row] * 1e3
+    column = position(found["index_2"], where["constrained_transition"], "constrained transition")
+    return found["values"][row][column] * 1e3
+
+
+def run(corner, run_name, netlists="build/extracted", cells_dir="build/cells", decks=DECKS, cell_names=None):
+    """The constraint decks of the cells at corner against the characterised tables."""
+    results = []
+    for deck in sorted(Path(decks).glob("*.sp")):
+        entry = {"deck": deck.name, "kind": "constraint"}
+        try:
+            where = point(deck.read_text())
+            if where["corner"] != corner or (cell_names is not None and where["cell"] not in cell_names):
+                continue
+            where, found = run_deck(deck, Path("build/runs") / run_name / f"reference_{deck.stem}", netlists)
+            entry.update(where)
+            row = compare(found, characterised(cells_dir, where))
+            entry["rows"] = [{"figure": f"{where['timing_type']}_{where['table']}_ps", **row}]
+            entry["status"] = row["status"]
+        except ReferenceError as error:
+            entry.update(status="failed", reason=str(error))
+        results.append(entry)
+    return results

@@ -293,8 +293,10 @@ def filter_value(results):
 
 
 def write(corner, cell_files, path, leave_out=(), leave_out_soft=(), leave_out_constraints=()):
-    """Writes the Liberty of the cells and returns the cells written and the
-    soft-delay and window tables left out for want of the filter's capacitance."""
+    """Writes the Liberty of the cells and returns the cells written and, in
+    words, the tables left out: soft-delay and window tables for want of the
+    filter's capacitance, and constraint tables with a failed point or a row
+    of signoff/pending."""
     name = f"jeqcrit_sky130_fd_sc_hd__{corner.name}"
     results = [(cell_file, _results(cell_file)) for cell_file in cell_files]
     capacitance = filter_value(results)

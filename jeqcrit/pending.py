@@ -36,25 +36,27 @@ def left_out_cells(rows, config, corner):
     return cells
 
 
-def left_out_soft_delay(rows, corner):
-    """Arc edges whose soft-delay tables a project:soft_delay row leaves out."""
-    edges = set()
+def _listed(rows, kind, fields, corner):
+    """The fields of each project:KIND:FIELD/.../EDGE/CORNER row at corner."""
+    pattern = "/".join([r"(\w+)"] * fields + ["(rise|fall)", re.escape(corner)])
+    found = set()
     for key, _ in rows:
-        match = re.fullmatch(rf"project:soft_delay:(\w+)/(\w+)/(rise|fall)/{re.escape(corner)}", key)
+        match = re.fullmatch(rf"project:{kind}:{pattern}", key)
         if match:
-            edges.add(match.groups())
-    return edges
+            found.add(match.groups())
+    return found
+
+
+def left_out_soft_delay(rows, corner):
+    """Arc edges whose soft-delay tables a project:soft_delay:CELL/ARC/EDGE/CORNER row
+    leaves out, as (cell, arc, edge)."""
+    return _listed(rows, "soft_delay", 2, corner)
 
 
 def left_out_constraints(rows, corner):
     """Constraint tables that a project:constraint:CELL/PIN/TIMING_TYPE/EDGE/CORNER row
     leaves out, as (cell, pin, timing_type, edge)."""
-    tables = set()
-    for key, _ in rows:
-        match = re.fullmatch(rf"project:constraint:(\w+)/(\w+)/(\w+)/(rise|fall)/{re.escape(corner)}", key)
-        if match:
-            tables.add(match.groups())
-    return tables
+    return _listed(rows, "constraint", 3, corner)
 
 
 def accuracy_rows(rows):

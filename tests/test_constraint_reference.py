@@ -1,3 +1,4 @@
+import json
 import subprocess
 from pathlib import Path
 
@@ -106,3 +107,32 @@ def test_clock_gate_deck_finds_its_setup(tmp_path):
 
     assert where["timing_type"] == "setup_rising"
     assert constraint_reference.compare(123.0, found)["status"] == "pass"
+
+
+def constraint_results(tmp_path, values):
+    folder = tmp_path / "tt_025C_1v80"
+    folder.mkdir()
+    entry = {"pin": "D", "related": "CLK", "timing_type": "setup_rising",
+             "rise": {"status": "ok", "index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5], "values": values},
+             "fall": {"status": "failed", "reason": "no bracket"}}
+    (folder / "sky130_fd_sc_hd__dfxtp_1.json").write_text(json.dumps({"constraints": [entry]}))
+    return {"cell": "sky130_fd_sc_hd__dfxtp_1", "pin": "D", "related": "CLK", "timing_type": "setup_rising",
+            "table": "rise_constraint", "related_transition": 0.5, "constrained_transition": 1.5,
+            "corner": "tt_025C_1v80"}
+
+
+def test_characterised_constraint_is_read_at_the_decks_row_and_column(tmp_path):
+    where = constraint_results(tmp_path, [[1, 2, 3], [4, 5, 6], [7, 8, 9]])
+
+    # related transition is the row, the constrained one the column
+    assert constraint_reference.characterised(tmp_path, where) == pytest.approx(6000.0)
+
+
+def test_characterised_constraint_off_the_index_or_failed_fails(tmp_path):
+    where = constraint_results(tmp_path, [[1, 2, 3], [4, 5, 6], [7, 8, 9]])
+    with pytest.raises(ReferenceError, match="no constrained transition 1.2"):
+        constraint_reference.characterised(tmp_path, {**where, "constrained_transition": 1.2})
+    with pytest.raises(ReferenceError, match="failed: no bracket"):
+        constraint_reference.characterised(tmp_path, {**where, "table": "fall_constraint"})
+    with pytest.raises(ReferenceError, match="has no sky130_fd_sc_hd__dfxtp_1 hold_rising"):
+        constraint_reference.characterised(tmp_path, {**where, "timing_type": "hold_rising"})

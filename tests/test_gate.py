@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from jeqcrit import corners, pending, provenance
+from jeqcrit import cells, corners, pending, provenance
 from jeqcrit.commands.common import lib_path
 from jeqcrit.commands.gate import case_problems, gate, real_load_problems
 
@@ -339,3 +339,43 @@ def test_a_constraint_row_leaves_out_its_table_only():
 
     assert pending.left_out_constraints(rows, "tt_025C_1v80") == {
         ("sky130_fd_sc_hd__dfxtp_1", "D", "setup_rising", "fall")}
+
+
+def flop_results(tmp_path, fall):
+    setup = {"pin": "D", "related": "CLK", "timing_type": "setup_rising",
+             "rise": {"status": "ok", "values": [[0.1]]}, "fall": fall}
+    rest = [{"pin": c.pin, "related": c.related, "timing_type": c.timing_type,
+             **{edge: {"status": "ok"} for edge in c.edges}}
+            for c in cells.cell("sky130_fd_sc_hd__dfxtp_1").constraints if c.timing_type != "setup_rising"]
+    path = tmp_path / "sky130_fd_sc_hd__dfxtp_1.json"
+    path.write_text(json.dumps({"cell": "sky130_fd_sc_hd__dfxtp_1", "constraints": [setup] + rest}))
+    return path
+
+
+def test_a_failed_constraint_table_must_be_listed(tmp_path):
+    from jeqcrit.commands.gate import constraint_problems
+    path = flop_results(tmp_path, {"status": "failed", "reason": "1 of 9 points failed"})
+
+    assert constraint_problems([path], set()) == [
+        "sky130_fd_sc_hd__dfxtp_1 setup_rising of D fall_constraint is not in the library and not on the pending "
+        "list: 1 of 9 points failed"]
+    assert constraint_problems([path], {("sky130_fd_sc_hd__dfxtp_1", "D", "setup_rising", "fall")}) == []
+
+
+def test_a_constraint_table_that_never_ran_must_be_listed(tmp_path):
+    from jeqcrit.commands.gate import constraint_problems
+    path = flop_results(tmp_path, {"status": "ok"})
+    data = json.loads(path.read_text())
+    data["constraints"] = [c for c in data["constraints"] if c["timing_type"] != "hold_rising"]
+    path.write_text(json.dumps(data))
+
+    assert [p.split(" is ")[0] for p in constraint_problems([path], set())] == [
+        "sky130_fd_sc_hd__dfxtp_1 hold_rising of D rise_constraint",
+        "sky130_fd_sc_hd__dfxtp_1 hold_rising of D fall_constraint"]
+
+
+def test_garbled_results_fail_the_constraint_check(tmp_path):
+    from jeqcrit.commands.gate import constraint_problems
+    path = tmp_path / "sky130_fd_sc_hd__dfxtp_1.json"
+    path.write_text("{")
+    assert "can't be read" in constraint_problems([path], set())[0]

@@ -105,32 +105,3 @@ def test_decks_are_taken_for_their_own_corner_only(tmp_path):
     assert [deck.name for deck in reference.decks_of("ss_100C_1v60", tmp_path)] == ["ss.sp"]
     with pytest.raises(reference.ReferenceError):
         reference.decks_of("ff_n40C_1v95", tmp_path)
-
-
-def constraint_results(tmp_path, values):
-    folder = tmp_path / "tt_025C_1v80"
-    folder.mkdir()
-    entry = {"pin": "D", "related": "CLK", "timing_type": "setup_rising",
-             "rise": {"status": "ok", "index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5], "values": values},
-             "fall": {"status": "failed", "reason": "no bracket"}}
-    (folder / "sky130_fd_sc_hd__dfxtp_1.json").write_text(json.dumps({"constraints": [entry]}))
-    return {"cell": "sky130_fd_sc_hd__dfxtp_1", "pin": "D", "related": "CLK", "timing_type": "setup_rising",
-            "table": "rise_constraint", "related_transition": 0.5, "constrained_transition": 1.5,
-            "corner": "tt_025C_1v80"}
-
-
-def test_characterised_constraint_is_read_at_the_decks_row_and_column(tmp_path):
-    where = constraint_results(tmp_path, [[1, 2, 3], [4, 5, 6], [7, 8, 9]])
-
-    # related transition is the row, the constrained one the column
-    assert reference.characterised_constraint(tmp_path, where) == pytest.approx(6000.0)
-
-
-def test_characterised_constraint_off_the_index_or_failed_fails(tmp_path):
-    where = constraint_results(tmp_path, [[1, 2, 3], [4, 5, 6], [7, 8, 9]])
-    with pytest.raises(reference.ReferenceError, match="no constrained transition 1.2"):
-        reference.characterised_constraint(tmp_path, {**where, "constrained_transition": 1.2})
-    with pytest.raises(reference.ReferenceError, match="failed: no bracket"):
-        reference.characterised_constraint(tmp_path, {**where, "table": "fall_constraint"})
-    with pytest.raises(reference.ReferenceError, match="has no sky130_fd_sc_hd__dfxtp_1 hold_rising"):
-        reference.characterised_constraint(tmp_path, {**where, "timing_type": "hold_rising"})

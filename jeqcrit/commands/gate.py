@@ -61,6 +61,7 @@ def gate(corner, cell_names, pending_path, config, cases=None, real_load=None, r
     cells_out = pending.left_out_cells(rows, config, corner.name)
     problems += case_problems(corner, rows, cases)
     problems += real_load_problems(corner, rows, real_load)
+    problems += constraint_problems(files, pending.left_out_constraints(rows, corner.name))
     seen = set()
     for verdict in report["verdicts"]:
         if verdict["table"] == "window" and verdict["status"] == "absent":
@@ -81,6 +82,32 @@ def gate(corner, cell_names, pending_path, config, cases=None, real_load=None, r
             for edge in arc.edges:
                 if (name, arc.name, edge) not in seen:
                     problems.append(f"{name} {arc.name} {edge} has no playback points")
+    return problems
+
+
+def constraint_problems(files, listed):
+    """Each constraint table of a judged cell that its results do not hold with
+    every point found, unless a project:constraint row lists it."""
+    problems = []
+    for path in files:
+        try:
+            data = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            problems.append(f"cell results {path} can't be read: {error}")
+            continue
+        cell = cells.cell(data["cell"])
+        found = {(entry["pin"], entry["related"], entry["timing_type"]): entry
+                 for entry in data.get("constraints", [])}
+        for check in cell.constraints:
+            entry = found.get((check.pin, check.related, check.timing_type), {})
+            for edge in check.edges:
+                if (cell.name, check.pin, check.timing_type, edge) in listed:
+                    continue
+                table = entry.get(edge)
+                if table is None or table.get("status") != "ok":
+                    reason = (table or {}).get("reason", "not characterised")
+                    problems.append(f"{cell.name} {check.timing_type} of {check.pin} {edge}_constraint is not in "
+                                    f"the library and not on the pending list: {reason}")
     return problems
 
 

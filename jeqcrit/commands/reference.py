@@ -23,8 +23,9 @@ def add_parser(subparsers):
 def handle(args):
     corner, names = preflight(args.corner, args.cells or [], "build/extracted")
     run = run_name(args.run)
-    results = reference.run(corner.name, run, cell_names=names or None,
-                            constraint_decks=None if args.soft_delay_only else constraint_reference.DECKS)
+    results = reference.run(corner.name, run, cell_names=names or None)
+    if not args.soft_delay_only:
+        results += constraint_reference.run(corner.name, run, cell_names=names or None)
     out = Path("build/checks") / corner.name / "reference.json"
     read = provenance.cell_files(corner.name, sorted({e["cell"] for e in results if "cell" in e}))
     provenance.write_json(out, {**provenance.record(run, [p for p in read if p.exists()]), "decks": results})
