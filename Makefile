@@ -13,6 +13,10 @@ SOFT_EDGES ?=
 # second needs the flops with reset and enable of the library
 MAPPING_DESIGNS ?= johnson
 LIBRARY_MAPPING_DESIGNS = johnson johnson_reset_enable
+# the designs of the critical-charge analysis, each VERILOG:SDC of tests/cases/designs; the slow
+# clock of the second puts its slacks beyond the soft-delay tables
+CRITICAL_DESIGNS ?= flop_inv3_flop:flop_inv3_flop flop_inv3_flop:flop_inv3_flop_slow \
+  flop_latch_flop:flop_latch_flop gated_launch:gated_launch
 # the bench's filter is built of this cell, so its netlist is always extracted
 FILTER = sky130_fd_sc_hd__inv_1
 RUN ?= sample
@@ -23,7 +27,7 @@ LIBRARY_RUN ?= library
 FAULT_CELLS = sky130_fd_sc_hd__dfxtp_1
 DEVICE ?=
 
-.PHONY: library install netlists grids sample mapping playback reference gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
+.PHONY: library install netlists grids sample mapping playback reference critical gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
 
 # in a copy of the project the venv's scripts still name the venv they were
 # copied from, so pip is run by the copy's own python
@@ -58,6 +62,14 @@ playback:
 reference:
 	$(JEQCRIT) reference --corner $(CORNER) --cells $(CELLS) --run $(RUN)
 
+critical:
+	for pair in $(CRITICAL_DESIGNS); do \
+	  verilog=$${pair%%:*}; sdc=$${pair##*:}; \
+	  $(JEQCRIT) critical --lib build/lib/$(CORNER)/jeqcrit_sky130_fd_sc_hd__$(CORNER).lib \
+	    --verilog tests/cases/designs/$$verilog.v --sdc tests/cases/designs/$$sdc.sdc \
+	    --out build/critical/$(CORNER)/$$sdc --run $(RUN) || exit 1; \
+	done
+
 gate:
 	$(JEQCRIT) gate --corner $(CORNER) --cells $(CELLS) --config $(CONFIG) --run $(RUN)
 
@@ -68,7 +80,7 @@ test:
 	$(VENV)/bin/pytest -q tests
 
 check:
-	@for step in test sample mapping playback reference gate signoff; do \
+	@for step in test sample mapping playback reference critical gate signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "== step $$step took $$(( $$(date +%s) - start )) s"; \
@@ -77,7 +89,7 @@ check:
 # every built cell of the first release at one corner on the committed grids,
 # judged by the project's checks and by signoff against the whole library
 library:
-	@for step in sample mapping playback reference gate; do \
+	@for step in sample mapping playback reference critical gate; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step CELLS="$(LIBRARY)" RUN=$(LIBRARY_RUN) CONFIG=jeqcrit \
 	    MAPPING_DESIGNS="$(LIBRARY_MAPPING_DESIGNS)" || exit 1; \

@@ -1,0 +1,203 @@
+import math
+
+from . import table
+
+EDGES = ("rise", "fall")
+
+
+class CriticalError(ValueError):
+    pass
+
+
+def arc_charge(model, transition, load, soft_delay):
+    """Charge (fC) at which one arc's soft-delay table reaches soft_delay (ns)
+    at its input transition (ns) and the net's load (pF): a dict with the
+    charge, or with out_of_range naming the axis. Nothing is extrapolated."""
+    try:
+        curve = model.curve(transition, load)
+    except table.OutOfRange as error:
+        axis = "transition" if "transition" in str(error) else "load"
+        return {"out_of_range": axis, "reason": str(error)}
+    top = float(curve.data.max())
+    if soft_delay > top:
+        return {"out_of_range": "soft delay", "above": float(curve.axis[-1]),
+                "reason": f"soft delay {soft_delay * 1e3:.4g} ps is above the table's "
+                          f"{top * 1e3:.4g} ps at {float(curve.axis[-1]):g} fC"}
+    return {"charge": curve.inverse(soft_delay)}
+
+
+def edge_charge(tables, cell, pin, edge, arcs, soft_delay, load):
+    """Critical charge of one output edge: each arc into the edge looked up at
+    its own input transition, and the least charge kept.
+
+    arcs is a list of {"from": pin, "transition": ns}. A missing table of any
+    arc fails the node, because the least charge over the arcs that remain
+    can be higher than the true one. An arc whose soft delay lies above its
+    table needs more charge than the table's top, so it is passed over when
+    another arc reaches the soft delay below that; an arc out of range in
+    transition or load leaves the edge out of range."""
+    if not arcs:
+        raise CriticalError(f"{cell} {pin} {edge}: no timing arc leads into the edge")
+    models = []
+    for arc in arcs:
+        model = tables.get((cell, arc["from"], pin, edge), {}).get("soft_delay")
+        if model is None:
+            raise CriticalError(f"{cell} {arc['from']} to {pin} has no soft_delay_{edge} table")
+        models.append((arc, model))
+    if soft_delay is None:
+        return {"status": "untimed"}
+    if soft_delay <= 0:
+        return {"status": "zero", "charge": 0.0, "arc": None}
+
+    found = []
+    for arc, model in models:
+        found.append({"from": arc["from"], **arc_charge(model, arc["transition"], load, soft_delay)})
+    reached = [f for f in found if "charge" in f]
+    blocking = [f for f in found if "charge" not in f and
+                (f["out_of_range"] != "soft delay" or not reached or
+                 f["above"] < min(r["charge"] for r in reached))]
+    if blocking:
+        worst = blocking[0]
+        return {"status": "out of range", "axis": worst["out_of_range"],
+                "reason": f"{worst['from']} to {pin}: {worst['reason']}", "arcs": found}
+    least = min(reached, key=lambda f: f["charge"])
+    return {"status": "charge", "charge": least["charge"], "arc": least["from"], "arcs": found}
+
+
+def node_charge(edges):
+    """The node's critical charge: the smaller of its two edges. An untimed
+    edge leaves the other; an edge out of range leaves the node out of range
+    unless the other edge's charge is known to be lower."""
+    timed = {edge: found for edge, found in edges.items() if found["status"] != "untimed"}
+    if not timed:
+        return {"status": "untimed"}
+    known = {edge: found for edge, found in timed.items() if "charge" in found}
+    if len(known) < len(timed):
+        other = [found for found in timed.values() if "charge" not in found]
+        # an edge above its table needs more than the table's top charge
+        below = known and all(f["axis"] == "soft delay" for f in other)
+        if not below:
+            return {"status": "out of range", "edge": next(e for e in timed if e not in known)}
+    edge = min(known, key=lambda e: known[e]["charge"])
+    return {"status": known[edge]["status"], "charge": known[edge]["charge"], "edge": edge}
+
+
+def table_top(tables, cell, pin, edge, arcs, load):
+    """The largest soft delay (ns) that the tables of the arcs into an edge
+    hold at their transitions and the load, or None where none is in range."""
+    tops = []
+    for arc in arcs:
+        model = tables.get((cell, arc["from"], pin, edge), {}).get("soft_delay")
+        if model is None:
+            continue
+        try:
+            tops.append(float(model.curve(arc["transition"], load).data.max()))
+        except table.OutOfRange:
+            pass
+    return max(tops) if tops else None
+
+
+def node_arcs(node, edge):
+    """The arcs into one output edge, each as an SDF IOPATH to stretch."""
+    if node["kind"] == "clock":
+        return [{"instance": r["instance"], "from": r["from"], "to": r["to"], "edge": out}
+                for r in node["registers"].get(edge, []) for out in EDGES]
+    return [{"instance": node["instance"], "from": arc["from"], "to": node["pin"], "edge": edge}
+            for arc in node["arcs"][edge]]
+
+
+def analyse(nodes, tables, bisect):
+    """Critical soft delay and charge of both edges of every node.
+
+    A data node takes its critical soft delay from its pin's setup slack for
+    the edge; a node that reaches a transparent latch, and a clock-network
+    node, from bisect(node, edge, upper), which returns the bisection's
+    result with the upper end given. Raises CriticalError for a node whose
+    cell lacks a table."""
+    rows = []
+    for node in nodes:
+        edges = {}
+        for edge in EDGES:
+            arcs = node["arcs"].get(edge, [])
+            load = node["capacitance"][edge]
+            if node["kind"] == "data":
+                soft_delay, how = node["slack"][edge], "slack"
+                found = edge_charge(tables, node["cell"], node["pin"], edge, arcs, soft_delay, load)
+            else:
+                # tables first, so that a node without them fails before any bisection
+                edge_charge(tables, node["cell"], node["pin"], edge, arcs, None, load)
+                stretched = node_arcs(node, edge)
+                if not stretched:
+                    soft_delay, how, found = None, "no register", {"status": "untimed"}
+                else:
+                    upper = table_top(tables, node["cell"], node["pin"], edge, arcs, load)
+                    if upper is None:
+                        # every arc is out of range in transition or load
+                        found = edge_charge(tables, node["cell"], node["pin"], edge, arcs, math.inf, load)
+                        edges[edge] = {**found, "soft_delay": None, "how": "not bisected", "load": load,
+                                       "transitions": arcs}
+                        continue
+                    result = bisect(node, edge, upper)
+                    how = f"bisection, {result['steps']} steps"
+                    if result["status"] == "beyond":
+                        soft_delay = None
+                        found = {"status": "out of range", "axis": "soft delay",
+                                 "reason": f"setup met with {upper * 1e3:.4g} ps added, the tables' largest soft delay"}
+                    else:
+                        soft_delay = result["delay"]
+                        found = edge_charge(tables, node["cell"], node["pin"], edge, arcs, soft_delay, load)
+            edges[edge] = {**found, "soft_delay": soft_delay, "how": how, "load": load, "transitions": arcs}
+        rows.append({**{k: node[k] for k in ("instance", "cell", "pin", "net", "kind")}, "edges": edges,
+                     "node": node_charge(edges)})
+    return rows
+
+
+COLUMNS = ("run", "design", "instance", "cell", "pin", "net", "kind", "edge", "arcs", "transitions_ns", "load_pf",
+           "soft_delay_ns", "how", "status", "charge_fc", "least_arc", "node_charge_fc", "node_edge",
+           "stretched_sdf", "stretched_worst_slack_ns")
+
+
+def _number(value, digits=6):
+    return "" if value is None else f"{value:.{digits}g}"
+
+
+def csv_rows(run, design, rows):
+    for row in rows:
+        for edge in EDGES:
+            found = row["edges"][edge]
+            yield {"run": run, "design": design, "instance": row["instance"], "cell": row["cell"],
+                   "pin": row["pin"], "net": row["net"], "kind": row["kind"], "edge": edge,
+                   "arcs": " ".join(a["from"] for a in found["transitions"]),
+                   "transitions_ns": " ".join(_number(a["transition"]) for a in found["transitions"]),
+                   "load_pf": _number(found["load"]), "soft_delay_ns": _number(found["soft_delay"]),
+                   "how": found["how"], "status": found["status"] + (f" ({found['axis']})" if "axis" in found else ""),
+                   "charge_fc": _number(found.get("charge")), "least_arc": found.get("arc") or "",
+                   "node_charge_fc": _number(row["node"].get("charge")), "node_edge": row["node"].get("edge", ""),
+                   "stretched_sdf": found.get("sdf", ""),
+                   "stretched_worst_slack_ns": _number(found.get("stretched_slack"))}
+
+
+def text_table(rows):
+    """The report as a short text table, in ps, fF and fC."""
+    head = ("node", "cell", "kind", "edge", "arc transition (ns)", "load (fF)", "soft delay (ps)",
+            "from", "charge (fC)", "node (fC)")
+    lines = [head]
+    for row in rows:
+        for edge in EDGES:
+            found = row["edges"][edge]
+            ps = "" if found["soft_delay"] is None else f"{found['soft_delay'] * 1e3:.1f}"
+            if "charge" in found:
+                charge = f"{found['charge']:.3g}"
+            else:
+                charge = found["status"] + (f" ({found['axis']})" if "axis" in found else "")
+            node = ""
+            if edge == EDGES[0]:
+                node = f"{row['node']['charge']:.3g} {row['node']['edge']}" if "charge" in row["node"] \
+                    else row["node"]["status"]
+            lines.append((f"{row['instance']}/{row['pin']}", row["cell"].replace("sky130_fd_sc_hd__", ""),
+                          row["kind"], edge, " ".join(f"{a['from']} {a['transition']:.4g}"
+                                                       for a in found["transitions"]),
+                          f"{found['load'] * 1e3:.3f}", ps, found["how"].split(",")[0], charge, node))
+    widths = [max(len(line[k]) for line in lines) for k in range(len(head))]
+    return "\n".join("  ".join(value.ljust(width) for value, width in zip(line, widths)).rstrip()
+                     for line in lines)
