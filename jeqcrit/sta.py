@@ -9,7 +9,9 @@ SCRIPT = SCRIPTS / "read_liberty.tcl"
 
 
 class StaError(RuntimeError):
-    pass
+    def __init__(self, message, lines=()):
+        super().__init__(message)
+        self.lines = list(lines)
 
 
 def _run(script, paths, **env):
@@ -25,7 +27,10 @@ def _run(script, paths, **env):
     problems = [line for line in text.splitlines()
                 if line.startswith(("Warning", "Error", "JEQCRIT ERROR")) or " warning " in line.lower()]
     if done.returncode != 0 or problems or "JEQCRIT DONE" not in text:
-        raise StaError(f"sta read {paths} with exit {done.returncode}:\n" + "\n".join(problems or text.splitlines()[-20:]))
+        lines = problems or text.splitlines()[-20:] or [f"sta ended with exit {done.returncode} and printed nothing"]
+        first = (lines[0] if problems else lines[-1]).removeprefix("JEQCRIT ERROR ")
+        more = f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""
+        raise StaError(f"OpenSTA {script.stem}: {first}{more}", lines)
     return text
 
 
@@ -54,6 +59,5 @@ def link_problems(paths, verilog, top):
     try:
         _run(SCRIPTS / "link_design.tcl", paths, verilog=Path(verilog).resolve(), top=top)
     except StaError as error:
-        head, *lines = str(error).splitlines()
-        return lines or [head]
+        return error.lines or [str(error)]
     return []
