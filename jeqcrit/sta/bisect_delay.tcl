@@ -1,0 +1,74 @@
+source [file join [file dirname [info script]] timed.tcl]
+
+# each step sets every struck arc to its delay from the SDF plus d with
+# set_arc_delay, the call per arc inside set_assigned_delay: OpenSTA 3.1 has no
+# set_annotated_delay, set_assigned_delay gives all arcs of a pin pair into one
+# edge one value, and an INCREMENT SDF adds up over reads and needs a file a step
+set scene [sta::cmd_scene]
+set struck {}
+foreach item $env(JEQCRIT_ARCS) {
+  lassign $item instance from to edge
+  set from_pin [get_pins -quiet $instance/$from]
+  set to_pin [get_pins -quiet $instance/$to]
+  if {$from_pin eq "" || $to_pin eq ""} {
+    puts "JEQCRIT ERROR the design has no pin $instance/$from or $instance/$to"
+    exit 1
+  }
+  set matched 0
+  set edges [[lindex [$from_pin vertices] 0] out_edge_iterator]
+  while {[$edges has_next]} {
+    set timing_edge [$edges next]
+    if {[$timing_edge to_pin] ne $to_pin || [sta::timing_role_is_check [$timing_edge role]]} {
+      continue
+    }
+    foreach arc [$timing_edge timing_arcs] {
+      if {[$arc to_edge_name] eq $edge} {
+        lappend struck [list $timing_edge $arc {*}[$timing_edge arc_delays $arc]]
+        set matched 1
+      }
+    }
+  }
+  $edges finish
+  if {!$matched} {
+    puts "JEQCRIT ERROR $instance has no arc from $from to $to into a $edge edge"
+    exit 1
+  }
+}
+
+# a latch that borrows reports slack zero at its D pin, up to rounding, so only
+# a slack below zero by more than a femtosecond fails
+proc met {delay} {
+  global scene struck
+  set added [sta::time_ui_sta $delay]
+  foreach item $struck {
+    lassign $item timing_edge arc min max
+    sta::set_arc_delay $timing_edge $arc $scene min [expr {$min + $added}]
+    sta::set_arc_delay $timing_edge $arc $scene max [expr {$max + $added}]
+  }
+  set slack [worst_setup_slack]
+  return [expr {$slack eq "INF" || $slack >= -1e-6}]
+}
+
+set upper $env(JEQCRIT_UPPER)
+set resolution $env(JEQCRIT_RESOLUTION)
+set steps 0
+if {![met 0.0]} {
+  puts "JEQCRIT BISECTION zero 0.0 0 0.0"
+} elseif {[met $upper]} {
+  puts "JEQCRIT BISECTION beyond $upper 0 $upper"
+} else {
+  set low 0.0
+  set high $upper
+  while {$high - $low > $resolution && $steps < $env(JEQCRIT_STEPS)} {
+    set middle [expr {($low + $high) / 2.0}]
+    incr steps
+    if {[met $middle]} {
+      set low $middle
+    } else {
+      set high $middle
+    }
+  }
+  puts "JEQCRIT BISECTION found $low $steps $high"
+}
+puts "JEQCRIT DONE"
+exit 0

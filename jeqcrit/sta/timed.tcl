@@ -1,0 +1,34 @@
+source [file join [file dirname [info script]] link.tcl]
+
+proc fail {path message} {
+  if {[string first [file tail $path] $message] < 0} {
+    set message "$path: $message"
+  }
+  puts "JEQCRIT ERROR $message"
+  exit 1
+}
+
+proc worst_setup_slack {} {
+  set slack [sta::worst_slack_cmd max]
+  if {$slack > 1e29} {
+    return INF
+  }
+  return [sta::time_sta_ui $slack]
+}
+
+if {[catch {read_sdc $env(JEQCRIT_SDC)} message]} {
+  fail $env(JEQCRIT_SDC) $message
+}
+if {[llength [all_clocks]] == 0} {
+  fail $env(JEQCRIT_SDC) "the SDC creates no clock"
+}
+set_propagated_clock [all_clocks]
+
+# the SDC is read in the library's units, and results are given in ns and pF
+set_cmd_units -time ns -capacitance pF
+
+if {$env(JEQCRIT_SDF) ne ""} {
+  if {[catch {read_sdf $env(JEQCRIT_SDF)} message]} {
+    fail $env(JEQCRIT_SDF) $message
+  }
+}
