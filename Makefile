@@ -14,9 +14,10 @@ SOFT_EDGES ?=
 MAPPING_DESIGNS ?= johnson
 LIBRARY_MAPPING_DESIGNS = johnson johnson_reset_enable
 # the designs of the critical-charge analysis, each VERILOG:SDC of tests/cases/designs; the slow
-# clock of the second puts its slacks beyond the soft-delay tables
+# clock of the second puts its slacks beyond the soft-delay tables, and the fourth adds a failing
+# path that no node before its latch lies on
 CRITICAL_DESIGNS ?= flop_inv3_flop:flop_inv3_flop flop_inv3_flop:flop_inv3_flop_slow \
-  flop_latch_flop:flop_latch_flop gated_launch:gated_launch
+  flop_latch_flop:flop_latch_flop flop_latch_flop:flop_latch_flop_failing gated_launch:gated_launch
 # the bench's filter is built of this cell, so its netlist is always extracted
 FILTER = sky130_fd_sc_hd__inv_1
 RUN ?= sample

@@ -113,26 +113,31 @@ rows of signoff/pending, where the parts not built yet are listed.
        charge at all, although a large soft delay caused no miss at the next
        flop.
      - high
-     - In the plan the critical soft delay is the largest added delay with
-       all setup checks met, found by bisecting an annotated increment in
-       OpenSTA, and path decks run through the latch to the first flop. Not
-       built yet (project:feature:critical_charge,
-       project:feature:path_decks).
-     - A latch path case in ngspice, later work (critical charge, path
-       decks), not built yet.
+     - Built for the analysis. A node whose fanout reaches a latch's D to Q
+       arc takes the largest delay, added to every arc into its edge, with
+       which the design's worst setup slack stays at or above zero, bisected
+       in OpenSTA to 0.1 ps. On flop_latch_flop the nodes before the latch
+       show slack 0 and take 44.3 and 151.2 ps, the slacks of the latch's Q.
+       The path decks that run through the latch to the first flop are not
+       built yet (project:feature:path_decks).
+     - tests/test_designs.py (a node before a borrowing latch has slack zero
+       but tolerates delay) and tests/test_critical_command.py (latch and
+       clock nodes are bisected). The latch path case in ngspice comes with
+       the path decks.
    * - DR8
      - For the clock gate, no path went through GCLK with ideal clocks, and
        with propagated clocks a stretched gate delayed capture as well as
        launch.
      - high
-     - In the plan clocks are propagated, and a strike on the clock network
-       is added to the clock-to-output arcs of the registers it clocks, so
-       only the launch edge moves. dlclkp_2 is characterised, with its
-       CLK to GCLK arcs and the kit's clock-gate form in Liberty; the
-       critical-charge analysis is not built yet
-       (project:feature:critical_charge).
-     - A clock-gate path case in ngspice, later work (critical charge, path
-       decks), not built yet.
+     - Built for the analysis. Clocks are propagated, and a strike on a
+       clock-network node is added to the clock-to-output arcs of the
+       registers whose launching edge its edge becomes, so only the launch
+       edge moves. On gated_launch GCLK rise takes 91.0 ps by bisection,
+       the launch flop's slack, and GCLK fall launches nothing and is
+       untimed.
+     - tests/test_designs.py (a clock gate output launches its flop on the
+       rising edge). The clock-gate path case in ngspice comes with the
+       path decks (project:feature:path_decks).
    * - DR9
      - With the pulse polarity swapped, soft delay turned negative, the rule
        that soft delay rises with charge dropped the arc, and the reference
@@ -175,10 +180,13 @@ rows of signoff/pending, where the parts not built yet are listed.
        because the baseline SDF annotates every arc, and write_sdf rounded
        arcs to 1 ps by default.
      - low
-     - In the plan that property is a unit test of the SDF writer, and the
-       baseline is written with four digits. Not built yet
-       (project:feature:stretched_sdf).
-     - A unit test of the SDF writer, later work, not built yet.
+     - Built. The baseline is ``write_sdf -digits 4``, the stretched file
+       adds the critical soft delay to the IOPATHs into the struck edge
+       with the digits it needs, and the fall in slack is a test of the
+       writer only.
+     - tests/test_sdf.py (a rise addition changes the rise value alone, a
+       fall the fall alone, a file in picoseconds) and tests/test_designs.py
+       (the stretched SDF takes the worst slack to zero within 0.1 ps).
    * - DR13
      - The budget assumed soft-delay grids of 3 x 11 x 7 points, but the
        refined grid of dfxtp_1 CLK to Q rise has 1,800 points and cost 6,917
@@ -312,12 +320,13 @@ rows of signoff/pending, where the parts not built yet are listed.
        updates a node, about 9 ms a node and 3.6 minutes for 24,000 gate
        outputs, while reading every pin's slack took 0.6 s.
      - medium
-     - Not built yet (project:feature:critical_charge). A data node between
-       flops is to take its critical soft delay from its pin's setup slack
-       for that edge, with bisection only for nodes that reach a
-       transparent latch or the clock network.
-     - Not covered yet. The flop-to-flop case where bisection equals the
-       pin's slack comes with the critical-charge analysis.
+     - Built. A data node takes its critical soft delay from its pin's setup
+       slack for the edge, and only nodes that reach a transparent latch or
+       lie on the clock network are bisected. ``make critical`` on the
+       committed Liberty sample took 0.54 to 1.0 s a node on these small
+       designs, most of it in starting OpenSTA for each stretched file.
+     - tests/test_designs.py: on flop_inv3_flop the bisection equals the
+       pin's slack within 0.1 ps for every node on both edges.
    * - DR24
      - The budget lines assumed run times below the measured ones
        (constraints at 0.24 s a run against 0.25 to 0.37 s measured on the
@@ -337,13 +346,15 @@ rows of signoff/pending, where the parts not built yet are listed.
        bisection returns 400 ps, beyond the table, so the node reads out of
        range or its charge too high.
      - high
-     - Not built yet (project:feature:critical_charge,
-       project:cell:sky130_fd_sc_hd__nand2_1). The critical soft delay of a
-       data node is to be its pin's slack, added to every arc into the
-       struck edge, with each arc looked up at its own input transition and
-       the least charge kept.
-     - Not covered yet. A path case whose worst path enters the second
-       input comes with nand2_1 and the critical-charge analysis.
+     - Built in the analysis. The critical soft delay of a data node is its
+       pin's slack, added to every arc into the struck edge, and each arc is
+       looked up at its own input transition, with the least charge kept.
+       nand2_1 is not characterised yet
+       (project:cell:sky130_fd_sc_hd__nand2_1).
+     - tests/test_critical.py (the least charge of two arcs in both orders,
+       each arc at its own transition, on tables of a two-input cell). A
+       path case whose worst path enters the second input comes with
+       nand2_1.
    * - DR26
      - The committed Liberty declared one two-point template for delay
        tables of 7 x 7 to 12 x 12 points. OpenSTA and Yosys's
@@ -391,11 +402,12 @@ rows of signoff/pending, where the parts not built yet are listed.
        table at all takes the node's charge from the one edge left, which is
        too high when the missing edge has the lower critical charge.
      - high
-     - Not built yet: it is built and tested with the critical-charge
-       analysis (project:feature:critical_charge), where a node fails when
-       any arc into either of its output edges has no soft-delay table.
-     - A critical-charge test on a cell with one edge left out, when the
-       analysis is built.
+     - Built. A node fails the analysis when any arc into either of its
+       output edges has no soft-delay table, whether or not that edge is
+       timed.
+     - tests/test_critical.py (a cell with one arc left out fails even
+       untimed) and tests/test_critical_command.py (a node of a cell
+       without tables fails in one line and writes no report).
    * - DR30
      - A thinning that accepts any drop that passes leaves on a flat line
        whichever node it tried last, while the budget costs flat lines at
@@ -513,20 +525,23 @@ rows of signoff/pending, where the parts not built yet are listed.
      - The critical charge of a gate was taken from the input with the least
        slack instead of the weakest input.
      - high
-     - Not built yet (project:feature:critical_charge). For each input arc
-       and output edge, the critical soft delay of the paths through that
-       arc is looked up in that arc's table at the arc's input transition,
-       and the smallest charge is reported.
-     - Not built yet.
+     - Built. For each output edge every arc into it is looked up in its own
+       table at its own input transition, and the smallest charge is
+       reported. The critical soft delay is the pin's slack for the edge,
+       which covers the paths through every arc (DR25).
+     - tests/test_critical.py: the least charge of two arcs in both orders,
+       and each arc at its own transition.
    * - R3
      - One failing path elsewhere in the design gave every node a critical
        charge of zero.
      - high
-     - Not built yet (project:feature:critical_charge). The bisection uses
-       the worst setup slack of the paths through the struck edge, followed
-       through transparent latches to the next flop, and ignores unrelated
-       failing paths.
-     - Not built yet.
+     - Built. A data node takes its pin's slack, which only paths through it
+       set. The bisection judges the slacks of the struck arcs' output pins
+       on their edges and of the Q pins of the latches they reach through
+       gates, and ignores unrelated failing paths.
+     - tests/test_critical_command.py: on flop_latch_flop with a failing
+       path from the capture flop to the output, the nodes before the latch
+       keep the delays they have without it.
    * - R4
      - A node that drives only the D pin of a flop (about 1.7 fF) lay below
        the load axis, which started at the input of the filter (about

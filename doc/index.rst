@@ -21,7 +21,8 @@ a filter of two inverters. It depends on the input
 transition, on the injected charge and on the output load, so each arc edge
 gets a table on these three axes. The critical charge of a node is the
 smallest charge whose soft delay causes a setup miss. It is found by reading
-these tables in reverse, and its analysis is not built yet.
+these tables in reverse at the critical soft delay that static timing of a
+design gives each node (see Critical charge).
 
 The cells and arcs characterised so far are listed below, at the corner
 tt_025C_1v80 (process tt, 1.80 V, 25 C). The cells, corners, arcs, checks and
@@ -117,6 +118,11 @@ earlier stage wrote.
      - ``jeqcrit playback``
      - the Liberty, tests/cases/playback_CORNER.json, build/extracted
      - build/checks/CORNER/playback.json
+   * - critical charge
+     - ``jeqcrit critical``
+     - the Liberty, a design's Verilog and SDC (tests/cases/designs)
+     - build/critical/CORNER/SDC/ with the report and the clean and
+       stretched SDF
    * - gate
      - ``jeqcrit gate``
      - build/checks/CORNER/playback.json, signoff/pending
@@ -1176,6 +1182,164 @@ is an error too. So is a negative soft delay, and a soft delay that falls
 from one charge line to the next at a transition that both lines hold; the
 error names the table, the charges, the transition and the load.
 
+Critical charge
+===============
+
+The critical soft delay of a node, for each output edge, is the largest
+delay that can be added to that edge before a setup check of the design
+fails. The critical charge of the edge is the charge at which the soft-delay
+table, read at the node's input transition and load, reaches that delay,
+and the node's critical charge is the smaller of its two edges. This is
+Step 2 of the method (Soft Delay Error Analysis in Logic Circuits, Section
+IV, equation 3), with the delay taken from static timing instead of a timing
+simulation of input patterns.
+
+``jeqcrit critical`` reads a design, a Verilog netlist of library cells with
+its SDC, into OpenSTA with a Liberty written by jeqcrit. Clocks are
+propagated, so a clock gate's delay enters the clock arrival. The Tcl
+scripts are in jeqcrit/sta. Every output pin of a cell instance that drives a
+net is a node, and OpenSTA gives for each of its edges the setup slack
+(slack_max_rise or slack_max_fall), the net's total capacitance as the delay
+calculator used it for that edge, and every timing arc into the edge with
+the slew at the arc's input for the input edge that causes it. The node is
+classed by OpenSTA's own graph.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - how it is found
+     - critical soft delay
+     - where the delay is added
+   * - clock
+     - OpenSTA marks the pin as a clock (dlclkp_2 GCLK)
+     - bisection
+     - the clock-to-output arcs of every register whose launching clock
+       edge the node's edge becomes, both output edges of each
+   * - latch
+     - its fanout reaches the D to Q arc of a latch through gates alone
+     - bisection
+     - every arc of the node's instance into the edge
+   * - data
+     - every other node
+     - the pin's setup slack for the edge
+     - every arc of the node's instance into the edge
+
+A data node between flops takes the pin's slack, which covers every path
+and every arc through the pin. A latch that borrows time shows zero slack at
+its D pin while more delay still meets the check at the next flop, and a
+clock-network strike delays the launch edge of the registers it clocks but
+not the following capture edge. These nodes therefore take their critical
+soft delay by bisection. The delay is added in OpenSTA to the delay of each
+struck arc from the clean SDF (``sta::set_arc_delay`` on each arc, because
+OpenSTA 3.1 has no ``set_annotated_delay`` and ``set_assigned_delay`` gives
+every arc of one pin pair into an edge the same value), and it is bisected to
+0.1 ps in 20 steps at most. Each step judges the worst setup slack of the
+paths through the struck edges (each struck arc's output pin on its edge)
+and through the Q pin of every latch that they reach through gates, so that
+a failing path elsewhere in the design does not stop the bisection at zero
+(flop_latch_flop_failing.sdc makes the path from the capture flop to the
+output fail, and the nodes before the latch keep their delays). The bracket
+runs from zero to the largest soft delay that the node's tables hold at its
+transitions and load. A node whose judged slack is already below zero gives
+zero, and one whose checks are still met at the top of the bracket reads out
+of range. The architecture bisects on the worst slack of the whole design,
+which the project's design review (R3) found to give every bisected node
+zero charge when one unrelated path fails. The setup is counted as met while the worst slack is no more than
+1 fs below zero, because a borrowing latch reports exactly zero. A clock
+edge that launches no register (the falling edge of GCLK, which clocks a
+rising-edge flop) is untimed.
+
+The slacks are read with the clean SDF annotated, so that they and the
+bisection start from the same delays. ``write_sdf -digits 4`` rounds each
+delay to 0.1 ps, and without the SDF the slacks would differ by up to 0.09 ps
+from the bisection's.
+
+Each arc into the edge is looked up at its own input transition and the
+net's load, by the inverse described under Soft-delay layout, and the least
+charge is kept. A slack at or below zero gives zero. A transition or load
+beyond an arc's table leaves the edge out of range, and a soft delay above an
+arc's table leaves it out of range unless another arc reaches the soft delay
+below that table's top charge. Nothing is extrapolated. A node of a cell
+that lacks the soft-delay table of any arc into either edge fails the
+analysis, because the least charge over the arcs that remain can be higher
+than the true one, and so does a cell with one edge left out. An untimed
+edge leaves the node the other edge's charge.
+
+The report goes to the folder given by ``--out``: critical.txt, a text table
+in ps, fF and fC, critical.csv, with one row for each node edge, and
+critical.json, with the run, the files read and the seconds taken. Each names
+the run that made it. The columns of critical.csv are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - content
+   * - run, design
+     - the run and the design (with the SDC where its name differs)
+   * - instance, cell, pin, net, kind
+     - the node
+   * - edge
+     - rise or fall of the node
+   * - arcs, transitions_ns
+     - each arc's input pin and its input transition
+   * - load_pf
+     - OpenSTA's total capacitance of the net for that edge
+   * - soft_delay_ns, how
+     - the critical soft delay and where it came from (slack or bisection,
+       with its steps)
+   * - status, charge_fc, least_arc
+     - charge, zero, untimed or out of range (with the axis), the critical
+       charge and the arc that gave it
+   * - node_charge_fc, node_edge
+     - the node's critical charge and its edge
+   * - stretched_sdf, stretched_worst_slack_ns
+     - the stretched SDF of the edge and OpenSTA's worst slack with it
+
+The same folder holds OpenSTA's SDF of the clean design, TOP.sdf, and in
+sdf/ a stretched file for each edge with a positive critical soft delay,
+INSTANCE_PIN_EDGE.sdf. A stretched file adds the critical soft delay to the
+rise or fall value of every IOPATH into the struck edge (for a clock node,
+to both values of the clock-to-output IOPATHs of its registers). The sum
+keeps the digits it needs, so the added delay is not rounded. OpenSTA reads
+every stretched file, and any warning fails the command. Its worst slack
+with a stretched file is zero to within the rounding of the clean file for
+a data node. That is a test of the writer, not of the model, because the
+baseline annotates every arc.
+
+A missing file, a Verilog netlist or SDC that OpenSTA does not read, a
+design with no clock, or a garbled SDF ends the command with one line that
+names the file. The report is written into a new folder that replaces the
+old one only when the analysis ended, so a failed run leaves the report
+that was there.
+
+The designs of tests/cases/designs are the project's own. ``make critical``
+runs the analysis on each of them with the corner's Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - netlist
+     - clock
+   * - flop_inv3_flop
+     - dfxtp_1, three inv_1, dfxtp_1
+     - 0.68 ns; flop_inv3_flop_slow.sdc 2.0 ns, whose slacks of 1.42 to
+       1.43 ns lie beyond every table and read out of range
+   * - flop_latch_flop
+     - dfxtp_1, inv_1, dlxtp_1 with GATE on the clock, dfxtp_1
+     - 0.86 ns, high for 0.7 ns, so that the latch borrows and the flop
+       after it limits the delay before it; flop_latch_flop_failing.sdc adds a failing
+       path from the capture flop to the output port
+   * - gated_launch
+     - dlclkp_2 gating the launch dfxtp_1's clock, inv_1, dfxtp_1 on the
+       ungated clock
+     - 0.7 ns
+
+Every internal net has 2 fF of wire (set_load), the output port 5 fF, and
+the clock a transition of 0.05 ns.
+
 Mapping check
 =============
 
@@ -1571,8 +1735,9 @@ The gate prints one GATE FAIL line for each problem and ends with GATE PASS
 or GATE FAIL. An accuracy miss cannot be excused by a pending row.
 
 CI runs ``make check`` with two jobs. It runs the unit tests, the sample,
-the mapping check, playback, the reference decks, the gate and ``signoff run
-signoff/ci.toml`` in this order and stops at the first step that fails, which
+the mapping check, playback, the reference decks, the critical-charge
+analysis of the designs, the gate and ``signoff run signoff/ci.toml`` in this
+order and stops at the first step that fails, which
 fails CI. CI prints signoff/pending in either case.
 
 Command line
@@ -1639,6 +1804,13 @@ status 2.
        ``--strict`` it exits with 1 on a miss and ends with a line naming
        every miss, and with ``--injected`` it runs the injected-charge check
        at the playback points of the cells too
+   * - critical
+     - ``--lib``, ``--verilog``, ``--sdc`` (all required), ``--top`` (the
+       Verilog file's name without .v by default), ``--out`` (required),
+       ``--run``
+     - the critical soft delay and charge of both edges of every node of the
+       design, the report and the clean and stretched SDF in the folder
+       ``--out``
    * - clockfault
      - ``measure`` or ``double``, ``--corner``, ``--cell`` (dfxtp_1),
        ``--device``, ``--report``, ``--netlists``, ``--jobs``, ``--run``
@@ -1678,6 +1850,10 @@ status 2.
      - playback of the sample's Liberty
    * - reference
      - the reference decks
+   * - critical
+     - the critical-charge analysis of each design of CRITICAL_DESIGNS
+       (VERILOG:SDC names of tests/cases/designs) on the Liberty of CORNER,
+       into build/critical/CORNER/SDC
    * - gate
      - the gate
    * - signoff
@@ -1685,8 +1861,8 @@ status 2.
    * - test
      - the unit tests, with the pytest of build/venv on the installed package
    * - check
-     - test, sample, mapping, playback, reference, gate and signoff in this
-       order, printing the time of each step
+     - test, sample, mapping, playback, reference, critical, gate and signoff
+       in this order, printing the time of each step
    * - fault-points
      - install, then characterises only the points of the reference decks of
        dfxtp_1, the rebuild of the polarity and charge faults

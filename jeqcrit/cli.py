@@ -1,8 +1,9 @@
 from . import __version__
-from .commands import budget, cases, characterise, clockfault, gate, grids, liberty, mapping, playback, reference
+from .commands import (budget, cases, characterise, clockfault, critical, gate, grids, liberty, mapping, playback,
+                       reference)
 from .commands.common import Parser, guarded
 
-COMMANDS = (characterise, grids, liberty, mapping, cases, playback, reference, clockfault, budget, gate)
+COMMANDS = (characterise, grids, liberty, mapping, cases, playback, reference, critical, clockfault, budget, gate)
 
 
 def main(argv=None):

@@ -133,7 +133,8 @@ def _tcl_word(value):
 def bisect_delay(libs, verilog, sdc, top, sdf, arcs, upper):
     """The largest delay d (ns) that can be added to every arc of arcs, each
     {"instance", "from", "to", "edge"} with the edge of its output, while the
-    worst setup slack stays at or above zero, bisected to 0.1 ps in one OpenSTA
+    setup slack of the paths through the struck edges, and through the Q of
+    every latch they reach, stays at or above zero, bisected to 0.1 ps in one OpenSTA
     run on the design annotated with its clean SDF. The status is "zero" where
     the slack is already below zero and "beyond" where it holds at upper."""
     if any(arc["edge"] not in EDGES for arc in arcs):

@@ -4,11 +4,11 @@ import pytest
 
 import jeqcrit
 from jeqcrit import cli
-from jeqcrit.commands import (budget, cases, characterise, clockfault, gate, grids, liberty, mapping, playback,
-                              reference)
+from jeqcrit.commands import (budget, cases, characterise, clockfault, critical, gate, grids, liberty, mapping,
+                              playback, reference)
 
-NAMES = ["characterise", "grids", "liberty", "mapping", "cases", "playback", "reference", "clockfault", "budget",
-         "gate"]
+NAMES = ["characterise", "grids", "liberty", "mapping", "cases", "playback", "reference", "critical", "clockfault",
+         "budget", "gate"]
 CORNER = ["--corner", "tt_025C_1v80"]
 CELLS = ["--cells", "dfxtp_1", "inv_1"]
 
@@ -35,6 +35,8 @@ OPTIONS = {
     reference: ([*CORNER, *CELLS, "--run", "h1", "--strict", "--injected", "--jobs", "2"],
                 {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "run": "h1", "strict": True,
                  "injected": True, "jobs": 2}),
+    critical: (["--lib", "a.lib", "--verilog", "d.v", "--sdc", "d.sdc", "--top", "d", "--out", "out", "--run", "x1"],
+               {"lib": "a.lib", "verilog": "d.v", "sdc": "d.sdc", "top": "d", "out": "out", "run": "x1"}),
     clockfault: (["double", *CORNER, "--cell", "dfxtp_1", "--device", "X19", "--report", "report.json",
                   "--netlists", "nets", "--jobs", "2", "--run", "f1"],
                  {"action": "double", "corner": "tt_025C_1v80", "cell": "dfxtp_1", "device": "X19",
@@ -45,7 +47,8 @@ OPTIONS = {
             "run": "ci"}),
 }
 # the least each command needs before an unknown option is the only mistake
-REQUIRED = {grids: ["--run", "r1"], budget: ["--run", "r1"], clockfault: ["measure"], mapping: ["--design", "d.v"]}
+REQUIRED = {grids: ["--run", "r1"], budget: ["--run", "r1"], clockfault: ["measure"], mapping: ["--design", "d.v"],
+            critical: ["--lib", "a.lib", "--verilog", "d.v", "--sdc", "d.sdc", "--out", "out"]}
 
 
 def name(command):

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from jeqcrit import critical as critical_module
 from jeqcrit import lookup, sdf, sta
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,19 +39,10 @@ def by_pin(nodes):
     return {(node["instance"], node["pin"]): node for node in nodes["nodes"]}
 
 
-def struck_arcs(node, edge):
-    """The arcs that a strike on one edge of a node delays."""
-    if node["kind"] == "clock":
-        return [{"instance": register["instance"], "from": register["from"], "to": register["to"], "edge": output}
-                for register in node["registers"][edge] for output in EDGES]
-    return [{"instance": node["instance"], "from": arc["from"], "to": node["pin"], "edge": edge}
-            for arc in node["arcs"][edge]]
-
-
-def critical(name, sdf_path, node, edge):
+def critical_delay(name, sdf_path, node, edge):
     if node["kind"] == "data":
         return node["slack"][edge]
-    found = sta.bisect_delay(*design(name), sdf_path, struck_arcs(node, edge), UPPER)
+    found = sta.bisect_delay(*design(name), sdf_path, critical_module.node_arcs(node, edge), UPPER)
     assert found["status"] == "found"
     return found["delay"]
 
@@ -77,7 +69,7 @@ def test_bisection_equals_the_pin_slack_of_every_data_node_between_flops(clean):
     for node in data:
         for edge in EDGES:
             found = sta.bisect_delay(*design("flop_inv3_flop"), clean["flop_inv3_flop"],
-                                     struck_arcs(node, edge), UPPER)
+                                     critical_module.node_arcs(node, edge), UPPER)
             assert found["status"] == "found" and found["steps"] <= sta.STEPS
             assert found["delay"] == pytest.approx(node["slack"][edge], abs=sta.RESOLUTION)
 
@@ -88,7 +80,7 @@ def test_the_stretched_sdf_takes_the_worst_slack_to_zero(clean, tmp_path):
     for node in nodes["nodes"]:
         for edge in EDGES:
             additions = {(arc["instance"], arc["from"], arc["to"]): {edge: node["slack"][edge]}
-                         for arc in struck_arcs(node, edge)}
+                         for arc in critical_module.node_arcs(node, edge)}
             stretched = tmp_path / f"{node['instance']}_{edge}.sdf"
             stretched.write_text(sdf.stretch(text, additions))
 
@@ -109,7 +101,8 @@ def test_a_node_before_a_borrowing_latch_has_slack_zero_but_tolerates_delay(clea
     assert nodes["latch", "Q"]["kind"] == nodes["capture", "Q"]["kind"] == "data"
     for edge in EDGES:
         node = nodes["inv1", "Y"]
-        found = sta.bisect_delay(*design("flop_latch_flop"), clean["flop_latch_flop"], struck_arcs(node, edge), UPPER)
+        found = sta.bisect_delay(*design("flop_latch_flop"), clean["flop_latch_flop"],
+                                 critical_module.node_arcs(node, edge), UPPER)
 
         assert node["slack"][edge] == 0
         assert found["status"] == "found" and found["delay"] > 0.02
@@ -120,7 +113,8 @@ def test_a_node_before_a_borrowing_latch_has_slack_zero_but_tolerates_delay(clea
 def test_a_clock_gate_output_launches_its_flop_on_the_rising_edge(clean):
     nodes = by_pin(sta.design_nodes(*design("gated_launch"), sdf=clean["gated_launch"]))
     gate = nodes["gate", "GCLK"]
-    found = sta.bisect_delay(*design("gated_launch"), clean["gated_launch"], struck_arcs(gate, "rise"), UPPER)
+    found = sta.bisect_delay(*design("gated_launch"), clean["gated_launch"], critical_module.node_arcs(gate, "rise"),
+                             UPPER)
 
     assert gate["kind"] == "clock" and gate["cell"] == "sky130_fd_sc_hd__dlclkp_2" and gate["net"] == "gated"
     assert gate["registers"] == {"rise": [{"instance": "launch", "from": "CLK", "to": "Q"}], "fall": []}
@@ -152,7 +146,7 @@ def test_every_timed_node_lies_inside_its_soft_delay_tables(name, clean):
         for edge in EDGES:
             if node["kind"] == "clock" and not node["registers"][edge]:
                 continue
-            delay = critical(name, clean[name], node, edge)
+            delay = critical_delay(name, clean[name], node, edge)
             assert 0 < delay < min(largest_soft_delays(node, edge)), (node["instance"], node["pin"], edge)
 
 

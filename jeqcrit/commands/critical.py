@@ -49,11 +49,12 @@ def analyse(lib, verilog, constraints, top, part, run, design):
     (part / "sdf").mkdir(parents=True)
     tables = lookup.soft_delay_tables(lib)
     libs = [lib]
-    nodes = sta.design_nodes(libs, verilog, constraints, top)
-    if not nodes["nodes"]:
-        raise UsageError(f"{verilog} has no cell output that drives a net")
+    # slacks are read with the clean SDF, on the timing that bisection and the stretched files start from
     clean = part / f"{top}.sdf"
     sta.write_sdf(libs, verilog, constraints, top, clean)
+    nodes = sta.design_nodes(libs, verilog, constraints, top, sdf=clean)
+    if not nodes["nodes"]:
+        raise UsageError(f"{verilog} has no cell output that drives a net")
 
     def bisect(node, edge, upper):
         return sta.bisect_delay(libs, verilog, constraints, top, clean, critical.node_arcs(node, edge), upper)
@@ -71,7 +72,6 @@ def analyse(lib, verilog, constraints, top, part, run, design):
 
     # stretched SDF of each edge with a positive critical soft delay
     text = clean.read_text()
-    sta.worst_slack(libs, verilog, constraints, top, clean)
     for node, row in zip(nodes["nodes"], rows):
         for edge in critical.EDGES:
             found = row["edges"][edge]

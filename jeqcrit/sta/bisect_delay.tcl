@@ -35,6 +35,62 @@ foreach item $env(JEQCRIT_ARCS) {
   }
 }
 
+# only paths through the struck edges are judged, so a failing path elsewhere
+# in the design does not stop the bisection at zero; a transparent latch
+# passes the delay on, so the paths through the Q of every latch reached
+# through gates are judged too
+proc out_edges {vertex} {
+  set found {}
+  set edges [$vertex out_edge_iterator]
+  while {[$edges has_next]} {
+    set edge [$edges next]
+    if {![sta::timing_role_is_check [$edge role]]} {
+      lappend found $edge
+    }
+  }
+  $edges finish
+  return $found
+}
+
+set watched [dict create]
+set queue {}
+foreach item $struck {
+  set timing_edge [lindex $item 0]
+  set arc [lindex $item 1]
+  dict set watched "[get_full_name [$timing_edge to_pin]] [$arc to_edge_name]" [$timing_edge to_pin]
+  lappend queue [$timing_edge to]
+}
+set seen [dict create]
+while {[llength $queue]} {
+  set queue [lassign $queue vertex]
+  foreach timing_edge [out_edges $vertex] {
+    set role [$timing_edge role]
+    set next [$timing_edge to]
+    set name [get_full_name [$next pin]]
+    if {$role eq "Latch D to Q"} {
+      foreach edge {rise fall} {
+        dict set watched "$name $edge" [$next pin]
+      }
+    }
+    if {($role eq "wire" || $role eq "combinational" || $role eq "Latch D to Q") && ![dict exists $seen $name]} {
+      dict set seen $name 1
+      lappend queue $next
+    }
+  }
+}
+
+proc watched_slack {} {
+  global watched
+  set worst INF
+  dict for {key pin} $watched {
+    set value [get_property $pin slack_max_[lindex $key 1]]
+    if {[string is double -strict $value] && abs($value) < 1e20 && ($worst eq "INF" || $value < $worst)} {
+      set worst $value
+    }
+  }
+  return $worst
+}
+
 # a latch that borrows reports slack zero at its D pin, up to rounding, so only
 # a slack below zero by more than a femtosecond fails
 proc met {delay} {
@@ -45,7 +101,7 @@ proc met {delay} {
     sta::set_arc_delay $timing_edge $arc $scene min [expr {$min + $added}]
     sta::set_arc_delay $timing_edge $arc $scene max [expr {$max + $added}]
   }
-  set slack [worst_setup_slack]
+  set slack [watched_slack]
   return [expr {$slack eq "INF" || $slack >= -1e-6}]
 }
 

@@ -3,7 +3,8 @@
 jeqcrit characterises soft delay in the sky130_fd_sc_hd standard cells. A charge pulse that
 lands on a node while it switches stretches the edge. jeqcrit measures that stretch with its own
 ngspice runs on the cells' extracted netlists, writes it into Liberty beside the ordinary timing
-arcs, and, in a later release, finds each node's critical charge against a path's setup slack.
+arcs, and finds each node's critical charge against a design's setup slack, with the stretched
+arc as SDF for OpenSTA.
 The method is that of "Soft Delay Error Analysis in Logic Circuits" (Gill, Papachristou and
 Wolff), Section IV, Step 1 and Step 2. The reference manual is in doc/.
 
@@ -22,14 +23,16 @@ working directory.
        python3 -m venv build/venv && build/venv/bin/pip install ".[test]" && make sample
 
 2. Run the tests: pytest, the sample built afresh on the committed grids, the mapping check of
-   its Liberty, playback of the soft-delay tables, the reference decks, the gate, and the whole
-   sign-off of the sample with its three planted faults:
+   its Liberty, playback of the soft-delay tables, the reference decks, the critical-charge
+   analysis of the designs in tests/cases/designs, the gate, and the whole sign-off of the sample
+   with its three planted faults:
 
        make check JOBS=2
 
 3. Build and judge the whole library of what exists at one corner: every built cell of the first
    release (the CI sample, sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1) on the committed
-   grids, with the mapping check, playback, the reference decks, the gate, and
+   grids, with the mapping check, playback, the reference decks, the critical-charge analysis,
+   the gate, and
    `signoff run signoff/jeqcrit.toml`, which judges the Liberty against the whole first-release
    library and lists what is not written yet as open:
 
@@ -64,7 +67,7 @@ report of another run, or of cell results or a Liberty that changed after it was
 | libngspice (ngspice 45) | every simulation, through ctypes |
 | the sky130A PDK in $PDK_ROOT | device models (libs.tech/combined) and the cells' layout |
 | `signoff` | extraction of the cell netlists (`signoff extract`) and the project's sign-off (`signoff run`) |
-| OpenSTA (`sta`) | reading the written Liberty, and linking the mapped netlist against it |
+| OpenSTA (`sta`) | reading the written Liberty, linking the mapped netlist against it, and the slacks, bisection and SDF of the critical-charge analysis |
 | Yosys (`yosys`, with its ABC) | mapping a small design onto the written Liberty |
 | Python 3.11 with venv and pip | the package, installed with numpy, and its tests with pytest |
 
@@ -76,7 +79,7 @@ signoff/pending, which is printed by every CI run.
 
 | path | content |
 | --- | --- |
-| jeqcrit/ | the package: ngspice binding, pool, measurement, benches, characterisation, Liberty, lookup, playback |
+| jeqcrit/ | the package: ngspice binding, pool, measurement, benches, characterisation, Liberty, lookup, playback, critical charge, SDF |
 | jeqcrit/commands/ | the command line, a module for each command |
 | jeqcrit/decks/ | SPICE deck templates |
 | jeqcrit/sta/ | Tcl for OpenSTA |
