@@ -3,9 +3,17 @@ import math
 
 import pytest
 
-from jeqcrit import bisection, table
+from jeqcrit import bisection, lookup, table
+from jeqcrit.grids import TRANSITIONS
 
+from project import CHECKOUT
 from synthetic import Synthetic
+
+LIB = CHECKOUT / "lib" / "jeqcrit_sky130_fd_sc_hd__tt_025C_1v80.lib"
+POINTS = CHECKOUT / "tests" / "cases" / "critical_charge_tt_025C_1v80.json"
+EDGES = [("sky130_fd_sc_hd__dfxtp_1", "CLK", "Q"), ("sky130_fd_sc_hd__dlxtp_1", "D", "Q"),
+         ("sky130_fd_sc_hd__dlxtp_1", "GATE", "Q"), ("sky130_fd_sc_hd__dlclkp_2", "CLK", "GCLK"),
+         ("sky130_fd_sc_hd__inv_1", "A", "Y")]
 
 
 class Counted:
@@ -171,3 +179,51 @@ def test_a_point_with_a_bad_target_fails(tmp_path):
 
     with pytest.raises(bisection.PointsError, match="soft_delay 0.0"):
         bisection.read_points(path, "tt_025C_1v80")
+
+
+def committed():
+    return bisection.read_points(POINTS, "tt_025C_1v80")["points"]
+
+
+@pytest.fixture(scope="module")
+def written():
+    return lookup.soft_delay_tables(LIB)
+
+
+def test_the_committed_points_cover_every_soft_delay_edge_of_the_sample(written):
+    points = committed()
+    sample = {(cell, related, pin, edge) for cell, related, pin in EDGES for edge in ("rise", "fall")}
+
+    assert {key for key in written if key[0] in {cell for cell, *_ in EDGES}} == sample
+    for key in sample:
+        drawn = [p for p in points if (p["cell"], p["related"], p["pin"], p["edge"]) == key and "name" not in p]
+        wheres = {p["where"] for p in drawn}
+        assert {where for where, _ in bisection.WHERES} <= wheres, key
+        assert {p["part"] for p in drawn} == {"steep", "flat"}, key
+        assert any(p["transition"] < TRANSITIONS[1] for p in drawn), key
+        assert any(p["transition"] > TRANSITIONS[-2] for p in drawn), key
+        assert sum(TRANSITIONS[0] < p["transition"] < 3 * TRANSITIONS[0] for p in drawn) >= 2, key
+
+
+def test_the_committed_points_lie_off_the_grid_in_every_axis(written):
+    capacitance = lookup.filter_capacitance(LIB)
+    for p in committed():
+        if "name" in p:
+            continue
+        model = written[p["cell"], p["related"], p["pin"], p["edge"]]["soft_delay"]
+        total = p["load"] + capacitance
+        assert not any(math.isclose(total, load, rel_tol=1e-6) for load in model.loads), p
+        assert model.loads[0] <= total <= model.loads[-1], p
+        curve = model.curve(p["transition"], total)
+        assert p["charge"] not in curve.axis and 0 < p["charge"] < curve.axis[-1], p
+        assert model.charge(p["transition"], total, p["soft_delay"]) == pytest.approx(p["charge"], rel=1e-5), p
+
+
+def test_the_charge_lookup_cases_join_the_committed_points():
+    cases = json.loads((CHECKOUT / "tests" / "cases" / "charge_lookup_tt_025C_1v80.json").read_text())["points"]
+    joined = {p["name"]: p for p in committed() if "name" in p}
+
+    assert set(joined) == {case["name"] for case in cases}
+    for case in cases:
+        assert joined[case["name"]]["soft_delay"] == case["soft_delay_run"]
+        assert joined[case["name"]]["load"] == case["load"]

@@ -2,7 +2,7 @@ import json
 import sys
 from pathlib import Path
 
-from .. import cells, corners, fanout, playback, pool
+from .. import bisection, cells, corners, fanout, playback, pool
 from .common import DEFAULT_CORNER, SAMPLE, UsageError, jobs_count, preflight, run_name
 
 
@@ -14,6 +14,9 @@ def add_parser(subparsers):
     step.add_argument("--out")
     step.add_argument("--measure", help="run the bench at the points of this charge-lookup cases file")
     step.add_argument("--real-load", help="run the bench with the filter on the struck node at this file's cases")
+    step.add_argument("--draw-critical", action="store_true",
+                      help="draw the critical-charge points on the soft-delay tables of --lib")
+    step.add_argument("--lib", help="the Liberty the critical-charge points are drawn on; by default the committed one")
     step.add_argument("--append", action="store_true",
                       help="keep the points of other cells in --out and draw only those of --cells")
     step.add_argument("--jobs", type=jobs_count, default=pool.cores())
@@ -28,6 +31,8 @@ def handle(args):
         return real_load(args)
     if args.measure:
         return measure(args)
+    if args.draw_critical:
+        return draw_critical(args)
     return draw(args)
 
 
@@ -71,3 +76,29 @@ def draw(args):
     Path(args.out).write_text(json.dumps(data, indent=1) + "\n")
     print(f"{args.out}: {len(data['points'])} points")
     return 0
+
+
+def draw_critical(args):
+    if args.seed is None or args.out is None:
+        raise UsageError("cases --draw-critical needs --seed and --out")
+    corner = corners.get(args.corner)
+    names = [cells.cell(c).name for c in args.cells]
+    lib = args.lib or f"lib/jeqcrit_sky130_fd_sc_hd__{corner.name}.lib"
+    charge_cases = f"tests/cases/charge_lookup_{corner.name}.json"
+    points = bisection.draw(lib, names, args.seed, charge_cases)
+    command = (f"python3 -m jeqcrit cases --draw-critical --seed {args.seed} --corner {corner.name} "
+               f"--cells {' '.join(names)} --lib {lib} --out {args.out}")
+    data = {"generated_by": command, "seed": args.seed, "corner": corner.name, "lib": lib,
+            "notes": CRITICAL_NOTES.format(cases=charge_cases), "points": points}
+    Path(args.out).write_text(json.dumps(data, indent=1) + "\n")
+    print(f"{args.out}: {len(points)} points")
+    return 0
+
+
+CRITICAL_NOTES = (
+    "Each point is a transition (ns), a load (pF, the capacitor added beside the filter's input) and a target "
+    "soft delay (ns), drawn on the soft-delay tables of the Liberty in lib; charge is the charge (fC) the target "
+    "was drawn from, between two charge lines of the table, and part says whether the target lies on the steep "
+    "part of the curve or on the flat part past the clamp. The points named by a case are the cases of {cases}, "
+    "with their run value as target and their own charge. No threshold_charge table is written yet, so the "
+    "points on each side of a threshold charge come with those tables.")
