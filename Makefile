@@ -5,7 +5,7 @@ CORNER ?= tt_025C_1v80
 SAMPLE = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__inv_1
 # every cell of the first release built so far, the library of make library
 LIBRARY = $(SAMPLE) sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1
-# the cells of make grids, sample, playback and gate
+# the cells of make grids, sample, playback, bisection and gate
 CELLS ?= $(SAMPLE)
 # make grids refines the soft delay of these arc edges only (CELL/ARC/EDGE), where given
 SOFT_EDGES ?=
@@ -23,7 +23,7 @@ LIBRARY_RUN ?= library
 FAULT_CELLS = sky130_fd_sc_hd__dfxtp_1
 DEVICE ?=
 
-.PHONY: library install netlists grids sample mapping playback reference gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
+.PHONY: library install netlists grids sample mapping playback bisection reference gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
 
 # in a copy of the project the venv's scripts still name the venv they were
 # copied from, so pip is run by the copy's own python
@@ -54,6 +54,9 @@ mapping:
 
 playback:
 	$(JEQCRIT) playback --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
+
+bisection:
+	$(JEQCRIT) bisection --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
 
 reference:
 	$(JEQCRIT) reference --corner $(CORNER) --cells $(CELLS) --run $(RUN)

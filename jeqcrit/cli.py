@@ -1,8 +1,10 @@
 from . import __version__
-from .commands import budget, cases, characterise, clockfault, gate, grids, liberty, mapping, playback, reference
+from .commands import (bisection, budget, cases, characterise, clockfault, gate, grids, liberty, mapping, playback,
+                       reference)
 from .commands.common import Parser, guarded
 
-COMMANDS = (characterise, grids, liberty, mapping, cases, playback, reference, clockfault, budget, gate)
+COMMANDS = (characterise, grids, liberty, mapping, cases, playback, bisection, reference, clockfault, budget,
+            gate)
 
 
 def main(argv=None):

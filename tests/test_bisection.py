@@ -3,9 +3,10 @@ import math
 
 import pytest
 
-from jeqcrit import bisection, lookup, table
+from jeqcrit import bisection, cli, lookup, table
 from jeqcrit.grids import TRANSITIONS
 
+import project
 from project import CHECKOUT
 from synthetic import Synthetic
 
@@ -227,3 +228,14 @@ def test_the_charge_lookup_cases_join_the_committed_points():
     for case in cases:
         assert joined[case["name"]]["soft_delay"] == case["soft_delay_run"]
         assert joined[case["name"]]["load"] == case["load"]
+
+
+@pytest.mark.parametrize("text", [None, "{"], ids=["missing", "garbled"])
+def test_the_command_names_a_bad_points_file_in_one_line(tmp_path, monkeypatch, capsys, text):
+    project.enter(tmp_path, monkeypatch)
+    if text is not None:
+        (tmp_path / "points.json").write_text(text)
+
+    assert cli.main(["bisection", "--cases", "points.json"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and len(captured.err.splitlines()) == 1 and "points.json" in captured.err

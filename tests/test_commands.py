@@ -4,11 +4,11 @@ import pytest
 
 import jeqcrit
 from jeqcrit import cli
-from jeqcrit.commands import (budget, cases, characterise, clockfault, gate, grids, liberty, mapping, playback,
-                              reference)
+from jeqcrit.commands import (bisection, budget, cases, characterise, clockfault, gate, grids, liberty, mapping,
+                              playback, reference)
 
-NAMES = ["characterise", "grids", "liberty", "mapping", "cases", "playback", "reference", "clockfault", "budget",
-         "gate"]
+NAMES = ["characterise", "grids", "liberty", "mapping", "cases", "playback", "bisection", "reference", "clockfault",
+         "budget", "gate"]
 CORNER = ["--corner", "tt_025C_1v80"]
 CELLS = ["--cells", "dfxtp_1", "inv_1"]
 
@@ -33,6 +33,9 @@ OPTIONS = {
     playback: ([*CORNER, "--cases", "points.json", *CELLS, "--jobs", "2", "--run", "p1"],
                {"corner": "tt_025C_1v80", "cases": "points.json", "cells": ["dfxtp_1", "inv_1"], "jobs": 2,
                 "run": "p1"}),
+    bisection: ([*CORNER, "--cases", "points.json", "--lib", "sample.lib", *CELLS, "--jobs", "2", "--run", "b1"],
+                {"corner": "tt_025C_1v80", "cases": "points.json", "lib": "sample.lib", "cells": ["dfxtp_1", "inv_1"],
+                 "jobs": 2, "run": "b1"}),
     reference: ([*CORNER, *CELLS, "--run", "h1", "--strict", "--injected", "--jobs", "2"],
                 {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "run": "h1", "strict": True,
                  "injected": True, "jobs": 2}),

@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from .. import cells, corners, grids, liberty, lookup, mapping, pending, pool, reference
+from .. import bisection, cells, corners, grids, liberty, lookup, mapping, pending, pool, reference
 
 SAMPLE = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2",
           "sky130_fd_sc_hd__inv_1")
@@ -17,7 +17,8 @@ class UsageError(ValueError):
 
 # a user's mistake is one line naming it, never a traceback
 USER_ERRORS = (UsageError, cells.CellError, corners.CornerError, grids.GridError, pending.PendingError,
-               lookup.LibertyError, liberty.LibertyWriteError, mapping.MappingError, reference.ReferenceError)
+               lookup.LibertyError, liberty.LibertyWriteError, mapping.MappingError, reference.ReferenceError,
+               bisection.PointsError)
 
 
 class Parser(argparse.ArgumentParser):
