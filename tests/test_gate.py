@@ -34,7 +34,27 @@ def results(tmp_path, corner, run=RUN):
     return provenance.cell_files(corner.name, [CELL])[0], lib_path(corner)
 
 
-def setup(tmp_path, monkeypatch, statuses, rows="", hand_status="pass", report_run=RUN, run=None, after=None):
+POINTS = "tests/cases/critical_charge_tt_025C_1v80.json"
+
+
+def critical_verdict(edge, status, points=()):
+    worst = max(points, key=lambda p: abs(p.get("error_pct", 0)), default=None)
+    return {"cell": CELL, "related": "A", "pin": "Y", "edge": edge, "status": status, "points": list(points),
+            "worst": worst, "runs": 16 * len(points)}
+
+
+def critical_report(tmp_path, run, read, verdicts):
+    points = tmp_path / POINTS
+    points.parent.mkdir(parents=True, exist_ok=True)
+    if not points.exists():
+        points.write_text('{"corner": "tt_025C_1v80", "points": []}')
+    report = tmp_path / "build" / "checks" / "tt_025C_1v80" / "critical_charge.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(json.dumps({**provenance.record(run, [*read, POINTS]), "crashed": [], "verdicts": verdicts}))
+
+
+def setup(tmp_path, monkeypatch, statuses, rows="", hand_status="pass", report_run=RUN, run=None, after=None,
+          critical=None):
     project.enter(tmp_path, monkeypatch)
     corner = corners.get("tt_025C_1v80")
     cell_path, lib = results(tmp_path, corner)
@@ -44,6 +64,8 @@ def setup(tmp_path, monkeypatch, statuses, rows="", hand_status="pass", report_r
                 for edge in ("rise", "fall") for table in ("soft_delay", "window", "injected_charge")]
     report.write_text(json.dumps({**provenance.record(report_run, [cell_path, lib]), "crashed": [],
                                   "verdicts": verdicts}))
+    critical_report(tmp_path, report_run, [cell_path, lib],
+                    critical if critical is not None else [critical_verdict(edge, "pass") for edge in ("rise", "fall")])
     hand = report.parent / "reference.json"
     hand.write_text(json.dumps({**provenance.record(report_run, [cell_path]),
                                 "decks": [{"deck": "deck.sp", "status": hand_status}]}))
@@ -82,7 +104,7 @@ def test_matching_reports_pass_for_the_run_named(tmp_path, monkeypatch):
 def test_a_report_of_another_run_fails_with_both_names(tmp_path, monkeypatch):
     problems = setup(tmp_path, monkeypatch, {}, report_run="sample")
 
-    assert len(problems) == 2
+    assert len(problems) == 3
     assert all("from run sample, not from run ci" in problem for problem in problems)
 
 
@@ -100,7 +122,7 @@ def test_a_cell_file_changed_after_playback_fails(tmp_path, monkeypatch):
 
     problems = setup(tmp_path, monkeypatch, {}, after=rewrite)
 
-    assert len(problems) == 2
+    assert len(problems) == 3
     assert all(f"{CELL}.json changed after build/checks/tt_025C_1v80/" in problem for problem in problems)
 
 
@@ -110,8 +132,8 @@ def test_a_liberty_rewritten_after_playback_fails(tmp_path, monkeypatch):
 
     problems = setup(tmp_path, monkeypatch, {}, after=rewrite)
 
-    assert problems == [f"{lib_path(corners.get('tt_025C_1v80'))} changed after "
-                        "build/checks/tt_025C_1v80/playback.json read it"]
+    assert problems == [f"{lib_path(corners.get('tt_025C_1v80'))} changed after build/checks/tt_025C_1v80/{name} "
+                        "read it" for name in ("playback.json", "critical_charge.json")]
 
 
 def test_a_report_that_did_not_read_a_cell_fails(tmp_path, monkeypatch):
@@ -168,6 +190,63 @@ def test_an_edge_without_points_fails(tmp_path, monkeypatch):
     problems = gate(corners.get("tt_025C_1v80"), [CELL], tmp_path / "pending", "ci")
 
     assert any("A_Y fall has no playback points" in p for p in problems)
+
+
+def bisected(error_pct):
+    return {"where": "first all", "transition": 0.015, "load": 0.0003, "soft_delay": 0.0012, "bisected": 0.5,
+            "table": 0.5 * (1 + error_pct / 100), "error_pct": error_pct, "runs": 16, "seconds": 4.0}
+
+
+def test_a_missing_bisection_report_fails(tmp_path, monkeypatch):
+    def remove(cell_path, lib):
+        (cell_path.parents[2] / "checks" / "tt_025C_1v80" / "critical_charge.json").unlink()
+
+    problems = setup(tmp_path, monkeypatch, {}, after=remove)
+
+    assert problems == ["build/checks/tt_025C_1v80/critical_charge.json is missing"]
+
+
+def test_a_points_file_changed_after_bisection_fails(tmp_path, monkeypatch):
+    def redraw(cell_path, lib):
+        (cell_path.parents[2].parent / POINTS).write_text('{"corner": "tt_025C_1v80", "points": [{}]}')
+
+    problems = setup(tmp_path, monkeypatch, {}, after=redraw)
+
+    assert problems == [f"{POINTS} changed after build/checks/tt_025C_1v80/critical_charge.json read it"]
+
+
+def test_a_bisection_miss_fails_with_its_figure(tmp_path, monkeypatch):
+    critical = [critical_verdict("rise", "pass", [bisected(4.9)]),
+                critical_verdict("fall", "miss", [bisected(2.0), bisected(-5.1)])]
+    problems = setup(tmp_path, monkeypatch, {}, critical=critical)
+
+    assert len(problems) == 1
+    assert f"{CELL} A_Y fall is in the library but miss bisection: worst -5.10%" in problems[0]
+
+
+def test_a_failed_bisection_point_fails(tmp_path, monkeypatch):
+    failed = {**bisected(0.0), "failed": "bisection failed: soft delay stays below 1.2 ps up to 128 fC"}
+    critical = [critical_verdict("rise", "pass", [bisected(1.0)]), critical_verdict("fall", "failed", [failed])]
+    problems = setup(tmp_path, monkeypatch, {}, critical=critical)
+
+    assert len(problems) == 1 and "fall failed bisection at 1 of 1 points: bisection failed" in problems[0]
+
+
+def test_an_edge_without_critical_charge_points_fails(tmp_path, monkeypatch):
+    problems = setup(tmp_path, monkeypatch, {}, critical=[critical_verdict("rise", "pass", [bisected(1.0)])])
+
+    assert problems == [f"{CELL} A_Y fall has no critical-charge points"]
+
+
+def test_an_absent_table_with_points_passes_bisection_only_when_listed(tmp_path, monkeypatch):
+    critical = [critical_verdict("rise", "pass", [bisected(1.0)]), critical_verdict("fall", "absent")]
+    statuses = {("fall", "soft_delay"): "absent", ("fall", "window"): "absent"}
+    row = f"project:soft_delay:{CELL}/A_Y/fall/tt_025C_1v80 left out: worst error 7.1%\n"
+    unlisted = setup(tmp_path, monkeypatch, statuses, critical=critical)
+    listed = setup(tmp_path, monkeypatch, statuses, row, critical=critical)
+
+    assert any("fall has critical-charge points but no soft-delay table" in p for p in unlisted)
+    assert listed == []
 
 
 @pytest.mark.parametrize("key", ["ci:reference", "ci:reference:tt_025C_1v80/extracted",

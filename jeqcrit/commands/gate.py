@@ -6,7 +6,8 @@ from .common import DEFAULT_CORNER, SAMPLE, lib_path
 
 
 def add_parser(subparsers):
-    step = subparsers.add_parser("gate", help="fail unless every written soft-delay table passed playback")
+    step = subparsers.add_parser("gate", help="fail unless every written soft-delay table passed playback and "
+                                              "bisection")
     step.add_argument("--corner", default=DEFAULT_CORNER)
     step.add_argument("--cells", nargs="+", default=list(SAMPLE))
     step.add_argument("--pending", default="signoff/pending")
@@ -24,10 +25,10 @@ def handle(args):
     return 1 if problems else 0
 
 
-def gate(corner, cell_names, pending_path, config, cases=None, real_load=None, run=None):
-    """Problems that fail CI: a written table that missed playback, a miss not on the list,
-    a missing report, a report of another run or of results that changed since, or a
-    pending row that names an accuracy check."""
+def gate(corner, cell_names, pending_path, config, cases=None, real_load=None, run=None, critical=None):
+    """Problems that fail CI: a written table that missed playback or bisection, a miss not
+    on the list, a missing report, a report of another run or of results that changed since,
+    or a pending row that names an accuracy check."""
     problems = []
     try:
         rows = pending.read(pending_path)
@@ -62,6 +63,7 @@ def gate(corner, cell_names, pending_path, config, cases=None, real_load=None, r
     problems += case_problems(corner, rows, cases)
     problems += real_load_problems(corner, rows, real_load)
     problems += constraint_problems(files, pending.left_out_constraints(rows, corner.name))
+    problems += bisection_problems(corner, judged, run, files, listed, critical)
     seen = set()
     for verdict in report["verdicts"]:
         if verdict["table"] == "window" and verdict["status"] == "absent":
@@ -82,6 +84,47 @@ def gate(corner, cell_names, pending_path, config, cases=None, real_load=None, r
             for edge in arc.edges:
                 if (name, arc.name, edge) not in seen:
                     problems.append(f"{name} {arc.name} {edge} has no playback points")
+    return problems
+
+
+def bisection_problems(corner, cell_names, run, files, listed, points=None):
+    """Critical charge from the Liberty against ngspice bisection: a missing or
+    stale report, a crash, a failed point or a miss fails, and so does a soft-delay
+    arc edge with no points, unless a project:soft_delay row leaves its table out."""
+    points = Path(points or f"tests/cases/critical_charge_{corner.name}.json")
+    problems = []
+    report_path = Path("build/checks") / corner.name / "critical_charge.json"
+    report = _report(report_path, problems)
+    if report is None:
+        return problems
+    problems += provenance.problems(report_path, report, run, files + [lib_path(corner), points])
+    for crash in report.get("crashed", []):
+        problems.append(f"bisection job crashed: {crash['error']}")
+    seen = set()
+    for verdict in report.get("verdicts", []):
+        arc = f"{verdict['related']}_{verdict['pin']}"
+        key = (verdict["cell"], arc, verdict["edge"])
+        seen.add(key)
+        name = f"{verdict['cell']} {arc} {verdict['edge']}"
+        failed = [p for p in verdict["points"] if "failed" in p]
+        worst = verdict.get("worst")
+        if verdict["status"] == "absent":
+            if key not in listed:
+                problems.append(f"{name} has critical-charge points but no soft-delay table, and is not on the "
+                                f"pending list")
+        elif failed:
+            problems.append(f"{name} failed bisection at {len(failed)} of {len(verdict['points'])} points: "
+                            f"{failed[0]['failed']}")
+        elif verdict["status"] != "pass":
+            problems.append(f"{name} is in the library but {verdict['status']} bisection: worst "
+                            + (f"{worst['error_pct']:+.2f}% at {worst['transition']:g} ns, "
+                               f"{worst['load'] * 1e3:.4g} fF, {worst['soft_delay'] * 1e3:.4g} ps"
+                               if worst else "none"))
+    for name in cell_names:
+        for arc in cells.cell(name).arcs:
+            for edge in arc.edges:
+                if (name, arc.name, edge) not in seen and (name, arc.name, edge) not in listed:
+                    problems.append(f"{name} {arc.name} {edge} has no critical-charge points")
     return problems
 
 
