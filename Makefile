@@ -5,7 +5,7 @@ CORNER ?= tt_025C_1v80
 SAMPLE = sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_2 sky130_fd_sc_hd__inv_1
 # every cell of the first release built so far, the library of make library
 LIBRARY = $(SAMPLE) sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__edfxtp_1
-# the cells of make grids, sample, playback and gate
+# the cells of make grids, sample, playback, bisection and gate
 CELLS ?= $(SAMPLE)
 # make grids refines the soft delay of these arc edges only (CELL/ARC/EDGE), where given
 SOFT_EDGES ?=
@@ -28,7 +28,7 @@ LIBRARY_RUN ?= library
 FAULT_CELLS = sky130_fd_sc_hd__dfxtp_1
 DEVICE ?=
 
-.PHONY: library install netlists grids sample mapping playback reference critical gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
+.PHONY: library install netlists grids sample mapping playback bisection reference critical gate signoff check test clean fault-points reference-check charge-check clock-fault clock-shifts
 
 # in a copy of the project the venv's scripts still name the venv they were
 # copied from, so pip is run by the copy's own python
@@ -60,6 +60,9 @@ mapping:
 playback:
 	$(JEQCRIT) playback --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
 
+bisection:
+	$(JEQCRIT) bisection --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS) --run $(RUN)
+
 reference:
 	$(JEQCRIT) reference --corner $(CORNER) --cells $(CELLS) --run $(RUN)
 
@@ -81,7 +84,7 @@ test:
 	$(VENV)/bin/pytest -q tests
 
 check:
-	@for step in test sample mapping playback reference critical gate signoff; do \
+	@for step in test sample mapping playback bisection reference critical gate signoff; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "== step $$step took $$(( $$(date +%s) - start )) s"; \
@@ -90,7 +93,7 @@ check:
 # every built cell of the first release at one corner on the committed grids,
 # judged by the project's checks and by signoff against the whole library
 library:
-	@for step in sample mapping playback reference critical gate; do \
+	@for step in sample mapping playback bisection reference critical gate; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$step CELLS="$(LIBRARY)" RUN=$(LIBRARY_RUN) CONFIG=jeqcrit \
 	    MAPPING_DESIGNS="$(LIBRARY_MAPPING_DESIGNS)" || exit 1; \

@@ -4,11 +4,11 @@ import pytest
 
 import jeqcrit
 from jeqcrit import cli
-from jeqcrit.commands import (budget, cases, characterise, clockfault, critical, gate, grids, liberty, mapping,
-                              playback, reference)
+from jeqcrit.commands import (bisection, budget, cases, characterise, clockfault, critical, gate, grids, liberty,
+                              mapping, playback, reference)
 
-NAMES = ["characterise", "grids", "liberty", "mapping", "cases", "playback", "reference", "critical", "clockfault",
-         "budget", "gate"]
+NAMES = ["characterise", "grids", "liberty", "mapping", "cases", "playback", "bisection", "reference", "critical",
+         "clockfault", "budget", "gate"]
 CORNER = ["--corner", "tt_025C_1v80"]
 CELLS = ["--cells", "dfxtp_1", "inv_1"]
 
@@ -26,12 +26,16 @@ OPTIONS = {
     mapping: ([*CORNER, "--design", "tests/cases/mapping/johnson.v", "--top", "johnson", "--run", "m1"],
               {"corner": "tt_025C_1v80", "design": "tests/cases/mapping/johnson.v", "top": "johnson", "run": "m1"}),
     cases: ([*CORNER, *CELLS, "--seed", "7", "--out", "out.json", "--measure", "charge.json", "--real-load",
-             "load.json", "--append", "--jobs", "2", "--run", "c1"],
+             "load.json", "--draw-critical", "--lib", "sample.lib", "--append", "--jobs", "2", "--run", "c1"],
             {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "seed": 7, "out": "out.json",
-             "measure": "charge.json", "real_load": "load.json", "append": True, "jobs": 2, "run": "c1"}),
+             "measure": "charge.json", "real_load": "load.json", "draw_critical": True, "lib": "sample.lib",
+             "append": True, "jobs": 2, "run": "c1"}),
     playback: ([*CORNER, "--cases", "points.json", *CELLS, "--jobs", "2", "--run", "p1"],
                {"corner": "tt_025C_1v80", "cases": "points.json", "cells": ["dfxtp_1", "inv_1"], "jobs": 2,
                 "run": "p1"}),
+    bisection: ([*CORNER, "--cases", "points.json", "--lib", "sample.lib", *CELLS, "--jobs", "2", "--run", "b1"],
+                {"corner": "tt_025C_1v80", "cases": "points.json", "lib": "sample.lib", "cells": ["dfxtp_1", "inv_1"],
+                 "jobs": 2, "run": "b1"}),
     reference: ([*CORNER, *CELLS, "--run", "h1", "--strict", "--injected", "--jobs", "2"],
                 {"corner": "tt_025C_1v80", "cells": ["dfxtp_1", "inv_1"], "run": "h1", "strict": True,
                  "injected": True, "jobs": 2}),
