@@ -48,9 +48,10 @@ rows of signoff/pending, where the parts not built yet are listed.
        manual, Tables), so a midpoint passes only when the charge looked up
        from its run lies within that rule of its own charge.
      - ``make sample``, which applies the rule, ``make playback`` at unseen
-       charges on the steep and the flat part, and tests/test_table.py for
-       the inverse on the interpolated curve. The critical-charge check at
-       unseen points is later work and is not built yet.
+       charges on the steep and the flat part, tests/test_table.py for
+       the inverse on the interpolated curve, and the critical-charge gate
+       (``make bisection``), whose points lie on the steep part and on the
+       flat part past the clamp of every arc edge of the sample.
    * - DR3
      - At a heavy load soft delay jumped between two nearly equal charges,
        because the pulse pulled the slow node back across the threshold of a
@@ -64,8 +65,8 @@ rows of signoff/pending, where the parts not built yet are listed.
        fails with the jump recorded, and no table across a jump is written.
      - ``make sample`` for the bisection, ``make playback`` in the last load
        interval, and ``make gate``, which fails on a missing table that is
-       not listed. Bisection cases on both sides of a threshold are later
-       work (critical charge) and are not built yet.
+       not listed. The critical-charge gate is built, but its points on
+       both sides of a threshold wait for the threshold tables.
    * - DR4
      - A single constraint rule based on push-out of the output has no edge
        to push out for dfrtp_4 removal, dlxtp_1 hold and the dlclkp_2 gating
@@ -276,6 +277,7 @@ rows of signoff/pending, where the parts not built yet are listed.
        range of transitions onto one grid line.
      - Three charge-lookup cases of dlclkp_2 CLK to GCLK fall at 0.01 and
        0.03 ns (tests/cases/charge_lookup_tt_025C_1v80.json), two playback
+       points an arc edge at 0.01 to 0.03 ns, two critical-charge gate
        points an arc edge at 0.01 to 0.03 ns, and tests/test_refine.py: two
        transitions below a knee give different table points.
    * - DR20

@@ -118,6 +118,10 @@ earlier stage wrote.
      - ``jeqcrit playback``
      - the Liberty, tests/cases/playback_CORNER.json, build/extracted
      - build/checks/CORNER/playback.json
+   * - critical-charge bisection
+     - ``jeqcrit bisection``
+     - the Liberty, tests/cases/critical_charge_CORNER.json, build/extracted
+     - build/checks/CORNER/critical_charge.json
    * - critical charge
      - ``jeqcrit critical``
      - the Liberty, a design's Verilog and SDC (tests/cases/designs)
@@ -1340,6 +1344,84 @@ runs the analysis on each of them with the corner's Liberty.
 Every internal net has 2 fF of wire (set_load), the output port 5 fF, and
 the clock a transition of 0.05 ns.
 
+Critical-charge gate
+====================
+
+The lookup is judged against the charge that ngspice itself finds. For each
+fixed point, a transition, a load and a target soft delay, the charge read
+from the table inverse is compared with the charge that bisection on the
+soft-delay bench finds for the same target, and it passes within 5 % of the
+bisected charge. ``jeqcrit bisection`` runs the points, and the gate judges
+its report.
+
+The points are in tests/cases/critical_charge_CORNER.json, drawn once with a
+seed by ``jeqcrit cases --draw-critical`` on the soft-delay tables of a
+Liberty and committed with the command that drew them. Each soft-delay arc
+edge of the CI sample has seven points, placed as below. A target is the
+table's soft delay at a charge drawn between two of its charge lines, so no
+grid holds the transition, the load or the charge. The five charge-lookup
+cases join the points with their run value as target. No threshold charge
+is tabulated yet (project:feature:threshold_charge_tables), so the points on
+each side of a threshold come with those tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - transition
+     - added load
+     - charge of the target
+   * - first load, steep
+     - inside the axis
+     - first interval, from none
+     - below the clamp
+   * - last load
+     - inside the axis
+     - last interval
+     - last interval
+   * - last transition, flat
+     - last interval
+     - below 16 fF
+     - last interval, past the clamp
+   * - fastest transition
+     - 0.01 to 0.03 ns
+     - inside the axis
+     - first interval, from a quarter of the first line
+   * - fastest transition, flat
+     - 0.01 to 0.03 ns
+     - below 16 fF
+     - last interval, past the clamp
+   * - first of all three
+     - first interval
+     - first interval
+     - first interval
+   * - last of all three
+     - last interval
+     - last interval
+     - last interval
+
+A point counts as flat where the table's soft delay grows more slowly than
+the square root of the charge. The bench is the soft-delay bench of
+playback, with one session for each arc edge. For each point a clean run
+finds the Vdd/2 crossing, a run at zero charge gives the reference arrival,
+and each step of the bisection is one struck run. The bisection halves the
+bracket in the logarithm of charge, from 1/32 to 128 fC (the charge axis,
+widened below its first line because a charge-lookup case lies at
+0.125 fC), and returns a charge only once the bracket lies between a run
+below the target and a run at or above it, within 0.1 % of each other. It
+takes 30 steps at most and about 14 in practice. The ends of the bracket are
+never run, so a target that the bench does not reach inside the bracket, or
+a curve that stays below it towards the end, uses up the steps and fails.
+The bracket never comes from the table under test, so an error of the table
+cannot move the reference that it is judged by.
+
+The report goes to build/checks/CORNER/critical_charge.json, with the run,
+the digest of every file read, and for each point the bisected and the
+looked-up charge, the error, the runs and the seconds. ``jeqcrit benchmark``
+times the lookup from critical soft delay to critical charge on nodes drawn
+inside every table, against the seconds of a bench bisection in that report,
+and writes reports/critical_benchmark.rst.
+
 Mapping check
 =============
 
@@ -1730,13 +1812,20 @@ Gate
   case cannot be judged (see Charge-lookup cases).
 * A case against a real gate load misses and is not listed, a listed one
   passes, or one cannot be judged.
+* The critical-charge report is missing, of another run, did not read the
+  results, the Liberty or the points file, or read one that has changed
+  since; a bisection job crashed; a point failed its runs, its bisection or
+  its lookup; or a point's looked-up charge misses the bisected one by more
+  than 5 %.
+* A soft-delay arc edge of a judged cell has no critical-charge points and
+  is not left out by a row of signoff/pending.
 
 The gate prints one GATE FAIL line for each problem and ends with GATE PASS
 or GATE FAIL. An accuracy miss cannot be excused by a pending row.
 
 CI runs ``make check`` with two jobs. It runs the unit tests, the sample,
-the mapping check, playback, the reference decks, the critical-charge
-analysis of the designs, the gate and ``signoff run signoff/ci.toml`` in this
+the mapping check, playback, the critical-charge bisection, the reference
+decks, the critical-charge analysis of the designs, the gate and ``signoff run signoff/ci.toml`` in this
 order and stops at the first step that fails, which
 fails CI. CI prints signoff/pending in either case.
 
@@ -1787,11 +1876,14 @@ status 2.
      - maps the design onto the corner's Liberty with Yosys, links it in
        OpenSTA and exits with 1 if the mapping check fails
    * - cases
-     - ``--corner``, ``--cells``, ``--seed`` and ``--out``, or ``--measure``
-       FILE or ``--real-load`` FILE with ``--jobs`` and ``--run``
-     - draws the fixed playback points once, or measures the run values of
-       a charge-lookup cases file, or those of the cases against a real gate
-       load
+     - ``--corner``, ``--cells``, ``--seed`` and ``--out`` with
+       ``--append``, or with ``--draw-critical`` and ``--lib``, or
+       ``--measure`` FILE or ``--real-load`` FILE with ``--jobs`` and
+       ``--run``
+     - draws the fixed playback points once, or with ``--draw-critical`` the
+       critical-charge points on a Liberty, or measures the run values of a
+       charge-lookup cases file, or those of the cases against a real gate
+       load; ``--append`` keeps the points of other cells
    * - playback
      - ``--corner``, ``--cases`` (tests/cases/playback_CORNER.json),
        ``--cells``, ``--jobs``, ``--run``
@@ -1804,6 +1896,14 @@ status 2.
        ``--strict`` it exits with 1 on a miss and ends with a line naming
        every miss, and with ``--injected`` it runs the injected-charge check
        at the playback points of the cells too
+   * - bisection
+     - ``--corner``, ``--cases`` (tests/cases/critical_charge_CORNER.json),
+       ``--lib``, ``--cells``, ``--jobs``, ``--run``
+     - bisects the charge of each fixed point on the bench and compares the
+       table inverse with it
+   * - benchmark
+     - ``--corner``, ``--lib``, ``--bisection``, ``--count`` (200), ``--out``
+     - times the lookup against the bench bisection of a bisection report
    * - critical
      - ``--lib``, ``--verilog``, ``--sdc`` (all required), ``--top`` (the
        Verilog file's name without .v by default), ``--out`` (required),
@@ -1850,6 +1950,9 @@ status 2.
      - playback of the sample's Liberty
    * - reference
      - the reference decks
+   * - bisection
+     - the critical-charge bisection of the sample's points on the Liberty
+       of CORNER
    * - critical
      - the critical-charge analysis of each design of CRITICAL_DESIGNS
        (VERILOG:SDC names of tests/cases/designs) on the Liberty of CORNER,
@@ -1861,8 +1964,8 @@ status 2.
    * - test
      - the unit tests, with the pytest of build/venv on the installed package
    * - check
-     - test, sample, mapping, playback, reference, critical, gate and signoff
-       in this order, printing the time of each step
+     - test, sample, mapping, playback, bisection, reference, critical, gate
+       and signoff in this order, printing the time of each step
    * - fault-points
      - install, then characterises only the points of the reference decks of
        dfxtp_1, the rebuild of the polarity and charge faults

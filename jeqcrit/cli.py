@@ -1,10 +1,10 @@
 from . import __version__
-from .commands import (bisection, budget, cases, characterise, clockfault, critical, gate, grids, liberty, mapping,
-                       playback, reference)
+from .commands import (benchmark, bisection, budget, cases, characterise, clockfault, critical, gate, grids, liberty,
+                       mapping, playback, reference)
 from .commands.common import Parser, guarded
 
-COMMANDS = (characterise, grids, liberty, mapping, cases, playback, bisection, reference, critical, clockfault, budget,
-            gate)
+COMMANDS = (characterise, grids, liberty, mapping, cases, playback, bisection, reference, critical, benchmark,
+            clockfault, budget, gate)
 
 
 def main(argv=None):

@@ -121,6 +121,42 @@ def _pchip_slopes(axis, data):
     return slopes
 
 
+def _end_slope_list(width, next_width, secant, next_secant):
+    slope = ((2 * width + next_width) * secant - width * next_secant) / (width + next_width)
+    if _sign(slope) != _sign(secant):
+        return 0.0
+    if _sign(secant) != _sign(next_secant) and abs(slope) > 3 * abs(secant):
+        return 3 * secant
+    return slope
+
+
+def _sign(value):
+    return (value > 0) - (value < 0)
+
+
+def _pchip_slopes_list(axis, data):
+    """_pchip_slopes on Python floats, with the same arithmetic in the same
+    order, because numpy's overhead dominates on the few nodes of a line or
+    a curve over charge."""
+    count = len(axis)
+    if count == 1:
+        return [0.0]
+    widths = [axis[k + 1] - axis[k] for k in range(count - 1)]
+    secants = [(data[k + 1] - data[k]) / widths[k] for k in range(count - 1)]
+    if count == 2:
+        return [secants[0], secants[0]]
+    slopes = [0.0] * count
+    for k in range(1, count - 1):
+        left, right = secants[k - 1], secants[k]
+        if _sign(left) == _sign(right) and left != 0 and right != 0:
+            weight_left = 2 * widths[k] + widths[k - 1]
+            weight_right = widths[k] + 2 * widths[k - 1]
+            slopes[k] = 1.0 / ((weight_left / left + weight_right / right) / (weight_left + weight_right))
+    slopes[0] = _end_slope_list(widths[0], widths[1], secants[0], secants[1])
+    slopes[-1] = _end_slope_list(widths[-1], widths[-2], secants[-1], secants[-2])
+    return slopes
+
+
 def _hermite(t, start, end, start_slope, end_slope):
     # Anchoring on the nearer node keeps nodes and flat runs exact in floating point.
     s = 1 - t
@@ -191,7 +227,17 @@ class Curve:
     def __init__(self, xs, ys):
         self.axis = _axis(xs, "xs")
         self.data = _data(ys, self.axis.shape, "ys")
-        self.slopes = _pchip_slopes(self.axis, self.data)
+        self.slopes = np.array(_pchip_slopes_list(self.axis.tolist(), self.data.tolist()))
+
+    @classmethod
+    def checked(cls, axis, data):
+        """The curve on an axis already checked, strictly increasing and
+        finite, through finite values."""
+        curve = cls.__new__(cls)
+        curve.axis = axis
+        curve.data = np.array(data, dtype=float)
+        curve.slopes = np.array(_pchip_slopes_list(axis.tolist(), curve.data.tolist()))
+        return curve
 
     def value(self, x, name="x"):
         return _scalar_or_array(_pchip_evaluate(self.axis, self.data, self.slopes, x, name))
@@ -270,12 +316,20 @@ class Line:
         self.values = _data(values, self.transitions.shape, "values")
         self._logs = np.log(self.transitions)
         self._slopes = _pchip_slopes(self._logs, self.values)
+        self._log_list = self._logs.tolist()
+        self._value_list = self.values.tolist()
+        self._slope_list = self._slopes.tolist()
 
     def value(self, transition):
-        if self.transitions.size == 1:
-            return float(self.values[0])
-        at = min(max(math.log(transition), self._logs[0]), self._logs[-1])
-        return float(_pchip_evaluate(self._logs, self.values, self._slopes, at, "transition"))
+        values = self._value_list
+        if len(values) == 1:
+            return values[0]
+        logs, slopes = self._log_list, self._slope_list
+        at = min(max(math.log(transition), logs[0]), logs[-1])
+        lower = min(max(bisect.bisect_right(logs, at) - 1, 0), len(logs) - 2)
+        width = logs[lower + 1] - logs[lower]
+        return _hermite((at - logs[lower]) / width, values[lower], values[lower + 1],
+                        width * slopes[lower], width * slopes[lower + 1])
 
 
 class Slice:
@@ -313,7 +367,8 @@ class Slice:
             slack = _slack(*self.span)
             if not self.span[0] - slack <= transition <= self.span[1] + slack:
                 raise OutOfRange(f"transition = {transition!r} outside [{self.span[0]!r}, {self.span[1]!r}]")
-            found = self._curves[transition] = Curve(self.charges, [line.value(transition) for line in self.lines])
+            found = self._curves[transition] = Curve.checked(self.charges,
+                                                             [line.value(transition) for line in self.lines])
         return found
 
     def value(self, transition, charge):
@@ -361,7 +416,7 @@ class SlicedTable:
             charges = np.union1d(low.charges, high.charges)
             values = (1 - fraction) * np.atleast_1d(low.value(transition, charges)) + \
                 fraction * np.atleast_1d(high.value(transition, charges))
-            found = Curve(charges, values)
+            found = Curve.checked(charges, values)
         self._curves[key] = found
         return found
 

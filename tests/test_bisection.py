@@ -208,8 +208,11 @@ def test_the_committed_points_cover_every_soft_delay_edge_of_the_sample(written)
 
 def test_the_committed_points_lie_off_the_grid_in_every_axis(written):
     capacitance = lookup.filter_capacitance(LIB)
+    # the points of the cells that only make library writes were drawn on its Liberty, which is not committed
+    library = {p["cell"] for p in committed() if (p["cell"], p["related"], p["pin"], p["edge"]) not in written}
+    assert library == {"sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__edfxtp_1"}
     for p in committed():
-        if "name" in p:
+        if "name" in p or p["cell"] in library:
             continue
         model = written[p["cell"], p["related"], p["pin"], p["edge"]]["soft_delay"]
         total = p["load"] + capacitance
@@ -239,3 +242,18 @@ def test_the_command_names_a_bad_points_file_in_one_line(tmp_path, monkeypatch, 
     assert cli.main(["bisection", "--cases", "points.json"]) == 2
     captured = capsys.readouterr()
     assert captured.out == "" and len(captured.err.splitlines()) == 1 and "points.json" in captured.err
+
+
+def test_drawing_with_append_keeps_the_points_of_other_cells(tmp_path):
+    out = tmp_path / "points.json"
+    out.write_text(POINTS.read_text())
+    before = json.loads(out.read_text())
+    assert cli.main(["cases", "--draw-critical", "--seed", "5", "--cells", "dfxtp_1", "--lib", str(LIB),
+                     "--out", str(out), "--append"]) == 0
+    after = json.loads(out.read_text())
+    others = [p for p in before["points"] if p["cell"] != "sky130_fd_sc_hd__dfxtp_1"]
+    assert [p for p in after["points"] if p["cell"] != "sky130_fd_sc_hd__dfxtp_1"] == others
+    drawn = [p for p in after["points"] if p["cell"] == "sky130_fd_sc_hd__dfxtp_1"]
+    assert drawn and drawn != [p for p in before["points"] if p["cell"] == "sky130_fd_sc_hd__dfxtp_1"]
+    assert after["seeds"] == before["seeds"] + [5] and len(after["generated_by"]) == len(before["generated_by"]) + 1
+    assert after["generated_by"][-1].endswith("--append")

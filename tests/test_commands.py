@@ -4,11 +4,11 @@ import pytest
 
 import jeqcrit
 from jeqcrit import cli
-from jeqcrit.commands import (bisection, budget, cases, characterise, clockfault, critical, gate, grids, liberty,
-                              mapping, playback, reference)
+from jeqcrit.commands import (benchmark, bisection, budget, cases, characterise, clockfault, critical, gate, grids,
+                              liberty, mapping, playback, reference)
 
 NAMES = ["characterise", "grids", "liberty", "mapping", "cases", "playback", "bisection", "reference", "critical",
-         "clockfault", "budget", "gate"]
+         "benchmark", "clockfault", "budget", "gate"]
 CORNER = ["--corner", "tt_025C_1v80"]
 CELLS = ["--cells", "dfxtp_1", "inv_1"]
 
@@ -41,6 +41,8 @@ OPTIONS = {
                  "injected": True, "jobs": 2}),
     critical: (["--lib", "a.lib", "--verilog", "d.v", "--sdc", "d.sdc", "--top", "d", "--out", "out", "--run", "x1"],
                {"lib": "a.lib", "verilog": "d.v", "sdc": "d.sdc", "top": "d", "out": "out", "run": "x1"}),
+    benchmark: ([*CORNER, "--lib", "a.lib", "--bisection", "r.json", "--count", "5", "--out", "speed.rst"],
+                {"corner": "tt_025C_1v80", "lib": "a.lib", "bisection": "r.json", "count": 5, "out": "speed.rst"}),
     clockfault: (["double", *CORNER, "--cell", "dfxtp_1", "--device", "X19", "--report", "report.json",
                   "--netlists", "nets", "--jobs", "2", "--run", "f1"],
                  {"action": "double", "corner": "tt_025C_1v80", "cell": "dfxtp_1", "device": "X19",

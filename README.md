@@ -23,16 +23,17 @@ working directory.
        python3 -m venv build/venv && build/venv/bin/pip install ".[test]" && make sample
 
 2. Run the tests: pytest, the sample built afresh on the committed grids, the mapping check of
-   its Liberty, playback of the soft-delay tables, the reference decks, the critical-charge
-   analysis of the designs in tests/cases/designs, the gate, and the whole sign-off of the sample
-   with its three planted faults:
+   its Liberty, playback of the soft-delay tables, the critical-charge gate (the table inverse
+   against ngspice bisection), the reference decks, the critical-charge analysis of the designs
+   in tests/cases/designs, the gate, and the whole sign-off of the sample with its three planted
+   faults:
 
        make check JOBS=2
 
 3. Build and judge the whole library of what exists at one corner: every built cell of the first
    release (the CI sample, sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__edfxtp_1) on the committed
-   grids, with the mapping check, playback, the reference decks, the critical-charge analysis,
-   the gate, and
+   grids, with the mapping check, playback, the critical-charge gate, the reference decks, the
+   critical-charge analysis, the gate, and
    `signoff run signoff/jeqcrit.toml`, which judges the Liberty against the whole first-release
    library and lists what is not written yet as open:
 
