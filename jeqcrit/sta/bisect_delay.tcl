@@ -39,19 +39,6 @@ foreach item $env(JEQCRIT_ARCS) {
 # in the design does not stop the bisection at zero; a transparent latch
 # passes the delay on, so the paths through the Q of every latch reached
 # through gates are judged too
-proc out_edges {vertex} {
-  set found {}
-  set edges [$vertex out_edge_iterator]
-  while {[$edges has_next]} {
-    set edge [$edges next]
-    if {![sta::timing_role_is_check [$edge role]]} {
-      lappend found $edge
-    }
-  }
-  $edges finish
-  return $found
-}
-
 set watched [dict create]
 set queue {}
 foreach item $struck {

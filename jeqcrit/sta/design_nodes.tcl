@@ -19,19 +19,6 @@ proc in_arcs {vertex} {
   return $found
 }
 
-proc out_edges {vertex} {
-  set found {}
-  set edges [$vertex out_edge_iterator]
-  while {[$edges has_next]} {
-    set edge [$edges next]
-    if {![sta::timing_role_is_check [$edge role]]} {
-      lappend found $edge
-    }
-  }
-  $edges finish
-  return $found
-}
-
 proc pin_slack {pin edge} {
   set value [get_property $pin slack_max_$edge]
   if {![string is double -strict $value] || abs($value) > 1e20} {

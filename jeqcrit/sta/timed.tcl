@@ -8,6 +8,20 @@ proc fail {path message} {
   exit 1
 }
 
+# the timing edges out of a vertex that are not checks
+proc out_edges {vertex} {
+  set found {}
+  set edges [$vertex out_edge_iterator]
+  while {[$edges has_next]} {
+    set edge [$edges next]
+    if {![sta::timing_role_is_check [$edge role]]} {
+      lappend found $edge
+    }
+  }
+  $edges finish
+  return $found
+}
+
 proc worst_setup_slack {} {
   set slack [sta::worst_slack_cmd max]
   if {$slack > 1e29} {
