@@ -9,8 +9,8 @@ the review of grid thinning and the refinement's stop (DR27 to DR31), of the
 review of the paper's bench (DR32 to DR35), of the flop with reset (DR36),
 of a second
 review of the jeqcrit architecture (R1 to R6), of the characterisation
-runs (M1 to M11), and of a trial with the README's commands and bad input
-(U1 to U7). Each
+runs (M1 to M11), of the critical-charge analysis and its gate (C1 to C5),
+and of a trial with the README's commands and bad input (U1 to U7). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
 rows of signoff/pending, where the parts not built yet are listed.
@@ -741,6 +741,65 @@ rows of signoff/pending, where the parts not built yet are listed.
        converges, is not known yet.
      - The rows of signoff/pending (project:soft_delay) and the refinement
        progress of run ``grids18``.
+   * - C1
+     - OpenSTA 3.1 has no ``set_annotated_delay``, and ``set_assigned_delay``
+       gives every arc of one pin pair into an edge one value, so a delay
+       added to one arc of a cell with two arcs into an edge would overwrite
+       the other's. An INCREMENT SDF works but adds up over repeated reads.
+     - medium
+     - Each bisection step sets every struck arc to its delay from the clean
+       SDF plus the added delay, with ``sta::set_arc_delay`` on that arc
+       alone, in one OpenSTA process for the whole bisection.
+     - tests/test_designs.py: bisection equals the pin's slack on every node
+       of flop_inv3_flop on both edges.
+   * - C2
+     - ``write_sdf -digits 4`` rounds every delay to 0.1 ps, so slacks read
+       without the SDF differed from the annotated timing of the bisection
+       by up to 0.09 ps, which with the 0.1 ps bracket broke the 0.1 ps
+       agreement of bisection and pin slack.
+     - low
+     - The analysis writes the clean SDF first and reads the slacks with it
+       annotated. Annotated and plain worst slacks agree within 0.3 ps.
+     - tests/test_designs.py (the clean SDF reads without warning and keeps
+       the slack).
+   * - C3
+     - With a clock of 50 % duty, the latch design could not both borrow
+       and keep the slack of the latch's Q inside its table, because the
+       latch's setup time of about 0.2 ns left a slack of -0.178 ns at
+       0.82 ns.
+     - low
+     - flop_latch_flop has a clock of 0.86 ns high for 0.7 ns, so the flop
+       after the latch limits the delay before it and the nodes before the
+       latch take the slacks of the latch's Q (44.3 and 151.2 ps).
+     - tests/test_designs.py (a node before a borrowing latch has slack zero
+       but tolerates delay).
+   * - C4
+     - The lookup is slower than the architecture's goal. In run ``ci`` the
+       lookup took RATIO_LOOKUP a node against BISECT_S a bench bisection,
+       a ratio of RATIO, against the goal of 10^5 and the paper's 1.1 to
+       2.5 x 10^4. Most of a lookup is building the monotone cubics of two
+       slices and their blend in Python, about 450 us an edge on a loaded
+       machine.
+     - low
+     - The scalar evaluation of a charge line and the slopes of a curve over
+       charge run on Python floats with the same arithmetic in the same
+       order, which cut a lookup from about 770 to 460 us an edge with
+       values equal to the last bit on 1,500 random queries. The goal stands
+       unmet and listed (project:speed:critical_lookup).
+     - reports/critical_benchmark.rst, written by ``jeqcrit benchmark``.
+   * - C5
+     - An arc edge whose critical-charge points exist but whose table is left
+       out of the Liberty by a pending row passes the gate as absent, as in
+       playback, so a bisection miss that is answered by leaving the edge
+       out would no longer fail CI.
+     - medium
+     - Built. An arc edge with critical-charge points and no table fails
+       the gate whether or not a row lists it, so an edge left out for a
+       miss keeps CI failing until a table passes its points. An edge left
+       out for another reason has no points, because points are drawn on
+       written tables only.
+     - tests/test_gate.py: an absent table with points fails listed or not,
+       and a listed edge without points or table passes.
    * - U1
      - One SIGINT to make, jeqcrit and both workers during ``make sample``
        did not stop the run at once, and the stop that came ended in a

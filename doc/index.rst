@@ -1413,7 +1413,13 @@ takes 30 steps at most and about 14 in practice. The ends of the bracket are
 never run, so a target that the bench does not reach inside the bracket, or
 a curve that stays below it towards the end, uses up the steps and fails.
 The bracket never comes from the table under test, so an error of the table
-cannot move the reference that it is judged by.
+cannot move the reference that it is judged by. The run value of a
+charge-lookup case was measured on the same bench at the case's own charge,
+so its bisection is a second simulation of that point, and the gate fails
+when the bisected charge lies more than 1 % from it (in run ``bench21``, on
+the committed Liberty sample of run ``ci``, the five cases came within
+0.025 %). A bisection that swapped an edge or scaled the charge would miss
+that by far.
 
 The report goes to build/checks/CORNER/critical_charge.json, with the run,
 the digest of every file read, and for each point the bisected and the
@@ -1817,8 +1823,12 @@ Gate
   since; a bisection job crashed; a point failed its runs, its bisection or
   its lookup; or a point's looked-up charge misses the bisected one by more
   than 5 %.
+* The bisection of a charge-lookup case finds a charge more than 1 % from
+  the charge at which the case's run value was measured, on the same bench.
 * A soft-delay arc edge of a judged cell has no critical-charge points and
-  is not left out by a row of signoff/pending.
+  is not left out by a row of signoff/pending, or an arc edge has points but
+  no soft-delay table, whether or not a row lists it. An edge left out for a
+  critical-charge miss therefore keeps the gate failing.
 
 The gate prints one GATE FAIL line for each problem and ends with GATE PASS
 or GATE FAIL. An accuracy miss cannot be excused by a pending row.

@@ -11,6 +11,8 @@ from .grids import FC, NS, PF
 from .points import FAILURES
 
 PCT = 5.0
+# the bisection of a charge-lookup case must find the charge its run value was measured at
+CASE_PCT = 1.0
 STEPS = 30
 TOLERANCE = 1e-3
 # The bracket is the charge axis, widened below its first charge because a
@@ -133,6 +135,9 @@ def judge(results, tables, filter_capacitance):
                 verdict["points"].append(entry)
                 continue
             entry["bisected"] = point["bisected"]
+            if "name" in point:
+                # a charge-lookup case's run value was measured at its own charge on this bench
+                entry["case_error_pct"] = 100 * (point["bisected"] - point["charge"]) / point["charge"]
             if model is not None:
                 try:
                     found = model.charge(point["transition"], point["load"] + filter_capacitance, point["soft_delay"])

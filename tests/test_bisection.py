@@ -257,3 +257,12 @@ def test_drawing_with_append_keeps_the_points_of_other_cells(tmp_path):
     assert drawn and drawn != [p for p in before["points"] if p["cell"] == "sky130_fd_sc_hd__dfxtp_1"]
     assert after["seeds"] == before["seeds"] + [5] and len(after["generated_by"]) == len(before["generated_by"]) + 1
     assert after["generated_by"][-1].endswith("--append")
+
+
+def test_a_case_is_judged_against_the_charge_its_run_value_was_measured_at():
+    result = {"cell": "sky130_fd_sc_hd__dfxtp_1", "related": "CLK", "pin": "Q", "edge": "fall",
+              "points": [{"name": "fall_fast_clk", "where": "charge-lookup case", "charge": 45.0,
+                          "transition": 0.02, "load": 0.005, "soft_delay": 0.15, "bisected": 45.9,
+                          "runs": 16, "seconds": 3.0}]}
+    verdict = bisection.judge([result], {}, 0.0024)[0]
+    assert verdict["points"][0]["case_error_pct"] == pytest.approx(2.0)

@@ -238,15 +238,24 @@ def test_an_edge_without_critical_charge_points_fails(tmp_path, monkeypatch):
     assert problems == [f"{CELL} A_Y fall has no critical-charge points"]
 
 
-def test_an_absent_table_with_points_passes_bisection_only_when_listed(tmp_path, monkeypatch):
+def test_an_absent_table_with_points_fails_bisection_listed_or_not(tmp_path, monkeypatch):
     critical = [critical_verdict("rise", "pass", [bisected(1.0)]), critical_verdict("fall", "absent")]
     statuses = {("fall", "soft_delay"): "absent", ("fall", "window"): "absent"}
     row = f"project:soft_delay:{CELL}/A_Y/fall/tt_025C_1v80 left out: worst error 7.1%\n"
     unlisted = setup(tmp_path, monkeypatch, statuses, critical=critical)
     listed = setup(tmp_path, monkeypatch, statuses, row, critical=critical)
 
-    assert any("fall has critical-charge points but no soft-delay table" in p for p in unlisted)
-    assert listed == []
+    assert any("fall has critical-charge points but no soft-delay table, and is not on" in p for p in unlisted)
+    assert listed == [f"{CELL} A_Y fall has critical-charge points but no soft-delay table, and a pending row "
+                      f"never stands for an accuracy gate"]
+
+
+def test_a_listed_edge_without_points_or_table_passes_bisection(tmp_path, monkeypatch):
+    critical = [critical_verdict("rise", "pass", [bisected(1.0)])]
+    statuses = {("fall", "soft_delay"): "absent", ("fall", "window"): "absent"}
+    row = f"project:soft_delay:{CELL}/A_Y/fall/tt_025C_1v80 refinement not converged\n"
+
+    assert setup(tmp_path, monkeypatch, statuses, row, critical=critical) == []
 
 
 @pytest.mark.parametrize("key", ["ci:reference", "ci:reference:tt_025C_1v80/extracted",
@@ -458,3 +467,16 @@ def test_garbled_results_fail_the_constraint_check(tmp_path):
     path = tmp_path / "sky130_fd_sc_hd__dfxtp_1.json"
     path.write_text("{")
     assert "can't be read" in constraint_problems([path], set())[0]
+
+
+@pytest.mark.parametrize("bisected_charge, fails", [(0.5 * 1.0099, False), (0.5 * 1.0101, True),
+                                                    (0.5 * 0.9899, True)])
+def test_a_case_bisected_away_from_its_own_charge_fails(tmp_path, monkeypatch, bisected_charge, fails):
+    case = {**bisected(1.0), "name": "fall_fast_clk", "charge": 0.5, "bisected": bisected_charge,
+            "case_error_pct": 100 * (bisected_charge - 0.5) / 0.5}
+    critical = [critical_verdict("rise", "pass", [bisected(1.0)]), critical_verdict("fall", "pass", [case])]
+    problems = setup(tmp_path, monkeypatch, {}, critical=critical)
+
+    assert bool(problems) == fails
+    if fails:
+        assert "bisection of case fall_fast_clk" in problems[0] and "measured at" in problems[0]

@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from .. import cells, corners, fanout, lookup, pending, playback, provenance, reference
+from .. import bisection, cells, corners, fanout, lookup, pending, playback, provenance, reference
 from .common import DEFAULT_CORNER, SAMPLE, lib_path
 
 
@@ -75,6 +75,11 @@ def gate(corner, cell_names, pending_path, config, cases=None, real_load=None, r
         if verdict["status"] == "absent":
             if key not in listed and verdict["cell"] not in cells_out:
                 problems.append(f"{name} is not in the library and not on the pending list")
+        elif any(abs(p.get("case_error_pct", 0.0)) > bisection.CASE_PCT for p in verdict["points"]):
+            case = max(verdict["points"], key=lambda p: abs(p.get("case_error_pct", 0.0)))
+            problems.append(f"{name}: bisection of case {case['name']} found {case['bisected']:.4g} fC, "
+                            f"{case['case_error_pct']:+.2f}% from the {case['charge']:.4g} fC its run value was "
+                            f"measured at")
         elif verdict["status"] != "pass":
             problems.append(f"{name} is in the library but {verdict['status']} playback")
     for name in cell_names:
@@ -89,8 +94,9 @@ def gate(corner, cell_names, pending_path, config, cases=None, real_load=None, r
 
 def bisection_problems(corner, cell_names, run, files, listed, points=None):
     """Critical charge from the Liberty against ngspice bisection: a missing or
-    stale report, a crash, a failed point or a miss fails, and so does a soft-delay
-    arc edge with no points, unless a project:soft_delay row leaves its table out."""
+    stale report, a crash, a failed point or a miss fails, and so does an arc edge
+    with points and no table, listed or not, and a soft-delay arc edge with no
+    points, unless a project:soft_delay row leaves its table out."""
     points = Path(points or f"tests/cases/critical_charge_{corner.name}.json")
     problems = []
     report_path = Path("build/checks") / corner.name / "critical_charge.json"
@@ -109,12 +115,18 @@ def bisection_problems(corner, cell_names, run, files, listed, points=None):
         failed = [p for p in verdict["points"] if "failed" in p]
         worst = verdict.get("worst")
         if verdict["status"] == "absent":
-            if key not in listed:
-                problems.append(f"{name} has critical-charge points but no soft-delay table, and is not on the "
-                                f"pending list")
+            # an edge left out for a miss keeps its points, and they fail until a table passes them
+            problems.append(f"{name} has critical-charge points but no soft-delay table"
+                            + (", and a pending row never stands for an accuracy gate" if key in listed
+                               else ", and is not on the pending list"))
         elif failed:
             problems.append(f"{name} failed bisection at {len(failed)} of {len(verdict['points'])} points: "
                             f"{failed[0]['failed']}")
+        elif any(abs(p.get("case_error_pct", 0.0)) > bisection.CASE_PCT for p in verdict["points"]):
+            case = max(verdict["points"], key=lambda p: abs(p.get("case_error_pct", 0.0)))
+            problems.append(f"{name}: bisection of case {case['name']} found {case['bisected']:.4g} fC, "
+                            f"{case['case_error_pct']:+.2f}% from the {case['charge']:.4g} fC its run value was "
+                            f"measured at")
         elif verdict["status"] != "pass":
             problems.append(f"{name} is in the library but {verdict['status']} bisection: worst "
                             + (f"{worst['error_pct']:+.2f}% at {worst['transition']:g} ns, "
