@@ -774,19 +774,24 @@ rows of signoff/pending, where the parts not built yet are listed.
      - tests/test_designs.py (a node before a borrowing latch has slack zero
        but tolerates delay).
    * - C4
-     - The lookup is slower than the architecture's goal. In run ``ci`` the
-       lookup took RATIO_LOOKUP a node against BISECT_S a bench bisection,
-       a ratio of RATIO, against the goal of 10^5 and the paper's 1.1 to
-       2.5 x 10^4. Most of a lookup is building the monotone cubics of two
-       slices and their blend in Python, about 450 us an edge on a loaded
-       machine.
-     - low
-     - The scalar evaluation of a charge line and the slopes of a curve over
-       charge run on Python floats with the same arithmetic in the same
-       order, which cut a lookup from about 770 to 460 us an edge with
-       values equal to the last bit on 1,500 random queries. The goal stands
-       unmet and listed (project:speed:critical_lookup).
-     - reports/critical_benchmark.rst, written by ``jeqcrit benchmark``.
+     - The lookup was slower than the architecture's goal. On the committed
+       Liberty sample of run ``ci`` it took 1.33 ms a node (both edges)
+       against 3.49 s a bench bisection of run ``bench21``, a ratio of
+       2,600, against the goal of 10^5 and the paper's 1.1 to 2.5 x 10^4.
+       Most of a lookup was numpy's overhead on the few nodes of a charge
+       line and of the curves over charge of two slices and their blend.
+     - medium
+     - The scalar evaluation of a charge line, the slopes of a curve over
+       charge, the blend of two slices and the inverse run on Python
+       floats, with the arithmetic of the array code in the same order, so
+       every value and charge is equal to the last bit (3,000 random
+       queries on the ten soft-delay arc edges, each value and four
+       inverses). A lookup then took 0.316 ms a node, a ratio of 1.1 x 10^4.
+       The goal of 10^5 stands unmet and listed
+       (project:speed:critical_lookup).
+     - reports/critical_benchmark.rst, written by ``jeqcrit benchmark``,
+       and tests/test_table.py: the list paths of a curve and of a blend
+       equal its array paths.
    * - C5
      - An arc edge whose critical-charge points exist but whose table is left
        out of the Liberty by a pending row passes the gate as absent, as in

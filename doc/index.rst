@@ -1357,7 +1357,9 @@ its report.
 The points are in tests/cases/critical_charge_CORNER.json, drawn once with a
 seed by ``jeqcrit cases --draw-critical`` on the soft-delay tables of a
 Liberty and committed with the command that drew them. Each soft-delay arc
-edge of the CI sample has seven points, placed as below. A target is the
+edge of the CI sample has seven points, placed as below, and so does each
+written soft-delay arc edge of dfrtp_4 and edfxtp_1, drawn with
+``--append`` on the Liberty of ``make library``. A target is the
 table's soft delay at a charge drawn between two of its charge lines, so no
 grid holds the transition, the load or the charge. The five charge-lookup
 cases join the points with their run value as target. No threshold charge
@@ -1420,6 +1422,53 @@ when the bisected charge lies more than 1 % from it (in run ``bench21``, on
 the committed Liberty sample of run ``ci``, the five cases came within
 0.025 %). A bisection that swapped an edge or scaled the charge would miss
 that by far.
+
+The worst error of each arc edge in run ``library21`` (``make library JOBS=4``
+on a clean clone of f05fdd0, 89 points) is below.
+Each bisection took 16 bench runs and 3.8 s on average.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc edge
+     - worst error
+     - where
+   * - dfxtp_1 CLK to Q rise
+     - +0.68 %
+     - fastest transition
+   * - dfxtp_1 CLK to Q fall
+     - -0.78 %
+     - charge-lookup case fall_slow_clk
+   * - dlxtp_1 D to Q rise
+     - -0.58 %
+     - last transition
+   * - dlxtp_1 D to Q fall
+     - -0.98 %
+     - last transition
+   * - dlxtp_1 GATE to Q rise
+     - +1.07 %
+     - first interval of all three axes
+   * - dlxtp_1 GATE to Q fall
+     - -0.72 %
+     - last transition
+   * - dlclkp_2 CLK to GCLK rise
+     - -0.85 %
+     - first load
+   * - dlclkp_2 CLK to GCLK fall
+     - +1.00 %
+     - last load
+   * - inv_1 A to Y rise
+     - +0.59 %
+     - first interval of all three axes
+   * - inv_1 A to Y fall
+     - -1.35 %
+     - first load
+   * - dfrtp_4 CLK to Q rise
+     - +2.04 %
+     - fastest transition
+   * - edfxtp_1 CLK to Q fall
+     - +1.08 %
+     - fastest transition
 
 The report goes to build/checks/CORNER/critical_charge.json, with the run,
 the digest of every file read, and for each point the bisected and the

@@ -18,7 +18,7 @@ def arc_charge(model, transition, load, soft_delay):
     except table.OutOfRange as error:
         axis = "transition" if "transition" in str(error) else "load"
         return {"out_of_range": axis, "reason": str(error)}
-    top = float(curve.data.max())
+    top = curve.top()
     if soft_delay > top:
         return {"out_of_range": "soft delay", "above": float(curve.axis[-1]),
                 "reason": f"soft delay {soft_delay * 1e3:.4g} ps is above the table's "
@@ -91,7 +91,7 @@ def table_top(tables, cell, pin, edge, arcs, load):
         if model is None:
             continue
         try:
-            tops.append(float(model.curve(arc["transition"], load).data.max()))
+            tops.append(model.curve(arc["transition"], load).top())
         except table.OutOfRange:
             pass
     return max(tops) if tops else None

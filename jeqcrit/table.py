@@ -229,6 +229,33 @@ class Curve:
         self.data = _data(ys, self.axis.shape, "ys")
         self.slopes = np.array(_pchip_slopes_list(self.axis.tolist(), self.data.tolist()))
 
+    def values_at(self, xs):
+        """The curve at each of a sorted list of points inside its axis, on
+        Python floats with the arithmetic of value()."""
+        axis, data, slopes = self._lists()
+        last = len(axis) - 1
+        found = []
+        lower = 0
+        for x in xs:
+            if last == 0:
+                found.append(data[0])
+                continue
+            lower = min(max(bisect.bisect_right(axis, x, lower) - 1, 0), last - 1)
+            width = axis[lower + 1] - axis[lower]
+            found.append(_hermite((x - axis[lower]) / width, data[lower], data[lower + 1],
+                                  width * slopes[lower], width * slopes[lower + 1]))
+        return found
+
+    def top(self):
+        """The curve's greatest value."""
+        return max(self._lists()[1])
+
+    def _lists(self):
+        lists = getattr(self, "_as_lists", None)
+        if lists is None:
+            lists = self._as_lists = (self.axis.tolist(), self.data.tolist(), self.slopes.tolist())
+        return lists
+
     @classmethod
     def checked(cls, axis, data):
         """The curve on an axis already checked, strictly increasing and
@@ -249,27 +276,26 @@ class Curve:
         ends, so the curve first reaches target in the first interval whose
         upper end does, even where two lines of a table cross between their
         nodes and the curve dips."""
-        axis, data = self.axis, self.data
+        axis, data, slopes = self._lists()
         target = float(target)
-        if np.isnan(target):
+        if math.isnan(target):
             raise ValueError("target is NaN")
 
-        top = float(np.max(data))
+        top = max(data)
         slack = _slack(data[0], top)
         if target < data[0] - slack or target > top + slack:
             raise OutOfRange(f"target {target!r} outside [{data[0]!r}, {top!r}]")
         target = min(max(target, data[0]), top)
 
         # exact hit on a node, first of a flat run
-        index = int(np.argmax(data >= target))
+        index = next(k for k, value in enumerate(data) if value >= target)
         if data[index] == target:
-            return float(axis[index])
+            return axis[index]
 
         lower = index - 1
         width = axis[index] - axis[lower]
-        t = _solve_piece(data[lower], data[index], width * self.slopes[lower],
-                         width * self.slopes[index], target)
-        return float(min(axis[lower] + t * width, axis[index]))
+        t = _solve_piece(data[lower], data[index], width * slopes[lower], width * slopes[index], target)
+        return min(axis[lower] + t * width, axis[index])
 
 
 # OpenSTA returns loads in single precision, so a net's total that falls short
@@ -413,10 +439,10 @@ class SlicedTable:
             found = self.slices[upper].curve(transition)
         else:
             high = self.slices[upper]
-            charges = np.union1d(low.charges, high.charges)
-            values = (1 - fraction) * np.atleast_1d(low.value(transition, charges)) + \
-                fraction * np.atleast_1d(high.value(transition, charges))
-            found = Curve.checked(charges, values)
+            charges = sorted(set(low.charges.tolist()) | set(high.charges.tolist()))
+            below, above = low.curve(transition).values_at(charges), high.curve(transition).values_at(charges)
+            found = Curve.checked(np.array(charges), [(1 - fraction) * a + fraction * b
+                                                      for a, b in zip(below, above)])
         self._curves[key] = found
         return found
 

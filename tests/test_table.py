@@ -259,3 +259,30 @@ def test_a_load_just_below_the_first_reads_as_it_only_within_its_share(share, in
             model.value(0.1, 1.0, load)
         with pytest.raises(OutOfRange, match="below the table's first load 1 fF"):
             window.value(0.01, load)
+
+
+def test_the_list_paths_of_a_curve_equal_its_array_paths():
+    xs = [0.0, 0.5, 1.0, 2.0, 8.0, 32.0]
+    ys = [0.0, 0.002, 0.0051, 0.0148, 0.088, 0.21]
+    curve = table.Curve(xs, ys)
+    points = sorted([0.0, 0.1, 0.5, 0.77, 1.0, 1.9, 5.0, 8.0, 31.9, 32.0])
+    assert curve.values_at(points) == [float(v) for v in curve.value(np.array(points))]
+    assert curve.top() == 0.21
+    # the inverse lands on a node exactly, and off the nodes on the curve
+    assert curve.inverse(0.0148) == 2.0
+    assert curve.value(curve.inverse(0.05)) == pytest.approx(0.05, rel=1e-12)
+
+
+def test_a_blend_of_two_slices_is_the_same_on_lists_as_on_arrays():
+    lines = {load: [table.Line(q, [0.01, 0.1, 1.5], [scale * q * f for f in (1.0, 1.1, 1.3)])
+                    for q in charges]
+             for load, scale, charges in ((0.003, 0.01, (0.0, 1.0, 4.0, 16.0)),
+                                          (0.01, 0.006, (0.0, 2.0, 8.0, 16.0)))}
+    model = table.SlicedTable([table.Slice(load, found, (0.01, 1.5)) for load, found in lines.items()])
+    curve = model.curve(0.3, 0.006)
+    fraction = (0.006 - 0.003) / (0.01 - 0.003)
+    charges = [0.0, 1.0, 2.0, 4.0, 8.0, 16.0]
+    low = model.slices[0].curve(0.3).value(np.array(charges))
+    high = model.slices[1].curve(0.3).value(np.array(charges))
+    assert list(curve.axis) == charges
+    assert list(curve.data) == list((1 - fraction) * low + fraction * high)
