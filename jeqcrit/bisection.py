@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, corners, grids, lookup, pool, provenance
+from . import cells, corners, grids, lookup, playback, pool, provenance
 from .bench import Bench
 from .grids import FC, NS, PF
 from .points import FAILURES
@@ -196,11 +196,7 @@ def run(corner_name, lib, cases, jobs, run_name, netlists="build/extracted", out
     if not groups:
         raise PointsError(f"the points file {cases} holds no point of {', '.join(cell_names)}")
     root = Path.cwd()
-    work = [(job, {"corner": corner.name, "cell": cell, "related": related, "pin": pin, "edge": edge,
-                   "netlists": str(root / netlists), "points": points,
-                   "run_dir": str(root / "build" / "runs" / run_name /
-                                  f"bisection_{cells.cell(cell).short}_{related}_{pin}_{edge}")})
-            for (cell, related, pin, edge), points in groups.items()]
+    work = playback.edge_jobs(job, corner.name, groups, netlists, run_name, "bisection")
     began = time.perf_counter()
     results = pool.run(work, jobs)
     crashed = [r for r in results if "error" in r]

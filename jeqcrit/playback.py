@@ -167,6 +167,17 @@ def injected(result):
     return verdict
 
 
+def edge_jobs(job, corner_name, groups, netlists, run_name, prefix):
+    """One pool task of job for each arc edge of groups, keyed (cell, related,
+    pin, edge), with its points and a run folder of its own."""
+    root = Path.cwd()
+    return [(job, {"corner": corner_name, "cell": cell, "related": related, "pin": pin, "edge": edge,
+                   "netlists": str(root / netlists), "points": points,
+                   "run_dir": str(root / "build" / "runs" / run_name /
+                                  f"{prefix}_{cells.cell(cell).short}_{related}_{pin}_{edge}")})
+            for (cell, related, pin, edge), points in groups.items()]
+
+
 def run(corner_name, lib, cases, jobs, run_name, netlists="build/extracted", out=None, cell_names=None):
     corner = corners.get(corner_name)
     data = json.loads(Path(cases).read_text())
@@ -181,11 +192,7 @@ def run(corner_name, lib, cases, jobs, run_name, netlists="build/extracted", out
             continue
         groups.setdefault((point["cell"], point["related"], point["pin"], point["edge"]), []).append(point)
     root = Path.cwd()
-    work = [(job, {"corner": corner.name, "cell": cell, "related": related, "pin": pin, "edge": edge,
-                   "netlists": str(root / netlists), "points": points,
-                   "run_dir": str(root / "build" / "runs" / run_name /
-                                  f"playback_{cells.cell(cell).short}_{related}_{pin}_{edge}")})
-            for (cell, related, pin, edge), points in groups.items()]
+    work = edge_jobs(job, corner.name, groups, netlists, run_name, "playback")
     began = time.perf_counter()
     results = pool.run(work, jobs)
     crashed = [r for r in results if "error" in r]
@@ -210,12 +217,8 @@ def measure_cases(corner_name, cases, jobs, run_name, netlists="build/extracted"
     groups = {}
     for number, point in enumerate(data["points"]):
         groups.setdefault((point["cell"], point["related"], point["pin"], point["edge"]), []).append(number)
-    root = Path.cwd()
-    work = [(job, {"corner": corner.name, "cell": cell, "related": related, "pin": pin, "edge": edge,
-                   "netlists": str(root / netlists), "points": [data["points"][n] for n in numbers],
-                   "run_dir": str(root / "build" / "runs" / run_name /
-                                  f"cases_{cells.cell(cell).short}_{related}_{pin}_{edge}")})
-            for (cell, related, pin, edge), numbers in groups.items()]
+    work = edge_jobs(job, corner.name, {key: [data["points"][n] for n in numbers] for key, numbers in groups.items()},
+                     netlists, run_name, "cases")
     results = pool.run(work, jobs)
     for (_, numbers), result in zip(groups.items(), results):
         if "error" in result:

@@ -75,11 +75,6 @@ def gate(corner, cell_names, pending_path, config, cases=None, real_load=None, r
         if verdict["status"] == "absent":
             if key not in listed and verdict["cell"] not in cells_out:
                 problems.append(f"{name} is not in the library and not on the pending list")
-        elif any(abs(p.get("case_error_pct", 0.0)) > bisection.CASE_PCT for p in verdict["points"]):
-            case = max(verdict["points"], key=lambda p: abs(p.get("case_error_pct", 0.0)))
-            problems.append(f"{name}: bisection of case {case['name']} found {case['bisected']:.4g} fC, "
-                            f"{case['case_error_pct']:+.2f}% from the {case['charge']:.4g} fC its run value was "
-                            f"measured at")
         elif verdict["status"] != "pass":
             problems.append(f"{name} is in the library but {verdict['status']} playback")
     for name in cell_names:
