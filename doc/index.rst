@@ -1268,7 +1268,10 @@ below that table's top charge. Nothing is extrapolated. A node of a cell
 that lacks the soft-delay table of any arc into either edge fails the
 analysis, because the least charge over the arcs that remain can be higher
 than the true one, and so does a cell with one edge left out. An untimed
-edge leaves the node the other edge's charge.
+edge leaves the node the other edge's charge. An edge whose soft delay lies
+above its tables needs more charge than the least top charge of those
+tables, so it leaves the node the other edge's charge only where that charge
+is no more than this bound, and the node is out of range otherwise.
 
 The report goes to the folder given by ``--out``: critical.txt, a text table
 in ps, fF and fC, critical.csv, with one row for each node edge, and

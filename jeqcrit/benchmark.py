@@ -23,7 +23,7 @@ def lookup_nodes(lib, count, seed):
         for _ in range(count):
             transition = float(np.exp(rng.uniform(low, high)))
             load = float(rng.uniform(model.loads[0], model.loads[-1]))
-            top = float(model.curve(transition, load).data.max())
+            top = model.curve(transition, load).top()
             queries.append((cell, related, pin, edge, transition, load, float(rng.uniform(0.05, 0.95)) * top))
 
     # fresh tables, so that the drawing above cached no curve
@@ -33,7 +33,7 @@ def lookup_nodes(lib, count, seed):
         found = critical.edge_charge(tables, cell, pin, edge, [{"from": related, "transition": transition}],
                                      soft_delay, load)
         if "charge" not in found:
-            raise table.OutOfRange(f"{cell} {related} to {pin} {edge}: {found}")
+            raise table.OutOfRange(f"{cell} {related} to {pin} {edge}: {found}", found.get("axis"))
     seconds = time.perf_counter() - began
     return {"edges": len(queries), "seconds_per_edge": seconds / len(queries),
             "seconds_per_node": 2 * seconds / len(queries), "table_load_seconds": load_seconds}

@@ -16,8 +16,7 @@ def arc_charge(model, transition, load, soft_delay):
     try:
         curve = model.curve(transition, load)
     except table.OutOfRange as error:
-        axis = "transition" if "transition" in str(error) else "load"
-        return {"out_of_range": axis, "reason": str(error)}
+        return {"out_of_range": error.axis, "reason": str(error)}
     top = curve.top()
     if soft_delay > top:
         return {"out_of_range": "soft delay", "above": float(curve.axis[-1]),
@@ -38,6 +37,8 @@ def edge_charge(tables, cell, pin, edge, arcs, soft_delay, load):
     transition or load leaves the edge out of range."""
     if not arcs:
         raise CriticalError(f"{cell} {pin} {edge}: no timing arc leads into the edge")
+    if load is None:
+        raise CriticalError(f"{cell} {pin} {edge}: OpenSTA gave no load for the edge")
     models = []
     for arc in arcs:
         model = tables.get((cell, arc["from"], pin, edge), {}).get("soft_delay")
@@ -57,9 +58,13 @@ def edge_charge(tables, cell, pin, edge, arcs, soft_delay, load):
                 (f["out_of_range"] != "soft delay" or not reached or
                  f["above"] < min(r["charge"] for r in reached))]
     if blocking:
-        worst = blocking[0]
-        return {"status": "out of range", "axis": worst["out_of_range"],
-                "reason": f"{worst['from']} to {pin}: {worst['reason']}", "arcs": found}
+        # past every table's top the edge needs more than the least of those tops
+        worst = next((f for f in blocking if f["out_of_range"] != "soft delay"), blocking[0])
+        result = {"status": "out of range", "axis": worst["out_of_range"],
+                  "reason": f"{worst['from']} to {pin}: {worst['reason']}", "arcs": found}
+        if worst["out_of_range"] == "soft delay":
+            result["above"] = min(f["above"] for f in blocking)
+        return result
     least = min(reached, key=lambda f: f["charge"])
     return {"status": "charge", "charge": least["charge"], "arc": least["from"], "arcs": found}
 
@@ -67,18 +72,20 @@ def edge_charge(tables, cell, pin, edge, arcs, soft_delay, load):
 def node_charge(edges):
     """The node's critical charge: the smaller of its two edges. An untimed
     edge leaves the other; an edge out of range leaves the node out of range
-    unless the other edge's charge is known to be lower."""
+    unless it lies above its tables and the other edge's charge is no more
+    than the least charge it can need."""
     timed = {edge: found for edge, found in edges.items() if found["status"] != "untimed"}
     if not timed:
         return {"status": "untimed"}
     known = {edge: found for edge, found in timed.items() if "charge" in found}
-    if len(known) < len(timed):
-        other = [found for found in timed.values() if "charge" not in found]
-        # an edge above its table needs more than the table's top charge
-        below = known and all(f["axis"] == "soft delay" for f in other)
-        if not below:
-            return {"status": "out of range", "edge": next(e for e in timed if e not in known)}
-    edge = min(known, key=lambda e: known[e]["charge"])
+    other = {edge: found for edge, found in timed.items() if "charge" not in found}
+    # an edge above its tables needs more charge than its lower bound, so a
+    # known edge at or below that bound is the node's
+    least = min(known, key=lambda e: known[e]["charge"]) if known else None
+    for edge, found in other.items():
+        if least is None or "above" not in found or known[least]["charge"] > found["above"]:
+            return {"status": "out of range", "edge": edge}
+    edge = least
     return {"status": known[edge]["status"], "charge": known[edge]["charge"], "edge": edge}
 
 
@@ -140,9 +147,11 @@ def analyse(nodes, tables, bisect):
                     result = bisect(node, edge, upper)
                     how = f"bisection, {result['steps']} steps"
                     if result["status"] == "beyond":
+                        # the checks hold with the tables' largest soft delay added, so every arc is past its top
                         soft_delay = None
-                        found = {"status": "out of range", "axis": "soft delay",
-                                 "reason": f"setup met with {upper * 1e3:.4g} ps added, the tables' largest soft delay"}
+                        found = {**edge_charge(tables, node["cell"], node["pin"], edge, arcs, math.inf, load),
+                                 "reason": f"setup met with {upper * 1e3:.4g} ps added, the tables' largest "
+                                           f"soft delay"}
                     else:
                         soft_delay = result["delay"]
                         found = edge_charge(tables, node["cell"], node["pin"], edge, arcs, soft_delay, load)

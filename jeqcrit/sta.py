@@ -81,8 +81,21 @@ def _number(text, what):
         raise StaError(f"sta printed {what} {text!r}, not a number") from None
 
 
-def _fields(text, tag):
-    return [line.split()[2:] for line in text.splitlines() if line.startswith(f"JEQCRIT {tag} ")]
+def _fields(text, tag, count):
+    """The words of every line of a tag that a script prints, each line with its count of words."""
+    found = [line.split()[2:] for line in text.splitlines() if line.startswith(f"JEQCRIT {tag} ")]
+    for words in found:
+        if len(words) != count:
+            raise StaError(f"sta printed a {tag} line of {len(words)} words, not {count}: {' '.join(words)}")
+    return found
+
+
+def _field(text, tag, count):
+    """The one line of a tag that a script prints."""
+    found = _fields(text, tag, count)
+    if len(found) != 1:
+        raise StaError(f"sta printed {len(found)} {tag} lines, not one")
+    return found[0]
 
 
 def design_nodes(libs, verilog, sdc, top, sdf=None):
@@ -93,7 +106,7 @@ def design_nodes(libs, verilog, sdc, top, sdf=None):
     those of its delays."""
     text = _run(SCRIPTS / "design_nodes.tcl", libs, **_design(verilog, sdc, top, sdf))
     nodes = {}
-    for instance, cell, pin, net, kind, *values in _fields(text, "NODE"):
+    for instance, cell, pin, net, kind, *values in _fields(text, "NODE", 9):
         name = f"{instance}/{pin}"
         node = {"instance": instance, "cell": cell, "pin": pin, "net": net, "kind": kind,
                 "slack": {edge: _number(value, f"the slack of {name}") for edge, value in zip(EDGES, values[:2])},
@@ -102,12 +115,15 @@ def design_nodes(libs, verilog, sdc, top, sdf=None):
         if kind == "clock":
             node["registers"] = {edge: [] for edge in EDGES}
         nodes[instance, pin] = node
-    for instance, pin, edge, start, transition in _fields(text, "ARC"):
-        nodes[instance, pin]["arcs"][edge].append(
-            {"from": start, "transition": _number(transition, f"the slew at {instance}/{start}")})
-    for instance, pin, edge, register, start, end in _fields(text, "REGISTER"):
-        nodes[instance, pin]["registers"][edge].append({"instance": register, "from": start, "to": end})
-    worst = _fields(text, "WORST")[0][0]
+    try:
+        for instance, pin, edge, start, transition in _fields(text, "ARC", 5):
+            nodes[instance, pin]["arcs"][edge].append(
+                {"from": start, "transition": _number(transition, f"the slew at {instance}/{start}")})
+        for instance, pin, edge, register, start, end in _fields(text, "REGISTER", 6):
+            nodes[instance, pin]["registers"][edge].append({"instance": register, "from": start, "to": end})
+    except KeyError as error:
+        raise StaError(f"sta printed an arc of {error}, which is no node or edge it printed") from None
+    worst = _field(text, "WORST", 1)[0]
     return {"worst_slack": _number(worst, "the worst slack"), "nodes": list(nodes.values())}
 
 
@@ -120,7 +136,7 @@ def worst_slack(libs, verilog, sdc, top, sdf=None):
     """The worst setup slack of a design (ns), with the delays of an SDF where
     one is given, or None where nothing is timed."""
     text = _run(SCRIPTS / "worst_slack.tcl", libs, **_design(verilog, sdc, top, sdf))
-    return _number(_fields(text, "WORST")[0][0], "the worst slack")
+    return _number(_field(text, "WORST", 1)[0], "the worst slack")
 
 
 def _tcl_word(value):
@@ -145,7 +161,7 @@ def bisect_delay(libs, verilog, sdc, top, sdf, arcs, upper):
                      for arc in arcs)
     text = _run(SCRIPTS / "bisect_delay.tcl", libs, **_design(verilog, sdc, top, sdf), arcs=words,
                 upper=repr(float(upper)), resolution=repr(RESOLUTION), steps=STEPS)
-    status, delay, steps, high = _fields(text, "BISECTION")[0]
+    status, delay, steps, high = _field(text, "BISECTION", 4)
     delay, steps, high = float(delay), int(steps), float(high)
     if high - delay > RESOLUTION:
         raise StaError(f"bisection up to {upper:g} ns brackets the delay to {(high - delay) * 1e3:.3g} ps after "

@@ -7,7 +7,11 @@ RELATIVE_SLACK = 1e-9
 
 
 class OutOfRange(ValueError):
-    pass
+    """A query beyond a table, with the axis it lies beyond."""
+
+    def __init__(self, message, axis):
+        super().__init__(message)
+        self.axis = axis
 
 
 def _axis(points, name):
@@ -47,7 +51,7 @@ def _locate(axis, x, name):
     if np.any(outside):
         bad = x[outside] if x.ndim else x
         raise OutOfRange(f"{name} = {float(np.ravel(bad)[0])!r} outside "
-                         f"[{axis[0]!r}, {axis[-1]!r}]")
+                         f"[{axis[0]!r}, {axis[-1]!r}]", name)
     x = np.clip(x, axis[0], axis[-1])
 
     # A single-point axis answers only at that point.
@@ -67,7 +71,7 @@ def _locate_scalar(axis, x, name):
     first, last = float(axis[0]), float(axis[-1])
     slack = _slack(first, last)
     if x < first - slack or x > last + slack:
-        raise OutOfRange(f"{name} = {x!r} outside [{axis[0]!r}, {axis[-1]!r}]")
+        raise OutOfRange(f"{name} = {x!r} outside [{axis[0]!r}, {axis[-1]!r}]", name)
     x = min(max(x, first), last)
     if axis.size == 1:
         return 0, 0, 0.0
@@ -90,39 +94,6 @@ def _bilinear(grid, row, column):
 
 def _end_slope(width, next_width, secant, next_secant):
     slope = ((2 * width + next_width) * secant - width * next_secant) / (width + next_width)
-    if np.sign(slope) != np.sign(secant):
-        return 0.0
-    if np.sign(secant) != np.sign(next_secant) and abs(slope) > 3 * abs(secant):
-        return 3 * secant
-    return slope
-
-
-def _pchip_slopes(axis, data):
-    count = axis.size
-    if count == 1:
-        return np.zeros(1)
-    widths = np.diff(axis)
-    secants = np.diff(data) / widths
-    if count == 2:
-        return np.array([secants[0], secants[0]])
-
-    # weighted harmonic mean where neighbours agree in sign
-    slopes = np.zeros(count)
-    left, right = secants[:-1], secants[1:]
-    weight_left = 2 * widths[1:] + widths[:-1]
-    weight_right = widths[1:] + 2 * widths[:-1]
-    agree = (np.sign(left) == np.sign(right)) & (left != 0) & (right != 0)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        mean = (weight_left / left + weight_right / right) / (weight_left + weight_right)
-        slopes[1:-1] = np.where(agree, 1.0 / mean, 0.0)
-
-    slopes[0] = _end_slope(widths[0], widths[1], secants[0], secants[1])
-    slopes[-1] = _end_slope(widths[-1], widths[-2], secants[-1], secants[-2])
-    return slopes
-
-
-def _end_slope_list(width, next_width, secant, next_secant):
-    slope = ((2 * width + next_width) * secant - width * next_secant) / (width + next_width)
     if _sign(slope) != _sign(secant):
         return 0.0
     if _sign(secant) != _sign(next_secant) and abs(slope) > 3 * abs(secant):
@@ -134,10 +105,10 @@ def _sign(value):
     return (value > 0) - (value < 0)
 
 
-def _pchip_slopes_list(axis, data):
-    """_pchip_slopes on Python floats, with the same arithmetic in the same
-    order, because numpy's overhead dominates on the few nodes of a line or
-    a curve over charge."""
+def _pchip_slopes(axis, data):
+    """Slopes of the monotone cubic (scipy's PchipInterpolator) at the nodes,
+    on lists of Python floats, because numpy's overhead dominates on the few
+    nodes of a charge line or of a curve over charge."""
     count = len(axis)
     if count == 1:
         return [0.0]
@@ -152,8 +123,8 @@ def _pchip_slopes_list(axis, data):
             weight_left = 2 * widths[k] + widths[k - 1]
             weight_right = widths[k] + 2 * widths[k - 1]
             slopes[k] = 1.0 / ((weight_left / left + weight_right / right) / (weight_left + weight_right))
-    slopes[0] = _end_slope_list(widths[0], widths[1], secants[0], secants[1])
-    slopes[-1] = _end_slope_list(widths[-1], widths[-2], secants[-1], secants[-2])
+    slopes[0] = _end_slope(widths[0], widths[1], secants[0], secants[1])
+    slopes[-1] = _end_slope(widths[-1], widths[-2], secants[-1], secants[-2])
     return slopes
 
 
@@ -186,6 +157,17 @@ def _pchip_evaluate(axis, data, slopes, x, name="x"):
     width = axis[upper] - axis[lower]
     return _hermite(fraction, data[lower], data[upper],
                     width * slopes[lower], width * slopes[upper])
+
+
+def _evaluate(axis, data, slopes, x, start=0):
+    """The cubic at x on lists, with the arithmetic of _pchip_evaluate; x must
+    lie inside the axis, and start is a node at or below it."""
+    if len(axis) == 1:
+        return data[0]
+    lower = min(max(bisect.bisect_right(axis, x, start) - 1, 0), len(axis) - 2)
+    width = axis[lower + 1] - axis[lower]
+    return _hermite((x - axis[lower]) / width, data[lower], data[lower + 1],
+                    width * slopes[lower], width * slopes[lower + 1])
 
 
 def pchip(xs, ys):
@@ -227,23 +209,22 @@ class Curve:
     def __init__(self, xs, ys):
         self.axis = _axis(xs, "xs")
         self.data = _data(ys, self.axis.shape, "ys")
-        self.slopes = np.array(_pchip_slopes_list(self.axis.tolist(), self.data.tolist()))
+        self.slopes = np.array(_pchip_slopes(self.axis.tolist(), self.data.tolist()))
 
-    def values_at(self, xs):
-        """The curve at each of a sorted list of points inside its axis, on
-        Python floats with the arithmetic of value()."""
+    def values_at(self, xs, name="x"):
+        """The curve at each of a sorted list of points, on Python floats with
+        the arithmetic of value(); a point beyond the axis is out of range."""
         axis, data, slopes = self._lists()
-        last = len(axis) - 1
+        first, last = axis[0], axis[-1]
+        slack = _slack(first, last)
         found = []
-        lower = 0
+        start = 0
         for x in xs:
-            if last == 0:
-                found.append(data[0])
-                continue
-            lower = min(max(bisect.bisect_right(axis, x, lower) - 1, 0), last - 1)
-            width = axis[lower + 1] - axis[lower]
-            found.append(_hermite((x - axis[lower]) / width, data[lower], data[lower + 1],
-                                  width * slopes[lower], width * slopes[lower + 1]))
+            if x < first - slack or x > last + slack:
+                raise OutOfRange(f"{name} = {x!r} outside [{first!r}, {last!r}]", name)
+            x = min(max(x, first), last)
+            found.append(_evaluate(axis, data, slopes, x, start))
+            start = max(bisect.bisect_right(axis, x, start) - 1, 0)
         return found
 
     def top(self):
@@ -263,7 +244,7 @@ class Curve:
         curve = cls.__new__(cls)
         curve.axis = axis
         curve.data = np.array(data, dtype=float)
-        curve.slopes = np.array(_pchip_slopes_list(axis.tolist(), curve.data.tolist()))
+        curve.slopes = np.array(_pchip_slopes(axis.tolist(), curve.data.tolist()))
         return curve
 
     def value(self, x, name="x"):
@@ -284,7 +265,7 @@ class Curve:
         top = max(data)
         slack = _slack(data[0], top)
         if target < data[0] - slack or target > top + slack:
-            raise OutOfRange(f"target {target!r} outside [{data[0]!r}, {top!r}]")
+            raise OutOfRange(f"target {target!r} outside [{data[0]!r}, {top!r}]", "target")
         target = min(max(target, data[0]), top)
 
         # exact hit on a node, first of a flat run
@@ -310,7 +291,8 @@ def net_load(loads, load):
     if load < first:
         if load >= first * (1 - FIRST_LOAD_SHARE):
             return first
-        raise OutOfRange(f"the net's load {load * 1e3:.6g} fF is below the table's first load {first * 1e3:.6g} fF")
+        raise OutOfRange(f"the net's load {load * 1e3:.6g} fF is below the table's first load {first * 1e3:.6g} fF",
+                         "load")
     return load
 
 
@@ -340,22 +322,14 @@ class Line:
         if self.transitions[0] <= 0:
             raise ValueError("transitions must be positive")
         self.values = _data(values, self.transitions.shape, "values")
-        self._logs = np.log(self.transitions)
-        self._slopes = _pchip_slopes(self._logs, self.values)
-        self._log_list = self._logs.tolist()
-        self._value_list = self.values.tolist()
-        self._slope_list = self._slopes.tolist()
+        self._logs = np.log(self.transitions).tolist()
+        self._values = self.values.tolist()
+        self._slopes = _pchip_slopes(self._logs, self._values)
 
     def value(self, transition):
-        values = self._value_list
-        if len(values) == 1:
-            return values[0]
-        logs, slopes = self._log_list, self._slope_list
+        logs = self._logs
         at = min(max(math.log(transition), logs[0]), logs[-1])
-        lower = min(max(bisect.bisect_right(logs, at) - 1, 0), len(logs) - 2)
-        width = logs[lower + 1] - logs[lower]
-        return _hermite((at - logs[lower]) / width, values[lower], values[lower + 1],
-                        width * slopes[lower], width * slopes[lower + 1])
+        return _evaluate(logs, self._values, self._slopes, at)
 
 
 class Slice:
@@ -392,7 +366,8 @@ class Slice:
         if found is None:
             slack = _slack(*self.span)
             if not self.span[0] - slack <= transition <= self.span[1] + slack:
-                raise OutOfRange(f"transition = {transition!r} outside [{self.span[0]!r}, {self.span[1]!r}]")
+                raise OutOfRange(f"transition = {transition!r} outside [{self.span[0]!r}, {self.span[1]!r}]",
+                                 "transition")
             found = self._curves[transition] = Curve.checked(self.charges,
                                                              [line.value(transition) for line in self.lines])
         return found
@@ -440,7 +415,8 @@ class SlicedTable:
         else:
             high = self.slices[upper]
             charges = sorted(set(low.charges.tolist()) | set(high.charges.tolist()))
-            below, above = low.curve(transition).values_at(charges), high.curve(transition).values_at(charges)
+            below = low.curve(transition).values_at(charges, "charge")
+            above = high.curve(transition).values_at(charges, "charge")
             found = Curve.checked(np.array(charges), [(1 - fraction) * a + fraction * b
                                                       for a, b in zip(below, above)])
         self._curves[key] = found

@@ -131,12 +131,27 @@ def test_a_node_with_one_edge_untimed_takes_the_other():
 
 
 def test_a_node_with_one_edge_out_of_range():
-    above = {"status": "out of range", "axis": "soft delay"}
+    above = {"status": "out of range", "axis": "soft delay", "above": 32.0}
     slow = {"status": "out of range", "axis": "transition"}
     known = {"status": "charge", "charge": 4.0}
     assert critical.node_charge({"rise": above, "fall": known})["charge"] == 4.0
+    assert critical.node_charge({"rise": known, "fall": above})["charge"] == 4.0
     assert critical.node_charge({"rise": slow, "fall": known})["status"] == "out of range"
     assert critical.node_charge({"rise": known, "fall": slow})["status"] == "out of range"
+
+
+@pytest.mark.parametrize("rise, fall", [("low top", "known"), ("known", "low top")])
+def test_an_edge_above_a_table_whose_top_is_below_the_other_edge_leaves_the_node_out_of_range(rise, fall):
+    # above a table that ends at 2 fC the edge needs more than 2 fC, which may be less than 4 fC
+    cases = {"low top": {"status": "out of range", "axis": "soft delay", "above": 2.0},
+             "known": {"status": "charge", "charge": 4.0}}
+    found = critical.node_charge({"rise": cases[rise], "fall": cases[fall]})
+    assert found["status"] == "out of range" and found["edge"] == ("rise" if rise == "low top" else "fall")
+
+
+def test_an_edge_above_every_table_carries_the_least_top_charge():
+    found = charge(10.0)
+    assert found["status"] == "out of range" and found["axis"] == "soft delay" and found["above"] == 32.0
 
 
 def test_a_zero_edge_is_the_node_charge():
@@ -208,3 +223,8 @@ def test_a_node_without_tables_fails_before_any_bisection():
         raise AssertionError("bisected")
     with pytest.raises(critical.CriticalError):
         critical.analyse([node(kind="latch")], {}, bisect)
+
+
+def test_an_edge_without_a_load_fails():
+    with pytest.raises(critical.CriticalError, match="no load"):
+        critical.edge_charge(tables(), CELL, "Y", "rise", arcs(), 0.01, None)

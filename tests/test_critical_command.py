@@ -1,6 +1,7 @@
 import csv
 import math
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -15,6 +16,15 @@ DESIGNS = Path(__file__).resolve().parent / "cases" / "designs"
 def run(out, name="flop_inv3_flop", sdc=None, lib=LIB, verilog=None):
     return cli.main(["critical", "--lib", str(lib), "--verilog", str(verilog or DESIGNS / f"{name}.v"),
                      "--sdc", str(DESIGNS / f"{sdc or name}.sdc"), "--out", str(out), "--run", "test"])
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """The report of each clean design, made once for the tests that only read it."""
+    folder = tmp_path_factory.mktemp("critical")
+    for name in ("flop_inv3_flop", "flop_latch_flop"):
+        assert run(folder / name, name=name) == 0
+    return folder
 
 
 def rows(out):
@@ -60,9 +70,8 @@ def by_hand(lines, load, soft_delay):
     return (1 - fraction) * charge_at(low) + fraction * charge_at(high)
 
 
-def test_one_node_against_a_hand_calculation_from_the_printed_tables(tmp_path):
-    assert run(tmp_path / "out") == 0
-    found = {(row["instance"], row["edge"]): row for row in rows(tmp_path / "out")}
+def test_one_node_against_a_hand_calculation_from_the_printed_tables(written):
+    found = {(row["instance"], row["edge"]): row for row in rows(written / "flop_inv3_flop")}
     rise, fall = found["launch", "rise"], found["launch", "fall"]
     for row, edge in ((rise, "rise"), (fall, "fall")):
         load, soft_delay = float(row["load_pf"]), float(row["soft_delay_ns"])
@@ -76,15 +85,15 @@ def test_one_node_against_a_hand_calculation_from_the_printed_tables(tmp_path):
     assert abs(other - float(rise["charge_fc"])) > 0.5 * float(rise["charge_fc"])
 
 
-def test_the_report_names_its_run_and_every_stretched_file_takes_the_slack_to_zero(tmp_path):
-    assert run(tmp_path / "out") == 0
-    text = (tmp_path / "out" / "critical.txt").read_text()
+def test_the_report_names_its_run_and_every_stretched_file_takes_the_slack_to_zero(written):
+    out = written / "flop_inv3_flop"
+    text = (out / "critical.txt").read_text()
     assert "run test" in text.splitlines()[0]
-    found = rows(tmp_path / "out")
+    found = rows(out)
     assert len(found) == 10 and {row["run"] for row in found} == {"test"}
     for row in found:
         assert row["status"] == "charge" and float(row["charge_fc"]) > 0
-        assert (tmp_path / "out" / row["stretched_sdf"]).is_file()
+        assert (out / row["stretched_sdf"]).is_file()
         assert abs(float(row["stretched_worst_slack_ns"])) <= 1e-4
         assert float(row["node_charge_fc"]) <= float(row["charge_fc"])
 
@@ -95,10 +104,9 @@ def test_the_slow_clock_reads_out_of_range(tmp_path):
         assert row["status"] == "out of range (soft delay)" and row["charge_fc"] == ""
 
 
-def test_latch_and_clock_nodes_are_bisected(tmp_path):
-    assert run(tmp_path / "latch", name="flop_latch_flop") == 0
+def test_latch_and_clock_nodes_are_bisected(tmp_path, written):
     assert run(tmp_path / "gate", name="gated_launch") == 0
-    latch = {(row["instance"], row["edge"]): row for row in rows(tmp_path / "latch")}
+    latch = {(row["instance"], row["edge"]): row for row in rows(written / "flop_latch_flop")}
     gate = {(row["instance"], row["edge"]): row for row in rows(tmp_path / "gate")}
     assert latch["inv1", "rise"]["how"].startswith("bisection") and float(latch["inv1", "rise"]["soft_delay_ns"]) > 0
     assert gate["gate", "rise"]["how"].startswith("bisection") and gate["gate", "rise"]["status"] == "charge"
@@ -107,8 +115,8 @@ def test_latch_and_clock_nodes_are_bisected(tmp_path):
 
 @pytest.mark.parametrize("what, text", [("verilog", "module flop_inv3_flop (clk\n"),
                                         ("sdc", "create_clock -period [get_ports\n")])
-def test_garbled_input_fails_in_one_line_and_keeps_the_report(tmp_path, capsys, what, text):
-    assert run(tmp_path / "out") == 0
+def test_garbled_input_fails_in_one_line_and_keeps_the_report(tmp_path, capsys, written, what, text):
+    shutil.copytree(written / "flop_inv3_flop", tmp_path / "out")
     before = (tmp_path / "out" / "critical.csv").read_text()
     garbled = tmp_path / ("bad.v" if what == "verilog" else "flop_inv3_flop_bad.sdc")
     garbled.write_text(text)
@@ -149,10 +157,9 @@ def test_sta_and_critical_errors_are_user_errors():
     assert sta.StaError in USER_ERRORS and critical.CriticalError in USER_ERRORS
 
 
-def test_a_failing_path_elsewhere_leaves_the_bisection_of_a_latch_node(tmp_path):
-    assert run(tmp_path / "clean", name="flop_latch_flop") == 0
+def test_a_failing_path_elsewhere_leaves_the_bisection_of_a_latch_node(tmp_path, written):
     assert run(tmp_path / "failing", name="flop_latch_flop", sdc="flop_latch_flop_failing") == 0
-    clean = {(row["instance"], row["edge"]): row for row in rows(tmp_path / "clean")}
+    clean = {(row["instance"], row["edge"]): row for row in rows(written / "flop_latch_flop")}
     failing = {(row["instance"], row["edge"]): row for row in rows(tmp_path / "failing")}
     assert failing["capture", "rise"]["status"] == "zero"
     for node in ("launch", "inv1"):

@@ -81,7 +81,7 @@ class Window:
     def value(self, transition, load):
         self.loads.append(load)
         if self.low is not None and load < self.low:
-            raise table.OutOfRange(f"load {load:g} pF below {self.low:g} pF")
+            raise table.OutOfRange(f"load {load:g} pF below {self.low:g} pF", "load")
         return self.window
 
 

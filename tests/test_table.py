@@ -286,3 +286,14 @@ def test_a_blend_of_two_slices_is_the_same_on_lists_as_on_arrays():
     high = model.slices[1].curve(0.3).value(np.array(charges))
     assert list(curve.axis) == charges
     assert list(curve.data) == list((1 - fraction) * low + fraction * high)
+
+
+def test_a_blend_never_extrapolates_a_slice_past_its_last_charge():
+    # the heavier slice's lines end at 8 fC, so a blend needing 16 fC there is out of range
+    lines = {0.003: [table.Line(q, [0.01, 1.5], [0.01 * q, 0.012 * q]) for q in (0.0, 4.0, 16.0)],
+             0.01: [table.Line(q, [0.01, 1.5], [0.006 * q, 0.007 * q]) for q in (0.0, 2.0, 8.0)]}
+    model = table.SlicedTable([table.Slice(load, found, (0.01, 1.5)) for load, found in lines.items()])
+    with pytest.raises(OutOfRange, match="16.0 outside"):
+        model.curve(0.3, 0.006)
+    with pytest.raises(OutOfRange):
+        table.Curve([0.0, 1.0], [0.0, 1.0]).values_at([0.5, 1.01])

@@ -26,28 +26,29 @@ def handle(args):
     return 0
 
 
+def _at(point):
+    return f"at {point['transition']:g} ns, {point['load'] * 1e3:.3g} fF, {point['soft_delay'] * 1e3:.4g} ps"
+
+
+def _error(point):
+    return (f"{point['error_pct']:+.2f}% ({point['table']:.4g} fC for {point['bisected']:.4g} fC) {_at(point)} "
+            f"({point.get('name') or point['where']})")
+
+
 def print_report(report):
     print(f"critical charge {report['corner']} run {report['run']}: lookup against bisection, bound "
           f"{report['bound_pct']:g}% of the bisected charge")
     points, runs, seconds = 0, 0, 0.0
     for verdict in report["verdicts"]:
         worst = verdict.get("worst")
-        figure = "no point compared"
-        if worst:
-            figure = (f"worst {worst['error_pct']:+.2f}% ({worst['table']:.4g} fC for {worst['bisected']:.4g} fC) "
-                      f"at {worst['transition']:g} ns, {worst['load'] * 1e3:.3g} fF, "
-                      f"{worst['soft_delay'] * 1e3:.4g} ps ({worst.get('name') or worst['where']})")
-        failed = [p for p in verdict["points"] if "failed" in p]
+        figure = f"worst {_error(worst)}" if worst else "no point compared"
         print(f"  {verdict['status']:6} {verdict['cell']} {verdict['related']} to {verdict['pin']} "
               f"{verdict['edge']}: {figure}; {len(verdict['points'])} points, {verdict['runs']} runs")
-        for point in failed:
-            print(f"    failed at {point['transition']:g} ns, {point['load'] * 1e3:.3g} fF, "
-                  f"{point['soft_delay'] * 1e3:.4g} ps: {point['failed']}")
         for point in verdict["points"]:
-            if "error_pct" in point and abs(point["error_pct"]) > report["bound_pct"]:
-                print(f"    miss {point['error_pct']:+.2f}% ({point['table']:.4g} fC for {point['bisected']:.4g} fC) "
-                      f"at {point['transition']:g} ns, {point['load'] * 1e3:.3g} fF, "
-                      f"{point['soft_delay'] * 1e3:.4g} ps ({point.get('name') or point['where']})")
+            if "failed" in point:
+                print(f"    failed {_at(point)}: {point['failed']}")
+            elif "error_pct" in point and abs(point["error_pct"]) > report["bound_pct"]:
+                print(f"    miss {_error(point)}")
         points += len(verdict["points"])
         runs += verdict["runs"]
         seconds += sum(p["seconds"] for p in verdict["points"])

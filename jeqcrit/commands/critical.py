@@ -37,8 +37,8 @@ def handle(args):
     found["part"].rename(out)
     print(f"critical charge of {design} on {lib}, run {run}")
     print(found["text"])
-    print(f"{found['nodes']} nodes in {found['seconds']:.2f} s ({found['seconds'] / found['nodes']:.3f} s a node, "
-          f"lookup {found['lookup_seconds'] / found['nodes'] * 1e3:.3f} ms a node); report in {out}")
+    print(f"{found['nodes']} nodes in {found['seconds']:.2f} s ({found['seconds'] / found['nodes']:.3f} s a node); "
+          f"report in {out}")
     return 0
 
 
@@ -60,22 +60,12 @@ def analyse(lib, verilog, constraints, top, part, run, design):
         return sta.bisect_delay(libs, verilog, constraints, top, clean, critical.node_arcs(node, edge), upper)
     rows = critical.analyse(nodes["nodes"], tables, bisect)
 
-    # lookup alone, from the slacks and bisected delays to the charges
-    looked = time.perf_counter()
-    fresh = lookup.soft_delay_tables(lib)
-    loaded = time.perf_counter()
-    for node, row in zip(nodes["nodes"], rows):
-        for edge in critical.EDGES:
-            critical.edge_charge(fresh, node["cell"], node["pin"], edge, node["arcs"][edge],
-                                 row["edges"][edge]["soft_delay"], node["capacitance"][edge])
-    lookup_seconds = time.perf_counter() - loaded
-
     # stretched SDF of each edge with a positive critical soft delay
     text = clean.read_text()
     for node, row in zip(nodes["nodes"], rows):
         for edge in critical.EDGES:
             found = row["edges"][edge]
-            if not found["soft_delay"] or found["soft_delay"] <= 0:
+            if (found["soft_delay"] or 0.0) <= 0:
                 continue
             additions = {}
             for arc in critical.node_arcs(node, edge):
@@ -84,7 +74,7 @@ def analyse(lib, verilog, constraints, top, part, run, design):
             path.write_text(sdf.stretch(text, additions))
             found["sdf"] = str(Path("sdf") / path.name)
             found["stretched_slack"] = sta.worst_slack(libs, verilog, constraints, top, path)
-    seconds = time.perf_counter() - began - (loaded - looked)
+    seconds = time.perf_counter() - began
 
     table = critical.text_table(rows)
     head = f"# critical charge of {design} on {lib}, run {run}, written by jeqcrit critical\n"
@@ -95,6 +85,6 @@ def analyse(lib, verilog, constraints, top, part, run, design):
         writer.writerows(critical.csv_rows(run, design, rows))
     (part / "critical.json").write_text(json.dumps(
         {"run": run, "design": design, "lib": str(lib), "verilog": str(verilog), "sdc": str(constraints),
-         "top": top, "worst_slack": nodes["worst_slack"], "nodes": len(rows), "seconds": seconds,
-         "lookup_seconds": lookup_seconds, "table_load_seconds": loaded - looked, "rows": rows}, indent=1))
-    return {"part": part, "text": table, "nodes": len(rows), "seconds": seconds, "lookup_seconds": lookup_seconds}
+         "top": top, "worst_slack": nodes["worst_slack"], "nodes": len(rows), "seconds": seconds, "rows": rows},
+        indent=1))
+    return {"part": part, "text": table, "nodes": len(rows), "seconds": seconds}

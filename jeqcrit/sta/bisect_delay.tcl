@@ -15,10 +15,8 @@ foreach item $env(JEQCRIT_ARCS) {
     exit 1
   }
   set matched 0
-  set edges [[lindex [$from_pin vertices] 0] out_edge_iterator]
-  while {[$edges has_next]} {
-    set timing_edge [$edges next]
-    if {[$timing_edge to_pin] ne $to_pin || [sta::timing_role_is_check [$timing_edge role]]} {
+  foreach timing_edge [out_edges [lindex [$from_pin vertices] 0]] {
+    if {[$timing_edge to_pin] ne $to_pin} {
       continue
     }
     foreach arc [$timing_edge timing_arcs] {
@@ -28,7 +26,6 @@ foreach item $env(JEQCRIT_ARCS) {
       }
     }
   }
-  $edges finish
   if {!$matched} {
     puts "JEQCRIT ERROR $instance has no arc from $from to $to into a $edge edge"
     exit 1

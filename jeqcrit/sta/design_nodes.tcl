@@ -6,16 +6,11 @@ proc driver_vertex {pin} {
 
 proc in_arcs {vertex} {
   set found {}
-  set edges [$vertex in_edge_iterator]
-  while {[$edges has_next]} {
-    set edge [$edges next]
-    if {![sta::timing_role_is_check [$edge role]]} {
-      foreach arc [$edge timing_arcs] {
-        lappend found [list $edge $arc]
-      }
+  foreach edge [in_edges $vertex] {
+    foreach arc [$edge timing_arcs] {
+      lappend found [list $edge $arc]
     }
   }
-  $edges finish
   return $found
 }
 

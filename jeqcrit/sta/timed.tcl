@@ -8,10 +8,9 @@ proc fail {path message} {
   exit 1
 }
 
-# the timing edges out of a vertex that are not checks
-proc out_edges {vertex} {
+# the timing edges of an edge iterator that are not checks
+proc delay_edges {edges} {
   set found {}
-  set edges [$vertex out_edge_iterator]
   while {[$edges has_next]} {
     set edge [$edges next]
     if {![sta::timing_role_is_check [$edge role]]} {
@@ -20,6 +19,14 @@ proc out_edges {vertex} {
   }
   $edges finish
   return $found
+}
+
+proc out_edges {vertex} {
+  return [delay_edges [$vertex out_edge_iterator]]
+}
+
+proc in_edges {vertex} {
+  return [delay_edges [$vertex in_edge_iterator]]
 }
 
 proc worst_setup_slack {} {
