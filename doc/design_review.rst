@@ -9,7 +9,7 @@ the review of grid thinning and the refinement's stop (DR27 to DR31), of the
 review of the paper's bench (DR32 to DR35), of the flop with reset (DR36),
 of a second
 review of the jeqcrit architecture (R1 to R6), of the characterisation
-runs (M1 to M11), of the critical-charge analysis and its gate (C1 to C5),
+runs (M1 to M11), of the critical-charge analysis and its gate (C1 to C8),
 and of a trial with the README's commands and bad input (U1 to U7). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
@@ -786,8 +786,9 @@ rows of signoff/pending, where the parts not built yet are listed.
        floats, with the arithmetic of the array code in the same order, so
        every value and charge is equal to the last bit (3,000 random
        queries on the ten soft-delay arc edges, each value and four
-       inverses). A lookup then took 0.316 ms a node, a ratio of 1.1 x 10^4.
-       The goal of 10^5 stands unmet and listed
+       inverses). A lookup then took 0.316 ms a node, a ratio of 1.1 x 10^4,
+       and 0.345 ms (1.0 x 10^4) once the review's bound on the blend (C6)
+       was in. The goal of 10^5 stands unmet and listed
        (project:speed:critical_lookup).
      - reports/critical_benchmark.rst, written by ``jeqcrit benchmark``,
        and tests/test_table.py: the list paths of a curve and of a blend
@@ -805,6 +806,40 @@ rows of signoff/pending, where the parts not built yet are listed.
        written tables only.
      - tests/test_gate.py: an absent table with points fails listed or not,
        and a listed edge without points or table passes.
+   * - C6
+     - The list path of the blend between two slices, added for speed,
+       evaluated each slice at every charge of both slices without a bound,
+       so a slice whose lines end below the other's top charge would have
+       been extrapolated, where the array code had raised out of range. No
+       committed table has such slices, because every slice keeps its zero
+       and top charge lines (DR31).
+     - medium
+     - Found in review of the change and mended: the list path refuses a
+       charge beyond the curve's axis, with the array code's slack, and one
+       scalar evaluator and one slope routine serve the charge lines, the
+       curves over charge and the blend.
+     - tests/test_table.py: a blend never extrapolates a slice past its last
+       charge.
+   * - C7
+     - A node with one edge above its tables took the other edge's charge
+       whenever that was known, although the edge above its tables needs
+       only more than its tables' least top charge, which can be below the
+       other edge's charge.
+     - medium
+     - Found in review and mended: an edge above its tables carries that
+       least top charge as a lower bound, and the node takes the other
+       edge's charge only where it is no more than the bound.
+     - tests/test_critical.py: an edge above a table whose top is below the
+       other edge leaves the node out of range, in both orders.
+   * - C8
+     - The axis of an out-of-range lookup was read from the words of the
+       error, so a charge beyond a slice would have been reported as a
+       load.
+     - low
+     - Found in review and mended: OutOfRange carries the axis it lies
+       beyond.
+     - tests/test_critical.py: transition, load and soft delay each out of
+       range name their axis.
    * - U1
      - One SIGINT to make, jeqcrit and both workers during ``make sample``
        did not stop the run at once, and the stop that came ended in a

@@ -128,15 +128,22 @@ def _pchip_slopes(axis, data):
     return slopes
 
 
-def _hermite(t, start, end, start_slope, end_slope):
+def _hermite_scalar(t, start, end, start_slope, end_slope):
     # Anchoring on the nearer node keeps nodes and flat runs exact in floating point.
     s = 1 - t
     rise = end - start
     shape = start_slope * t * s * s - end_slope * t * t * s
+    if t < 0.5:
+        return start + rise * t * t * (3 - 2 * t) + shape
+    return end - rise * (1 + 2 * t) * s * s + shape
+
+
+def _hermite(t, start, end, start_slope, end_slope):
     if np.ndim(t) == 0:
-        if t < 0.5:
-            return start + rise * t * t * (3 - 2 * t) + shape
-        return end - rise * (1 + 2 * t) * s * s + shape
+        return _hermite_scalar(t, start, end, start_slope, end_slope)
+    s = 1 - t
+    rise = end - start
+    shape = start_slope * t * s * s - end_slope * t * t * s
     from_start = start + rise * t * t * (3 - 2 * t)
     from_end = end - rise * (1 + 2 * t) * s * s
     return np.where(t < 0.5, from_start, from_end) + shape
@@ -159,15 +166,19 @@ def _pchip_evaluate(axis, data, slopes, x, name="x"):
                     width * slopes[lower], width * slopes[upper])
 
 
-def _evaluate(axis, data, slopes, x, start=0):
+def _interval(axis, x, start=0):
+    """The node that starts the interval holding x, searched from start."""
+    return min(max(bisect.bisect_right(axis, x, start) - 1, 0), max(len(axis) - 2, 0))
+
+
+def _evaluate(axis, data, slopes, x, lower):
     """The cubic at x on lists, with the arithmetic of _pchip_evaluate; x must
-    lie inside the axis, and start is a node at or below it."""
+    lie inside the axis, in the interval that starts at lower."""
     if len(axis) == 1:
         return data[0]
-    lower = min(max(bisect.bisect_right(axis, x, start) - 1, 0), len(axis) - 2)
     width = axis[lower + 1] - axis[lower]
-    return _hermite((x - axis[lower]) / width, data[lower], data[lower + 1],
-                    width * slopes[lower], width * slopes[lower + 1])
+    return _hermite_scalar((x - axis[lower]) / width, data[lower], data[lower + 1],
+                           width * slopes[lower], width * slopes[lower + 1])
 
 
 def pchip(xs, ys):
@@ -223,8 +234,8 @@ class Curve:
             if x < first - slack or x > last + slack:
                 raise OutOfRange(f"{name} = {x!r} outside [{first!r}, {last!r}]", name)
             x = min(max(x, first), last)
+            start = _interval(axis, x, start)
             found.append(_evaluate(axis, data, slopes, x, start))
-            start = max(bisect.bisect_right(axis, x, start) - 1, 0)
         return found
 
     def top(self):
@@ -329,7 +340,7 @@ class Line:
     def value(self, transition):
         logs = self._logs
         at = min(max(math.log(transition), logs[0]), logs[-1])
-        return _evaluate(logs, self._values, self._slopes, at)
+        return _evaluate(logs, self._values, self._slopes, at, _interval(logs, at))
 
 
 class Slice:
