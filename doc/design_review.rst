@@ -840,6 +840,18 @@ rows of signoff/pending, where the parts not built yet are listed.
        beyond.
      - tests/test_critical.py: transition, load and soft delay each out of
        range name their axis.
+   * - C9
+     - The check that a charge-lookup case's bisection finds the charge its
+       run value was measured at was made in the gate alone, so the
+       bisection's report and its printed lines passed an arc edge whose
+       case missed it.
+     - low
+     - Found in review and mended: the judge of the bisection fails such a
+       point, and the gate fails the arc edge through its failed point, as
+       for a failed run.
+     - tests/test_bisection.py: a case just inside and just outside 1 % on
+       both sides; tests/test_gate.py: a case judged by the bisection fails
+       the gate.
    * - U1
      - One SIGINT to make, jeqcrit and both workers during ``make sample``
        did not stop the run at once, and the stop that came ended in a

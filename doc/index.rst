@@ -1420,8 +1420,9 @@ a curve that stays below it towards the end, uses up the steps and fails.
 The bracket never comes from the table under test, so an error of the table
 cannot move the reference that it is judged by. The run value of a
 charge-lookup case was measured on the same bench at the case's own charge,
-so its bisection is a second simulation of that point, and the gate fails
-when the bisected charge lies more than 1 % from it (in run ``bench21``, on
+so its bisection is a second simulation of that point, and the judge of the
+bisection fails the point, and with it the arc edge and the gate, when the
+bisected charge lies more than 1 % from it (in run ``bench21``, on
 the committed Liberty sample of run ``ci``, the five cases came within
 0.025 %). A bisection that swapped an edge or scaled the charge would miss
 that by far.

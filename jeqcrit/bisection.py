@@ -121,7 +121,8 @@ def judge(results, tables, filter_capacitance):
     """The charge looked up from each point's target soft delay, at its added
     load plus the filter's capacitance, against the bisected charge, one
     verdict per arc edge. A point that failed its runs, its bisection or its
-    lookup fails the verdict."""
+    lookup fails the verdict, and so does a charge-lookup case whose bisection
+    lies more than CASE_PCT from the charge its run value was measured at."""
     verdicts = []
     for result in results:
         key = (result["cell"], result["related"], result["pin"], result["edge"])
@@ -137,7 +138,11 @@ def judge(results, tables, filter_capacitance):
             entry["bisected"] = point["bisected"]
             if "name" in point:
                 # a charge-lookup case's run value was measured at its own charge on this bench
-                entry["case_error_pct"] = 100 * (point["bisected"] - point["charge"]) / point["charge"]
+                entry["case_error_pct"] = off = 100 * (point["bisected"] - point["charge"]) / point["charge"]
+                if abs(off) > CASE_PCT:
+                    entry["failed"] = (f"bisection of case {point['name']} found {point['bisected']:.4g} fC, "
+                                       f"{off:+.2f}% from the {point['charge']:.4g} fC its run value was "
+                                       f"measured at")
             if model is not None:
                 try:
                     found = model.charge(point["transition"], point["load"] + filter_capacitance, point["soft_delay"])

@@ -25,26 +25,33 @@ def arc_charge(model, transition, load, soft_delay):
     return {"charge": curve.inverse(soft_delay)}
 
 
-def edge_charge(tables, cell, pin, edge, arcs, soft_delay, load):
-    """Critical charge of one output edge: each arc into the edge looked up at
-    its own input transition, and the least charge kept.
-
-    arcs is a list of {"from": pin, "transition": ns}. A missing table of any
-    arc fails the node, because the least charge over the arcs that remain
-    can be higher than the true one. An arc whose soft delay lies above its
-    table needs more charge than the table's top, so it is passed over when
-    another arc reaches the soft delay below that; an arc out of range in
-    transition or load leaves the edge out of range."""
+def arc_models(tables, cell, pin, edge, arcs):
+    """The soft-delay table of each arc into an edge, as (arc, table) pairs. A
+    missing table fails the node, because the least charge over the arcs that
+    remain can be higher than the true one."""
     if not arcs:
         raise CriticalError(f"{cell} {pin} {edge}: no timing arc leads into the edge")
-    if load is None:
-        raise CriticalError(f"{cell} {pin} {edge}: OpenSTA gave no load for the edge")
     models = []
     for arc in arcs:
         model = tables.get((cell, arc["from"], pin, edge), {}).get("soft_delay")
         if model is None:
             raise CriticalError(f"{cell} {arc['from']} to {pin} has no soft_delay_{edge} table")
         models.append((arc, model))
+    return models
+
+
+def edge_charge(tables, cell, pin, edge, arcs, soft_delay, load):
+    """Critical charge of one output edge: each arc into the edge looked up at
+    its own input transition, and the least charge kept.
+
+    arcs is a list of {"from": pin, "transition": ns}. A missing table of any
+    arc fails the node (arc_models). An arc whose soft delay lies above its
+    table needs more charge than the table's top, so it is passed over when
+    another arc reaches the soft delay below that; an arc out of range in
+    transition or load leaves the edge out of range."""
+    models = arc_models(tables, cell, pin, edge, arcs)
+    if load is None:
+        raise CriticalError(f"{cell} {pin} {edge}: OpenSTA gave no load for the edge")
     if soft_delay is None:
         return {"status": "untimed"}
     if soft_delay <= 0:
@@ -89,14 +96,12 @@ def node_charge(edges):
     return {"status": known[edge]["status"], "charge": known[edge]["charge"], "edge": edge}
 
 
-def table_top(tables, cell, pin, edge, arcs, load):
-    """The largest soft delay (ns) that the tables of the arcs into an edge
-    hold at their transitions and the load, or None where none is in range."""
+def table_top(models, load):
+    """The largest soft delay (ns) that the tables of the arcs into an edge,
+    (arc, table) pairs, hold at their transitions and the load, or None where
+    none is in range."""
     tops = []
-    for arc in arcs:
-        model = tables.get((cell, arc["from"], pin, edge), {}).get("soft_delay")
-        if model is None:
-            continue
+    for arc, model in models:
         try:
             tops.append(model.curve(arc["transition"], load).top())
         except table.OutOfRange:
@@ -133,28 +138,22 @@ def analyse(nodes, tables, bisect):
             else:
                 # tables first, so that a node without them fails before any bisection
                 edge_charge(tables, node["cell"], node["pin"], edge, arcs, None, load)
-                stretched = node_arcs(node, edge)
-                if not stretched:
+                upper = table_top(arc_models(tables, node["cell"], node["pin"], edge, arcs), load)
+                if not node_arcs(node, edge):
                     soft_delay, how, found = None, "no register", {"status": "untimed"}
+                elif upper is None:
+                    # every arc is out of range in transition or load
+                    soft_delay, how = None, "not bisected"
+                    found = edge_charge(tables, node["cell"], node["pin"], edge, arcs, math.inf, load)
                 else:
-                    upper = table_top(tables, node["cell"], node["pin"], edge, arcs, load)
-                    if upper is None:
-                        # every arc is out of range in transition or load
-                        found = edge_charge(tables, node["cell"], node["pin"], edge, arcs, math.inf, load)
-                        edges[edge] = {**found, "soft_delay": None, "how": "not bisected", "load": load,
-                                       "transitions": arcs}
-                        continue
                     result = bisect(node, edge, upper)
                     how = f"bisection, {result['steps']} steps"
-                    if result["status"] == "beyond":
-                        # the checks hold with the tables' largest soft delay added, so every arc is past its top
-                        soft_delay = None
-                        found = {**edge_charge(tables, node["cell"], node["pin"], edge, arcs, math.inf, load),
-                                 "reason": f"setup met with {upper * 1e3:.4g} ps added, the tables' largest "
-                                           f"soft delay"}
-                    else:
-                        soft_delay = result["delay"]
-                        found = edge_charge(tables, node["cell"], node["pin"], edge, arcs, soft_delay, load)
+                    soft_delay = None if result["status"] == "beyond" else result["delay"]
+                    # beyond: the checks hold with the tables' largest soft delay added, so every arc is past its top
+                    found = edge_charge(tables, node["cell"], node["pin"], edge, arcs,
+                                        math.inf if soft_delay is None else soft_delay, load)
+                    if soft_delay is None:
+                        found["reason"] = f"setup met with {upper * 1e3:.4g} ps added, the tables' largest soft delay"
             edges[edge] = {**found, "soft_delay": soft_delay, "how": how, "load": load, "transitions": arcs}
         rows.append({**{k: node[k] for k in ("instance", "cell", "pin", "net", "kind")}, "edges": edges,
                      "node": node_charge(edges)})

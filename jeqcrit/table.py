@@ -38,6 +38,15 @@ def _slack(first, last):
     return RELATIVE_SLACK * max(abs(first), abs(last), last - first)
 
 
+def _clamped(x, first, last, name):
+    """x on [first, last]; within the relative slack beyond an end it reads as
+    that end, and further out it is out of range."""
+    slack = _slack(first, last)
+    if x < first - slack or x > last + slack:
+        raise OutOfRange(f"{name} = {x!r} outside [{first!r}, {last!r}]", name)
+    return min(max(x, first), last)
+
+
 def _locate(axis, x, name):
     if np.ndim(x) == 0:
         return _locate_scalar(axis, float(x), name)
@@ -68,11 +77,7 @@ def _locate(axis, x, name):
 def _locate_scalar(axis, x, name):
     if math.isnan(x):
         raise ValueError(f"{name} query is NaN")
-    first, last = float(axis[0]), float(axis[-1])
-    slack = _slack(first, last)
-    if x < first - slack or x > last + slack:
-        raise OutOfRange(f"{name} = {x!r} outside [{axis[0]!r}, {axis[-1]!r}]", name)
-    x = min(max(x, first), last)
+    x = _clamped(x, float(axis[0]), float(axis[-1]), name)
     if axis.size == 1:
         return 0, 0, 0.0
     lower = min(max(bisect.bisect_right(axis, x) - 1, 0), axis.size - 2)
@@ -226,14 +231,10 @@ class Curve:
         """The curve at each of a sorted list of points, on Python floats with
         the arithmetic of value(); a point beyond the axis is out of range."""
         axis, data, slopes = self._lists()
-        first, last = axis[0], axis[-1]
-        slack = _slack(first, last)
         found = []
         start = 0
         for x in xs:
-            if x < first - slack or x > last + slack:
-                raise OutOfRange(f"{name} = {x!r} outside [{first!r}, {last!r}]", name)
-            x = min(max(x, first), last)
+            x = _clamped(x, axis[0], axis[-1], name)
             start = _interval(axis, x, start)
             found.append(_evaluate(axis, data, slopes, x, start))
         return found
@@ -273,11 +274,7 @@ class Curve:
         if math.isnan(target):
             raise ValueError("target is NaN")
 
-        top = max(data)
-        slack = _slack(data[0], top)
-        if target < data[0] - slack or target > top + slack:
-            raise OutOfRange(f"target {target!r} outside [{data[0]!r}, {top!r}]", "target")
-        target = min(max(target, data[0]), top)
+        target = _clamped(target, data[0], max(data), "target")
 
         # exact hit on a node, first of a flat run
         index = next(k for k, value in enumerate(data) if value >= target)
@@ -375,10 +372,7 @@ class Slice:
             raise ValueError("transition query is NaN")
         found = self._curves.get(transition)
         if found is None:
-            slack = _slack(*self.span)
-            if not self.span[0] - slack <= transition <= self.span[1] + slack:
-                raise OutOfRange(f"transition = {transition!r} outside [{self.span[0]!r}, {self.span[1]!r}]",
-                                 "transition")
+            _clamped(transition, *self.span, "transition")
             found = self._curves[transition] = Curve.checked(self.charges,
                                                              [line.value(transition) for line in self.lines])
         return found

@@ -259,10 +259,35 @@ def test_drawing_with_append_keeps_the_points_of_other_cells(tmp_path):
     assert after["generated_by"][-1].endswith("--append")
 
 
-def test_a_case_is_judged_against_the_charge_its_run_value_was_measured_at():
-    result = {"cell": "sky130_fd_sc_hd__dfxtp_1", "related": "CLK", "pin": "Q", "edge": "fall",
+class Flat:
+    """A table whose lookup gives one charge, so that only the case check can fail."""
+
+    def __init__(self, charge):
+        self.found = charge
+
+    def charge(self, transition, load, soft_delay):
+        return self.found
+
+
+def case_verdict(bisected):
+    key = ("sky130_fd_sc_hd__dfxtp_1", "CLK", "Q", "fall")
+    result = {"cell": key[0], "related": key[1], "pin": key[2], "edge": key[3],
               "points": [{"name": "fall_fast_clk", "where": "charge-lookup case", "charge": 45.0,
-                          "transition": 0.02, "load": 0.005, "soft_delay": 0.15, "bisected": 45.9,
+                          "transition": 0.02, "load": 0.005, "soft_delay": 0.15, "bisected": bisected,
                           "runs": 16, "seconds": 3.0}]}
-    verdict = bisection.judge([result], {}, 0.0024)[0]
+    return bisection.judge([result], {key: {"soft_delay": Flat(bisected)}}, 0.0024)[0]
+
+
+def test_a_case_is_judged_against_the_charge_its_run_value_was_measured_at():
+    verdict = case_verdict(45.9)
     assert verdict["points"][0]["case_error_pct"] == pytest.approx(2.0)
+    assert verdict["status"] == "failed"
+    assert "bisection of case fall_fast_clk" in verdict["points"][0]["failed"]
+
+
+@pytest.mark.parametrize("bisected, status", [(45.0 * 1.0099, "pass"), (45.0 * 1.0101, "failed"),
+                                              (45.0 * 0.9901, "pass"), (45.0 * 0.9899, "failed")])
+def test_a_case_bisected_just_inside_or_outside_one_percent(bisected, status):
+    verdict = case_verdict(bisected)
+    assert verdict["status"] == status
+    assert verdict["points"][0]["error_pct"] == pytest.approx(0.0)

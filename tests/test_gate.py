@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from jeqcrit import cells, corners, pending, provenance
+from jeqcrit import bisection, cells, corners, pending, provenance
 from jeqcrit.commands.common import lib_path
 from jeqcrit.commands.gate import case_problems, gate, real_load_problems
 
@@ -472,9 +472,15 @@ def test_garbled_results_fail_the_constraint_check(tmp_path):
 @pytest.mark.parametrize("bisected_charge, fails", [(0.5 * 1.0099, False), (0.5 * 1.0101, True),
                                                     (0.5 * 0.9899, True)])
 def test_a_case_bisected_away_from_its_own_charge_fails(tmp_path, monkeypatch, bisected_charge, fails):
-    case = {**bisected(1.0), "name": "fall_fast_clk", "charge": 0.5, "bisected": bisected_charge,
-            "case_error_pct": 100 * (bisected_charge - 0.5) / 0.5}
-    critical = [critical_verdict("rise", "pass", [bisected(1.0)]), critical_verdict("fall", "pass", [case])]
+    class Table:
+        def charge(self, transition, load, soft_delay):
+            return bisected_charge * 1.01
+
+    point = {key: value for key, value in bisected(1.0).items() if key not in ("table", "error_pct")}
+    case = {**point, "name": "fall_fast_clk", "charge": 0.5, "bisected": bisected_charge}
+    judged = bisection.judge([{"cell": CELL, "related": "A", "pin": "Y", "edge": "fall", "points": [case]}],
+                             {(CELL, "A", "Y", "fall"): {"soft_delay": Table()}}, 0.0)[0]
+    critical = [critical_verdict("rise", "pass", [bisected(1.0)]), judged]
     problems = setup(tmp_path, monkeypatch, {}, critical=critical)
 
     assert bool(problems) == fails

@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from .. import bisection, cells, corners, fanout, lookup, pending, playback, provenance, reference
+from .. import cells, corners, fanout, lookup, pending, playback, provenance, reference
 from .common import DEFAULT_CORNER, SAMPLE, lib_path
 
 
@@ -117,11 +117,6 @@ def bisection_problems(corner, cell_names, run, files, listed, points=None):
         elif failed:
             problems.append(f"{name} failed bisection at {len(failed)} of {len(verdict['points'])} points: "
                             f"{failed[0]['failed']}")
-        elif any(abs(p.get("case_error_pct", 0.0)) > bisection.CASE_PCT for p in verdict["points"]):
-            case = max(verdict["points"], key=lambda p: abs(p.get("case_error_pct", 0.0)))
-            problems.append(f"{name}: bisection of case {case['name']} found {case['bisected']:.4g} fC, "
-                            f"{case['case_error_pct']:+.2f}% from the {case['charge']:.4g} fC its run value was "
-                            f"measured at")
         elif verdict["status"] != "pass":
             problems.append(f"{name} is in the library but {verdict['status']} bisection: worst "
                             + (f"{worst['error_pct']:+.2f}% at {worst['transition']:g} ns, "
