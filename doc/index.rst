@@ -20,9 +20,13 @@ output while it switches, and the soft delay is the shift of the edge after
 a filter of two inverters. It depends on the input
 transition, on the injected charge and on the output load, so each arc edge
 gets a table on these three axes. The critical charge of a node is the
-smallest charge whose soft delay causes a setup miss. It is found by reading
-these tables in reverse at the critical soft delay that static timing of a
-design gives each node (see Critical charge).
+smallest charge, injected at the node's Vdd/2 crossing as on the soft-delay
+bench, whose soft delay causes a setup miss. A strike earlier in the edge
+causes the same soft delay with less charge on every arc edge of the CI
+sample, and so can a real driver's edge, several gate inputs on the node or
+the loaded stages that follow it on a timed path. The critical charge is
+found by reading these tables in reverse at the critical soft delay that
+static timing of a design gives each node (see Critical charge).
 
 The cells and arcs characterised so far are listed below, at the corner
 tt_025C_1v80 (process tt, 1.80 V, 25 C). The cells, corners, arcs, checks and
@@ -1034,9 +1038,16 @@ added load on its own committed grid, from the clean runs of the soft-delay
 bench, which the first soft-delay task of each arc edge runs together with
 the points of its reference decks.
 
-Pin capacitance is the charge that an input draws during its swing divided
-by the swing, rising and falling, with a ramp at the middle transition of the
-kit's index (0.1224745 ns).
+Pin capacitance is the charge that an input draws from the start of its
+swing until 1 ns after the swing ends, divided by the swing, rising and
+falling, with a ramp at the middle transition of the kit's index
+(0.1224745 ns). The charge includes what is drawn while the cell's internal
+nodes settle, so the rise and fall capacitance of a pin are nearly equal.
+During its swing alone an input draws less, most of all on a falling edge,
+and fall_capacitance can then overstate the load that a falling input
+presents while it switches. The capacitance of inv_1's A pin, measured in
+this way, is the filter capacitance and the first load of every soft-delay
+table.
 
 The runs of an arc edge, each with its result or the reason it failed, stay
 in build/cells/CORNER/CELL.json beside the tables.
