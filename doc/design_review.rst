@@ -10,7 +10,7 @@ review of the paper's bench (DR32 to DR35), of the flop with reset (DR36),
 of a second
 review of the jeqcrit architecture (R1 to R6), of the characterisation
 runs (M1 to M11), of the critical-charge analysis and its gate (C1 to C8),
-and of a trial with the README's commands and bad input (U1 to U7). Each
+and of a trial with the README's commands and bad input (U1 to U8). Each
 row gives the failing case, its severity, the fix as built or the reason
 there is none, and the test or run that covers it. Keys in parentheses are
 rows of signoff/pending, where the parts not built yet are listed.
@@ -929,3 +929,17 @@ rows of signoff/pending, where the parts not built yet are listed.
      - The README numbers its three commands and names the tools and
        PDK_ROOT first.
      - The README.
+   * - U8
+     - ``.ci/run`` with TERM unset stopped for good in the mapping tests.
+       Yosys sends ABC a command that names ABC's folder under TMPDIR, ABC
+       reads it through readline, and where TERM is unset readline hangs on
+       a line wider than a dumb terminal. The mapping check gave Yosys the
+       absolute path of its run folder's tmp as TMPDIR, which under pytest is
+       long enough to pass that width.
+     - high
+     - The mapping check gives Yosys TMPDIR as tmp, relative to the run
+       folder in which Yosys runs, so the command stays short at any depth
+       and ABC's files stay in the run folder.
+     - ``test_abc_maps_with_term_unset_in_a_deep_run_folder``, which hangs
+       with the absolute path; ``test_yosys_gets_its_temp_folder_relative_to_the_run_folder``,
+       which fails at once with it.

@@ -119,7 +119,9 @@ def check(lib, design, top, folder):
         shutil.rmtree(folder)
     (folder / "tmp").mkdir(parents=True)
     (folder / "mapping.ys").write_text(script(design, top, lib, chosen))
-    env = dict(os.environ, HOME=str(folder.resolve()), TMPDIR=str((folder / "tmp").resolve()))
+    # ABC reads each command through readline, which hangs on a line wider than a dumb terminal where TERM
+    # is unset, and the command names ABC's folder under TMPDIR; relative to the run folder it stays short
+    env = dict(os.environ, HOME=str(folder.resolve()), TMPDIR="tmp")
     done = subprocess.run(["yosys", "-q", "-l", "yosys.log", "-s", "mapping.ys"], cwd=folder, env=env,
                           capture_output=True, text=True)
     log = folder / "yosys.log"

@@ -68,6 +68,25 @@ def test_abc_maps_once_the_liberty_holds_three_cell_classes(tmp_path):
     assert found["counts"] == {"sky130_fd_sc_hd__dfxtp_1": 4, "sky130_fd_sc_hd__inv_1": 1}
 
 
+def test_abc_maps_with_term_unset_in_a_deep_run_folder(tmp_path, monkeypatch):
+    monkeypatch.delenv("TERM", raising=False)
+    lib = with_gates(library(tmp_path / "gates.lib", "dfxtp_1", "inv_1"))
+    found = mapping.check(lib, JOHNSON, "johnson", tmp_path / ("deep" * 20) / "run")
+
+    assert found["mode"] == "abc" and found["problems"] == []
+
+
+def test_yosys_gets_its_temp_folder_relative_to_the_run_folder(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(mapping.subprocess, "run", lambda argv, **options: calls.append(options)
+                        or mapping.subprocess.CompletedProcess(argv, 1, "", ""))
+    mapping.check(library(tmp_path / "sample.lib", "dfxtp_1", "inv_1"), JOHNSON, "johnson",
+                  tmp_path / ("deep" * 20) / "run")
+
+    folder = calls[0]["env"]["TMPDIR"]
+    assert not Path(folder).is_absolute() and (calls[0]["cwd"] / folder).is_dir()
+
+
 def test_a_liberty_without_the_inverter_fails_naming_it(tmp_path):
     lib = library(tmp_path / "flop.lib", "dfxtp_1")
     problems = mapping.check(lib, JOHNSON, "johnson", tmp_path / "run")["problems"]
