@@ -1043,11 +1043,11 @@ swing until 1 ns after the swing ends, divided by the swing, rising and
 falling, with a ramp at the middle transition of the kit's index
 (0.1224745 ns). The charge includes what is drawn while the cell's internal
 nodes settle, so the rise and fall capacitance of a pin are nearly equal.
-During its swing alone an input draws less, most of all on a falling edge,
-and fall_capacitance can then overstate the load that a falling input
-presents while it switches. The capacitance of inv_1's A pin, measured in
-this way, is the filter capacitance and the first load of every soft-delay
-table.
+During its swing alone an input draws less on nearly every pin edge, most of
+all on a falling edge, and fall_capacitance can then overstate the load that
+a falling input presents while it switches. The capacitance of inv_1's A
+pin, measured in this way, is the filter capacitance and the first load of
+every soft-delay table.
 
 The runs of an arc edge, each with its result or the reason it failed, stay
 in build/cells/CORNER/CELL.json beside the tables.
