@@ -17,13 +17,13 @@ Circuits (Gill, Papachristou and Wolff), Section IV, Step 1 and Step 2.
 Soft delay is measured on each output edge of each timing arc. The related
 input is driven with a straight ramp, a current pulse is injected at the
 output while it switches, and the soft delay is the shift of the edge after
-a filter of two inverters. It depends on the input
-transition, on the injected charge and on the output load, so each arc edge
-gets a table on these three axes. The critical charge of a node is the
-smallest charge, injected at the node's Vdd/2 crossing as on the soft-delay
-bench, whose soft delay causes a setup miss. A strike earlier in the edge
-causes the same soft delay with less charge on every arc edge of the CI
-sample, and so can a real driver's edge, several gate inputs on the node or
+a filter of two inverters. It depends on the input transition, on the
+injected charge and on the output load, so each arc edge gets a table on
+these three axes. The critical charge of a node is the smallest charge,
+injected at the node's Vdd/2 crossing as on the soft-delay bench, whose soft
+delay causes a setup miss. A strike earlier in the edge causes the same soft
+delay with less charge on every arc edge of dfxtp_1, dlxtp_1, dlclkp_2 and
+inv_1, and so can a real driver's edge, several gate inputs on the node or
 the loaded stages that follow it on a timed path. The critical charge is
 found by reading these tables in reverse at the critical soft delay that
 static timing of a design gives each node (see Critical charge).
@@ -1501,7 +1501,9 @@ from tests/cases/mapping, onto the Liberty of the corner with Yosys, and
 links the mapped netlist against the same Liberty in OpenSTA. The run
 folder is build/runs/RUN/mapping_DESIGN, and Yosys runs there with HOME and
 TMPDIR pointing into it, so that its caches and ABC's files stay in the
-folder.
+folder. TMPDIR is given as tmp, relative to the folder, because Yosys names
+ABC's folder under it in a command that ABC reads through readline, and
+where TERM is unset readline hangs on a line wider than a dumb terminal.
 
 .. list-table::
    :header-rows: 1

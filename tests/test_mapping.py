@@ -78,8 +78,12 @@ def test_abc_maps_with_term_unset_in_a_deep_run_folder(tmp_path, monkeypatch):
 
 def test_yosys_gets_its_temp_folder_relative_to_the_run_folder(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(mapping.subprocess, "run", lambda argv, **options: calls.append(options)
-                        or mapping.subprocess.CompletedProcess(argv, 1, "", ""))
+
+    def run(argv, **options):
+        calls.append(options)
+        return mapping.subprocess.CompletedProcess(argv, 1, "", "")
+
+    monkeypatch.setattr(mapping.subprocess, "run", run)
     mapping.check(library(tmp_path / "sample.lib", "dfxtp_1", "inv_1"), JOHNSON, "johnson",
                   tmp_path / ("deep" * 20) / "run")
 
